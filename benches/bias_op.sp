@@ -1,0 +1,18 @@
+* beta_bias operating point: supply ramp in power-down, release, then power-down again
+xdut vdd 0 pd isnk isrc beta_bias
+vdd vdd 0 pwl(0 0 10u {vdd})
+vpd pd 0 pwl(0 0 10u {vdd} 20u {vdd} 20.1u 0 100u 0 100.1u {vdd})
+visnk isnk 0 0.75
+visrc isrc 0 0.75
+
+.control
+tran 20n 200u uic
+meas tran isnk_run avg i(visnk) from=80u to=100u
+meas tran idd_run avg i(vdd) from=80u to=100u
+meas tran idd_down avg i(vdd) from=180u to=200u
+let iref_ua = -isnk_run * 1e6
+let idd_ua = -idd_run * 1e6
+let ipd_na = -idd_down * 1e9
+print iref_ua idd_ua ipd_na
+.endc
+.end

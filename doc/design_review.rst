@@ -1,0 +1,64 @@
+Design review: findings and what covers them
+============================================
+
+The findings R1 to R11 come from the design review of the architecture. Each row names the test or sign-off run that covers the finding, or the part of the work that is not built yet. A row says "not built yet" until its test exists and runs in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - ID
+     - Finding
+     - Covered by
+   * - R1
+     - The output PMOS at deep weak-inversion density was far too wide for phase margin and too weak in VSG for the summing devices above it.
+     - Not built yet: the stack check of the sizing tool and its tests come with the tables and the thesis equations.
+   * - R2
+     - The stability rule left out C1 and was checked at the typical GBW.
+     - Not built yet: the p2 test against a macromodel AC run comes with the thesis equations; the phase_margin rows come with rr_opamp.
+   * - R3
+     - The 1:1 gm control keeps gm constant only where both pairs have equal gm/ID.
+     - Not built yet: sizing of rr_opamp and its gbw_ratio rows.
+   * - R4
+     - The GBW floor sat at 1.0 MHz with the PMOS pair alone at ss, -40 C.
+     - Not built yet: sizing of rr_opamp and its gbw rows.
+   * - R5
+     - A CMRR bench driven at the follower's input measures the loop gain.
+     - Not built yet: the rej bench and its macromodel test.
+   * - R6
+     - A netlist stage that wrote into the committed views made the rebuilt check compare a file with itself.
+     - Every stage writes under build/, and only ``make views-commit`` writes views/. The ``rebuilt`` check of ``signoff run signoff/bias.toml`` compares views/beta_bias.spice with build/netlists/beta_bias.spice, ``tests/test_views.py`` runs the build stages in a copy of the project and checks that views/ is unchanged, and ``.ci/run`` checks that git sees views/ unchanged after a full ``make``.
+   * - R7
+     - A verify stage of the tool's own would have been a second bench runner, too slow for CI.
+     - The tool has no bench runner. Schematics are checked with ``signoff sim`` and ``signoff run --only spec``; ``tests/test_bias_prediction.py`` uses ``signoff sim``.
+   * - R8
+     - One run per Vcm would have made sign-off too slow for CI.
+     - Not built yet: the amplifier's benches. The CI time is recorded in ci_time.md.
+   * - R9
+     - The layout check found matched groups by the generator's own labels.
+     - Not built yet: the layout check and its tests come with the layout of rr_opamp.
+   * - R10
+     - The halved_cc fault could not be planted in the sizing.
+     - Not built yet: the fault comes with rr_opamp.
+   * - R11
+     - A weak start-up device could stay stuck on inside the supply-current row, and the bias budget left out ISRC.
+     - The op bench draws ISRC from VDD, so the supply_current row holds about 3 Iref. The start-up device MNS of the first cut is 2 um by 0.5 um. The startup_stuck fault and its report come with the start-up and wake benches.
+
+Second review of the plan
+-------------------------
+
+The second review found cases by reading the plan and the specification. Those that held for the plan are entered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 40 52
+
+   * - Case
+     - What held
+     - What was done
+   * - 1
+     - A bench judged against its own end value passes a reference that never starts. An operating point found by the DC solver can land on the running state although the start-up branch is dead.
+     - The op bench ramps the supply with PD high, releases PD at 20 us and measures ISNK at 80 to 100 us, so the loop must leave its zero-current state by itself. The fault ``startup_dead`` in ``signoff/bias.toml`` ties the start-up gate to VSS and must fail the iref row. The start and wake benches are not built yet, and their pending rows carry the rule that a run whose final ISNK is not within 5 % of the running iref prints no figure.
+   * - 2
+     - The p2 equation of plain Miller compensation overstates the cost of a halved Cc with cascoded Miller compensation, so halved_cc could escape the phase-margin row.
+     - Not built yet. The pending rows of the rr_opamp sizing and of halved_cc carry the rule that p2 and gain margin come from the cascoded-Miller transfer function and that halved_cc is run on the schematic before layout.

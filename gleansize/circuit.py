@@ -1,0 +1,61 @@
+import json
+from pathlib import Path
+
+KINDS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
+MIN_FINGER_WIDTH = 0.42
+MIN_LENGTH = 0.35
+
+
+class CircuitError(Exception):
+    pass
+
+
+def sizing_path(cell, root="."):
+    return Path(root, "build", "sizing", f"{cell}.json")
+
+
+def check(circuit):
+    """Refuse a description that no netlist or layout may be made from."""
+    names = set()
+    for device in circuit["devices"]:
+        name = device["name"]
+        if name in names:
+            raise CircuitError(f"device {name} is listed twice")
+        names.add(name)
+        if device["type"] not in KINDS:
+            raise CircuitError(f"device {name}: unknown type {device['type']!r}")
+        finger = device["w"] / device["fingers"]
+        if finger < MIN_FINGER_WIDTH - 1e-9:
+            raise CircuitError(f"device {name}: finger width {finger:g} um is under {MIN_FINGER_WIDTH} um")
+        if device["l"] < MIN_LENGTH - 1e-9:
+            raise CircuitError(f"device {name}: L {device['l']:g} um is under {MIN_LENGTH} um")
+        if set(device["nets"]) != {"d", "g", "s", "b"}:
+            raise CircuitError(f"device {name}: needs nets d, g, s and b")
+    for group in circuit.get("groups", []):
+        for letter, member in group["members"].items():
+            device = next((d for d in circuit["devices"] if d["name"] == member), None)
+            if device is None:
+                raise CircuitError(f"group {group['name']}: member {member} is not a device")
+            if device["fingers"] != group["order"].count(letter):
+                raise CircuitError(f"group {group['name']}: {member} has {device['fingers']} fingers "
+                                   f"but {group['order'].count(letter)} places in {group['order']}")
+    return circuit
+
+
+def load(cell, root="."):
+    path = sizing_path(cell, root)
+    try:
+        circuit = json.loads(path.read_text())
+    except OSError:
+        raise CircuitError(f"{path} is missing: run gleansize size first") from None
+    except json.JSONDecodeError as error:
+        raise CircuitError(f"{path}: not JSON ({error})") from None
+    return check(circuit)
+
+
+def write(circuit, root="."):
+    check(circuit)
+    path = sizing_path(circuit["cell"], root)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(circuit, indent=1) + "\n")
+    return path

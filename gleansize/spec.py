@@ -1,0 +1,40 @@
+import tomllib
+from pathlib import Path
+
+
+class SpecError(Exception):
+    pass
+
+
+KEYS = {
+    "beta_bias": {"cell": str, "iref_ua": float, "temperature_c": float, "k_ratio": int, "slope_factor": float},
+}
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SpecError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        spec = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not TOML ({error})") from None
+
+    cell = spec.get("cell")
+    if cell not in KEYS:
+        raise SpecError(f"{path}: unknown cell {cell!r}; known: {', '.join(KEYS)}")
+    keys = KEYS[cell]
+    for name in spec:
+        if name not in keys:
+            raise SpecError(f"{path}: unknown key {name!r}")
+    for name, kind in keys.items():
+        if name not in spec:
+            raise SpecError(f"{path}: missing key {name!r}")
+        value = spec[name]
+        if kind is float and isinstance(value, int) and not isinstance(value, bool):
+            value = spec[name] = float(value)
+        if not isinstance(value, kind) or isinstance(value, bool):
+            raise SpecError(f"{path}: key {name!r} must be {kind.__name__}, not {value!r}")
+    return spec

@@ -1,0 +1,2 @@
+cell = "beta_bias"
+iref_ua = = 1.0

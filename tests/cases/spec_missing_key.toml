@@ -1,0 +1,4 @@
+cell = "beta_bias"
+iref_ua = 1.0
+temperature_c = 27
+k_ratio = 8
