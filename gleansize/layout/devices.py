@@ -1,0 +1,401 @@
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from gleansize.layout import rules
+
+KINDS = {"nfet_01v8_lvt": "n", "pfet_01v8_lvt": "p"}
+RING_KINDS = ("ptap", "ntap")
+
+# magic reports the xhigh_po body plus 0.08 um at each head
+RES_EXTRACTED_EXTRA = 0.16
+
+
+def to_dbu(value):
+    return int(round(value / rules.DBU))
+
+
+GRID = to_dbu(rules.GRID)
+
+# the block router's track pitch; every pin holds a via1 pad on a track crossing
+TRACK = 480
+
+LICON = to_dbu(rules.LICON_SIZE)
+LICON_SPACE = to_dbu(rules.LICON_SPACE)
+MCON = to_dbu(rules.MCON_SIZE)
+MCON_SPACE = to_dbu(rules.MCON_SPACE)
+LI_SPACE = to_dbu(rules.LI_SPACE)
+LI_WIDTH = to_dbu(rules.LI_WIDTH)
+LI_END = to_dbu(rules.LI_ENCLOSE_LICON_END)
+MET1_SPACE = to_dbu(rules.MET1_SPACE)
+MET1_MCON = to_dbu(rules.MET1_ENCLOSE_MCON)
+MET1_MCON_END = to_dbu(rules.MET1_ENCLOSE_MCON_END)
+DIFF_LICON_END = to_dbu(rules.DIFF_ENCLOSE_LICON_END)
+TAP_LICON_END = to_dbu(rules.TAP_ENCLOSE_LICON_END)
+POLY_LICON = to_dbu(rules.POLY_ENCLOSE_LICON)
+POLY_LICON_END = to_dbu(rules.POLY_ENCLOSE_LICON_END)
+NPC_LICON = to_dbu(rules.NPC_ENCLOSE_POLY_LICON)
+IMPLANT_DIFF = to_dbu(rules.IMPLANT_ENCLOSE_DIFF)
+IMPLANT_TAP = to_dbu(rules.IMPLANT_ENCLOSE_TAP)
+NWELL_PDIFF = to_dbu(rules.NWELL_ENCLOSE_PDIFF)
+NWELL_NTAP = to_dbu(rules.NWELL_ENCLOSE_NTAP)
+LVTN_GATE = to_dbu(rules.LVTN_ENCLOSE_GATE)
+DIFFTAP_SPACE = to_dbu(rules.DIFFTAP_SPACE)
+POLY_END = to_dbu(rules.POLY_EXTEND_DIFF)
+
+# width of a landing spot for a via1 with its 0.32 um met2 pad
+PIN_WIDTH = to_dbu(rules.VIA1_SIZE + 2 * rules.MET1_ENCLOSE_VIA1_END)
+
+# one band width for tap strips and guard rings, wide enough for a landing
+BAND = 340
+
+CONTACT_TO_GATE = to_dbu(rules.LICON_GATE_SPACE) + LICON // 2
+DIFF_END = LICON // 2 + DIFF_LICON_END
+
+
+@dataclass
+class Device:
+    cell: db.Cell
+    kind: str
+    pins: dict[str, list[db.Box]]
+
+
+class Pen:
+    def __init__(self, layout, cell):
+        self.layout = layout
+        self.cell = cell
+
+    def box(self, layer, left, bottom, right, top):
+        box = db.Box(left, bottom, right, top)
+        self.cell.shapes(self.layout.layer(*layer)).insert(box)
+        return box
+
+    def rect(self, layer, box):
+        return self.box(layer, box.left, box.bottom, box.right, box.top)
+
+    def cuts(self, layer, xs, ys, size):
+        for x in xs:
+            for y in ys:
+                self.box(layer, x, y, x + size, y + size)
+
+    def frame(self, layer, inside, outside):
+        parts = [
+            db.Box(outside.left, outside.bottom, outside.right, inside.bottom),
+            db.Box(outside.left, inside.top, outside.right, outside.top),
+            db.Box(outside.left, inside.bottom, inside.left, inside.top),
+            db.Box(inside.right, inside.bottom, outside.right, inside.top),
+        ]
+        for part in parts:
+            self.rect(layer, part)
+        return parts
+
+
+def _spread(low, high, size, space):
+    count = (high - low + space) // (size + space)
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    start = low + (high - low - used) // 2 // GRID * GRID
+    return [start + i * (size + space) for i in range(count)]
+
+
+def new_cell(layout, name):
+    name = name.replace(".", "p")
+    candidate, suffix = name, 1
+    while layout.has_cell(candidate):
+        candidate = f"{name}_{suffix}"
+        suffix += 1
+    return layout.create_cell(candidate)
+
+
+def track_above(value):
+    return -(-value // TRACK) * TRACK
+
+
+def track_below(value):
+    return value // TRACK * TRACK
+
+
+def _moved(cell, pins, shift):
+    cell.transform(shift)
+    return {name: [box.transformed(shift) for box in boxes] for name, boxes in pins.items()}
+
+
+def _grid_dbu(value, what, note=""):
+    exact = value / rules.DBU
+    dbu = int(round(exact))
+    if abs(exact - dbu) > 1e-6 or dbu % GRID:
+        joint = "" if what.endswith("=") else " "
+        raise ValueError(f"{what}{joint}{value:g} um{note} is off the {rules.GRID * 1000:g} nm grid")
+    return dbu
+
+
+def _check_mos(kind, w, l, fingers):
+    if kind not in KINDS:
+        raise ValueError(f"unknown device kind {kind!r}: expected one of {', '.join(KINDS)}")
+    if not isinstance(fingers, int) or fingers < 1:
+        raise ValueError(f"fingers={fingers!r}: needs a whole number of at least 1")
+    finger = w / fingers
+    if finger < rules.FET_WIDTH_MIN - 1e-9:
+        raise ValueError(
+            f"finger width {finger:g} um (w={w:g} um over {fingers} fingers) is under "
+            f"the {rules.FET_WIDTH_MIN:g} um minimum (difftap.2)"
+        )
+    if l < rules.PFET_LVT_LENGTH_MIN - 1e-9:
+        raise ValueError(f"gate length l={l:g} um is under the {rules.PFET_LVT_LENGTH_MIN:g} um minimum (poly.1b)")
+    split = f" (w={w:g} um over {fingers} fingers)"
+    return _grid_dbu(finger, "finger width", split), _grid_dbu(l, "gate length l=")
+
+
+def _tap(pen, polarity, middle, bottom, top, facing, implant_edge):
+    left = middle - BAND // 2
+    tap = pen.box(rules.TAP, left, bottom, left + BAND, top)
+    xs = [left + (BAND - LICON) // 2]
+    pen.cuts(rules.LICON, xs, _spread(bottom + TAP_LICON_END, top - TAP_LICON_END, LICON, LICON_SPACE), LICON)
+    pen.box(rules.LI, tap.left, tap.bottom, tap.right, tap.top)
+    xs = [left + (BAND - MCON) // 2]
+    pen.cuts(rules.MCON, xs, _spread(bottom + MET1_MCON_END, top - MET1_MCON_END, MCON, MCON_SPACE), MCON)
+    metal = pen.box(rules.MET1, tap.left, tap.bottom, tap.right, tap.top)
+
+    # the implant meets the device's opposite implant halfway across the gap
+    implant = rules.PSDM if polarity == "n" else rules.NSDM
+    if facing == "left":
+        pen.box(implant, implant_edge, bottom - IMPLANT_TAP, tap.right + IMPLANT_TAP, top + IMPLANT_TAP)
+    else:
+        pen.box(implant, tap.left - IMPLANT_TAP, bottom - IMPLANT_TAP, implant_edge, top + IMPLANT_TAP)
+    return tap, metal
+
+
+def mos(layout, kind, w, l, fingers=1, tap=True):
+    """One lvt mosfet of total width w um in `fingers` gate fingers of length l um.
+
+    Gates run vertically and source/drain columns alternate s, d, s, ... from
+    the left. Pins: "s" is a met1 bar along the bottom edge (first box) joined
+    to every source column; "d" lists the drain columns, which reach the top
+    edge and are joined in li1 above the diffusion; "g" lists the met1 pieces
+    along the top edge between the drain columns, joined by the poly bar and
+    its li1. With tap=True, "b" lists the tap strips, which run the full
+    height beside the device: one on the right, and one on the left as well
+    when the diffusion is too wide for a single tap to reach (LU.2, LU.3).
+
+    Every pin sits on the router's tracks: the cell's origin is a track
+    crossing, at the centre lines of the first source column and of the
+    source bar. The column pitch is L plus twice the contact-to-gate space
+    rounded up to whole tracks, the gate bar and the taps stand out to the
+    next track line, and each pin holds at least one via1 pad on a
+    crossing. A tap-less cell fails Magic's nwell.4 and LU checks on its
+    own; it is meant for a guard ring's inside.
+    """
+    finger, length = _check_mos(kind, w, l, fingers)
+    polarity = KINDS[kind]
+    cell = new_cell(layout, f"{kind}_w{w:g}_l{l:g}_f{fingers}" + ("" if tap else "_notap"))
+    pen = Pen(layout, cell)
+
+    # columns on tracks, gates between them
+    pitch = track_above(length + 2 * CONTACT_TO_GATE)
+    columns = [k * pitch for k in range(fingers + 1)]
+    sources = columns[0::2]
+    drains = columns[1::2]
+    # an odd 5 nm step left over goes to the right-hand contact space
+    space = (pitch - length) // 2 // GRID * GRID
+    gates = [(column + space, column + space + length) for column in columns[:-1]]
+    diff = pen.box(rules.DIFF, columns[0] - DIFF_END, 0, columns[-1] + DIFF_END, finger)
+
+    # source and drain contacts
+    licon_ys = _spread(DIFF_LICON_END, finger - DIFF_LICON_END, LICON, LICON_SPACE)
+    contact_low, contact_high = licon_ys[0], licon_ys[-1] + LICON
+    mcon_ys = _spread(contact_low, contact_high, MCON, MCON_SPACE)
+    li_low = min(0, contact_low - LI_END)
+    li_high = max(finger, contact_high + LI_END)
+    metal_low = mcon_ys[0] - MET1_MCON
+    metal_high = mcon_ys[-1] + MCON + MET1_MCON
+
+    # li1 levels above the diffusion: drain bar, then gate bar on the
+    # first track line that clears it, counted from the source bar
+    half = PIN_WIDTH // 2
+    source_middle = metal_low - MET1_SPACE - half
+    drain_bar = (li_high + LI_SPACE, li_high + LI_SPACE + LI_WIDTH)
+    gate_middle = source_middle + track_above(drain_bar[1] + LI_SPACE + LICON // 2 - source_middle)
+    gate_li = (gate_middle - LICON // 2, gate_middle + LICON // 2)
+    gate_metal = (gate_middle - half, gate_middle + half)
+    contact_gap = gate_li[0] - finger
+    needed = rules.POLY_LICON_DIFF_SPACE
+    if polarity == "p":
+        needed = max(needed, rules.POLY_LICON_PSDM_SPACE + rules.IMPLANT_ENCLOSE_DIFF)
+    assert contact_gap >= to_dbu(needed)
+
+    for column in columns:
+        pen.cuts(rules.LICON, [column - LICON // 2], licon_ys, LICON)
+        pen.cuts(rules.MCON, [column - MCON // 2], mcon_ys, MCON)
+        top = drain_bar[1] if column in drains and len(drains) > 1 else li_high
+        pen.box(rules.LI, column - LICON // 2, li_low, column + LICON // 2, top)
+    if len(drains) > 1:
+        pen.box(rules.LI, drains[0] - LICON // 2, drain_bar[0], drains[-1] + LICON // 2, drain_bar[1])
+
+    # gates, poly bar and gate contacts
+    poly_bar = (gate_li[0] - POLY_LICON, gate_li[1] + POLY_LICON)
+    for left, right in gates:
+        pen.box(rules.POLY, left, -POLY_END, right, poly_bar[1])
+    pen.box(rules.POLY, gates[0][0], poly_bar[0], gates[-1][1], poly_bar[1])
+    gate_xs = _spread(gates[0][0] + POLY_LICON_END, gates[-1][1] - POLY_LICON_END, LICON, LICON_SPACE)
+    pen.cuts(rules.LICON, gate_xs, [gate_li[0]], LICON)
+    npc = db.Box(gate_xs[0], gate_li[0], gate_xs[-1] + LICON, gate_li[1])
+    pen.rect(rules.NPC, npc.enlarged(NPC_LICON, NPC_LICON))
+    li_left, li_right = columns[0] - LICON // 2, columns[-1] + LICON // 2
+    pen.box(rules.LI, li_left, gate_li[0], li_right, gate_li[1])
+
+    # met1: source bar at the bottom, drain columns and gate pieces at the top
+    span = (columns[0] - half, columns[-1] + half)
+    source_bar = (source_middle - half, source_middle + half)
+    pins = {"g": [], "s": [], "d": []}
+    pins["s"].append(pen.box(rules.MET1, span[0], source_bar[0], span[1], source_bar[1]))
+    for column in sources:
+        pins["s"].append(pen.box(rules.MET1, column - half, source_bar[0], column + half, metal_high))
+    for column in drains:
+        pins["d"].append(pen.box(rules.MET1, column - half, metal_low, column + half, gate_metal[1]))
+
+    edges = [span[0]]
+    for column in drains:
+        edges += [column - half - MET1_SPACE, column + half + MET1_SPACE]
+    edges.append(span[1])
+    for left, right in zip(edges[0::2], edges[1::2]):
+        if right - left < PIN_WIDTH:
+            continue
+        pins["g"].append(pen.box(rules.MET1, left, gate_metal[0], right, gate_metal[1]))
+        xs = _spread(max(left + MET1_MCON, li_left), min(right - MET1_MCON, li_right), MCON, MCON_SPACE)
+        pen.cuts(rules.MCON, xs, [gate_li[0]], MCON)
+
+    # body taps on the first track lines outside difftap.3
+    implant_left, implant_right = diff.left - IMPLANT_DIFF, diff.right + IMPLANT_DIFF
+    taps = []
+    if tap:
+        pins["b"] = []
+        low, high = source_bar[0], gate_metal[1]
+        right_middle = track_above(diff.right + DIFFTAP_SPACE + BAND // 2)
+        implant_right = (diff.right + right_middle - BAND // 2) // 2 // GRID * GRID
+        box, metal = _tap(pen, polarity, right_middle, low, high, "left", implant_right)
+        taps.append(box)
+        pins["b"].append(metal)
+        # a micron of margin on magic's 15 um reach from the tap contacts
+        if right_middle - diff.left > to_dbu(rules.TAP_REACH - 1.0):
+            left_middle = track_below(diff.left - DIFFTAP_SPACE - BAND // 2)
+            implant_left = (diff.left + left_middle + BAND // 2) // 2 // GRID * GRID
+            box, metal = _tap(pen, polarity, left_middle, low, high, "right", implant_left)
+            taps.append(box)
+            pins["b"].append(metal)
+
+    # implant, lvtn and well
+    implant = rules.NSDM if polarity == "n" else rules.PSDM
+    pen.box(implant, implant_left, -IMPLANT_DIFF, implant_right, finger + IMPLANT_DIFF)
+    lvtn = diff.enlarged(LVTN_GATE, LVTN_GATE)
+    if polarity == "p":
+        well = diff.enlarged(NWELL_PDIFF, NWELL_PDIFF)
+        for box in taps:
+            well += box.enlarged(NWELL_NTAP, NWELL_NTAP)
+        pen.rect(rules.NWELL, well)
+        # lvtn follows the well so that their edges coincide (lvtn.10)
+        lvtn = well
+    pen.rect(rules.LVTN, lvtn)
+
+    return Device(cell, kind, _moved(cell, pins, db.Trans(0, -source_middle)))
+
+
+def ring(layout, kind, inner):
+    """One closed guard ring whose innermost edge (its implant) clears `inner`.
+
+    kind "ptap" is a p+ ring in the substrate; "ntap" an n+ ring whose n-well
+    covers the ring and all it encloses. The ring is drawn in the caller's
+    coordinates, so its cell is placed without a transformation. Each band's
+    centre line sits on the first track line outside `inner` that leaves
+    room for the tap implant; the implant reaches in to `inner` itself. Pin
+    "b" is the met1 loop as four boxes.
+    """
+    if kind not in RING_KINDS:
+        raise ValueError(f"unknown ring kind {kind!r}: expected one of {', '.join(RING_KINDS)}")
+    for value in (inner.left, inner.bottom, inner.right, inner.top):
+        if value % GRID:
+            raise ValueError(f"ring inner box {inner} is off the {rules.GRID * 1000:g} nm grid")
+    cell = new_cell(layout, f"{kind}_ring")
+    pen = Pen(layout, cell)
+
+    clearance = IMPLANT_TAP + BAND // 2
+    middle = db.Box(
+        track_below(inner.left - clearance), track_below(inner.bottom - clearance),
+        track_above(inner.right + clearance), track_above(inner.top + clearance),
+    )
+    tap_in = middle.enlarged(-BAND // 2, -BAND // 2)
+    tap_out = middle.enlarged(BAND // 2, BAND // 2)
+    pen.frame(rules.TAP, tap_in, tap_out)
+    pen.frame(rules.LI, tap_in, tap_out)
+    metal = pen.frame(rules.MET1, tap_in, tap_out)
+    implant = rules.PSDM if kind == "ptap" else rules.NSDM
+    pen.frame(implant, inner, tap_out.enlarged(IMPLANT_TAP, IMPLANT_TAP))
+    if kind == "ntap":
+        well = tap_out.enlarged(NWELL_NTAP, NWELL_NTAP)
+        pen.rect(rules.NWELL, well)
+
+    # cuts along the sides; the corners stay empty, which keeps every cut's
+    # along-band enclosure (licon.7) and its spacing to the next side's cuts
+    for layer, size, space in ((rules.LICON, LICON, LICON_SPACE), (rules.MCON, MCON, MCON_SPACE)):
+        offset = (BAND - size) // 2
+        xs = _spread(tap_in.left, tap_in.right, size, space)
+        pen.cuts(layer, xs, [tap_out.bottom + offset, tap_in.top + offset], size)
+        ys = _spread(tap_in.bottom + space, tap_in.top - space, size, space)
+        pen.cuts(layer, [tap_out.left + offset, tap_in.right + offset], ys, size)
+
+    return Device(cell, kind, {"b": metal})
+
+
+def resistor(layout, w, l):
+    """A res_xhigh_po_0p35 poly resistor with a body of l um between its heads.
+
+    The poly runs up the track line x = 0 from y = 0; pin "n" is the bottom
+    head's met1, "p" the top head's, each as wide as the poly and long
+    enough to hold a via1 pad on a track crossing. Each head is 2.16 um of
+    poly holding one 0.19 x 2.0 um licon, and the poly.res marker covers the
+    body and 0.08 um into each head, up to the licon's edge, as Magic's
+    sky130A tech reads a uhrpoly body.
+
+    Magic measures the body between the heads and reports it plus 0.16 um
+    (its device line says l=l+0.16), so the schematic must carry
+    l = body + 0.16: resistor(layout, 0.35, 10) extracts as
+    sky130_fd_pr__res_xhigh_po_0p35 with l=10.16 and is drawn for a
+    schematic l of 10.16. The 0.16 um is the marker's reach into the heads,
+    which the kit's model counts as resistor length.
+    """
+    if abs(w - rules.RES_WIDTH_0P35) > 1e-9:
+        only = rules.RES_WIDTH_0P35
+        raise ValueError(f"resistor width w={w:g} um: only {only:g} um (res_xhigh_po_0p35) is drawn")
+    if l <= 0:
+        raise ValueError(f"resistor body length l={l:g} um must be positive")
+    body = _grid_dbu(l, "resistor body length l=")
+    cell = new_cell(layout, f"res_xhigh_po_w{w:g}_l{l:g}")
+    pen = Pen(layout, cell)
+
+    half = to_dbu(w) // 2
+    slot_half = to_dbu(rules.RES_LICON_WIDTH) // 2
+    slot_length = to_dbu(rules.RES_LICON_LENGTH)
+    margin = half - slot_half
+    head = slot_length + 2 * margin
+    total = 2 * head + body
+
+    pen.box(rules.POLY, -half, 0, half, total)
+    pen.box(rules.POLY_RES, -half, head - margin, half, head + body + margin)
+    pins = {"p": [], "n": []}
+    for name, low in (("n", 0), ("p", head + body)):
+        pen.box(rules.LICON, -slot_half, low + margin, slot_half, low + margin + slot_length)
+        pen.box(rules.LI, -half, low, half, low + head)
+        ys = _spread(low + MET1_MCON_END, low + head - MET1_MCON_END, MCON, MCON_SPACE)
+        pen.cuts(rules.MCON, [-(MCON // 2)], ys, MCON)
+        pins[name].append(pen.box(rules.MET1, -half, low, half, low + head))
+
+    # implants and markers around the whole poly
+    for layer, value in ((rules.NPC, rules.NPC_ENCLOSE_RES), (rules.PSDM, rules.PSDM_ENCLOSE_RES)):
+        grow = to_dbu(value)
+        pen.box(layer, -half - grow, -grow, half + grow, total + grow)
+    grow = to_dbu(rules.URPM_ENCLOSE_RES)
+    side = max(2 * half + 2 * grow, to_dbu(rules.URPM_WIDTH))
+    left = -side // 2 // GRID * GRID
+    pen.box(rules.URPM, left, -grow, left + side, total + grow)
+
+    return Device(cell, "res_xhigh_po_0p35", pins)
