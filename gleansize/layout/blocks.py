@@ -4,18 +4,12 @@ from pathlib import Path
 import klayout.db as db
 
 from .. import circuit as circuits
-from . import devices, place, route
+from . import devices, place, route, rules
 
-DBU = 0.001
+# spaces between items, between rows and around the block, in dbu
 GAP = 3000
 CHANNEL = 8000
 MARGIN = 4000
-
-MET1 = (68, 20)
-MET2_LABEL = (69, 5)
-MET2_PIN = (69, 16)
-MET1_LABEL = (68, 5)
-MET1_PIN = (68, 16)
 
 # rows of the floorplan, bottom first; a name is a matched group or a device
 FLOORPLANS = {
@@ -105,7 +99,7 @@ def _place(top, items, rows):
 def _obstacles(layout, top, pins):
     """Every met1 shape of the placed devices, with the net of the pin that it overlaps, or none."""
     found = []
-    metal = layout.layer(*MET1)
+    metal = layout.layer(*rules.MET1)
     region = db.Region(top.begin_shapes_rec(metal)).merged()
     for polygon in region.each():
         shape = db.Region(polygon)
@@ -118,7 +112,7 @@ def _obstacles(layout, top, pins):
 
 
 def _label(layout, top, net, layer, box):
-    pin, label = (MET2_PIN, MET2_LABEL) if layer == "met2" else (MET1_PIN, MET1_LABEL)
+    pin, label = (rules.MET2_PIN, rules.MET2_LABEL) if layer == "met2" else (rules.MET1_PIN, rules.MET1_LABEL)
     top.shapes(layout.layer(*pin)).insert(box)
     top.shapes(layout.layer(*label)).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
 
@@ -127,7 +121,7 @@ def draw(described):
     cell = described["cell"]
     plan = FLOORPLANS[cell]
     layout = db.Layout()
-    layout.dbu = DBU
+    layout.dbu = rules.DBU
     top = layout.create_cell(cell)
 
     items = _items(layout, described)
