@@ -61,8 +61,8 @@ def test_netlist_port_order(sized):
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda c: c["devices"][0].update(w=0.8, fingers=2), "finger width 0.4 um is under 0.42 um"),
-    (lambda c: c["devices"][0].update(l=0.3), "L 0.3 um is under 0.35 um"),
+    (lambda c: c["devices"][0].update(w=0.83, fingers=2), "finger width 0.415 um is under 0.42 um"),
+    (lambda c: c["devices"][0].update(l=0.345), "L 0.345 um is under 0.35 um"),
     (lambda c: c["devices"][0].update(type="nokit_fet"), "unknown type 'nokit_fet'"),
     (lambda c: c["devices"][1].update(fingers=15, w=75.0), "MN2 has 15 fingers but 16 places"),
 ])

@@ -1,34 +1,19 @@
-import os
-import shutil
-import subprocess
-import xml.etree.ElementTree as ElementTree
-
 import klayout.db as db
 import pytest
 
 from gleansize.layout import devices, rules
 
+from layout_support import extract, new_layout, place_apart, region, run_deck
+
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
-DECK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/drc/sky130A_mr.drc")
 STUB = 320
 PAD = 320
 SPACE = 140
 
 
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = rules.DBU
-    return layout
-
-
 def to_dbu(value):
     return int(round(value / rules.DBU))
-
-
-def region(cell, layer):
-    layout = cell.layout()
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
 
 def boxes_region(boxes):
@@ -39,26 +24,8 @@ def boxes_region(boxes):
 
 
 def net_probe(cell):
-    layout = cell.layout()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {spec: l2n.make_layer(layout.layer(*spec), str(spec)) for spec in
-              (rules.DIFF, rules.TAP, rules.POLY, rules.LICON, rules.LI, rules.MCON, rules.MET1)}
-    source_drain = layers[rules.DIFF] - layers[rules.POLY]
-    l2n.register(source_drain, "sd")
-    chain = (
-        (source_drain, layers[rules.LICON]),
-        (layers[rules.TAP], layers[rules.LICON]),
-        (layers[rules.POLY], layers[rules.LICON]),
-        (layers[rules.LICON], layers[rules.LI]),
-        (layers[rules.LI], layers[rules.MCON]),
-        (layers[rules.MCON], layers[rules.MET1]),
-    )
-    for lower, upper in chain:
-        l2n.connect(lower)
-        l2n.connect(upper)
-        l2n.connect(lower, upper)
-    l2n.extract_netlist()
-    return lambda box: l2n.probe_net(layers[rules.MET1], box.center()).cluster_id
+    layers, l2n = extract(cell)
+    return lambda box: l2n.probe_net(layers["met1"], box.center()).cluster_id
 
 
 def landing(device, name):
@@ -266,27 +233,6 @@ def test_shapes_sit_on_the_grid():
         devices.ring(layout, "ntap", db.Box(0, 0, 3005, 1995)).cell,
     ]
     assert all(on_grid(cell) for cell in cells)
-
-
-def run_deck(layout, top, folder):
-    assert shutil.which("klayout"), "klayout is not on the path"
-    assert os.path.exists(DECK), f"no kit deck at {DECK}"
-    gds = str(folder / "cell.gds")
-    report = str(folder / "cell.lyrdb")
-    layout.write(gds)
-    command = ["klayout", "-b", "-r", DECK, "-rd", f"input={gds}", "-rd", f"report={report}",
-               "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"top_cell={top.name}"]
-    subprocess.run(command, check=True, capture_output=True, timeout=300)
-    items = ElementTree.parse(report).getroot().find("items")
-    return [item.find("category").text for item in items]
-
-
-def place_apart(layout, top, cells):
-    x = 0
-    for cell in cells:
-        box = cell.bbox()
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
-        x += box.width() + 3000
 
 
 def test_kit_deck_finds_nothing(tmp_path):

@@ -1,29 +1,14 @@
-import os
-import shutil
-import subprocess
-import xml.etree.ElementTree as ElementTree
-
 import klayout.db as db
 import pytest
 
 from gleansize.layout import devices, place, rules
 
+from layout_support import extract, new_layout, place_apart, region, run_deck
+
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
-DECK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/drc/sky130A_mr.drc")
 PAD = 320
 SPACE = 140
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = rules.DBU
-    return layout
-
-
-def region(cell, layer):
-    layout = cell.layout()
-    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
 
 
 def unit_boxes(row):
@@ -45,29 +30,6 @@ def pad_spot(pin, others):
 
 def centroid(points):
     return (sum(point.x for point in points) / len(points), sum(point.y for point in points) / len(points))
-
-
-def net_probe(cell):
-    layout = cell.layout()
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {spec: l2n.make_layer(layout.layer(*spec), str(spec)) for spec in
-              (rules.DIFF, rules.TAP, rules.POLY, rules.LICON, rules.LI, rules.MCON, rules.MET1)}
-    source_drain = layers[rules.DIFF] - layers[rules.POLY]
-    l2n.register(source_drain, "sd")
-    chain = (
-        (source_drain, layers[rules.LICON]),
-        (layers[rules.TAP], layers[rules.LICON]),
-        (layers[rules.POLY], layers[rules.LICON]),
-        (layers[rules.LICON], layers[rules.LI]),
-        (layers[rules.LI], layers[rules.MCON]),
-        (layers[rules.MCON], layers[rules.MET1]),
-    )
-    for lower, upper in chain:
-        l2n.connect(lower)
-        l2n.connect(upper)
-        l2n.connect(lower, upper)
-    l2n.extract_netlist()
-    return {"met1": layers[rules.MET1], "sd": source_drain, "poly": layers[rules.POLY]}, l2n
 
 
 def test_row_places_six_units_at_one_pitch():
@@ -109,7 +71,7 @@ def test_row_centroids_of_a_and_b_coincide(order):
 def test_dummies_sit_on_the_rail_and_units_do_not(kind, rail):
     layout = new_layout()
     row = place.row(layout, kind, 2, 0.5, 2, "DABBAD", rail)
-    layers, l2n = net_probe(row.cell)
+    layers, l2n = extract(row.cell)
     ring = {l2n.probe_net(layers["met1"], box.center()).cluster_id for box in row.ring}
     assert len(ring) == 1
     for (letter, pins), box in zip(row.units, unit_boxes(row)):
@@ -182,20 +144,9 @@ def test_row_refuses_a_bad_order():
 
 
 def test_kit_deck_finds_nothing_in_rows(tmp_path):
-    assert shutil.which("klayout"), "klayout is not on the path"
-    assert os.path.exists(DECK), f"no kit deck at {DECK}"
     layout = new_layout()
     top = layout.create_cell("rowtest")
-    x = 0
-    for kind, fingers, order in ((NFET, 1, "DABBAD"), (PFET, 2, "DABBAD"), (NFET, 2, "DBBABBD")):
-        cell = place.row(layout, kind, 1.2, 0.5, fingers, order, "VSS").cell
-        box = cell.bbox()
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
-        x += box.width() + 3000
-    gds, report = str(tmp_path / "rows.gds"), str(tmp_path / "rows.lyrdb")
-    layout.write(gds)
-    command = ["klayout", "-b", "-r", DECK, "-rd", f"input={gds}", "-rd", f"report={report}",
-               "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true"]
-    subprocess.run(command, check=True, capture_output=True, timeout=300)
-    items = ElementTree.parse(report).getroot().find("items")
-    assert [item.find("category").text for item in items] == []
+    cells = [place.row(layout, kind, 1.2, 0.5, fingers, order, "VSS").cell
+             for kind, fingers, order in ((NFET, 1, "DABBAD"), (PFET, 2, "DABBAD"), (NFET, 2, "DBBABBD"))]
+    place_apart(layout, top, cells)
+    assert run_deck(layout, top, tmp_path) == []

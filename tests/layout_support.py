@@ -1,0 +1,67 @@
+import os
+import shutil
+import subprocess
+import xml.etree.ElementTree as ElementTree
+
+import klayout.db as db
+
+from gleansize.layout import rules
+
+DECK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/drc/sky130A_mr.drc")
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = rules.DBU
+    return layout
+
+
+def region(cell, layer):
+    layout = cell.layout()
+    return db.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+
+
+def extract(cell):
+    """Nets of a cell from diffusion up to met1, as KLayout's netlist extractor joins them."""
+    layout = cell.layout()
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {spec: l2n.make_layer(layout.layer(*spec), str(spec)) for spec in
+              (rules.DIFF, rules.TAP, rules.POLY, rules.LICON, rules.LI, rules.MCON, rules.MET1)}
+    source_drain = layers[rules.DIFF] - layers[rules.POLY]
+    l2n.register(source_drain, "sd")
+    chain = (
+        (source_drain, layers[rules.LICON]),
+        (layers[rules.TAP], layers[rules.LICON]),
+        (layers[rules.POLY], layers[rules.LICON]),
+        (layers[rules.LICON], layers[rules.LI]),
+        (layers[rules.LI], layers[rules.MCON]),
+        (layers[rules.MCON], layers[rules.MET1]),
+    )
+    for lower, upper in chain:
+        l2n.connect(lower)
+        l2n.connect(upper)
+        l2n.connect(lower, upper)
+    l2n.extract_netlist()
+    return {"met1": layers[rules.MET1], "sd": source_drain, "poly": layers[rules.POLY]}, l2n
+
+
+def place_apart(layout, top, cells):
+    x = 0
+    for cell in cells:
+        box = cell.bbox()
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
+        x += box.width() + 3000
+
+
+def run_deck(layout, top, folder):
+    """The categories that the kit's KLayout deck reports on a cell."""
+    assert shutil.which("klayout"), "klayout is not on the path"
+    assert os.path.exists(DECK), f"no kit deck at {DECK}"
+    gds = str(folder / "cell.gds")
+    report = str(folder / "cell.lyrdb")
+    layout.write(gds)
+    command = ["klayout", "-b", "-r", DECK, "-rd", f"input={gds}", "-rd", f"report={report}",
+               "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"top_cell={top.name}"]
+    subprocess.run(command, check=True, capture_output=True, timeout=300)
+    items = ElementTree.parse(report).getroot().find("items")
+    return [item.find("category").text for item in items]

@@ -1,0 +1,50 @@
+import klayout.db as db
+import pytest
+
+from gleansize import circuit, spec
+from gleansize.layout import blocks, rules
+from gleansize.sizing import beta_bias
+
+
+def _cell_with_metal(*boxes):
+    layout = db.Layout()
+    layout.dbu = rules.DBU
+    top = layout.create_cell("top")
+    for box in boxes:
+        top.shapes(layout.layer(*rules.MET1)).insert(box)
+    return layout, top
+
+
+def test_metal_takes_the_net_of_its_pin():
+    layout, top = _cell_with_metal(db.Box(0, 0, 1000, 320), db.Box(0, 1000, 1000, 1320))
+    found = blocks._obstacles(layout, top, [("ng", db.Box(0, 0, 320, 320))])
+    assert sorted(found, key=lambda pair: pair[1].bottom) == [("ng", db.Box(0, 0, 1000, 320)),
+                                                              (None, db.Box(0, 1000, 1000, 1320))]
+
+
+@pytest.mark.parametrize("first, second", [("ng", "pg"), ("pg", "ng")])
+def test_metal_that_joins_two_nets_is_refused(first, second):
+    layout, top = _cell_with_metal(db.Box(0, 0, 1000, 320))
+    pins = [(first, db.Box(0, 0, 320, 320)), (second, db.Box(680, 0, 1000, 320))]
+    with pytest.raises(ValueError, match="joins nets ng, pg"):
+        blocks._obstacles(layout, top, pins)
+
+
+def test_beta_bias_ports_are_labelled_on_met2_at_the_edge():
+    described = circuit.check(beta_bias.size(spec.load("specs/beta_bias.toml")))
+    layout = blocks.draw(described)
+    top = layout.top_cell()
+    labels = {shape.text.string: shape.text for shape in top.shapes(layout.layer(*rules.MET2_LABEL)).each()}
+    assert sorted(labels) == sorted(described["ports"])
+    outline = top.bbox()
+    pins = [shape.box for shape in top.shapes(layout.layer(*rules.MET2_PIN)).each()]
+    assert len(pins) == len(described["ports"])
+    assert all(box.top == outline.top or box.bottom == outline.bottom for box in pins)
+
+
+def test_floorplan_that_leaves_out_a_device_is_refused(monkeypatch):
+    described = circuit.check(beta_bias.size(spec.load("specs/beta_bias.toml")))
+    plan = {"rows": [["pair", "R1"]], "ports": {}}
+    monkeypatch.setitem(blocks.FLOORPLANS, "beta_bias", plan)
+    with pytest.raises(ValueError, match="floorplan leaves out MNINV"):
+        blocks.draw(described)
