@@ -360,8 +360,7 @@ def resistor(layout, w, l):
     (its device line says l=l+0.16), so the schematic must carry
     l = body + 0.16: resistor(layout, 0.35, 10) extracts as
     sky130_fd_pr__res_xhigh_po_0p35 with l=10.16 and is drawn for a
-    schematic l of 10.16. The 0.16 um is the marker's reach into the heads,
-    which the kit's model counts as resistor length.
+    schematic l of 10.16.
     """
     if abs(w - rules.RES_WIDTH_0P35) > 1e-9:
         only = rules.RES_WIDTH_0P35
