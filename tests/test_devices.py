@@ -177,9 +177,12 @@ def test_ring_is_one_closed_loop(kind):
         assert (db.Region(outline) - region(ring.cell, rules.NWELL)).is_empty()
 
 
-@pytest.mark.parametrize("tap", [True, False])
-@pytest.mark.parametrize("fingers", [1, 2])
-@pytest.mark.parametrize("l", [0.5, 1, 2, 20])
+# two 20 um fingers with side taps are refused for tap reach, so that size goes tap-less only
+SIZES = [(l, fingers, tap) for l in (0.5, 1, 2, 20) for fingers in (1, 2) for tap in (True, False)
+         if not (l == 20 and fingers == 2 and tap)]
+
+
+@pytest.mark.parametrize("l, fingers, tap", SIZES)
 @pytest.mark.parametrize("kind", [NFET, PFET])
 def test_every_pin_holds_a_pad_on_a_track_crossing(kind, l, fingers, tap):
     layout = new_layout()
@@ -245,3 +248,18 @@ def test_kit_deck_finds_nothing(tmp_path):
     cells.append(devices.ring(layout, "ptap", db.Box(0, 0, 2000, 1500)).cell)
     place_apart(layout, top, cells)
     assert run_deck(layout, top, tmp_path) == []
+
+
+def test_diffusion_out_of_tap_reach_is_refused():
+    with pytest.raises(ValueError, match="more than the 14 um that LU.2 allows"):
+        devices.mos(new_layout(), PFET, 10, 20, 2)
+
+
+def test_diffusion_just_within_tap_reach_is_accepted():
+    devices.mos(new_layout(), PFET, 2, 12, 2)
+    devices.mos(new_layout(), PFET, 0.42, 20, 1)
+
+
+def test_diffusion_just_past_tap_reach_is_refused():
+    with pytest.raises(ValueError, match="14.4 um from its side taps"):
+        devices.mos(new_layout(), PFET, 2, 13, 2)

@@ -177,6 +177,7 @@ def mos(layout, kind, w, l, fingers=1, tap=True):
     its li1. With tap=True, "b" lists the tap strips, which run the full
     height beside the device: one on the right, and one on the left as well
     when the diffusion is too wide for a single tap to reach (LU.2, LU.3).
+    A diffusion whose middle two side taps can't reach is refused.
 
     Every pin sits on the router's tracks: the cell's origin is a track
     crossing, at the centre lines of the first source column and of the
@@ -283,6 +284,12 @@ def mos(layout, kind, w, l, fingers=1, tap=True):
             box, metal = _tap(pen, polarity, left_middle, low, high, "right", implant_left)
             taps.append(box)
             pins["b"].append(metal)
+            farthest = ((diff.left + diff.right) // 2 - left_middle) * rules.DBU
+            allowed = rules.TAP_REACH - 1.0
+            if farthest > allowed:
+                raise ValueError(f"{kind} w={w:g} l={l:g} over {fingers} fingers: the diffusion's middle lies "
+                                 f"{farthest:g} um from its side taps, more than the {allowed:g} um that LU.2 allows "
+                                 "with a micron of margin; draw it in a guard ring")
 
     # implant, lvtn and well
     implant = rules.NSDM if polarity == "n" else rules.PSDM
