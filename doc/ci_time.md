@@ -4,7 +4,7 @@
 
 | Commit | Content | Wall time on 2 cores | Largest steps |
 |---|---|---|---|
-| 6f745b5 | the same, and mos refusing a diffusion out of its taps' reach | 8 min 34 s | bias spec check, bias faults, tests 16 s |
+| 6f745b5 | as 19ab8d2, with mos refusing a diffusion out of its taps' reach | 8 min 34 s | bias spec check 392 s, bias faults 69 s, tests 16 s |
 | 19ab8d2 | beta_bias with the op bench and the startup_dead fault; rr_opamp configuration without a schematic | 8 min 28 s | bias spec check 396 s (7 corners and 40 samples), bias faults 68 s, tests 13 s |
 
 The run was `HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run` in a clone beside a copy of the shared folder.
