@@ -5,8 +5,10 @@ import xml.etree.ElementTree as ElementTree
 
 import klayout.db as db
 
-from gleansize.layout import rules
+from gleansize.layout import devices, rules
 
+PAD = 320
+SPACE = 140
 DECK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/drc/sky130A_mr.drc")
 
 
@@ -43,6 +45,19 @@ def extract(cell):
         l2n.connect(lower, upper)
     l2n.extract_netlist()
     return {"met1": layers[rules.MET1], "sd": source_drain, "poly": layers[rules.POLY]}, l2n
+
+
+def pad_spot(pin, others):
+    """A via1 pad on a track crossing inside the pin and clear of other nets' met1, or None."""
+    half = PAD // 2
+    first_x = -(-(pin.left + half) // devices.TRACK) * devices.TRACK
+    first_y = -(-(pin.bottom + half) // devices.TRACK) * devices.TRACK
+    for x in range(first_x, pin.right - half + 1, devices.TRACK):
+        for y in range(first_y, pin.top - half + 1, devices.TRACK):
+            pad = db.Box(x - half, y - half, x + half, y + half)
+            if (others & db.Region(pad.enlarged(SPACE - 1, SPACE - 1))).is_empty():
+                return pad
+    return None
 
 
 def place_apart(layout, top, cells):

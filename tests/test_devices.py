@@ -3,7 +3,7 @@ import pytest
 
 from gleansize.layout import devices, rules
 
-from layout_support import extract, new_layout, place_apart, region, run_deck
+from layout_support import extract, new_layout, pad_spot, place_apart, region, run_deck
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -41,18 +41,6 @@ def landing(device, name):
             for stub in (up, down):
                 if (others & db.Region(stub.enlarged(SPACE - 1, SPACE - 1))).is_empty():
                     return stub
-    return None
-
-
-def pad_spot(pin, others):
-    half = PAD // 2
-    first_x = -(-(pin.left + half) // devices.TRACK) * devices.TRACK
-    first_y = -(-(pin.bottom + half) // devices.TRACK) * devices.TRACK
-    for x in range(first_x, pin.right - half + 1, devices.TRACK):
-        for y in range(first_y, pin.top - half + 1, devices.TRACK):
-            pad = db.Box(x - half, y - half, x + half, y + half)
-            if (others & db.Region(pad.enlarged(SPACE - 1, SPACE - 1))).is_empty():
-                return pad
     return None
 
 

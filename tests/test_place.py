@@ -3,7 +3,7 @@ import pytest
 
 from gleansize.layout import devices, place, rules
 
-from layout_support import extract, new_layout, place_apart, region, run_deck
+from layout_support import extract, new_layout, pad_spot, place_apart, region, run_deck
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -14,18 +14,6 @@ SPACE = 140
 def unit_boxes(row):
     diffs = [polygon.bbox() for polygon in region(row.cell, rules.DIFF).merged().each()]
     return sorted(diffs, key=lambda box: box.left)
-
-
-def pad_spot(pin, others):
-    half = PAD // 2
-    first_x = -(-(pin.left + half) // devices.TRACK) * devices.TRACK
-    first_y = -(-(pin.bottom + half) // devices.TRACK) * devices.TRACK
-    for x in range(first_x, pin.right - half + 1, devices.TRACK):
-        for y in range(first_y, pin.top - half + 1, devices.TRACK):
-            pad = db.Box(x - half, y - half, x + half, y + half)
-            if (others & db.Region(pad.enlarged(SPACE - 1, SPACE - 1))).is_empty():
-                return pad
-    return None
 
 
 def centroid(points):
