@@ -7,8 +7,6 @@ from layout_support import extract, new_layout, pad_spot, place_apart, region, r
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
-PAD = 320
-SPACE = 140
 
 
 def unit_boxes(row):
