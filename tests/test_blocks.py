@@ -5,10 +5,11 @@ from gleansize import circuit, spec
 from gleansize.layout import blocks, rules
 from gleansize.sizing import beta_bias
 
+from layout_support import new_layout
+
 
 def _cell_with_metal(*boxes):
-    layout = db.Layout()
-    layout.dbu = rules.DBU
+    layout = new_layout()
     top = layout.create_cell("top")
     for box in boxes:
         top.shapes(layout.layer(*rules.MET1)).insert(box)

@@ -30,17 +30,19 @@ class Item:
     pins: list = field(default_factory=list)
 
 
+def _on_nets(pins, nets):
+    return [(nets[terminal], box) for terminal, boxes in pins.items() for box in boxes]
+
+
 def _device_item(layout, device):
     drawn = devices.mos(layout, device["type"], device["w"], device["l"], device["fingers"], tap=True)
-    nets = device["nets"]
-    return Item(drawn.cell, [(nets[terminal], box) for terminal, boxes in drawn.pins.items() for box in boxes])
+    return Item(drawn.cell, _on_nets(drawn.pins, device["nets"]))
 
 
 def _resistor_item(layout, resistor):
     # magic reports the body plus both head overlaps as l, so the body is drawn that much shorter
     drawn = devices.resistor(layout, resistor["w"], round(resistor["l"] - devices.RES_EXTRACTED_EXTRA, 3))
-    nets = resistor["nets"]
-    return Item(drawn.cell, [(nets[terminal], box) for terminal, boxes in drawn.pins.items() for box in boxes])
+    return Item(drawn.cell, _on_nets(drawn.pins, resistor["nets"]))
 
 
 def _group_item(layout, group, by_name):
@@ -48,10 +50,8 @@ def _group_item(layout, group, by_name):
     drawn = place.row(layout, group["type"], group["w"], group["l"], 1, group["order"], group["rail"])
     pins = [(group["rail"], box) for box in drawn.ring]
     for letter, unit in drawn.units:
-        if letter == "D":
-            continue
-        nets = letters[letter]["nets"]
-        pins += [(nets[terminal], box) for terminal, boxes in unit.items() for box in boxes]
+        if letter != place.DUMMY:
+            pins += _on_nets(unit, letters[letter]["nets"])
     return Item(drawn.cell, pins)
 
 
@@ -67,10 +67,6 @@ def _items(layout, described):
     return items
 
 
-def _up(value):
-    return -(-value // devices.TRACK) * devices.TRACK
-
-
 def _place(top, items, rows):
     """Rows of items, left-aligned, with a routing channel between rows. Returns each item's placement.
 
@@ -84,7 +80,7 @@ def _place(top, items, rows):
         bottom = min(items[name].cell.bbox().bottom for name in names)
         for name in names:
             box = items[name].cell.bbox()
-            shift = db.Trans(_up(x - box.left), _up(y - bottom))
+            shift = db.Trans(devices.track_above(x - box.left), devices.track_above(y - bottom))
             top.insert(db.CellInstArray(items[name].cell.cell_index(), shift))
             placed[name] = shift
             x = box.right + shift.disp.x + GAP
@@ -131,7 +127,8 @@ def draw(described):
     # the router's tracks lie half a pitch inside its area
     outline = top.bbox().enlarged(MARGIN, MARGIN)
     half = devices.TRACK // 2
-    left, bottom = _up(outline.left - half) - devices.TRACK - half, _up(outline.bottom - half) - devices.TRACK - half
+    left = devices.track_above(outline.left - half) - devices.TRACK - half
+    bottom = devices.track_above(outline.bottom - half) - devices.TRACK - half
     area = db.Box(left, bottom, outline.right, outline.top)
     router = route.Router(area, pitch=devices.TRACK)
     for net, box in _obstacles(layout, top, pins):
