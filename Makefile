@@ -3,13 +3,15 @@ VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
 BLOCKS := beta_bias
+# the device test cell is built and judged like a block, but is no view
+CELLS := $(BLOCKS) devtest
 SOURCES := $(shell find gleansize -name '*.py' -o -name '*.j2')
 
-.PHONY: all build netlists layouts signoff test views-commit clean
+.PHONY: all build sizings netlists layouts signoff test views-commit clean
 
 all: build signoff
 
-build: netlists layouts
+build: sizings netlists layouts
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -25,9 +27,12 @@ build/netlists/%.spice: build/sizing/%.json
 build/gds/%.gds: build/sizing/%.json
 	$(PY) -m gleansize layout $*
 
-netlists: $(BLOCKS:%=build/netlists/%.spice)
+# listed as targets, so make keeps them instead of deleting them as intermediates
+sizings: $(CELLS:%=build/sizing/%.json)
 
-layouts: $(BLOCKS:%=build/gds/%.gds)
+netlists: $(CELLS:%=build/netlists/%.spice)
+
+layouts: $(CELLS:%=build/gds/%.gds)
 
 # both configurations run whole even when the first fails
 signoff: build
@@ -36,11 +41,10 @@ signoff: build
 	signoff run signoff/opamp.toml || status=1; \
 	exit $$status
 
-# pytest exits 5 when it collects nothing
 test: $(STAMP)
-	$(PY) -m pytest tests -q; status=$$?; [ $$status -eq 0 ] || [ $$status -eq 5 ]
+	$(PY) -m pytest tests -q
 
-views-commit: netlists
+views-commit: $(BLOCKS:%=build/netlists/%.spice)
 	mkdir -p views
 	cp $(BLOCKS:%=build/netlists/%.spice) views/
 

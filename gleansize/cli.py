@@ -2,9 +2,9 @@ import argparse
 import sys
 
 from . import circuit, netlist, spec
-from .sizing import beta_bias
+from .sizing import beta_bias, devtest
 
-SIZERS = {"beta_bias": beta_bias.size}
+SIZERS = {"beta_bias": beta_bias.size, "devtest": devtest.size}
 
 
 def size(arguments):

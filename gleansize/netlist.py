@@ -7,10 +7,15 @@ from . import circuit as circuits
 TEMPLATES = Path(__file__).parent / "templates"
 
 
+# a cell of kit devices only, without a template of its own
+FLAT = "flat.spice.j2"
+
+
 def render(circuit):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
-    return environment.get_template(f"{circuit['cell']}.spice.j2").render(**circuit)
+    own = f"{circuit['cell']}.spice.j2"
+    return environment.get_template(own if (TEMPLATES / own).exists() else FLAT).render(**circuit)
 
 
 def write(cell, root="."):

@@ -8,6 +8,7 @@ class SpecError(Exception):
 
 KEYS = {
     "beta_bias": {"cell": str, "iref_ua": float, "temperature_c": float, "k_ratio": int, "slope_factor": float},
+    "devtest": {"cell": str},
 }
 
 

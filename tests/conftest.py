@@ -1,4 +1,17 @@
+import shutil
 import sys
 from pathlib import Path
 
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
 sys.path.insert(0, str(Path(__file__).parent))
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A copy of the project without its build, venv or history."""
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".venv", ".git", "__pycache__", ".pytest_cache"))
+    return copy

@@ -1,15 +1,9 @@
-import os
-import shutil
-import subprocess
-import xml.etree.ElementTree as ElementTree
-
 import klayout.db as db
 
 from gleansize.layout import devices, rules
 
 PAD = 320
 SPACE = 140
-DECK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/drc/sky130A_mr.drc")
 
 
 def new_layout():
@@ -58,25 +52,3 @@ def pad_spot(pin, others):
             if (others & db.Region(pad.enlarged(SPACE - 1, SPACE - 1))).is_empty():
                 return pad
     return None
-
-
-def place_apart(layout, top, cells):
-    x = 0
-    for cell in cells:
-        box = cell.bbox()
-        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
-        x += box.width() + 3000
-
-
-def run_deck(layout, top, folder):
-    """The categories that the kit's KLayout deck reports on a cell."""
-    assert shutil.which("klayout"), "klayout is not on the path"
-    assert os.path.exists(DECK), f"no kit deck at {DECK}"
-    gds = str(folder / "cell.gds")
-    report = str(folder / "cell.lyrdb")
-    layout.write(gds)
-    command = ["klayout", "-b", "-r", DECK, "-rd", f"input={gds}", "-rd", f"report={report}",
-               "-rd", "feol=true", "-rd", "beol=true", "-rd", "offgrid=true", "-rd", f"top_cell={top.name}"]
-    subprocess.run(command, check=True, capture_output=True, timeout=300)
-    items = ElementTree.parse(report).getroot().find("items")
-    return [item.find("category").text for item in items]

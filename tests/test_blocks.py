@@ -3,7 +3,7 @@ import pytest
 
 from gleansize import circuit, spec
 from gleansize.layout import blocks, rules
-from gleansize.sizing import beta_bias
+from gleansize.sizing import beta_bias, devtest
 
 from layout_support import new_layout
 
@@ -31,8 +31,9 @@ def test_metal_that_joins_two_nets_is_refused(first, second):
         blocks._obstacles(layout, top, pins)
 
 
-def test_beta_bias_ports_are_labelled_on_met2_at_the_edge():
-    described = circuit.check(beta_bias.size(spec.load("specs/beta_bias.toml")))
+@pytest.mark.parametrize("cell, sizer", [("beta_bias", beta_bias.size), ("devtest", devtest.size)])
+def test_ports_are_labelled_on_met2_at_the_edge(cell, sizer):
+    described = circuit.check(sizer(spec.load(f"specs/{cell}.toml")))
     layout = blocks.draw(described)
     top = layout.top_cell()
     labels = {shape.text.string: shape.text for shape in top.shapes(layout.layer(*rules.MET2_LABEL)).each()}

@@ -3,7 +3,7 @@ import pytest
 
 from gleansize.layout import devices, rules
 
-from layout_support import extract, new_layout, pad_spot, place_apart, region, run_deck
+from layout_support import extract, new_layout, pad_spot, region
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -224,18 +224,6 @@ def test_shapes_sit_on_the_grid():
         devices.ring(layout, "ntap", db.Box(0, 0, 3005, 1995)).cell,
     ]
     assert all(on_grid(cell) for cell in cells)
-
-
-def test_kit_deck_finds_nothing(tmp_path):
-    layout = new_layout()
-    top = layout.create_cell("devtest")
-    cells = [devices.mos(layout, kind, w, l, fingers).cell
-             for kind in (NFET, PFET)
-             for w, l, fingers in ((0.42, 0.35, 1), (1.2, 0.5, 2), (2.7, 1.0, 3), (0.42, 16, 1))]
-    cells.append(devices.resistor(layout, 0.35, 2.5).cell)
-    cells.append(devices.ring(layout, "ptap", db.Box(0, 0, 2000, 1500)).cell)
-    place_apart(layout, top, cells)
-    assert run_deck(layout, top, tmp_path) == []
 
 
 def test_diffusion_out_of_tap_reach_is_refused():

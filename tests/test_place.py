@@ -3,7 +3,7 @@ import pytest
 
 from gleansize.layout import devices, place, rules
 
-from layout_support import extract, new_layout, pad_spot, place_apart, region, run_deck
+from layout_support import extract, new_layout, pad_spot, region
 
 NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
@@ -127,12 +127,3 @@ def test_row_refuses_a_bad_order():
         place.row(layout, NFET, 2, 0.5, 1, "da-b", "VSS")
     with pytest.raises(ValueError, match="DDD"):
         place.row(layout, NFET, 2, 0.5, 1, "DDD", "VSS")
-
-
-def test_kit_deck_finds_nothing_in_rows(tmp_path):
-    layout = new_layout()
-    top = layout.create_cell("rowtest")
-    cells = [place.row(layout, kind, 1.2, 0.5, fingers, order, "VSS").cell
-             for kind, fingers, order in ((NFET, 1, "DABBAD"), (PFET, 2, "DABBAD"), (NFET, 2, "DBBABBD"))]
-    place_apart(layout, top, cells)
-    assert run_deck(layout, top, tmp_path) == []

@@ -21,6 +21,14 @@ FLOORPLANS = {
         ],
         "ports": {"VDD": "top", "PD": "top", "ISRC": "top", "VSS": "bottom", "ISNK": "bottom"},
     },
+    "devtest": {
+        "rows": [
+            ["rown1", "rowp1", "R1", "R2"],
+            [f"MN{number}" for number in range(1, 9)],
+            [f"MP{number}" for number in range(1, 9)],
+        ],
+        "ports": {"VDD": "top", "VSS": "bottom"},
+    },
 }
 
 

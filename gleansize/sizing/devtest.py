@@ -1,0 +1,57 @@
+from .. import grid
+
+PORTS = ["VDD", "VSS"]
+KINDS = {"N": "nfet_01v8_lvt", "P": "pfet_01v8_lvt"}
+
+# w, l and fingers of the lone devices, drawn once of each type
+MOS = [
+    (0.42, 0.35, 1),
+    (1.2, 0.5, 2),
+    (2.7, 1.0, 3),
+    (0.84, 1.005, 2),
+    (2.5, 0.35, 5),
+    (10.0, 2.0, 2),
+    (0.42, 20.0, 1),
+    # the widest spread that the side taps still reach (LU.2)
+    (2.0, 12.0, 2),
+]
+
+# unit w and l and order of the matched rows, one of each type
+ROWS = [(1.2, 0.5, "DABBAD")]
+
+# extracted lengths of res_xhigh_po_0p35
+RESISTORS = [2.66, 10.16]
+
+
+def _bulk(kind):
+    return "VSS" if kind == "N" else "VDD"
+
+
+def _own_nets(name):
+    return {terminal: f"{name.lower()}_{terminal}" for terminal in ("d", "g", "s")}
+
+
+def size(spec):
+    """Every primitive variant on nets of its own, for sign-off's DRC and LVS."""
+    devices = []
+    groups = []
+    for letter, kind in KINDS.items():
+        for number, (w, l, fingers) in enumerate(MOS, 1):
+            name = f"M{letter}{number}"
+            devices.append({"name": name, "type": kind, "w": w, "l": l, "fingers": fingers,
+                            "nets": {**_own_nets(name), "b": _bulk(letter)}})
+        for number, (w, l, order) in enumerate(ROWS, 1):
+            group = f"row{letter.lower()}{number}"
+            members = {}
+            for member in sorted(set(order) - {"D"}):
+                name = f"M{letter}R{number}{member}"
+                units = order.count(member)
+                members[member] = name
+                devices.append({"name": name, "type": kind, "w": grid.snap(w * units), "l": l, "fingers": units,
+                                "nets": {**_own_nets(name), "b": _bulk(letter)}, "group": group})
+            groups.append({"name": group, "type": kind, "w": w, "l": l, "rail": _bulk(letter),
+                           "members": members, "order": order})
+    resistors = [{"name": f"R{number}", "type": "res_xhigh_po", "w": 0.35, "l": l,
+                  "nets": {"p": f"r{number}_p", "n": f"r{number}_n", "b": "VSS"}}
+                 for number, l in enumerate(RESISTORS, 1)]
+    return {"cell": spec["cell"], "ports": PORTS, "devices": devices, "resistors": resistors, "groups": groups}

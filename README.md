@@ -8,8 +8,8 @@ On a fresh machine two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` with the pinned packages of `requirements.txt`, builds every netlist and layout from source under `build/`, and runs `signoff run` on `signoff/bias.toml` and `signoff/opamp.toml` |
-| `make test` | the tests (pytest) |
+| `make` | creates `.venv` with the pinned packages of `requirements.txt`, builds every circuit description, netlist and layout from source under `build/`, and runs `signoff run` on `signoff/bias.toml` and `signoff/opamp.toml` |
+| `make test` | the tests (pytest); a run that collects no test fails |
 
 `make views-commit` copies the built netlists to `views/`. The committed copies there are compared with fresh builds by sign-off, and `make` never writes them.
 
@@ -20,6 +20,8 @@ The packages come from PyPI at the versions in `requirements.txt` (numpy, scipy,
 | size | `python -m gleansize size specs/beta_bias.toml` | specification | `build/sizing/beta_bias.json` |
 | netlist | `python -m gleansize netlist beta_bias` | sizing | `build/netlists/beta_bias.spice` |
 | layout | `python -m gleansize layout beta_bias` | sizing | `build/gds/beta_bias.gds` |
+
+The device test cell `devtest` is built the same way from `specs/devtest.toml`. It holds the primitive variants that no block uses yet (both MOS types from the least legal size up to 20 um long, 5 um fingers and five fingers, two resistors, and a matched row of each type in its guard ring), each device on nets of its own. It is the second cell of `signoff/bias.toml`, so its DRC and LVS come from `signoff run`, and no bench measures it. It is not a view.
 
 ## Tools the project needs
 
