@@ -12,19 +12,19 @@ MOS = [
     (2.5, 0.35, 5),
     (10.0, 2.0, 2),
     (0.42, 20.0, 1),
-    # the widest spread that the side taps still reach (LU.2)
+    # two fingers of the longest L that the side taps still reach (LU.2)
     (2.0, 12.0, 2),
 ]
 
 # unit w and l and order of the matched rows, one of each type
 ROWS = [(1.2, 0.5, "DABBAD")]
 
-# extracted lengths of res_xhigh_po_0p35
+# res_xhigh_po_0p35 lengths as extracted, body plus 0.16 um
 RESISTORS = [2.66, 10.16]
 
 
-def _bulk(kind):
-    return "VSS" if kind == "N" else "VDD"
+def _bulk(letter):
+    return "VSS" if letter == "N" else "VDD"
 
 
 def _own_nets(name):
