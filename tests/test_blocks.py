@@ -50,3 +50,12 @@ def test_floorplan_that_leaves_out_a_device_is_refused(monkeypatch):
     monkeypatch.setitem(blocks.FLOORPLANS, "beta_bias", plan)
     with pytest.raises(ValueError, match="floorplan leaves out MNINV"):
         blocks.draw(described)
+
+
+def test_floorplan_that_names_a_missing_device_is_refused(monkeypatch):
+    described = circuit.check(devtest.size(spec.load("specs/devtest.toml")))
+    plan = dict(blocks.FLOORPLANS["devtest"])
+    plan["rows"] = plan["rows"] + [["MN9"]]
+    monkeypatch.setitem(blocks.FLOORPLANS, "devtest", plan)
+    with pytest.raises(ValueError, match="floorplan names MN9, which the circuit description lacks"):
+        blocks.draw(described)

@@ -1,5 +1,7 @@
 from collections import defaultdict
 
+import pytest
+
 from gleansize import circuit, netlist, spec
 from gleansize.sizing import devtest
 
@@ -7,16 +9,17 @@ NFET = "nfet_01v8_lvt"
 PFET = "pfet_01v8_lvt"
 
 
+@pytest.fixture
 def described():
     return circuit.check(devtest.size(spec.load("specs/devtest.toml")))
 
 
-def test_each_device_has_nets_of_its_own():
+def test_each_device_has_nets_of_its_own(described):
     owners = defaultdict(set)
-    for device in described()["devices"]:
+    for device in described["devices"]:
         for terminal in ("d", "g", "s"):
             owners[device["nets"][terminal]].add(device["name"])
-    for resistor in described()["resistors"]:
+    for resistor in described["resistors"]:
         for terminal in ("p", "n"):
             owners[resistor["nets"][terminal]].add(resistor["name"])
     assert not {"VDD", "VSS"} & set(owners)
@@ -24,33 +27,32 @@ def test_each_device_has_nets_of_its_own():
     assert not shared
 
 
-def test_every_variant_is_drawn_in_both_types():
+def test_every_variant_is_drawn_in_both_types(described):
     lone = defaultdict(set)
-    for device in described()["devices"]:
+    for device in described["devices"]:
         if "group" not in device:
             lone[device["type"]].add((device["w"], device["l"], device["fingers"]))
     assert lone[NFET] == lone[PFET] == set(devtest.MOS)
     assert {(0.42, 0.35, 1), (0.42, 20.0, 1), (10.0, 2.0, 2), (2.5, 0.35, 5)} <= set(devtest.MOS)
 
 
-def test_rows_of_both_types_give_both_ring_kinds():
-    groups = described()["groups"]
+def test_rows_of_both_types_give_both_ring_kinds(described):
+    groups = described["groups"]
     assert sorted((group["type"], group["rail"]) for group in groups) == [(NFET, "VSS"), (PFET, "VDD")]
     for group in groups:
         assert group["order"].startswith("D") and group["order"].endswith("D")
         assert group["order"].count("A") == group["order"].count("B") == 2
 
 
-def test_bulks_sit_on_the_rails():
-    for device in described()["devices"]:
+def test_bulks_sit_on_the_rails(described):
+    for device in described["devices"]:
         assert device["nets"]["b"] == ("VSS" if device["type"] == NFET else "VDD"), device["name"]
-    assert {resistor["nets"]["b"] for resistor in described()["resistors"]} == {"VSS"}
+    assert {resistor["nets"]["b"] for resistor in described["resistors"]} == {"VSS"}
 
 
-def test_netlist_holds_every_device():
-    cell = described()
-    text = netlist.render(cell)
+def test_netlist_holds_every_device(described):
+    text = netlist.render(described)
     assert text.splitlines()[1] == ".subckt devtest VDD VSS"
     names = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
-    expected = [f"X{item['name']}" for item in cell["devices"] + cell["resistors"]]
+    expected = [f"X{item['name']}" for item in described["devices"] + described["resistors"]]
     assert sorted(names) == sorted(expected)

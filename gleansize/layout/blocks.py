@@ -80,6 +80,9 @@ def _place(top, items, rows):
 
     Every item moves by whole tracks, so that its pins stay on the router's grid.
     """
+    unknown = {name for names in rows for name in names} - set(items)
+    if unknown:
+        raise ValueError(f"floorplan names {', '.join(sorted(unknown))}, which the circuit description lacks")
     placed = {}
     y = 0
     for names in rows:
