@@ -5,7 +5,11 @@ STAMP := $(VENV)/.installed
 BLOCKS := beta_bias
 # the device test cell is built and judged like a block, but is no view
 CELLS := $(BLOCKS) devtest
-SOURCES := $(shell find gleansize -name '*.py' -o -name '*.j2')
+# each stage depends on its own sources, so a change reruns only the stages that it touches
+COMMON := $(wildcard gleansize/*.py)
+SIZING := $(COMMON) gleansize/sizing/__init__.py
+NETLIST := $(COMMON) $(wildcard gleansize/templates/*.j2)
+LAYOUT := $(COMMON) $(wildcard gleansize/layout/*.py)
 
 .PHONY: all build sizings netlists layouts signoff test views-commit clean
 
@@ -18,13 +22,13 @@ $(STAMP): requirements.txt
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-build/sizing/%.json: specs/%.toml $(SOURCES) $(STAMP)
+build/sizing/%.json: specs/%.toml gleansize/sizing/%.py $(SIZING) $(STAMP)
 	$(PY) -m gleansize size $<
 
-build/netlists/%.spice: build/sizing/%.json
+build/netlists/%.spice: build/sizing/%.json $(NETLIST)
 	$(PY) -m gleansize netlist $*
 
-build/gds/%.gds: build/sizing/%.json
+build/gds/%.gds: build/sizing/%.json $(LAYOUT)
 	$(PY) -m gleansize layout $*
 
 # listed as targets, so make keeps them instead of deleting them as intermediates

@@ -6,6 +6,7 @@ visnk isnk 0 0.75
 visrc isrc 0 0.75
 
 .control
+set num_threads=1
 tran 20n 200u uic
 meas tran isnk_run avg i(visnk) from=80u to=100u
 meas tran idd_run avg i(vdd) from=80u to=100u

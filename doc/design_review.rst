@@ -42,7 +42,7 @@ The findings R1 to R11 come from the design review of the architecture. Each row
      - Not built yet: the fault comes with rr_opamp.
    * - R11
      - A weak start-up device could stay stuck on inside the supply-current row, and the bias budget left out ISRC.
-     - The op bench draws ISRC from VDD, so the supply_current row holds about 3 Iref. The start-up device MNS of the first cut is 2 um by 0.5 um. The startup_stuck fault and its report come with the start-up and wake benches.
+     - The op bench draws ISRC from VDD, so the supply_current row holds about 3 Iref. The start-up device MNS is 2 um by 0.5 um. The fault ``startup_stuck`` in ``signoff/bias.toml`` ties its gate to VDD in the circuit description and is caught by the supply_current row at all seven corners after extraction (22.4 to 46.6 uA). The strength run, with the start-up branch held on at the seven corners and the four crossings, is in ``doc/reports/beta_bias_startup.md``.
 
 Second review of the plan
 -------------------------
@@ -58,7 +58,7 @@ The second review found cases by reading the plan and the specification. Those t
      - What was done
    * - 1
      - A bench judged against its own end value passes a reference that never starts. An operating point found by the DC solver can land on the running state although the start-up branch is dead.
-     - The op bench ramps the supply with PD high, releases PD at 20 us and measures ISNK at 80 to 100 us, so the loop must leave its zero-current state by itself. The fault ``startup_dead`` in ``signoff/bias.toml`` ties the start-up gate to VSS and must fail the iref row. The start and wake benches are not built yet, and their pending rows carry the rule that a run whose final ISNK is not within 5 % of the running iref prints no figure.
+     - The op bench ramps the supply with PD high, releases PD at 20 us and measures ISNK at 80 to 100 us, so the loop must leave its zero-current state by itself. The fault ``startup_dead`` in ``signoff/bias.toml`` ties the start-up gate to VSS and must fail the iref row. The start and wake benches hold a reference instance whose NMOS gate line starts at 0.45 V, so it runs whatever its start-up branch does, and print no figure unless the final ISNK is within 5 % of the reference's. ``tests/test_bias_benches.py`` runs both benches on a stand-in cell whose start-up never fires, and neither prints a figure.
    * - 2
      - The p2 equation of plain Miller compensation overstates the cost of a halved Cc with cascoded Miller compensation, so halved_cc could escape the phase-margin row.
      - Not built yet. The pending rows of the rr_opamp sizing and of halved_cc carry the rule that p2 and gain margin come from the cascoded-Miller transfer function and that halved_cc is run on the schematic before layout.

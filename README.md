@@ -11,6 +11,8 @@ On a fresh machine two commands do everything:
 | `make` | creates `.venv` with the pinned packages of `requirements.txt`, builds every circuit description, netlist and layout from source under `build/`, and runs `signoff run` on `signoff/bias.toml` and `signoff/opamp.toml` |
 | `make test` | the tests (pytest); a run that collects no test fails |
 
+Each stage depends on its own sources, so `make` reruns only the stages that a change touches: a sizing module reruns its cell's sizing, netlist and layout, a template every netlist, a layout module every layout.
+
 `make views-commit` copies the built netlists to `views/`. The committed copies there are compared with fresh builds by sign-off, and `make` never writes them.
 
 The packages come from PyPI at the versions in `requirements.txt` (numpy, scipy, pandas, jinja2, klayout, pytest). Each stage can be run alone:
@@ -26,6 +28,18 @@ The device test cell `devtest` is built the same way from `specs/devtest.toml`. 
 ## Tools the project needs
 
 Besides Python 3.11 the flow uses ngspice 45, KLayout, Magic 8.3 and netgen, and the sign-off command `signoff`, which judges what the project builds: DRC with the kit's KLayout deck and Magic's rules, LVS, RC extraction, the benches in `benches/` at every corner and over mismatch, and the committed views. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which CI prints.
+
+## Benches
+
+Each bench is a plain ngspice deck that sign-off runs at every corner on the extracted netlist. The start and wake benches also hold a reference instance with its supply up from the start and its NMOS gate line set to 0.45 V, so that it runs whatever its start-up branch does. They print no figure unless the final ISNK is within 5 % of that reference's, so a reference that never starts cannot pass as settled.
+
+| Bench | Deck | Prints | Stimulus |
+|---|---|---|---|
+| op | `benches/bias_op.sp` | `iref_ua`, `idd_ua`, `ipd_na` | supply ramp with PD high, PD released at 20 us, ISNK and ISRC held at 0.75 V; ISNK and VDD current at 80 to 100 us, VDD current in power-down at 180 to 200 us |
+| start | `benches/bias_start.sp` | `t_start_us` | VDD from 0 to {vdd} in {ramp} from all nodes at zero, PD low; time from VDD reaching 1.35 V to ISNK within 5 % of its value over the last 50 us, 0 if already there |
+| wake | `benches/bias_wake.sp` | `t_wake_us` | supply up with PD high, PD falls at 50 us in 10 ns; time from the edge's midpoint to ISNK within 5 % of its value at 130 to 150 us |
+
+The tests run the start and wake benches on a stand-in cell with known waveforms (`tests/cases/beta_bias_standin.sp`). `signoff/bias.crossings.toml` adds the crossings that CI does not run as corners, for `signoff sim` only.
 
 ## Layout of the repository
 
