@@ -6,16 +6,17 @@ BLOCKS := beta_bias
 # the device test cell is built and judged like a block, but is no view
 CELLS := $(BLOCKS) devtest
 # each stage depends on its own sources, so a change reruns only the stages that it touches
-COMMON := $(wildcard gleansize/*.py)
+COMMON := $(addprefix gleansize/,__init__.py __main__.py cli.py spec.py grid.py circuit.py)
 SIZING := $(COMMON) gleansize/sizing/__init__.py
-NETLIST := $(COMMON) $(wildcard gleansize/templates/*.j2)
+NETLIST := $(COMMON) gleansize/netlist.py $(filter-out %/characterise.spice.j2,$(wildcard gleansize/templates/*.j2))
 LAYOUT := $(COMMON) $(wildcard gleansize/layout/*.py)
+CHARACTERISE := gleansize/characterise.py gleansize/templates/characterise.spice.j2 signoff/opamp.limits.toml
 
-.PHONY: all build sizings netlists layouts signoff test views-commit clean
+.PHONY: all build tables reports sizings netlists layouts signoff test views-commit clean
 
 all: build signoff
 
-build: sizings netlists layouts
+build: tables reports sizings netlists layouts
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -30,6 +31,17 @@ build/netlists/%.spice: build/sizing/%.json $(NETLIST)
 
 build/gds/%.gds: build/sizing/%.json $(LAYOUT)
 	$(PY) -m gleansize layout $*
+
+# one stamp for the 14 tables, which one pool of runs writes together
+build/tables/complete: $(CHARACTERISE) $(STAMP)
+	$(PY) -m gleansize characterise
+
+build/reports/device_tables.md: build/tables/complete gleansize/report.py gleansize/lookup.py gleansize/stacks.py
+	$(PY) -m gleansize tables-report --out $@
+
+tables: build/tables/complete
+
+reports: build/reports/device_tables.md
 
 # listed as targets, so make keeps them instead of deleting them as intermediates
 sizings: $(CELLS:%=build/sizing/%.json)

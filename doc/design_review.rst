@@ -12,10 +12,10 @@ The findings R1 to R11 come from the design review of the architecture. Each row
      - Covered by
    * - R1
      - The output PMOS at deep weak-inversion density was far too wide for phase margin and too weak in VSG for the summing devices above it.
-     - Not built yet: the stack check of the sizing tool and its tests come with the tables and the thesis equations.
+     - ``gleansize.stacks`` checks the class-AB reference stack and the summing branch under the output gate on both sides, and the overlap of the input pairs, at every corner and at VDD of 1.5 and 1.425 V, from the device tables. ``tests/test_stacks.py`` gives each stack a case just inside and just outside its bound at two corners in both orders. With the densities of the architecture's budgets the least margin is 108 mV, on the summing branch of the PMOS side at ff, 85 C (``doc/reports/device_tables.md``). The sizing of rr_opamp, which is to refuse a design that misses a stack, is not built yet.
    * - R2
      - The stability rule left out C1 and was checked at the typical GBW.
-     - Not built yet: the p2 test against a macromodel AC run comes with the thesis equations; the phase_margin rows come with rr_opamp.
+     - ``tests/test_second_pole.py`` compares the architecture's p2 formula with an ngspice AC run of a two-stage macromodel with cascoded Miller compensation. They disagree: the macromodel's p2 is 117 % above the formula's, because the two high-frequency poles form a complex pair, and its gain margin is about 4 dB at a GBW of 1.34 MHz. The case is a listed miss (``tests/misses.md``). The sizing of rr_opamp must therefore take p2 and the gain margin from the cascoded-Miller transfer function, as the second review's case 2 asks. The phase_margin rows come with rr_opamp.
    * - R3
      - The 1:1 gm control keeps gm constant only where both pairs have equal gm/ID.
      - Not built yet: sizing of rr_opamp and its gbw_ratio rows.

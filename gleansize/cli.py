@@ -1,7 +1,8 @@
 import argparse
 import sys
+import time
 
-from . import circuit, netlist, spec
+from . import characterise, circuit, lookup, netlist, spec
 from .sizing import beta_bias, devtest
 
 SIZERS = {"beta_bias": beta_bias.size, "devtest": devtest.size}
@@ -22,9 +23,26 @@ def layout(arguments):
     print(f"wrote {blocks.write(arguments.cell)}")
 
 
+def tables(arguments):
+    started = time.monotonic()
+    written = characterise.characterise(jobs=arguments.jobs)
+    print(f"wrote {len(written)} tables under build/tables in {time.monotonic() - started:.0f} s")
+
+
+def tables_report(arguments):
+    from . import report
+    print(f"wrote {report.write(arguments.out)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gleansize")
     commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("characterise", help="build the gm/ID tables from ngspice sweeps at every corner")
+    command.add_argument("--jobs", type=int, help="runs at once; default one for each core this process may use")
+    command.set_defaults(run=tables)
+    command = commands.add_parser("tables-report", help="write the device facts and headroom stacks from the tables")
+    command.add_argument("--out", default="build/reports/device_tables.md")
+    command.set_defaults(run=tables_report)
     command = commands.add_parser("size", help="size a block from its specification")
     command.add_argument("spec")
     command.set_defaults(run=size)
@@ -37,7 +55,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (spec.SpecError, circuit.CircuitError, ValueError) as error:
+    except (spec.SpecError, circuit.CircuitError, characterise.CharacteriseError, lookup.TableError,
+            ValueError) as error:
         print(f"gleansize: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,3 +1,4 @@
+import re
 from collections import defaultdict
 
 import pytest
@@ -54,5 +55,18 @@ def test_netlist_holds_every_device(described):
     text = netlist.render(described)
     assert text.splitlines()[1] == ".subckt devtest VDD VSS"
     names = [line.split()[0] for line in text.splitlines() if line.startswith("X")]
-    expected = [f"X{item['name']}" for item in described["devices"] + described["resistors"]]
+    expected = [f"X{item['name']}" for item in described["resistors"]]
+    for device in described["devices"]:
+        fingers = device["fingers"]
+        expected += [f"X{device['name']}_{k}" for k in range(fingers)] if fingers > 1 else [f"X{device['name']}"]
     assert sorted(names) == sorted(expected)
+
+
+def test_each_finger_is_an_instance_of_its_own_width(described):
+    lines = netlist.render(described).splitlines()
+    for device in described["devices"]:
+        own = [line for line in lines if re.match(rf"X{device['name']}(_\d+)? ", line)]
+        assert len(own) == device["fingers"]
+        widths = [float(re.search(r" w=(\S+)", line).group(1)) for line in own]
+        assert sum(widths) == pytest.approx(device["w"])
+        assert len(set(widths)) == 1

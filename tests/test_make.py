@@ -2,46 +2,58 @@ import os
 import subprocess
 import time
 
-from conftest import ROOT
+import pytest
+
+from conftest import ROOT, copy_project
 
 
-def make(project, target):
-    # the copy shares the project's venv, which make test has installed
+def make(project, *targets):
+    return subprocess.run(["make", *targets], cwd=project, capture_output=True, text=True, timeout=1200)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """A copy of the project after a full build; it shares the project's venv, which make test has installed."""
+    project = copy_project(tmp_path_factory.mktemp("built"))
     venv = ROOT / ".venv"
     assert (venv / ".installed").exists(), "no installed .venv: run make test"
     (project / ".venv").symlink_to(venv)
-    return subprocess.run(["make", target], cwd=project, capture_output=True, text=True, timeout=600)
-
-
-def test_build_keeps_the_circuit_descriptions(project):
     done = make(project, "build")
     assert done.returncode == 0, done.stdout + done.stderr
+    return project
+
+
+def test_build_keeps_the_circuit_descriptions(built):
     for cell in ("beta_bias", "devtest"):
-        assert (project / "build/sizing" / f"{cell}.json").is_file(), f"make build left no sizing of {cell}"
+        assert (built / "build/sizing" / f"{cell}.json").is_file(), f"make build left no sizing of {cell}"
 
 
 def commands(project, touched):
+    before = (project / touched).stat()
     later = time.time() + 10
     os.utime(project / touched, (later, later))
     done = subprocess.run(["make", "-n", "build"], cwd=project, capture_output=True, text=True, timeout=60)
+    os.utime(project / touched, ns=(before.st_atime_ns, before.st_mtime_ns))
     assert done.returncode == 0, done.stdout + done.stderr
-    os.utime(project / touched, (later - 20, later - 20))
-    return {" ".join(line.split()[-2:]) for line in done.stdout.splitlines() if "-m gleansize" in line}
+    return {" ".join(line.split()[3:5]) for line in done.stdout.splitlines() if "-m gleansize" in line}
 
 
-def test_a_change_reruns_only_the_stages_it_touches(project):
-    done = make(project, "build")
-    assert done.returncode == 0, done.stdout + done.stderr
-    assert commands(project, "gleansize/sizing/beta_bias.py") == {
-        "size specs/beta_bias.toml", "netlist beta_bias", "layout beta_bias"}
-    assert commands(project, "gleansize/templates/flat.spice.j2") == {"netlist beta_bias", "netlist devtest"}
-    assert commands(project, "gleansize/layout/route.py") == {"layout beta_bias", "layout devtest"}
-    assert commands(project, "specs/devtest.toml") == {"size specs/devtest.toml", "netlist devtest", "layout devtest"}
+@pytest.mark.parametrize("touched, expected", [
+    ("gleansize/sizing/beta_bias.py", {"size specs/beta_bias.toml", "netlist beta_bias", "layout beta_bias"}),
+    ("gleansize/templates/flat.spice.j2", {"netlist beta_bias", "netlist devtest"}),
+    ("gleansize/layout/route.py", {"layout beta_bias", "layout devtest"}),
+    ("specs/devtest.toml", {"size specs/devtest.toml", "netlist devtest", "layout devtest"}),
+    ("gleansize/templates/characterise.spice.j2", {"characterise", "tables-report --out"}),
+    ("gleansize/lookup.py", {"tables-report --out"}),
+])
+def test_a_change_reruns_only_the_stages_it_touches(built, touched, expected):
+    assert commands(built, touched) == expected
 
 
 def test_a_test_run_that_collects_nothing_fails(project):
     for path in project.glob("tests/test_*.py"):
         path.unlink()
+    (project / ".venv").symlink_to(ROOT / ".venv")
     done = make(project, "test")
     assert done.returncode != 0, done.stdout
     assert "no tests ran" in done.stdout

@@ -1,19 +1,39 @@
 * written by gleansize netlist beta_bias from build/sizing/beta_bias.json
 .subckt beta_bias VDD VSS PD ISNK ISRC
-XMN1 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=2.0
-XMN2 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=80.0 l=2.0
-XMN3 ISNK ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10.0 l=2.0
-XMP1 pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.0 l=2.0
-XMP2 ng pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.0 l=2.0
-XMP3 ISRC pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10.0 l=2.0
-XMNS VDD st ng VSS sky130_fd_pr__nfet_01v8_lvt w=2.0 l=0.5
-XMNSENSE st ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.0 l=2.0
+XMN1_0 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN1_1 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_0 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_1 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_2 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_3 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_4 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_5 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_6 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_7 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_8 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_9 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_10 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_11 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_12 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_13 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_14 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN2_15 pg ng nr VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN3_0 ISNK ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMN3_1 ISNK ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
+XMP1_0 pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2.0
+XMP1_1 pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2.0
+XMP2_0 ng pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2.0
+XMP2_1 ng pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2.0
+XMP3_0 ISRC pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2.0
+XMP3_1 ISRC pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2.0
+XMNS VDD st ng VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5
+XMNSENSE st ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0
 XMPEN pu0 PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.0
 XMPU1 pu1 ng pu0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0
 XMPU2 pu2 ng pu1 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0
 XMPU3 st ng pu2 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0
-XMNPDG ng PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.5
-XMNPDS st PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.0 l=0.5
+XMNPDG ng PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
+XMNPDS st PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5
 XMPPDG pg pdb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.0
 XMPINV pdb PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.0
 XMNINV pdb PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0

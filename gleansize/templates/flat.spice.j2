@@ -1,7 +1,10 @@
 * written by gleansize netlist {{ cell }} from build/sizing/{{ cell }}.json
 .subckt {{ cell }} {{ ports | join(" ") }}
+{#- one instance for each finger, because the kit bins its models on the instance's width, as the extractor lists it #}
 {%- for device in devices %}
-X{{ device.name }} {{ device.nets.d }} {{ device.nets.g }} {{ device.nets.s }} {{ device.nets.b }} sky130_fd_pr__{{ device.type }} w={{ device.w }} l={{ device.l }}
+{%- for finger in range(device.fingers) %}
+X{{ device.name }}{{ "_%d" % finger if device.fingers > 1 else "" }} {{ device.nets.d }} {{ device.nets.g }} {{ device.nets.s }} {{ device.nets.b }} sky130_fd_pr__{{ device.type }} w={{ "%g" % (device.w / device.fingers) }} l={{ device.l }}
+{%- endfor %}
 {%- endfor %}
 {%- for resistor in resistors %}
 X{{ resistor.name }} {{ resistor.nets.p }} {{ resistor.nets.n }} {{ resistor.nets.b }} sky130_fd_pr__res_xhigh_po_0p35 l={{ resistor.l }}

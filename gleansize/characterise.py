@@ -1,0 +1,170 @@
+import gzip
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+import jinja2
+import numpy as np
+import pandas as pd
+
+DEVICES = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1}
+LENGTHS = [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
+# the layout draws fingers of at most 5 um and the extractor lists each finger as a device of its own; the kit
+# bins its models on that width, so a single 10 um device would run about 20 % weaker than the drawn PMOS
+FINGER = 5.0
+FINGERS = 2
+WIDTH = FINGER * FINGERS
+VGS_STOP = 1.5
+VGS_STEP = 0.01
+VDS = [0.05, 0.1, 0.2, 0.4, 0.75, 1.4]
+VSB = [0.0, 0.2, 0.4, 0.6, 0.8]
+QUANTITIES = ["id", "gm", "gds", "gmbs", "cgg", "cgd", "vth"]
+# per micrometre of width, as magnitudes, so that one table serves both device types
+COLUMNS = ["l", "vds", "vsb", "vgs", "id", "gm", "gds", "gmb", "cgg", "cgd", "vth"]
+CORNERS_FROM = Path("signoff/opamp.limits.toml")
+TEMPLATE = Path(__file__).parent / "templates" / "characterise.spice.j2"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def corners(path=CORNERS_FROM):
+    """Process and temperature of each corner of the specification; VDD and passives do not move a device table."""
+    try:
+        limits = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CharacteriseError(f"{path}: cannot read the corners ({error})") from None
+    found = {c["name"]: (c["process"], c["temp"]) for c in limits.get("corner", [])}
+    if not found:
+        raise CharacteriseError(f"{path}: no [[corner]]")
+    return found
+
+
+def vgs_points():
+    return np.round(np.arange(0, round(VGS_STOP / VGS_STEP) + 1) * VGS_STEP, 6)
+
+
+def library():
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    kit = os.environ.get("PDK", "sky130A")
+    path = Path(root, kit, "libs.tech", "combined", "sky130.lib.spice")
+    if not path.is_file():
+        raise CharacteriseError(f"model library {path} is missing")
+    return path
+
+
+def vectors(device):
+    return [f"@m.x{i}f{f}.msky130_fd_pr__{device}[{quantity}]"
+            for i in range(1, len(LENGTHS) + 1) for f in range(FINGERS) for quantity in QUANTITIES]
+
+
+def deck(device, corner, process, temperature):
+    sign = DEVICES[device]
+    sweeps = [{"vd": sign * vds, "vb": -sign * vsb, "vds": vds, "vsb": vsb, "file": f"sweep_{i}_{j}.txt"}
+              for i, vsb in enumerate(VSB) for j, vds in enumerate(VDS)]
+    template = jinja2.Template(TEMPLATE.read_text(), undefined=jinja2.StrictUndefined, trim_blocks=True,
+                               lstrip_blocks=True)
+    text = template.render(device=device, corner=corner, process=process, temperature=temperature,
+                           library=library(), finger=FINGER, fingers=FINGERS, lengths=LENGTHS,
+                           vectors=vectors(device),
+                           sweeps=sweeps, sign=sign, vgs_stop=VGS_STOP, vgs_step=VGS_STEP)
+    return text, sweeps
+
+
+def read_sweep(path, device, where):
+    """One wrdata file: the VGS scale, then each quantity of each finger of each L."""
+    try:
+        lines = path.read_text().splitlines()
+    except OSError:
+        raise CharacteriseError(f"{where}: ngspice wrote no {path.name}") from None
+    names = [name.lower() for name in (lines[0].split()[1:] if lines else [])]
+    expected = vectors(device)
+    for k, vector in enumerate(expected):
+        if vector.lower() not in names:
+            length = LENGTHS[k // (FINGERS * len(QUANTITIES))]
+            raise CharacteriseError(f"{where} L {length}: {path.name} lacks {vector}")
+    if names != [vector.lower() for vector in expected]:
+        raise CharacteriseError(f"{where}: {path.name} holds {len(names)} vectors, not the {len(expected)} asked for")
+    try:
+        values = np.array([[float(x) for x in line.split()] for line in lines[1:]])
+    except ValueError:
+        raise CharacteriseError(f"{where}: {path.name} has a line that is not numbers") from None
+    if values.shape != (len(vgs_points()), 1 + len(expected)):
+        raise CharacteriseError(f"{where}: {path.name} holds {values.shape[0]} VGS points, not {len(vgs_points())}")
+    return values
+
+
+def run(device, corner, process, temperature, folder):
+    """One ngspice run; returns the table of one device type at one corner."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, sweeps = deck(device, corner, process, temperature)
+    (folder / "run.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=1800)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH") from None
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    where = f"{corner} {device}"
+    errors = [line for line in (done.stdout + done.stderr).splitlines() if line.lower().startswith("error")]
+    if done.returncode != 0 or errors:
+        raise CharacteriseError(f"{where}: ngspice failed: {(errors or ['exit status %d' % done.returncode])[0]}")
+
+    rows = []
+    for sweep in sweeps:
+        values = read_sweep(folder / sweep["file"], device, where)
+        for k, length in enumerate(LENGTHS):
+            span = FINGERS * len(QUANTITIES)
+            block = np.abs(values[:, 1 + k * span: 1 + (k + 1) * span]).reshape(len(values), FINGERS, len(QUANTITIES))
+            if not np.all(np.isfinite(block)):
+                raise CharacteriseError(f"{where} L {length}: {sweep['file']} holds a value that is not finite")
+            per_width = block[:, :, :6].sum(axis=1) / WIDTH
+            frame = pd.DataFrame(np.column_stack([per_width, block[:, 0, 6]]), columns=COLUMNS[4:])
+            frame.insert(0, "vgs", vgs_points())
+            frame.insert(0, "vsb", sweep["vsb"])
+            frame.insert(0, "vds", sweep["vds"])
+            frame.insert(0, "l", length)
+            rows.append(frame)
+    return pd.concat(rows, ignore_index=True)
+
+
+def table_path(corner, device, root="."):
+    return Path(root, "build", "tables", corner, f"{device}.csv.gz")
+
+
+def _job(device, corner, process, temperature, root):
+    table = run(device, corner, process, temperature, Path(root, "build", "tables", "runs", f"{corner}_{device}"))
+    path = table_path(corner, device, root)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with gzip.open(path, "wt", compresslevel=6) as stream:
+        table.to_csv(stream, index=False, float_format="%.6e")
+    return path
+
+
+def workers():
+    return len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 1)
+
+
+def characterise(root=".", jobs=None, corners_from=CORNERS_FROM, progress=sys.stdout):
+    found = corners(Path(root, corners_from))
+    tasks = [(device, corner, process, temperature) for corner, (process, temperature) in found.items()
+             for device in DEVICES]
+    written = []
+    with ProcessPoolExecutor(max_workers=jobs or workers()) as pool:
+        futures = {pool.submit(_job, *task, root): task for task in tasks}
+        for future in as_completed(futures):
+            device, corner = futures[future][:2]
+            try:
+                written.append(future.result())
+            except CharacteriseError:
+                for other in futures:
+                    other.cancel()
+                raise
+            print(f"[{len(written)}/{len(tasks)}] {corner} {device}", file=progress, flush=True)
+    index = Path(root, "build", "tables", "complete")
+    index.write_text("".join(f"{path.relative_to(root)}\n" for path in sorted(written)))
+    return written

@@ -1,0 +1,197 @@
+import gzip
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from gleansize import characterise, lookup
+
+DEVICES = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1}
+CASES = characterise.Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def tables(tmp_path_factory):
+    root = tmp_path_factory.mktemp("tables")
+    for device in DEVICES:
+        table = characterise.run(device, "tt", "tt", 27, root / "runs" / device)
+        path = characterise.table_path("tt", device, root)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        with gzip.open(path, "wt") as stream:
+            table.to_csv(stream, index=False, float_format="%.6e")
+    return root
+
+
+def operating_point(folder, device, fingers, length, vgs, vds, vsb):
+    """A device of 5 um fingers, as the layout draws it, straight from ngspice."""
+    sign = DEVICES[device]
+    lines = [f"* {device} operating point", f".lib {characterise.library()} tt", ".temp 27"]
+    lines += [f"x{f} d g 0 b sky130_fd_pr__{device} w=5 l={length}" for f in range(fingers)]
+    lines += [f"vd d 0 {sign * vds}", f"vg g 0 {sign * vgs}", f"vb b 0 {-sign * vsb}", ".control",
+              "set num_threads=1", "op"]
+    lines += [f"print @m.x{f}.msky130_fd_pr__{device}[{q}]" for f in range(fingers) for q in ("id", "gm", "gds")]
+    lines += [".endc", ".end"]
+    (folder / "op.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    total = {}
+    for quantity in ("id", "gm", "gds"):
+        found = re.findall(rf"\[{quantity}\] = (\S+)", done.stdout)
+        assert len(found) == fingers, done.stdout + done.stderr
+        total[quantity] = sum(abs(float(value)) for value in found)
+    return total
+
+
+@pytest.mark.parametrize("device", DEVICES)
+@pytest.mark.parametrize("vds", [0.4, 0.3])
+def test_a_look_up_matches_a_direct_operating_point(tables, tmp_path, device, vds):
+    table = lookup.load(device, "tt", tables)
+    facts = lookup.at_gm_id(table, 1.0, vds, 0.2, 15.0)
+    direct = operating_point(tmp_path, device, 3, 1.0, facts["vgs"], vds, 0.2)
+    assert direct["id"] / 15.0 == pytest.approx(facts["density"], rel=0.02)
+    assert direct["gm"] / direct["id"] == pytest.approx(15.0, rel=0.02)
+    if vds == 0.4:
+        assert direct["gm"] / direct["gds"] == pytest.approx(facts["gm_gds"], rel=0.02)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: gm/gds between the VDS points 0.2 and 0.4 V is 4 to 5 % low")
+@pytest.mark.parametrize("device", DEVICES)
+def test_gm_gds_between_vds_points(tables, tmp_path, device):
+    table = lookup.load(device, "tt", tables)
+    facts = lookup.at_gm_id(table, 1.0, 0.3, 0.2, 15.0)
+    direct = operating_point(tmp_path, device, 3, 1.0, facts["vgs"], 0.3, 0.2)
+    assert direct["gm"] / direct["gds"] == pytest.approx(facts["gm_gds"], rel=0.02)
+
+
+def test_density_and_gm_id_look_ups_agree(tables):
+    table = lookup.load("nfet_01v8_lvt", "tt", tables)
+    facts = lookup.at_density(table, 2.0, 0.75, 0.0, 0.1e-6)
+    again = lookup.at_gm_id(table, 2.0, 0.75, 0.0, facts["gm_id"])
+    assert again["density"] == pytest.approx(0.1e-6, rel=0.002)
+
+
+def test_weak_inversion_has_the_higher_gm_id(tables):
+    table = lookup.load("pfet_01v8_lvt", "tt", tables)
+    weak = lookup.at_density(table, 1.0, 0.4, 0.0, 0.002e-6)
+    strong = lookup.at_density(table, 1.0, 0.4, 0.0, 0.2e-6)
+    assert weak["gm_id"] > strong["gm_id"]
+    assert weak["vgs"] < strong["vgs"]
+
+
+def test_requests_just_outside_each_range_are_refused(tables):
+    table = lookup.load("nfet_01v8_lvt", "tt", tables)
+    curve = table.curve(1.0, 0.4, 0.0)
+    ratio = curve["gm"] / curve["id"]
+    peak, least = ratio.max(), ratio[-1]
+    densities = curve["id"] * 1.0
+    lookup.at_gm_id(table, 1.0, 0.4, 0.0, peak * 0.999)
+    lookup.at_gm_id(table, 1.0, 0.4, 0.0, least * 1.001)
+    for value in (peak * 1.001, least * 0.999):
+        with pytest.raises(lookup.RangeError, match="gm/ID"):
+            lookup.at_gm_id(table, 1.0, 0.4, 0.0, value)
+    with pytest.raises(lookup.RangeError, match="density"):
+        lookup.at_density(table, 1.0, 0.4, 0.0, densities[-1] * 1.001)
+    with pytest.raises(lookup.RangeError, match="L 1.2"):
+        lookup.at_gm_id(table, 1.2, 0.4, 0.0, 15.0)
+    for vds, vsb, name in ((1.401, 0.0, "VDS"), (0.049, 0.0, "VDS"), (0.4, 0.801, "VSB"), (0.4, -0.001, "VSB")):
+        with pytest.raises(lookup.RangeError, match=name):
+            lookup.at_gm_id(table, 1.0, vds, vsb, 15.0)
+
+
+def test_a_missing_table_is_refused(tmp_path):
+    with pytest.raises(lookup.TableError, match="missing"):
+        lookup.load("nfet_01v8_lvt", "tt", tmp_path)
+
+
+def test_a_garbled_table_is_refused():
+    with pytest.raises(lookup.TableError, match="not a table"):
+        lookup.Table(CASES / "table_garbled.csv.gz")
+
+
+def damaged(tables, tmp_path, change):
+    with gzip.open(characterise.table_path("tt", "nfet_01v8_lvt", tables), "rt") as stream:
+        lines = stream.read().splitlines()
+    path = tmp_path / "damaged.csv.gz"
+    with gzip.open(path, "wt") as stream:
+        stream.write("\n".join(change(lines)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:500] + lines[501:], "gap"),
+    (lambda lines: lines[:500] + [re.sub(r"^([^,]*,[^,]*,[^,]*,[^,]*,)[^,]*", r"\1nan", lines[500])] + lines[501:],
+     "not a finite number"),
+    (lambda lines: lines[:500] + [lines[500].replace(",", ",x", 1)] + lines[501:], "not a finite number"),
+    (lambda lines: [lines[0].replace("gds", "go")] + lines[1:], "columns"),
+])
+def test_a_damaged_table_is_refused(tables, tmp_path, change, message):
+    with pytest.raises(lookup.TableError, match=message):
+        lookup.Table(damaged(tables, tmp_path, change))
+
+
+def sweep_file(tmp_path, device, drop=None, rows=None, garble=False):
+    vectors = characterise.vectors(device)
+    names = ["v-sweep"] + [vector for vector in vectors if vector != drop]
+    points = characterise.vgs_points()[:rows]
+    lines = [" ".join(names)] + [" ".join(["%g" % v] + ["1e-9"] * (len(names) - 1)) for v in points]
+    if garble:
+        lines[3] = lines[3].replace("1e-9", "1e-9x", 1)
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_a_whole_sweep_file_is_read(tmp_path):
+    values = characterise.read_sweep(sweep_file(tmp_path, "nfet_01v8_lvt"), "nfet_01v8_lvt", "tt nfet_01v8_lvt")
+    assert values.shape == (151, 1 + 8 * 2 * 7)
+
+
+def test_a_missing_vector_names_corner_device_and_length(tmp_path):
+    vector = characterise.vectors("pfet_01v8_lvt")[2 * 14 + 2]
+    path = sweep_file(tmp_path, "pfet_01v8_lvt", drop=vector)
+    with pytest.raises(characterise.CharacteriseError, match=r"ss_cold pfet_01v8_lvt L 0.75: .* lacks"):
+        characterise.read_sweep(path, "pfet_01v8_lvt", "ss_cold pfet_01v8_lvt")
+
+
+@pytest.mark.parametrize("rows, garble, message", [(150, False, "150 VGS points"), (None, True, "not numbers")])
+def test_a_short_or_garbled_sweep_is_refused(tmp_path, rows, garble, message):
+    path = sweep_file(tmp_path, "nfet_01v8_lvt", rows=rows, garble=garble)
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.read_sweep(path, "nfet_01v8_lvt", "tt nfet_01v8_lvt")
+
+
+def test_a_sweep_that_ngspice_never_wrote_is_refused(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="tt nfet_01v8_lvt: ngspice wrote no"):
+        characterise.read_sweep(tmp_path / "absent.txt", "nfet_01v8_lvt", "tt nfet_01v8_lvt")
+
+
+def test_an_ngspice_error_stops_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "QUANTITIES", characterise.QUANTITIES + ["nonsense"])
+    with pytest.raises(characterise.CharacteriseError, match="tt nfet_01v8_lvt"):
+        characterise.run("nfet_01v8_lvt", "tt", "tt", 27, tmp_path)
+
+
+def test_a_missing_model_library_is_refused(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent")
+    with pytest.raises(characterise.CharacteriseError, match="model library"):
+        characterise.library()
+
+
+def test_the_corners_are_the_specification_s(tmp_path):
+    found = characterise.corners()
+    assert found["ss_cold"] == ("ss", -40) and found["ff_hot"] == ("ff", 85) and len(found) == 7
+    (tmp_path / "limits.toml").write_text('kind = "analog"\n')
+    with pytest.raises(characterise.CharacteriseError, match="no \\[\\[corner\\]\\]"):
+        characterise.corners(tmp_path / "limits.toml")
+
+
+@pytest.mark.parametrize("difference, expected", [(0.0499, False), (0.0501, True), (-0.0499, False), (-0.0501, True)])
+def test_a_fact_is_marked_just_past_five_percent(difference, expected):
+    from gleansize import report
+    assert report.marked(difference) == expected
+
+
+def test_the_report_needs_its_tables(tmp_path):
+    from gleansize import report
+    with pytest.raises(lookup.TableError, match="missing"):
+        report.render(tmp_path)

@@ -8,10 +8,10 @@ On a fresh machine two commands do everything:
 
 | Command | What it does |
 |---|---|
-| `make` | creates `.venv` with the pinned packages of `requirements.txt`, builds every circuit description, netlist and layout from source under `build/`, and runs `signoff run` on `signoff/bias.toml` and `signoff/opamp.toml` |
+| `make` | creates `.venv` with the pinned packages of `requirements.txt`, builds the device tables, every circuit description, netlist and layout from source under `build/`, and runs `signoff run` on `signoff/bias.toml` and `signoff/opamp.toml` |
 | `make test` | the tests (pytest); a run that collects no test fails |
 
-Each stage depends on its own sources, so `make` reruns only the stages that a change touches: a sizing module reruns its cell's sizing, netlist and layout, a template every netlist, a layout module every layout.
+Each stage depends on its own sources, so `make` reruns only the stages that a change touches: a sizing module reruns its cell's sizing, netlist and layout, a netlist template every netlist, a layout module every layout, and the characterisation deck the tables and their report.
 
 `make views-commit` copies the built netlists to `views/`. The committed copies there are compared with fresh builds by sign-off, and `make` never writes them.
 
@@ -19,9 +19,19 @@ The packages come from PyPI at the versions in `requirements.txt` (numpy, scipy,
 
 | Stage | Command | Reads | Writes |
 |---|---|---|---|
+| characterise | `python -m gleansize characterise` | the corners of `signoff/opamp.limits.toml` | `build/tables/CORNER/DEVICE.csv.gz` |
+| table report | `python -m gleansize tables-report` | tables | `build/reports/device_tables.md` |
 | size | `python -m gleansize size specs/beta_bias.toml` | specification | `build/sizing/beta_bias.json` |
 | netlist | `python -m gleansize netlist beta_bias` | sizing | `build/netlists/beta_bias.spice` |
 | layout | `python -m gleansize layout beta_bias` | sizing | `build/gds/beta_bias.gds` |
+
+## Device tables
+
+`gleansize characterise` runs ngspice once for each device type (`nfet_01v8_lvt`, `pfet_01v8_lvt`) at each of the seven corners, in a process pool with one run folder each under `build/tables/runs/` and one thread for each run. Each run holds one device for each L of 0.35, 0.5, 0.75, 1, 1.5, 2, 3 and 4 um and sweeps VGS from 0 to 1.5 V in 10 mV steps at VDS of 0.05, 0.1, 0.2, 0.4, 0.75 and 1.4 V and VSB of 0 to 0.8 V in 0.2 V steps. The tables hold ID, gm, gds, gmb, Cgg and Cgd per um of W, and VTH, as magnitudes. An ngspice error, a missing vector or a sweep with a gap stops the stage with the corner, the device and, where it is known, the L.
+
+Each device of the tables is W = 10 um drawn as two 5 um fingers, not one 10 um finger. The kit bins its models on the width of each instance, and the layout draws fingers of at most 5 um, which the extractor lists one by one. A single 10 um PMOS runs about 20 % weaker at the same bias than two 5 um fingers. For the same reason the netlist writes one instance for each finger.
+
+`gleansize.lookup` gives, for a device, corner, L, VDS and VSB, the density (A per square), VGS, gm/gds and capacitance per um of W at a requested gm/ID, and the same at a requested density. It interpolates with scipy and refuses a request outside the table's range. `gleansize.stacks` checks each headroom stack of the class-AB output and the input pairs at every corner and at VDD of 1.5 and 1.425 V, and `gleansize.equations` holds the sizing equations of the reference thesis. `doc/reports/device_tables.md` is written by `python -m gleansize tables-report --out doc/reports/device_tables.md`, and CI fails when the committed copy differs from a fresh one.
 
 The device test cell `devtest` is built the same way from `specs/devtest.toml`. It holds the primitive variants that no block uses yet (both MOS types from the least legal size up to 20 um long, 5 um fingers and five fingers, two resistors, and a matched row of each type in its guard ring), each device on nets of its own. It is the second cell of `signoff/bias.toml`, so its DRC and LVS come from `signoff run`, and no bench measures it. It is not a view.
 
