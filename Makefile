@@ -2,9 +2,11 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 STAMP := $(VENV)/.installed
-BLOCKS := beta_bias
+BLOCKS := beta_bias rr_opamp
 # the device test cell is built and judged like a block, but is no view
 CELLS := $(BLOCKS) devtest
+# rr_opamp has no layout yet
+DRAWN := beta_bias devtest
 # each stage depends on its own sources, so a change reruns only the stages that it touches
 COMMON := $(addprefix gleansize/,__init__.py __main__.py cli.py spec.py grid.py circuit.py)
 SIZING := $(COMMON) gleansize/sizing/__init__.py
@@ -43,12 +45,17 @@ tables: build/tables/complete
 
 reports: build/reports/device_tables.md
 
+# rr_opamp is sized from the tables and the running point of its beta_bias, and its netlist holds beta_bias
+build/sizing/rr_opamp.json: build/tables/complete build/sizing/beta_bias.json \
+		$(addprefix gleansize/,lookup.py stacks.py equations.py characterise.py sizing/beta_bias.py)
+build/netlists/rr_opamp.spice: build/sizing/beta_bias.json
+
 # listed as targets, so make keeps them instead of deleting them as intermediates
 sizings: $(CELLS:%=build/sizing/%.json)
 
 netlists: $(CELLS:%=build/netlists/%.spice)
 
-layouts: $(CELLS:%=build/gds/%.gds)
+layouts: $(DRAWN:%=build/gds/%.gds)
 
 # both configurations run whole even when the first fails
 signoff: build

@@ -31,6 +31,12 @@ def check(circuit):
             raise CircuitError(f"device {name}: L {device['l']:g} um is under {MIN_LENGTH} um")
         if set(device["nets"]) != {"d", "g", "s", "b"}:
             raise CircuitError(f"device {name}: needs nets d, g, s and b")
+    for capacitor in circuit.get("capacitors", []):
+        if capacitor["type"] != "cap_mim_m3_1" or capacitor["units"] < 1:
+            raise CircuitError(f"capacitor {capacitor['name']}: needs cap_mim_m3_1 in one unit or more")
+    for instance in circuit.get("instances", []):
+        if len(instance["nets"]) != len(set(instance["nets"])) or not instance["cell"]:
+            raise CircuitError(f"instance {instance['name']}: needs a cell and nets of its own")
     for group in circuit.get("groups", []):
         for letter, member in group["members"].items():
             device = next((d for d in circuit["devices"] if d["name"] == member), None)

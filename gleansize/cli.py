@@ -1,17 +1,23 @@
 import argparse
 import sys
 import time
+from pathlib import Path
 
-from . import characterise, circuit, lookup, netlist, spec
-from .sizing import beta_bias, devtest
+from . import characterise, circuit, lookup, netlist, report, spec
+from .sizing import beta_bias, devtest, rr_opamp
 
-SIZERS = {"beta_bias": beta_bias.size, "devtest": devtest.size}
+SIZERS = {"beta_bias": beta_bias.size, "devtest": devtest.size, "rr_opamp": rr_opamp.size}
 
 
 def size(arguments):
     loaded = spec.load(arguments.spec)
-    path = circuit.write(SIZERS[loaded["cell"]](loaded))
-    print(f"wrote {path}")
+    described = SIZERS[loaded["cell"]](loaded)
+    print(f"wrote {circuit.write(described)}")
+    if "predicted" in described and loaded["cell"] == "rr_opamp":
+        path = Path("build", "reports", "rr_opamp_sizing.md")
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(report.render_sizing(described))
+        print(f"wrote {path}")
 
 
 def write_netlist(arguments):
@@ -30,8 +36,17 @@ def tables(arguments):
 
 
 def tables_report(arguments):
-    from . import report
     print(f"wrote {report.write(arguments.out)}")
+
+
+def prediction_report(arguments):
+    import json
+    predicted = json.loads(circuit.sizing_path("rr_opamp").read_text())["predicted"]
+    simulated = report.schematic_values(arguments.values)
+    path = Path(arguments.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(report.render_prediction(predicted, simulated, arguments.source))
+    print(f"wrote {path}")
 
 
 def main(argv=None):
@@ -43,6 +58,11 @@ def main(argv=None):
     command = commands.add_parser("tables-report", help="write the device facts and headroom stacks from the tables")
     command.add_argument("--out", default="build/reports/device_tables.md")
     command.set_defaults(run=tables_report)
+    command = commands.add_parser("prediction-report", help="compare the rr_opamp sizing with a schematic run")
+    command.add_argument("--values", default="build/signoff/opamp/spec/values.csv")
+    command.add_argument("--source", required=True, help="the run that made the values, in words")
+    command.add_argument("--out", default="build/reports/rr_opamp_prediction.md")
+    command.set_defaults(run=prediction_report)
     command = commands.add_parser("size", help="size a block from its specification")
     command.add_argument("spec")
     command.set_defaults(run=size)
@@ -56,7 +76,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (spec.SpecError, circuit.CircuitError, characterise.CharacteriseError, lookup.TableError,
-            ValueError) as error:
+            rr_opamp.SizingError, report.ValuesError, ValueError, OSError) as error:
         print(f"gleansize: {error}", file=sys.stderr)
         return 1
     return 0

@@ -18,9 +18,18 @@ def render(circuit):
     return environment.get_template(own if (TEMPLATES / own).exists() else FLAT).render(**circuit)
 
 
-def write(cell, root="."):
+def cells(cell, root="."):
+    """The netlists of a cell and of every cell that it instantiates, the instantiated ones first."""
     circuit = circuits.load(cell, root)
+    text = ""
+    for name in dict.fromkeys(instance["cell"] for instance in circuit.get("instances", [])):
+        text += cells(name, root)
+    return text + render(circuit)
+
+
+def write(cell, root="."):
+    text = cells(cell, root)
     path = Path(root, "build", "netlists", f"{cell}.spice")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(render(circuit))
+    path.write_text(text)
     return path

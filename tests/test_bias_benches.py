@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, stand_in_deck
 
 STANDIN = ROOT / "tests/cases/beta_bias_standin.sp"
 DEFAULTS = {"vdd": 1.5, "ramp": "1u", "tau": "500n", "ton": "2u", "iend": "1u",
@@ -16,12 +16,7 @@ PD_FALL_US = 50.005
 
 
 def run(bench, folder, cell=True, **params):
-    title, body = (ROOT / "benches" / f"bias_{bench}.sp").read_text().split("\n", 1)
-    lines = [title] + [f".param {key}={value}" for key, value in {**DEFAULTS, **params}.items()]
-    if cell:
-        lines.append(f".include {STANDIN}")
-    deck = folder / f"{bench}.sp"
-    deck.write_text("\n".join(lines + [body]))
+    deck = stand_in_deck(f"bias_{bench}", folder, STANDIN, {**DEFAULTS, **params}, cell)
     return subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120)
 
 

@@ -24,7 +24,7 @@ def built(tmp_path_factory):
 
 
 def test_build_keeps_the_circuit_descriptions(built):
-    for cell in ("beta_bias", "devtest"):
+    for cell in ("beta_bias", "devtest", "rr_opamp"):
         assert (built / "build/sizing" / f"{cell}.json").is_file(), f"make build left no sizing of {cell}"
 
 
@@ -39,12 +39,14 @@ def commands(project, touched):
 
 
 @pytest.mark.parametrize("touched, expected", [
-    ("gleansize/sizing/beta_bias.py", {"size specs/beta_bias.toml", "netlist beta_bias", "layout beta_bias"}),
-    ("gleansize/templates/flat.spice.j2", {"netlist beta_bias", "netlist devtest"}),
+    ("gleansize/sizing/beta_bias.py", {"size specs/beta_bias.toml", "netlist beta_bias", "layout beta_bias",
+                                       "size specs/rr_opamp.toml", "netlist rr_opamp"}),
+    ("gleansize/templates/flat.spice.j2", {"netlist beta_bias", "netlist devtest", "netlist rr_opamp"}),
     ("gleansize/layout/route.py", {"layout beta_bias", "layout devtest"}),
     ("specs/devtest.toml", {"size specs/devtest.toml", "netlist devtest", "layout devtest"}),
-    ("gleansize/templates/characterise.spice.j2", {"characterise", "tables-report --out"}),
-    ("gleansize/lookup.py", {"tables-report --out"}),
+    ("gleansize/templates/characterise.spice.j2", {"characterise", "tables-report --out",
+                                                   "size specs/rr_opamp.toml", "netlist rr_opamp"}),
+    ("gleansize/lookup.py", {"tables-report --out", "size specs/rr_opamp.toml", "netlist rr_opamp"}),
 ])
 def test_a_change_reruns_only_the_stages_it_touches(built, touched, expected):
     assert commands(built, touched) == expected

@@ -6,6 +6,14 @@
 X{{ device.name }}{{ "_%d" % finger if device.fingers > 1 else "" }} {{ device.nets.d }} {{ device.nets.g }} {{ device.nets.s }} {{ device.nets.b }} sky130_fd_pr__{{ device.type }} w={{ "%g" % (device.w / device.fingers) }} l={{ device.l }}
 {%- endfor %}
 {%- endfor %}
+{%- for instance in instances | default([]) %}
+{{ instance.name }} {{ instance.nets | join(" ") }} {{ instance.cell }}
+{%- endfor %}
+{%- for capacitor in capacitors | default([]) %}
+{%- for unit in range(capacitor.units) %}
+X{{ capacitor.name }}_{{ unit }} {{ capacitor.nets.p }} {{ capacitor.nets.n }} sky130_fd_pr__{{ capacitor.type }} w={{ capacitor.w }} l={{ capacitor.l }}
+{%- endfor %}
+{%- endfor %}
 {%- for resistor in resistors %}
 X{{ resistor.name }} {{ resistor.nets.p }} {{ resistor.nets.n }} {{ resistor.nets.b }} sky130_fd_pr__res_xhigh_po_0p35 l={{ resistor.l }}
 {%- endfor %}

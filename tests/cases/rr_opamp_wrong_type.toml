@@ -1,0 +1,10 @@
+cell = "rr_opamp"
+vdd_v = 1.5
+load_pf = 10
+cc_units = 11.5
+gbw_min_mhz = 1.0
+gbw_ratio_max = 1.35
+phase_margin_min_deg = 55
+dc_gain_min_db = 80
+supply_current_max_ua = 60
+cascode_pole_gbw_min = 5

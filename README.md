@@ -22,6 +22,7 @@ The packages come from PyPI at the versions in `requirements.txt` (numpy, scipy,
 | characterise | `python -m gleansize characterise` | the corners of `signoff/opamp.limits.toml` | `build/tables/CORNER/DEVICE.csv.gz` |
 | table report | `python -m gleansize tables-report` | tables | `build/reports/device_tables.md` |
 | size | `python -m gleansize size specs/beta_bias.toml` | specification | `build/sizing/beta_bias.json` |
+| size | `python -m gleansize size specs/rr_opamp.toml` | specification, tables, `build/sizing/beta_bias.json` | `build/sizing/rr_opamp.json`, `build/reports/rr_opamp_sizing.md` |
 | netlist | `python -m gleansize netlist beta_bias` | sizing | `build/netlists/beta_bias.spice` |
 | layout | `python -m gleansize layout beta_bias` | sizing | `build/gds/beta_bias.gds` |
 
@@ -32,6 +33,23 @@ The packages come from PyPI at the versions in `requirements.txt` (numpy, scipy,
 Each device of the tables is W = 10 um drawn as two 5 um fingers, not one 10 um finger. The kit bins its models on the width of each instance, and the layout draws fingers of at most 5 um, which the extractor lists one by one. A single 10 um PMOS runs about 20 % weaker at the same bias than two 5 um fingers. For the same reason the netlist writes one instance for each finger.
 
 `gleansize.lookup` gives, for a device, corner, L, VDS and VSB, the density (A per square), VGS, gm/gds and capacitance per um of W at a requested gm/ID, and the same at a requested density. It interpolates with scipy and refuses a request outside the table's range. `gleansize.stacks` checks each headroom stack of the class-AB output and the input pairs at every corner and at VDD of 1.5 and 1.425 V, and `gleansize.equations` holds the sizing equations of the reference thesis. `doc/reports/device_tables.md` is written by `python -m gleansize tables-report --out doc/reports/device_tables.md`, and CI fails when the committed copy differs from a fresh one.
+
+## rr_opamp
+
+`rr_opamp` is the whole amplifier of the architecture: complementary input pairs (the PMOS pair of 28 fingers of 5 um in deep weak inversion, its well at VDD, the NMOS pair near moderate inversion), a current switch on each tail whose 1:1 mirror hands the tail to the other pair, a folded-cascode summing circuit with long PMOS sources and cascodes, a floating current source and a floating class-AB control with their replica stacks, the output pair, Cc of `cap_mim_m3_1` split over the two cascode sources, the bias network fed by one `beta_bias` instance, and power-down switches on every gate line. The cascode gates and the gm-control references are each a diode and a `res_xhigh_po` drop, so the sources keep IB R of headroom, which is PTAT and follows beta_bias's R.
+
+The sizing (`gleansize/sizing/rr_opamp.py`) predicts, at every corner from the tables, beta_bias's running point, GBW with each pair alone and with both, their ratio, DC gain, phase and gain margin from the cascoded-Miller transfer function, the cascode-node pole and every headroom stack, and refuses a design that misses a target of `specs/rr_opamp.toml`, naming the check, the corner and the shortfall. The translinear loop sets the quiescent current of the output stage to 11 times the class-AB reference current of half Iref (5.5 uA at Iref = 1 uA), below the budget's 11 uA, so that the output PMOS keeps its density low with 0.2 V across it at Vcm = 1.3 V. The budget's p2 of 2.2 times the largest GBW is replaced by the phase margin of the cascoded-Miller transfer function, whose non-dominant poles form a complex pair. It has no layout yet, so `signoff/opamp.toml` holds the schematic to every row. `doc/reports/rr_opamp_sizing.md` holds the predictions and `doc/reports/rr_opamp_prediction.md` compares them with a schematic run (`python -m gleansize prediction-report --source "..."`).
+
+| Bench | Deck | Prints |
+|---|---|---|
+| ac | `benches/opamp_ac.sp` | `gain_db`, `gbw_mhz`, `pm_deg` at Vcm of 0.2, 0.75 and 1.3 V, `gbw_ratio` once |
+| follower | `benches/opamp_follower.sp` | `idd_ua` at each Vcm, `vos_mv` at 0.75 V, `ipd_na` |
+| wake | `benches/opamp_wake.sp` | `t_settle_us` at each Vcm |
+| rej | `benches/opamp_rej.sp` | `cmrr_db` at each Vcm, `psrr_db` from VDD and from VSS |
+| slew | `benches/opamp_slew.sp` | `sr_vus` rising and falling |
+| swing | `benches/opamp_swing.sp` | `rail_gap_mv` to VDD and to VSS |
+
+The tests run every amplifier bench on a behavioural stand-in (`tests/cases/rr_opamp_macromodel.sp`) with known figures.
 
 The device test cell `devtest` is built the same way from `specs/devtest.toml`. It holds the primitive variants that no block uses yet (both MOS types from the least legal size up to 20 um long, 5 um fingers and five fingers, two resistors, and a matched row of each type in its guard ring), each device on nets of its own. It is the second cell of `signoff/bias.toml`, so its DRC and LVS come from `signoff run`, and no bench measures it. It is not a view.
 

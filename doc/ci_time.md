@@ -4,9 +4,10 @@
 
 | Commit | Content | Wall time on 2 cores | Largest steps |
 |---|---|---|---|
+| ebb2ad1 | as 137e108, with the device tables built from source and their tests | 13 min 57 s | bias spec check 510 s, bias faults 133 s, tests 114 s, characterisation 41 s |
 | 137e108 | as 094afbe, with the start and wake benches (14 and 7 more runs) and the startup_stuck fault | 9 min 38 s | bias spec check 446 s, bias faults 102 s, tests 8 s |
 | ac7ce9b | as 6f745b5, with the device test cell devtest as the second cell of the bias configuration, and tests that no longer run the kit's DRC deck | 6 min 48 s | bias spec check 318 s, bias faults 61 s, tests 7 s |
 | 6f745b5 | as 19ab8d2, with mos refusing a diffusion out of its taps' reach | 8 min 34 s | bias spec check 392 s, bias faults 69 s, tests 16 s |
 | 19ab8d2 | beta_bias with the op bench and the startup_dead fault; rr_opamp configuration without a schematic | 8 min 28 s | bias spec check 396 s (7 corners and 40 samples), bias faults 68 s, tests 13 s |
 
-The run was `HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run` in a clone beside a copy of the shared folder. During the run of 137e108 other work ran on the machine's other cores and, unpinned, at times on the same two.
+The run was `HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run` in a clone beside a copy of the shared folder. During the runs of 137e108 and ebb2ad1 other work ran on the machine's other cores and, unpinned, at times on the same two.
