@@ -95,8 +95,8 @@ def sizing_rows(predicted):
     for corner, figures in predicted.items():
         gbw = figures["gbw_mhz"]
         yield (corner, figures["iref_ua"], gbw["nmos alone"], gbw["pmos alone"], gbw["both"], figures["gbw_ratio"],
-               figures["dc_gain_db"], figures["pm_deg"], figures["gain_margin_db"], figures["cascode_pole_mhz"],
-               figures["c1_pf"])
+               figures["dc_gain_db"], figures["pm_deg"], figures["gain_margin_db"], figures["p2_mhz"],
+               figures["p2_mhz"] / max(gbw.values()), figures["cascode_pole_mhz"], figures["c1_pf"])
 
 
 def render_sizing(circuit):
@@ -105,13 +105,15 @@ def render_sizing(circuit):
              "The sizing predicts each figure at every corner from the device tables. Iref is beta_bias's running "
              "point from the tables, GBW, DC gain and the margins come from the cascoded-Miller macromodel with "
              "the gm, gds and Cgg of the tables, and the GBW ratio is the largest over the least of the three "
-             "cases (either pair alone with both tails, and both pairs).", "",
+             "cases (either pair alone with both tails, and both pairs). p2 is the magnitude of the macromodel's second "
+             "pole, one of a complex pair.", "",
              "| Corner | Iref (uA) | GBW, NMOS alone (MHz) | GBW, PMOS alone (MHz) | GBW, both (MHz) | GBW ratio | "
-             "DC gain (dB) | Phase margin (deg) | Gain margin (dB) | Cascode-node pole (MHz) | C1 (pF) |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "DC gain (dB) | Phase margin (deg) | Gain margin (dB) | p2 (MHz) | p2 over largest GBW | "
+             "Cascode-node pole (MHz) | C1 (pF) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in sizing_rows(circuit["predicted"]):
         lines.append("| {} | {:.3f} | {:.2f} | {:.2f} | {:.2f} | {:.2f} | {:.1f} | {:.1f} | {:.1f} | {:.1f} | "
-                     "{:.2f} |".format(*row))
+                     "{:.1f} | {:.1f} | {:.2f} |".format(*row))
     lines += ["", "## Headroom stacks", "",
               "| Stack | Side | Bound | Worst corner | VDD (V) | Stack (V) | Limit (V) | Margin (mV) |",
               "|---|---|---|---|---|---|---|---|"]

@@ -11,7 +11,7 @@ KEYS = {
     "devtest": {"cell": str},
     "rr_opamp": {"cell": str, "vdd_v": float, "load_pf": float, "cc_units": int, "gbw_min_mhz": float,
                  "gbw_ratio_max": float, "phase_margin_min_deg": float, "dc_gain_min_db": float,
-                 "cascode_pole_gbw_min": float, "supply_current_max_ua": float},
+                 "p2_gbw_min": float, "cascode_pole_gbw_min": float, "supply_current_max_ua": float},
 }
 
 

@@ -24,10 +24,10 @@ def test_a_bad_specification_is_refused_by_name(name, words):
         spec.load(CASES / name)
 
 
-def corner(gbw_alone=1.5, gbw_both=1.6, pm=60.0, gain=90.0, cascode=20.0):
+def corner(gbw_alone=1.5, gbw_both=1.6, pm=60.0, gain=90.0, cascode=20.0, p2=10.0):
     gbw = {"nmos alone": gbw_alone, "pmos alone": gbw_alone, "both": gbw_both}
     return {"gbw_mhz": gbw, "gbw_ratio": max(gbw.values()) / min(gbw.values()), "pm_deg": pm, "dc_gain_db": gain,
-            "cascode_pole_mhz": cascode}
+            "cascode_pole_mhz": cascode, "p2_mhz": p2}
 
 
 def passing():
@@ -41,6 +41,7 @@ def passing():
     ({"pm": 54.9}, "phase margin 54.9 deg at slow is under 55"),
     ({"gain": 79.9}, "DC gain 79.9 dB at slow is under 80"),
     ({"cascode": 7.99}, "cascode-node pole 8.0 MHz at slow is under 5 times"),
+    ({"p2": 3.51}, "p2 3.5 MHz at slow is under 2.2 times"),
 ])
 def test_a_design_just_past_a_target_is_refused_at_its_corner(order, change, words):
     predicted = {name: corner(**change) if name == "slow" else corner() for name in order}
@@ -49,7 +50,7 @@ def test_a_design_just_past_a_target_is_refused_at_its_corner(order, change, wor
 
 
 @pytest.mark.parametrize("change", [{"gbw_alone": 1.0, "gbw_both": 1.35}, {"pm": 55.0}, {"gain": 80.0},
-                                    {"cascode": 8.0}])
+                                    {"cascode": 8.0}, {"p2": 3.53}])
 def test_a_design_just_inside_every_target_passes(change):
     rr_opamp.check(SPEC, {"fast": corner(), "slow": corner(**change)}, [])
 

@@ -1,4 +1,6 @@
 import math
+import tomllib
+from pathlib import Path
 
 import numpy as np
 
@@ -194,7 +196,7 @@ def reference_current(bias, tables, temperature, passives, vdd=1.5):
     return math.sqrt(low * high)
 
 
-def _facts(table, device, length, vds, current, width):
+def _facts(table, length, vds, current, width):
     density = current / width * length
     return lookup.at_density(table, length, vds, 0.0, density)
 
@@ -211,7 +213,7 @@ def predict(spec, bias, corners, root="."):
         wp, wn = PAIR_P["w"] * PAIR_P["fingers"], PAIR_N["w"] * PAIR_N["fingers"]
 
         def gm_pair(device, width, current):
-            return _facts(tables[device], device, 1.0, 0.4, current, width)["gm_id"] * current
+            return _facts(tables[device], 1.0, 0.4, current, width)["gm_id"] * current
 
         gm = {"nmos alone": gm_pair(N, wn, tail), "pmos alone": gm_pair(P, wp, tail),
               "both": gm_pair(N, wn, tail / 2) + gm_pair(P, wp, tail / 2)}
@@ -219,18 +221,18 @@ def predict(spec, bias, corners, root="."):
 
         # output stage at its quiescent current
         quiescent = iref * UNIT_SHARE * CLASS_AB_UNITS * OUTPUT_RATIO
-        out_p = _facts(tables[P], P, OUTPUT_P["l"], 0.75, quiescent, OUTPUT_P["w"] * OUTPUT_RATIO)
-        out_n = _facts(tables[N], N, OUTPUT_N["l"], 0.75, quiescent, OUTPUT_N["w"] * OUTPUT_RATIO)
+        out_p = _facts(tables[P], OUTPUT_P["l"], 0.75, quiescent, OUTPUT_P["w"] * OUTPUT_RATIO)
+        out_n = _facts(tables[N], OUTPUT_N["l"], 0.75, quiescent, OUTPUT_N["w"] * OUTPUT_RATIO)
         gm_out = (out_p["gm_id"] + out_n["gm_id"]) * quiescent
         gds_out = quiescent * (out_p["gm_id"] / out_p["gm_gds"] + out_n["gm_id"] / out_n["gm_gds"])
         c1 = out_p["cgg"] * OUTPUT_P["w"] * OUTPUT_RATIO + out_n["cgg"] * OUTPUT_N["w"] * OUTPUT_RATIO
 
         # summing branch at its cascode current
         branch = iref * UNIT_SHARE * SINK_UNITS - tail / 2
-        casc_p = _facts(tables[P], P, CASCODE_P["l"], 0.2, branch, CASCODE_P["w"] * CASCODE_P_FINGERS)
-        casc_n = _facts(tables[N], N, CASCODE_N["l"], 0.2, branch, CASCODE_N["w"] * CASCODE_N_FINGERS)
-        source = _facts(tables[P], P, SOURCE["l"], 0.2, branch + tail / 2, SOURCE["w"] * SOURCE_FINGERS)
-        sink = _facts(tables[N], N, NMOS_UNIT["l"], 0.2, branch + tail / 2, NMOS_UNIT["w"] * SINK_UNITS)
+        casc_p = _facts(tables[P], CASCODE_P["l"], 0.2, branch, CASCODE_P["w"] * CASCODE_P_FINGERS)
+        casc_n = _facts(tables[N], CASCODE_N["l"], 0.2, branch, CASCODE_N["w"] * CASCODE_N_FINGERS)
+        source = _facts(tables[P], SOURCE["l"], 0.2, branch + tail / 2, SOURCE["w"] * SOURCE_FINGERS)
+        sink = _facts(tables[N], NMOS_UNIT["l"], 0.2, branch + tail / 2, NMOS_UNIT["w"] * SINK_UNITS)
         gm_cas = min(casc_p["gm_id"], casc_n["gm_id"]) * branch
         ro_upper = casc_p["gm_gds"] * (source["gm_gds"] / (source["gm_id"] * (branch + tail / 2)))
         ro_lower = casc_n["gm_gds"] * (sink["gm_gds"] / (sink["gm_id"] * (branch + tail / 2)))
@@ -238,6 +240,7 @@ def predict(spec, bias, corners, root="."):
         c_fold = (casc_p["cgg"] * CASCODE_P["w"] * CASCODE_P_FINGERS
                   + source["cgd"] * SOURCE["w"] * SOURCE_FINGERS)
 
+        # the folding node's own resistance lies far above 1/gm of the cascode
         responses = {key: cascoded_miller(value, 1e12, c_fold, gm_cas, r_gate, c1, gm_out, 1 / gds_out,
                                           spec["load_pf"] * 1e-12, 2 * cc) for key, value in gm.items()}
         gbw = {key: response["gbw_mhz"] for key, response in responses.items()}
@@ -247,7 +250,8 @@ def predict(spec, bias, corners, root="."):
                          "gm_out_us": gm_out * 1e6, "cascode_pole_mhz": gm_cas / (2 * math.pi * c_fold) / 1e6,
                          "dc_gain_db": min(r["dc_gain_db"] for r in responses.values()),
                          "pm_deg": min(r["pm_deg"] for r in responses.values()),
-                         "gain_margin_db": min(r["gain_margin_db"] for r in responses.values())}
+                         "gain_margin_db": min(r["gain_margin_db"] for r in responses.values()),
+                         "p2_mhz": responses["both"]["p2_mhz"]}
     return found
 
 
@@ -255,8 +259,12 @@ def cascoded_miller(gm_in, r_fold, c_fold, gm_cas, r_gate, c_gate, gm_out, r_out
     """Open-loop response of the two-stage macromodel with Cc from OUT to the cascode source.
 
     Nodes are the folding node, the output gates and OUT; the cascode carries the folding node's current to
-    the gates. Returns the DC gain, the unity-gain frequency, the phase margin and the gain margin.
+    the gates. Returns the DC gain, the unity-gain frequency, the phase margin, the gain margin and the
+    magnitude of the second pole, which is one of a complex pair when Cc sits on the cascode source.
     """
+    conductance = np.array([[1 / r_fold + gm_cas, 0, 0], [-gm_cas, 1 / r_gate, 0], [0, gm_out, 1 / r_out]])
+    capacitance = np.array([[c_fold + cc, 0, -cc], [0, c_gate, 0], [-cc, 0, c_load + cc]])
+    poles = sorted(np.abs(np.linalg.eigvals(-np.linalg.solve(capacitance, conductance))))
     frequencies = np.logspace(-1, 9, 4001)
     gains = []
     for f in frequencies:
@@ -277,6 +285,7 @@ def cascoded_miller(gm_in, r_fold, c_fold, gm_cas, r_gate, c_gate, gm_out, r_out
     below = np.flatnonzero(phase < -math.pi)
     gain_margin = -20 * math.log10(magnitude[below[0]]) if len(below) else math.inf
     return {"dc_gain_db": 20 * math.log10(magnitude[0]), "gbw_mhz": unity / 1e6, "pm_deg": margin,
+            "p2_mhz": poles[1] / (2 * math.pi) / 1e6,
             "gain_margin_db": gain_margin}
 
 
@@ -295,6 +304,9 @@ def check(spec, predicted, stack_results):
         if figures["dc_gain_db"] < spec["dc_gain_min_db"]:
             raise SizingError(f"DC gain {figures['dc_gain_db']:.1f} dB at {corner} is under {spec['dc_gain_min_db']:g} dB")
         largest = max(figures["gbw_mhz"].values())
+        if figures["p2_mhz"] < spec["p2_gbw_min"] * largest:
+            raise SizingError(f"p2 {figures['p2_mhz']:.1f} MHz at {corner} is under {spec['p2_gbw_min']:g} times "
+                              f"the GBW of {largest:.2f} MHz")
         if figures["cascode_pole_mhz"] < spec["cascode_pole_gbw_min"] * largest:
             raise SizingError(f"cascode-node pole {figures['cascode_pole_mhz']:.1f} MHz at {corner} is under "
                               f"{spec['cascode_pole_gbw_min']:g} times the GBW of {largest:.2f} MHz")
@@ -315,8 +327,7 @@ def stack_design():
 
 
 def corners(root="."):
-    import tomllib
-    from pathlib import Path
+    """Process, temperature and passives of each corner of the specification."""
     limits = tomllib.loads(Path(root, characterise.CORNERS_FROM).read_text())
     return {c["name"]: (c["process"], c["temp"], c.get("res", "typical")) for c in limits["corner"]}
 
@@ -327,6 +338,8 @@ def size(spec, root="."):
     stack_results = stacks.check(stack_design(), {k: (v[0], v[1]) for k, v in found.items()},
                                  stacks.table_vgs(root))
     check(spec, predicted, stack_results)
+    # the branch at balance against the tail of a lone pair, in units of Iref
+    equations.check_cascode_current(UNIT_SHARE * (SINK_UNITS - REFERENCE_UNITS / 2), 2 * UNIT_SHARE * REFERENCE_UNITS)
     return {
         "cell": "rr_opamp",
         "ports": PORTS,

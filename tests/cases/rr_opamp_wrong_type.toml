@@ -6,5 +6,6 @@ gbw_min_mhz = 1.0
 gbw_ratio_max = 1.35
 phase_margin_min_deg = 55
 dc_gain_min_db = 80
+p2_gbw_min = 2.2
 supply_current_max_ua = 60
 cascode_pole_gbw_min = 5

@@ -38,7 +38,7 @@ Each device of the tables is W = 10 um drawn as two 5 um fingers, not one 10 um 
 
 `rr_opamp` is the whole amplifier of the architecture: complementary input pairs (the PMOS pair of 28 fingers of 5 um in deep weak inversion, its well at VDD, the NMOS pair near moderate inversion), a current switch on each tail whose 1:1 mirror hands the tail to the other pair, a folded-cascode summing circuit with long PMOS sources and cascodes, a floating current source and a floating class-AB control with their replica stacks, the output pair, Cc of `cap_mim_m3_1` split over the two cascode sources, the bias network fed by one `beta_bias` instance, and power-down switches on every gate line. The cascode gates and the gm-control references are each a diode and a `res_xhigh_po` drop, so the sources keep IB R of headroom, which is PTAT and follows beta_bias's R.
 
-The sizing (`gleansize/sizing/rr_opamp.py`) predicts, at every corner from the tables, beta_bias's running point, GBW with each pair alone and with both, their ratio, DC gain, phase and gain margin from the cascoded-Miller transfer function, the cascode-node pole and every headroom stack, and refuses a design that misses a target of `specs/rr_opamp.toml`, naming the check, the corner and the shortfall. The translinear loop sets the quiescent current of the output stage to 11 times the class-AB reference current of half Iref (5.5 uA at Iref = 1 uA), below the budget's 11 uA, so that the output PMOS keeps its density low with 0.2 V across it at Vcm = 1.3 V. The budget's p2 of 2.2 times the largest GBW is replaced by the phase margin of the cascoded-Miller transfer function, whose non-dominant poles form a complex pair. It has no layout yet, so `signoff/opamp.toml` holds the schematic to every row. `doc/reports/rr_opamp_sizing.md` holds the predictions and `doc/reports/rr_opamp_prediction.md` compares them with a schematic run (`python -m gleansize prediction-report --source "..."`).
+The sizing (`gleansize/sizing/rr_opamp.py`) predicts, at every corner from the tables, beta_bias's running point, GBW with each pair alone and with both, their ratio, DC gain, phase and gain margin and the second pole from the cascoded-Miller transfer function with C1 from the Cgg tables, the cascode-node pole and every headroom stack, and refuses a design that misses a target of `specs/rr_opamp.toml`, naming the check, the corner and the shortfall. The translinear loop sets the quiescent current of the output stage to 11 times the class-AB reference current of half Iref (5.5 uA at Iref = 1 uA), below the budget's 11 uA, so that the output PMOS keeps its density low with 0.2 V across it at Vcm = 1.3 V. The non-dominant poles of the cascoded-Miller transfer function form a complex pair, so the sizing holds the magnitude of the second pole to 2.2 times the largest GBW and checks the phase margin of the same transfer function besides. It has no layout yet, so `signoff/opamp.toml` holds the schematic to every row. `doc/reports/rr_opamp_sizing.md` holds the predictions and `doc/reports/rr_opamp_prediction.md` compares them with a schematic run (`python -m gleansize prediction-report --source "..."`).
 
 | Bench | Deck | Prints |
 |---|---|---|

@@ -4,6 +4,7 @@
 
 | Commit | Content | Wall time on 2 cores | Largest steps |
 |---|---|---|---|
+| e1e9afa | as ebb2ad1, with rr_opamp sized, netlisted and held to every row on the schematic (ac, follower and wake at 7 corners and 40 samples, rej, slew and swing at 7 corners) | 24 min 35 s | opamp spec check 628 s, bias spec check 489 s, tests 184 s (they build the tables), bias faults 142 s |
 | ebb2ad1 | as 137e108, with the device tables built from source and their tests | 13 min 57 s | bias spec check 510 s, bias faults 133 s, tests 114 s, characterisation 41 s |
 | 137e108 | as 094afbe, with the start and wake benches (14 and 7 more runs) and the startup_stuck fault | 9 min 38 s | bias spec check 446 s, bias faults 102 s, tests 8 s |
 | ac7ce9b | as 6f745b5, with the device test cell devtest as the second cell of the bias configuration, and tests that no longer run the kit's DRC deck | 6 min 48 s | bias spec check 318 s, bias faults 61 s, tests 7 s |

@@ -2,17 +2,17 @@
 
 # rr_opamp sizing
 
-The sizing predicts each figure at every corner from the device tables. Iref is beta_bias's running point from the tables, GBW, DC gain and the margins come from the cascoded-Miller macromodel with the gm, gds and Cgg of the tables, and the GBW ratio is the largest over the least of the three cases (either pair alone with both tails, and both pairs).
+The sizing predicts each figure at every corner from the device tables. Iref is beta_bias's running point from the tables, GBW, DC gain and the margins come from the cascoded-Miller macromodel with the gm, gds and Cgg of the tables, and the GBW ratio is the largest over the least of the three cases (either pair alone with both tails, and both pairs). p2 is the magnitude of the macromodel's second pole, one of a complex pair.
 
-| Corner | Iref (uA) | GBW, NMOS alone (MHz) | GBW, PMOS alone (MHz) | GBW, both (MHz) | GBW ratio | DC gain (dB) | Phase margin (deg) | Gain margin (dB) | Cascode-node pole (MHz) | C1 (pF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.046 | 1.78 | 1.58 | 1.80 | 1.14 | 91.5 | 79.9 | 5.3 | 14.5 | 0.49 |
-| tt_cold | 0.880 | 1.73 | 1.43 | 1.70 | 1.21 | 92.1 | 81.3 | 5.7 | 16.0 | 0.46 |
-| tt_hot | 1.211 | 1.80 | 1.67 | 1.85 | 1.11 | 89.9 | 79.1 | 5.4 | 13.9 | 0.52 |
-| ss_cold | 0.746 | 1.31 | 1.10 | 1.30 | 1.19 | 92.0 | 83.7 | 6.0 | 14.3 | 0.44 |
-| ss_hot | 1.033 | 1.37 | 1.27 | 1.39 | 1.09 | 90.4 | 82.2 | 5.8 | 12.7 | 0.50 |
-| ff_cold | 1.064 | 2.38 | 1.93 | 2.31 | 1.23 | 92.1 | 77.4 | 5.3 | 17.9 | 0.49 |
-| ff_hot | 1.454 | 2.50 | 2.28 | 2.57 | 1.13 | 89.0 | 73.6 | 4.8 | 15.2 | 0.55 |
+| Corner | Iref (uA) | GBW, NMOS alone (MHz) | GBW, PMOS alone (MHz) | GBW, both (MHz) | GBW ratio | DC gain (dB) | Phase margin (deg) | Gain margin (dB) | p2 (MHz) | p2 over largest GBW | Cascode-node pole (MHz) | C1 (pF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.046 | 1.78 | 1.58 | 1.80 | 1.14 | 91.5 | 79.9 | 5.3 | 6.2 | 3.5 | 14.5 | 0.49 |
+| tt_cold | 0.880 | 1.73 | 1.43 | 1.70 | 1.21 | 92.1 | 81.3 | 5.7 | 6.6 | 3.8 | 16.0 | 0.46 |
+| tt_hot | 1.211 | 1.80 | 1.67 | 1.85 | 1.11 | 89.9 | 79.1 | 5.4 | 6.1 | 3.3 | 13.9 | 0.52 |
+| ss_cold | 0.746 | 1.31 | 1.10 | 1.30 | 1.19 | 92.0 | 83.7 | 6.0 | 6.0 | 4.6 | 14.3 | 0.44 |
+| ss_hot | 1.033 | 1.37 | 1.27 | 1.39 | 1.09 | 90.4 | 82.2 | 5.8 | 5.7 | 4.1 | 12.7 | 0.50 |
+| ff_cold | 1.064 | 2.38 | 1.93 | 2.31 | 1.23 | 92.1 | 77.4 | 5.3 | 7.3 | 3.1 | 17.9 | 0.49 |
+| ff_hot | 1.454 | 2.50 | 2.28 | 2.57 | 1.13 | 89.0 | 73.6 | 4.8 | 6.7 | 2.6 | 15.2 | 0.55 |
 
 ## Headroom stacks
 
