@@ -32,16 +32,20 @@ class CharacteriseError(Exception):
     pass
 
 
-def corners(path=CORNERS_FROM):
-    """Process and temperature of each corner of the specification; VDD and passives do not move a device table."""
+def read_corners(path=CORNERS_FROM):
+    """Every [[corner]] of the specification."""
     try:
         limits = tomllib.loads(Path(path).read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharacteriseError(f"{path}: cannot read the corners ({error})") from None
-    found = {c["name"]: (c["process"], c["temp"]) for c in limits.get("corner", [])}
-    if not found:
+    if not limits.get("corner"):
         raise CharacteriseError(f"{path}: no [[corner]]")
-    return found
+    return limits["corner"]
+
+
+def corners(path=CORNERS_FROM):
+    """Process and temperature of each corner; VDD and passives do not move a device table."""
+    return {c["name"]: (c["process"], c["temp"]) for c in read_corners(path)}
 
 
 def vgs_points():

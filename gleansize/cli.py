@@ -13,7 +13,7 @@ def size(arguments):
     loaded = spec.load(arguments.spec)
     described = SIZERS[loaded["cell"]](loaded)
     print(f"wrote {circuit.write(described)}")
-    if "predicted" in described and loaded["cell"] == "rr_opamp":
+    if loaded["cell"] == "rr_opamp":
         path = Path("build", "reports", "rr_opamp_sizing.md")
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(report.render_sizing(described))

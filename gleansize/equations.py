@@ -1,11 +1,19 @@
 import math
 
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
 # a bound holds when it is met to within this fraction, so that a value built
 # from decimal literals (2.2e-12 against 0.22 * 10e-12) is not refused by rounding
 ROUNDING = 1e-9
 
 COMPENSATION_RATIO = 0.22
 CASCODE_RATIO = (1.2, 1.5)
+
+
+def thermal_voltage(celsius):
+    """kT/q in volts."""
+    return BOLTZMANN * (celsius + 273.15) / CHARGE
 
 
 def _positive(name, value):

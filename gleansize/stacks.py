@@ -1,9 +1,7 @@
 import math
 
 from . import lookup
-
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
+from .equations import thermal_voltage
 # a weak-inversion device saturates at about 4 UT
 SATURATION_UT = 4
 SUPPLIES = (1.5, 1.425)
@@ -12,10 +10,6 @@ SIDES = {"PMOS side": "pfet_01v8_lvt", "NMOS side": "nfet_01v8_lvt"}
 
 class StackError(Exception):
     pass
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + 273.15) / CHARGE
 
 
 def margins(design, corner, temperature, vdd, vgs):

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from gleansize import circuit, netlist, spec
+from gleansize import circuit, equations, netlist, spec
 from gleansize.sizing import beta_bias
 
 
@@ -13,7 +13,7 @@ def sized():
 
 
 def test_thermal_voltage_at_27_c():
-    assert beta_bias.thermal_voltage(27) == pytest.approx(0.025865, abs=2e-6)
+    assert equations.thermal_voltage(27) == pytest.approx(0.025865, abs=2e-6)
 
 
 def test_resistance_from_the_reference_equation():

@@ -1,13 +1,13 @@
 import pytest
 
-from gleansize import stacks
+from gleansize import equations, stacks
 
 DESIGN = {"output": {"density": 0.2e-6, "length": 1.0}, "control": {"density": 0.005e-6, "length": 2.0},
           "output_peak": 1.6, "pair_n": {"density": 0.15e-6, "length": 1.0},
           "pair_p": {"density": 0.004e-6, "length": 1.0}}
 ROLES = {0.2e-6: "output", 0.32e-6: "peak", 0.005e-6: "control", 0.15e-6: "pair_n", 0.004e-6: "pair_p"}
 VDD = 1.425
-SATURATION = stacks.SATURATION_UT * stacks.thermal_voltage(27)
+SATURATION = stacks.SATURATION_UT * equations.thermal_voltage(27)
 COMFORTABLE = {"output": 0.5, "peak": 0.55, "control": 0.4, "pair_n": 0.5, "pair_p": 0.5}
 DEVICE = {"PMOS side": "pfet_01v8_lvt", "NMOS side": "nfet_01v8_lvt"}
 

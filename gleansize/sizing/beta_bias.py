@@ -1,9 +1,7 @@
 import math
 
 from .. import grid
-
-BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
+from ..equations import thermal_voltage
 
 # res_xhigh_po of the kit's model, 0.35 um wide
 SHEET_OHM = 2000.0
@@ -14,10 +12,6 @@ PAIR_UNIT = {"w": 5.0, "l": 2.0}
 MIRROR_UNIT = {"w": 5.0, "l": 2.0}
 
 PORTS = ["VDD", "VSS", "PD", "ISNK", "ISRC"]
-
-
-def thermal_voltage(celsius):
-    return BOLTZMANN * (celsius + 273.15) / CHARGE
 
 
 def reference_current(slope, ut, k_ratio, resistance):

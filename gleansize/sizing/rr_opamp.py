@@ -1,11 +1,9 @@
 import math
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
 from .. import characterise, circuit, equations, lookup, stacks
-from . import beta_bias
 
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "PD"]
@@ -328,8 +326,8 @@ def stack_design():
 
 def corners(root="."):
     """Process, temperature and passives of each corner of the specification."""
-    limits = tomllib.loads(Path(root, characterise.CORNERS_FROM).read_text())
-    return {c["name"]: (c["process"], c["temp"], c.get("res", "typical")) for c in limits["corner"]}
+    return {c["name"]: (c["process"], c["temp"], c.get("res", "typical"))
+            for c in characterise.read_corners(Path(root, characterise.CORNERS_FROM))}
 
 
 def size(spec, root="."):
