@@ -15,13 +15,13 @@ The findings R1 to R11 come from the design review of the architecture. Each row
      - ``gleansize.stacks`` checks the class-AB reference stack and the summing branch under the output gate on both sides, and the overlap of the input pairs, at every corner and at VDD of 1.5 and 1.425 V, from the device tables. ``tests/test_stacks.py`` gives each stack a case just inside and just outside its bound at two corners in both orders. With the densities of the architecture's budgets the least margin is 108 mV, on the summing branch of the PMOS side at ff, 85 C (``doc/reports/device_tables.md``). The sizing of rr_opamp runs the same check on its own densities and refuses a design that misses a stack. Its least margin is 118 mV, on the class-AB reference stack of the PMOS side at ss, -40 C and 1.425 V (``doc/reports/rr_opamp_sizing.md``).
    * - R2
      - The stability rule left out C1 and was checked at the typical GBW.
-     - ``tests/test_second_pole.py`` compares the architecture's p2 formula with an ngspice AC run of a two-stage macromodel with cascoded Miller compensation. They disagree: the macromodel's p2 is 117 % above the formula's, because the two high-frequency poles form a complex pair, and its gain margin is about 4 dB at a GBW of 1.34 MHz. The case is a listed miss (``tests/misses.md``). The sizing of rr_opamp therefore takes the phase and gain margin from the cascoded-Miller transfer function, as the second review's case 2 asks, and ``tests/test_rr_opamp.py`` compares that transfer function with the same ngspice run. Its phase margin is 20 to 28 % above the schematic's at every corner (``doc/reports/rr_opamp_prediction.md``), because the macromodel leaves out the poles of the input stage and its capacitance at the folding nodes. On the schematic the least phase margin is 56.1 deg at ff, 85 C and 59.3 deg over 40 samples.
+     - ``tests/test_second_pole.py`` compares the architecture's p2 formula with an ngspice AC run of a two-stage macromodel with cascoded Miller compensation. They disagree: the macromodel's p2 is 117 % above the formula's, because the two high-frequency poles form a complex pair. The case is a listed miss (``tests/misses.md``). The sizing of rr_opamp therefore takes the phase and gain margin from the small-signal network of every device of the signal path (``gleansize.small_signal``), which ``tests/test_small_signal.py`` compares with the same ngspice run, and reports the formula's p2 against 2.2 times the largest GBW of each corner. The network's phase margin lies 1.0 to 3.6 deg above the schematic's at every corner, Vcm and low-supply crossing (``doc/reports/rr_opamp_prediction.md``). On the schematic the least phase margin is 56.1 deg at ff, 85 C and Vcm = 1.3 V.
    * - R3
      - The 1:1 gm control keeps gm constant only where both pairs have equal gm/ID.
-     - The sizing predicts GBW with each pair alone and with both at every corner and refuses a GBW ratio over 1.35. On the schematic the ratio is at most 1.10 over corners and 1.09 over 40 samples (``signoff run signoff/opamp.toml --only spec``). ``doc/reports/rr_opamp_prediction.md`` gives the prediction's error at every corner, and ``tests/test_rr_opamp.py`` compares GBW, DC gain and phase margin at tt with the ac bench within 25 %.
+     - The sizing predicts GBW at each Vcm of the benches, where the tails share their current between the pairs and the gm-control switches as the DC point from the tables sets it, and refuses a GBW ratio over 1.35. On the schematic the ratio is at most 1.10 over corners and 1.12 over 40 samples (``signoff run signoff/opamp.toml --only spec``). ``doc/reports/rr_opamp_prediction.md`` gives the prediction's error at every corner and Vcm, and ``tests/test_rr_opamp.py`` holds the prediction at tt to the ac bench within 3 dB, 5 % and 5 deg at each Vcm.
    * - R4
      - The GBW floor sat at 1.0 MHz with the PMOS pair alone at ss, -40 C.
-     - The sizing refuses a least GBW under the row's 1 MHz at any corner from the tables. On the schematic the least GBW is 1.016 MHz at ss, -40 C with the high capacitor corner, with Cc of 11 MIM units (2.27 pF, at least 0.22 CL). The prediction of the PMOS pair alone is within 8 % at every corner.
+     - The sizing refuses a least GBW under the row's 1 MHz at any corner from the tables. On the schematic the least GBW is 1.016 MHz at ss, -40 C with the high capacitor corner, with Cc of 11 MIM units (2.27 pF, at least 0.22 CL). The prediction at Vcm = 0.2 V, where the PMOS pair runs alone, lies 0.6 to 2.9 % above the schematic at every corner.
    * - R5
      - A CMRR bench driven at the follower's input measures the loop gain.
      - The rej bench drives the follower with equal AC sources in series with INP and between OUT and INN. ``tests/test_opamp_benches.py`` reads back a stand-in's known finite CMRR of 75 dB within 1 dB.
@@ -39,7 +39,7 @@ The findings R1 to R11 come from the design review of the architecture. Each row
      - Not built yet: the layout check and its tests come with the layout of rr_opamp.
    * - R10
      - The halved_cc fault could not be planted in the sizing.
-     - Not built yet: the fault comes with rr_opamp.
+     - The fault ``halved_cc`` in ``signoff/opamp.toml`` halves the MIM units of Cc in the circuit description after the sizing's checks have passed, so the rule Cc >= 0.22 CL does not stop it and the netlist carries 5 units instead of 11. It is run on the schematic and caught by the phase_margin row at all seven corners (21.1 to 43.4 deg). At ff, 85 C the GBW over the three Vcm is 3.73 to 3.92 MHz with the fault and 2.34 to 2.46 MHz without it, and the least phase margin is 21.1 deg against 56.1 deg.
    * - R11
      - A weak start-up device could stay stuck on inside the supply-current row, and the bias budget left out ISRC.
      - The op bench draws ISRC from VDD, so the supply_current row holds about 3 Iref. The start-up device MNS is 2 um by 0.5 um. The fault ``startup_stuck`` in ``signoff/bias.toml`` ties its gate to VDD in the circuit description and is caught by the supply_current row at all seven corners after extraction (22.4 to 46.6 uA). The strength run, with the start-up branch held on at the seven corners and the four crossings, is in ``doc/reports/beta_bias_startup.md``.
@@ -61,4 +61,44 @@ The second review found cases by reading the plan and the specification. Those t
      - The op bench ramps the supply with PD high, releases PD at 20 us and measures ISNK at 80 to 100 us, so the loop must leave its zero-current state by itself. The fault ``startup_dead`` in ``signoff/bias.toml`` ties the start-up gate to VSS and must fail the iref row. The start and wake benches hold a reference instance whose NMOS gate line starts at 0.45 V, so it runs whatever its start-up branch does, and print no figure unless the final ISNK is within 5 % of the reference's. ``tests/test_bias_benches.py`` runs both benches on a stand-in cell whose start-up never fires, and neither prints a figure.
    * - 2
      - The p2 equation of plain Miller compensation overstates the cost of a halved Cc with cascoded Miller compensation, so halved_cc could escape the phase-margin row.
-     - Not built yet. The pending rows of the rr_opamp sizing and of halved_cc carry the rule that p2 and gain margin come from the cascoded-Miller transfer function and that halved_cc is run on the schematic before layout.
+     - The sizing of rr_opamp takes the phase and gain margin from the small-signal network of the signal path (R2). The fault halved_cc is run on the schematic before layout and fails the phase_margin row (R10).
+
+Second round of the design review
+---------------------------------
+
+The second round followed the amplifier's first schematic, which missed the dc_gain row at Vcm = 1.3 V. Its findings D1 to D5 are entered here with the work that answers them. Severity is high where a row of the specification was missed or would go unjudged, and medium where a margin was thinner than the plan assumed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The amplifier was sized at 1.5 V only. At 1.425 V and Vcm = 1.3 V the output PMOS has 0.125 V across it, under its saturation voltage at ff, 85 C. The schematic gives 60.8 dB and 53.7 deg there, and 75.7 dB at ss, -40 C.
+     - high
+     - The sizing predicts every figure at ss_cold and ff_hot at 1.425 V and reports it. Each output device's own VDS at OUT = Vcm at the edge of the range is a headroom stack against its model's saturation voltage, refused at 1.5 V and reported at 1.425 V. ``signoff/opamp.crossings.toml`` runs the ac bench at both crossings on the schematic.
+     - ``tests/test_rr_opamp.py`` (a device 1 mV out of saturation refused at 1.5 V and reported at 1.425 V, in both orders of two corners; every figure at the low supply reported). ``doc/reports/rr_opamp_prediction.md`` compares the crossings with ``signoff sim signoff/opamp.crossings.toml ac``: 60.6 against 60.8 dB and 57.1 against 53.7 deg at ff_hot_1v425, Vcm = 1.3 V. Meeting the gain there is the next step's sizing (the issue that sizes rr_opamp from its specification).
+   * - D2
+     - The macromodel left out the gate line ``mirror`` of the upper summing sources, where the trial lost its GBW, and put the phase margin 20 to 28 % above the schematic's.
+     - high
+     - The small-signal network holds every device with a terminal on the signal path at its own DC point: the tails, the gm-control mirrors, fu1, fu2, fl1, fl2, ``mirror``, the floating source, the output gates and OUT. The mirror pole and the cascode-node pole are reported against the largest GBW of each corner.
+     - ``tests/test_operating_point.py::test_the_mirror_pole_against_a_hand_calculation``, ``tests/test_small_signal.py``, and ``doc/reports/rr_opamp_prediction.md``: GBW within -0.3 to +3.8 % and phase margin within +1.0 to +3.6 deg of the schematic at 7 corners, 3 Vcm and 2 crossings. The mirror pole lies at 1.6 to 5.2 times the largest GBW of its corner (``doc/reports/rr_opamp_sizing.md``).
+   * - D3
+     - A GBW target of 1.2 MHz with a 10 % error allowance did not cover the measured errors. The old prediction ran 18 % high at ss, -40 C, and the schematic gives 0.957 MHz at ss_cold and 1.425 V.
+     - medium
+     - The prediction follows beta_bias's ISNK and ISRC through their own mirrors and every mirror at its own VDS, which removed most of the error. The sizing aim of 1.3 MHz predicted with a 5 % tolerance is applied by the next step's sizing.
+     - ``doc/reports/rr_opamp_prediction.md``: at ss_cold the prediction lies 2.9 to 3.7 % above the schematic, and at ss_cold_1v425 2.9 % above it at Vcm = 0.2 V. The ``gbw`` rows at 7 corners and 40 samples.
+   * - D4
+     - A 60 deg target with a 5 deg tolerance left nothing for extraction, and the netlist had no junction areas. Adding the fingers' diffusion at ff, 85 C lowered the phase margin from 56.0 to 53.3 deg at 1.3 V.
+     - medium
+     - The network can add each finger's drain and source junctions from the diffusion that ``layout.devices.diffusion`` gives for it, with junction coefficients per um2 and per um from the device tables. The netlist writes ad, as, pd and ps in the next step, which also sizes for the 62 deg aim.
+     - ``tests/test_tables.py::test_junction_coefficients_predict_a_drawn_diffusion``. The sizing report gives both predictions; with the diffusion the phase margin falls by 1.1 to 2.2 deg, to 58.1 deg at ff_hot and 1.3 V.
+   * - D5
+     - A floorplan-only layout step would end the schematic items of every row and leave the halved_cc fault nothing to measure.
+     - high
+     - rr_opamp keeps ``layout = ""`` until the step that takes its layout to a clean LVS. The fault ``halved_cc`` is planted on the schematic now.
+     - ``signoff run signoff/opamp.toml``: halved_cc is caught by ``spec:phase_margin/schematic`` at 21.1 deg (R10).

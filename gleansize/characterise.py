@@ -19,11 +19,23 @@ FINGERS = 2
 WIDTH = FINGER * FINGERS
 VGS_STOP = 1.5
 VGS_STEP = 0.01
-VDS = [0.05, 0.1, 0.2, 0.4, 0.75, 1.4]
-VSB = [0.0, 0.2, 0.4, 0.6, 0.8]
-QUANTITIES = ["id", "gm", "gds", "gmbs", "cgg", "cgd", "vth"]
-# per micrometre of width, as magnitudes, so that one table serves both device types
-COLUMNS = ["l", "vds", "vsb", "vgs", "id", "gm", "gds", "gmb", "cgg", "cgd", "vth"]
+# the floating current source and the mirror-side upper cascode run with a few tens of mV across them
+VDS = [0.005, 0.01, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 1.0, 1.4]
+VSB = [0.0, 0.2, 0.4, 0.6, 0.8, 1.0, 1.2]
+QUANTITIES = ["id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "capbd", "capbs", "vth", "vdsat"]
+# the last of them belong to a device, not to its width, and are taken from its first finger
+PER_DEVICE = 2
+# per micrometre of width, as magnitudes, so that one table serves both device types; the junction coefficients
+# are per um2 of diffusion and per um of sidewall, and repeat over L and VGS
+JUNCTION = ["junction_area_drain", "junction_area_source", "junction_perimeter_drain", "junction_perimeter_source"]
+COLUMNS = ["l", "vds", "vsb", "vgs", "id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdb", "csb", "vth", "vdsat"] + JUNCTION
+# junction probes beside the L = 1 um fingers, one with diffusion area only and one with sidewall only; BSIM4
+# counts the gate edge in pd, so the sidewall probe's pd is the finger width plus its 10 um of sidewall
+JUNCTION_LENGTH = 1.0
+JUNCTION_AREA = 10.0
+JUNCTION_SIDEWALL = 10.0
+PROBES = ["xarea", "xperimeter"]
+PROBED = ["capbd", "capbs"]
 CORNERS_FROM = Path("signoff/opamp.limits.toml")
 TEMPLATE = Path(__file__).parent / "templates" / "characterise.spice.j2"
 
@@ -62,8 +74,16 @@ def library():
 
 
 def vectors(device):
-    return [f"@m.x{i}f{f}.msky130_fd_pr__{device}[{quantity}]"
-            for i in range(1, len(LENGTHS) + 1) for f in range(FINGERS) for quantity in QUANTITIES]
+    fingers = [f"@m.x{i}f{f}.msky130_fd_pr__{device}[{quantity}]"
+               for i in range(1, len(LENGTHS) + 1) for f in range(FINGERS) for quantity in QUANTITIES]
+    probes = [f"@m.{probe}.msky130_fd_pr__{device}[{quantity}]" for probe in PROBES for quantity in PROBED]
+    return fingers + probes
+
+
+def vector_length(index):
+    """The L of the device behind one vector of vectors()."""
+    span = FINGERS * len(QUANTITIES)
+    return LENGTHS[index // span] if index < len(LENGTHS) * span else JUNCTION_LENGTH
 
 
 def deck(device, corner, process, temperature):
@@ -74,7 +94,8 @@ def deck(device, corner, process, temperature):
                                lstrip_blocks=True)
     text = template.render(device=device, corner=corner, process=process, temperature=temperature,
                            library=library(), finger=FINGER, fingers=FINGERS, lengths=LENGTHS,
-                           vectors=vectors(device),
+                           vectors=vectors(device), junction_length=JUNCTION_LENGTH, area=JUNCTION_AREA,
+                           perimeter=FINGER + JUNCTION_SIDEWALL,
                            sweeps=sweeps, sign=sign, vgs_stop=VGS_STOP, vgs_step=VGS_STEP)
     return text, sweeps
 
@@ -89,7 +110,7 @@ def read_sweep(path, device, where):
     expected = vectors(device)
     for k, vector in enumerate(expected):
         if vector.lower() not in names:
-            length = LENGTHS[k // (FINGERS * len(QUANTITIES))]
+            length = vector_length(k)
             raise CharacteriseError(f"{where} L {length}: {path.name} lacks {vector}")
     if names != [vector.lower() for vector in expected]:
         raise CharacteriseError(f"{where}: {path.name} holds {len(names)} vectors, not the {len(expected)} asked for")
@@ -117,17 +138,39 @@ def run(device, corner, process, temperature, folder):
     errors = [line for line in (done.stdout + done.stderr).splitlines() if line.lower().startswith("error")]
     if done.returncode != 0 or errors:
         raise CharacteriseError(f"{where}: ngspice failed: {(errors or ['exit status %d' % done.returncode])[0]}")
+    return tabulate(folder, sweeps, device, where)
 
+
+def tabulate(folder, sweeps, device, where):
+    """The table rows of a run's sweep files."""
+    span = FINGERS * len(QUANTITIES)
+    capacitances = [QUANTITIES.index(quantity) for quantity in PROBED]
     rows = []
     for sweep in sweeps:
-        values = read_sweep(folder / sweep["file"], device, where)
+        values = np.abs(read_sweep(folder / sweep["file"], device, where)[:, 1:])
+        points = len(values)
+        fingers = values[:, :len(LENGTHS) * span].reshape(points, len(LENGTHS), FINGERS, len(QUANTITIES))
+        probes = values[:, len(LENGTHS) * span:].reshape(points, len(PROBES), len(capacitances))
         for k, length in enumerate(LENGTHS):
-            span = FINGERS * len(QUANTITIES)
-            block = np.abs(values[:, 1 + k * span: 1 + (k + 1) * span]).reshape(len(values), FINGERS, len(QUANTITIES))
-            if not np.all(np.isfinite(block)):
+            if not np.all(np.isfinite(fingers[:, k])):
                 raise CharacteriseError(f"{where} L {length}: {sweep['file']} holds a value that is not finite")
-            per_width = block[:, :, :6].sum(axis=1) / WIDTH
-            frame = pd.DataFrame(np.column_stack([per_width, block[:, 0, 6]]), columns=COLUMNS[4:])
+
+        # one figure of each coefficient for each sweep, the median over VGS, because at VSB = 0 the cold corners'
+        # capbs of the plain fingers drops by about a third at the lowest VGS points
+        plain = fingers[:, LENGTHS.index(JUNCTION_LENGTH), 0][:, capacitances]
+        area = np.median(probes[:, 0] - plain, axis=0) / JUNCTION_AREA
+        sidewall = np.median(probes[:, 1] - plain, axis=0) / JUNCTION_SIDEWALL
+        junction = [area[0], area[1], sidewall[0], sidewall[1]]
+        if not np.all(np.isfinite(junction)):
+            raise CharacteriseError(f"{where} L {JUNCTION_LENGTH}: {sweep['file']} holds a junction value that is "
+                                    "not finite")
+
+        for k, length in enumerate(LENGTHS):
+            per_width = fingers[:, k, :, :-PER_DEVICE].sum(axis=1) / WIDTH
+            frame = pd.DataFrame(np.column_stack([per_width, fingers[:, k, 0, -PER_DEVICE:]]),
+                                 columns=COLUMNS[4:-len(JUNCTION)])
+            for name, value in zip(JUNCTION, junction):
+                frame[name] = value
             frame.insert(0, "vgs", vgs_points())
             frame.insert(0, "vsb", sweep["vsb"])
             frame.insert(0, "vds", sweep["vds"])

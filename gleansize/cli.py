@@ -42,7 +42,9 @@ def tables_report(arguments):
 def prediction_report(arguments):
     import json
     predicted = json.loads(circuit.sizing_path("rr_opamp").read_text())["predicted"]
-    simulated = report.schematic_values(arguments.values)
+    simulated = {}
+    for values in arguments.values:
+        simulated.update(report.schematic_values(values))
     path = Path(arguments.out)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(report.render_prediction(predicted, simulated, arguments.source))
@@ -59,8 +61,9 @@ def main(argv=None):
     command.add_argument("--out", default="build/reports/device_tables.md")
     command.set_defaults(run=tables_report)
     command = commands.add_parser("prediction-report", help="compare the rr_opamp sizing with a schematic run")
-    command.add_argument("--values", default="build/signoff/opamp/spec/values.csv")
-    command.add_argument("--source", required=True, help="the run that made the values, in words")
+    command.add_argument("--values", action="append", required=True,
+                         help="a values table of sign-off, once for the corners and once for the crossings")
+    command.add_argument("--source", required=True, help="the runs that made the values, in words")
     command.add_argument("--out", default="build/reports/rr_opamp_prediction.md")
     command.set_defaults(run=prediction_report)
     command = commands.add_parser("size", help="size a block from its specification")

@@ -6,7 +6,7 @@ import numpy as np
 import pandas as pd
 from scipy.interpolate import PchipInterpolator
 
-from .characterise import COLUMNS, table_path
+from .characterise import COLUMNS, JUNCTION, table_path
 
 
 class TableError(Exception):
@@ -18,6 +18,7 @@ class RangeError(ValueError):
 
 
 QUANTITIES = COLUMNS[4:]
+CURVES = [name for name in QUANTITIES if name not in JUNCTION]
 # currents and conductances move exponentially near the knee, so they are interpolated in their logarithms
 LOGARITHMIC = {"id", "gm", "gds", "gmb"}
 FLOOR = 1e-30
@@ -27,7 +28,7 @@ def read(path):
     """A table file, refused unless it holds a whole grid of finite numbers."""
     path = Path(path)
     try:
-        frame = pd.read_csv(path, compression="gzip")
+        frame = pd.read_csv(path, compression="gzip", low_memory=False)
     except FileNotFoundError:
         raise TableError(f"{path} is missing: run gleansize characterise first") from None
     except (OSError, EOFError, zlib.error, gzip.BadGzipFile, pd.errors.ParserError, UnicodeDecodeError,
@@ -42,6 +43,9 @@ def read(path):
     if len(frame) != np.prod([len(axis) for axis in grid]):
         raise TableError(f"{path}: the grid has a gap ({len(frame)} rows for "
                          f"{' x '.join(str(len(axis)) for axis in grid)} points)")
+    spread = frame.groupby(["vds", "vsb"])[JUNCTION].nunique()
+    if np.any(spread.to_numpy() != 1):
+        raise TableError(f"{path}: a junction coefficient differs between the L and VGS points of one VDS and VSB")
     return frame, grid
 
 
@@ -65,7 +69,7 @@ class Table:
             self._interpolators[key] = PchipInterpolator(self.vsb, values, axis=1)
         return self._interpolators[key]
 
-    def curve(self, length, vds, vsb):
+    def curve(self, length, vds, vsb, names=CURVES):
         """Every quantity over VGS at one L, interpolated in VDS and VSB."""
         matches = np.flatnonzero(np.isclose(self.lengths, length, atol=1e-9))
         if len(matches) != 1:
@@ -75,11 +79,16 @@ class Table:
                 raise RangeError(f"{self.path}: {name} {value} V is outside {axis[0]} to {axis[-1]} V")
         # the curve lies on the table's own VGS points, so only VDS and VSB are interpolated
         curve = {"vgs": self.vgs}
-        for name in QUANTITIES:
+        for name in names:
             curve[name] = PchipInterpolator(self.vds, self._across_vsb(matches[0], name)(vsb), axis=0)(vds)
             if name in LOGARITHMIC:
                 curve[name] = np.exp(curve[name])
         return curve
+
+    def current_curve(self, length, vds, vsb):
+        """ID per um of W over the table's VGS points at one L, interpolated in VDS and VSB."""
+        curve = self.curve(length, vds, vsb, names=("id",))
+        return curve["vgs"], curve["id"]
 
 
 def load(device, corner, root="."):
@@ -92,9 +101,13 @@ def _facts(curve, length, vgs):
     # the current is exponential in VGS below threshold, so it is interpolated in its logarithm, and the
     # ratios are interpolated as ratios, so that a density and a gm/ID look-up invert each other
     current = float(np.exp(at(np.log(np.maximum(curve["id"], FLOOR)))))
-    return {"vgs": vgs, "density": current * length, "gm_id": at(curve["gm"] / curve["id"]),
-            "gm_gds": at(curve["gm"] / curve["gds"]), "cgg": at(curve["cgg"]), "cgd": at(curve["cgd"]),
-            "vth": at(curve["vth"])}
+    gm_id = at(curve["gm"] / curve["id"])
+    gm_gds = at(curve["gm"] / curve["gds"])
+    cgg, cgs, cgd = at(curve["cgg"]), at(curve["cgs"]), at(curve["cgd"])
+    return {"vgs": vgs, "density": current * length, "gm_id": gm_id, "gm_gds": gm_gds,
+            "gmb_gm": at(curve["gmb"] / curve["gm"]), "gm": gm_id * current, "gds": gm_id * current / gm_gds,
+            "cgg": cgg, "cgs": cgs, "cgd": cgd, "cgb": max(cgg - cgs - cgd, 0.0), "cdb": at(curve["cdb"]),
+            "csb": at(curve["csb"]), "vth": at(curve["vth"]), "vdsat": at(curve["vdsat"])}
 
 
 def _usable(curve):
@@ -109,7 +122,7 @@ def _usable(curve):
 
 
 def at_gm_id(table, length, vds, vsb, gm_id):
-    """Density (A per square), VGS, gm/gds and capacitances per um of W at a requested gm/ID."""
+    """Density (A per square), VGS, gm/gds, gmb/gm, and gm, gds and capacitances per um of W at a requested gm/ID."""
     curve = table.curve(length, vds, vsb)
     usable, ratio = _usable(curve)
     low, high = ratio[usable][-1], ratio[usable][0]
@@ -130,3 +143,19 @@ def at_density(table, length, vds, vsb, density):
                          f"table's {densities[0]:.4g} to {densities[-1]:.4g}")
     vgs = float(np.interp(np.log(density), np.log(densities), curve["vgs"][usable]))
     return _facts(curve, length, vgs)
+
+
+def at_vgs(table, length, vds, vsb, vgs):
+    """The same facts at a requested |VGS| anywhere in the sweep, also below the peak of gm/ID."""
+    curve = table.curve(length, vds, vsb)
+    low, high = curve["vgs"][0], curve["vgs"][-1]
+    if not low - 1e-9 <= vgs <= high + 1e-9:
+        raise RangeError(f"{table.path}: VGS {vgs} V at L {length} um is outside the table's {low:g} to {high:g} V")
+    return _facts(curve, length, vgs)
+
+
+def junction(table, vds, vsb):
+    """Junction capacitance per um2 of diffusion and per um of sidewall at the drain's and the source's bias."""
+    # the coefficients repeat over L and VGS, so the first L and VGS point serves
+    curve = table.curve(table.lengths[0], vds, vsb, JUNCTION)
+    return {name: float(curve[name][0]) for name in JUNCTION}

@@ -9,7 +9,9 @@ class SpecError(Exception):
 KEYS = {
     "beta_bias": {"cell": str, "iref_ua": float, "temperature_c": float, "k_ratio": int, "slope_factor": float},
     "devtest": {"cell": str},
-    "rr_opamp": {"cell": str, "vdd_v": float, "load_pf": float, "cc_units": int, "gbw_min_mhz": float,
+    "rr_opamp": {"cell": str, "vdd_v": float, "low_supply_v": float, "low_supply_corners": (list, str),
+                 "vcm_v": (list, float),
+                 "load_pf": float, "cc_units": int, "gbw_min_mhz": float,
                  "gbw_ratio_max": float, "phase_margin_min_deg": float, "dc_gain_min_db": float,
                  "p2_gbw_min": float, "cascode_pole_gbw_min": float, "supply_current_max_ua": float},
 }
@@ -36,9 +38,19 @@ def load(path):
     for name, kind in keys.items():
         if name not in spec:
             raise SpecError(f"{path}: missing key {name!r}")
-        value = spec[name]
-        if kind is float and isinstance(value, int) and not isinstance(value, bool):
-            value = spec[name] = float(value)
-        if not isinstance(value, kind) or isinstance(value, bool):
-            raise SpecError(f"{path}: key {name!r} must be {kind.__name__}, not {value!r}")
+        if isinstance(kind, tuple):
+            value = spec[name]
+            if not isinstance(value, list) or not value:
+                raise SpecError(f"{path}: key {name!r} must be a list of {kind[1].__name__}, not {value!r}")
+            spec[name] = [_typed(path, f"{name}[{k}]", item, kind[1]) for k, item in enumerate(value)]
+        else:
+            spec[name] = _typed(path, name, spec[name], kind)
     return spec
+
+
+def _typed(path, name, value, kind):
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise SpecError(f"{path}: key {name!r} must be {kind.__name__}, not {value!r}")
+    return value

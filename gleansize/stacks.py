@@ -51,7 +51,7 @@ def worst(results):
     """The least margin of each stack and side, with where it occurred."""
     least = {}
     for result in results:
-        key = (result["stack"], result["side"])
+        key = (result["stack"], result["side"], result.get("refused", True))
         if key not in least or result["margin"] < least[key]["margin"]:
             least[key] = result
     return list(least.values())

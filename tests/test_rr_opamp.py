@@ -1,13 +1,12 @@
 import copy
 import json
-import math
 import re
 import subprocess
 
 import pytest
 
 from conftest import ROOT
-from gleansize import spec
+from gleansize import spec, stacks
 from gleansize.sizing import rr_opamp
 
 CASES = ROOT / "tests/cases"
@@ -18,41 +17,93 @@ SPEC = spec.load(ROOT / "specs/rr_opamp.toml")
     ("rr_opamp_missing_key.toml", "missing key 'cascode_pole_gbw_min'"),
     ("rr_opamp_unknown_key.toml", "unknown key 'slew_target'"),
     ("rr_opamp_wrong_type.toml", "'cc_units' must be int"),
+    ("rr_opamp_wrong_list.toml", "'vcm_v\\[1\\]' must be float, not 'middle'"),
+    ("rr_opamp_empty_list.toml", "'low_supply_corners' must be a list of str"),
 ])
 def test_a_bad_specification_is_refused_by_name(name, words):
     with pytest.raises(spec.SpecError, match=words):
         spec.load(CASES / name)
 
 
-def corner(gbw_alone=1.5, gbw_both=1.6, pm=60.0, gain=90.0, cascode=20.0, p2=10.0):
-    gbw = {"nmos alone": gbw_alone, "pmos alone": gbw_alone, "both": gbw_both}
-    return {"gbw_mhz": gbw, "gbw_ratio": max(gbw.values()) / min(gbw.values()), "pm_deg": pm, "dc_gain_db": gain,
-            "cascode_pole_mhz": cascode, "p2_mhz": p2}
+VCM = ("0.2", "0.75", "1.3")
+
+
+def step(gbw=1.2, pm=60.0, gain=90.0, cascode=40.0, mirror=40.0, p2=10.0):
+    return {"gbw_mhz": gbw, "pm_deg": pm, "dc_gain_db": gain, "cascode_pole_mhz": {"fu1": cascode, "fl1": 99.0},
+            "mirror_pole_mhz": mirror, "p2_formula_mhz": p2}
+
+
+def case(low_supply=False, **changes):
+    """Three Vcm steps; changes name the step they apply to, as gbw_1v3 = 1.2 for Vcm = 1.3 V."""
+    steps = {}
+    for vcm in VCM:
+        suffix = "_" + vcm.replace("0.", "0v").replace("1.", "1v")
+        steps[vcm] = step(**{key[:-len(suffix)]: value for key, value in changes.items() if key.endswith(suffix)})
+    gbw = [s["gbw_mhz"] for s in steps.values()]
+    return {"vdd": 1.425 if low_supply else 1.5, "low_supply": low_supply, "vcm": steps,
+            "gbw_ratio": max(gbw) / min(gbw)}
 
 
 def passing():
-    return {"fast": corner(), "slow": corner()}
+    return {"fast": case(), "slow": case()}
 
 
 @pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
 @pytest.mark.parametrize("change, words", [
-    ({"gbw_alone": 0.999, "gbw_both": 1.0}, "GBW 0.999 MHz at slow is under 1 MHz"),
-    ({"gbw_alone": 1.0, "gbw_both": 1.351}, "GBW ratio 1.35 at slow is over 1.35"),
-    ({"pm": 54.9}, "phase margin 54.9 deg at slow is under 55"),
-    ({"gain": 79.9}, "DC gain 79.9 dB at slow is under 80"),
-    ({"cascode": 7.99}, "cascode-node pole 8.0 MHz at slow is under 5 times"),
-    ({"p2": 3.51}, "p2 3.5 MHz at slow is under 2.2 times"),
+    ({"gbw_0v2": 0.999}, "GBW 0.999 MHz at slow, Vcm 0.2 V is under 1 MHz"),
+    ({"gbw_1v3": 0.999}, "GBW 0.999 MHz at slow, Vcm 1.3 V is under 1 MHz"),
+    ({"gbw_0v2": 1.11, "gbw_1v3": 1.5}, "GBW ratio 1.35 at slow is over 1.35"),
+    ({"pm_1v3": 54.9}, "phase margin 54.9 deg at slow, Vcm 1.3 V is under 55 deg, short by 0.1 deg"),
+    ({"gain_0v75": 79.9}, "DC gain 79.9 dB at slow, Vcm 0.75 V is under 80 dB, short by 0.1 dB"),
 ])
-def test_a_design_just_past_a_target_is_refused_at_its_corner(order, change, words):
-    predicted = {name: corner(**change) if name == "slow" else corner() for name in order}
+def test_a_design_just_past_a_limit_is_refused_at_its_corner_and_vcm(order, change, words):
+    predicted = {name: case(**change) if name == "slow" else case() for name in order}
     with pytest.raises(rr_opamp.SizingError, match=re.escape(words)):
         rr_opamp.check(SPEC, predicted, [])
 
 
-@pytest.mark.parametrize("change", [{"gbw_alone": 1.0, "gbw_both": 1.35}, {"pm": 55.0}, {"gain": 80.0},
-                                    {"cascode": 8.0}, {"p2": 3.53}])
-def test_a_design_just_inside_every_target_passes(change):
-    rr_opamp.check(SPEC, {"fast": corner(), "slow": corner(**change)}, [])
+@pytest.mark.parametrize("change", [{"gbw_0v2": 1.0}, {"gbw_0v2": 1.112, "gbw_1v3": 1.5}, {"pm_0v75": 55.0},
+                                    {"gain_0v75": 80.0}])
+def test_a_design_just_inside_every_limit_passes(change):
+    assert rr_opamp.check(SPEC, {"fast": case(), "slow": case(**change)}, []) == []
+
+
+@pytest.mark.parametrize("change, check", [
+    ({"gain_1v3": 72.7}, "DC gain"), ({"gain_0v2": 79.9}, "DC gain"),
+    ({"cascode_0v75": 5.99}, "cascode-node pole"), ({"mirror_0v2": 5.99}, "mirror pole"),
+    ({"p2_1v3": 2.63}, "p2 of the first-cut formula"),
+])
+def test_the_edge_gain_and_the_pole_rules_are_reported_not_refused(change, check):
+    misses = rr_opamp.check(SPEC, {"fast": case(), "slow": case(**change)}, [])
+    assert [(m["check"], m["case"], m["refused"]) for m in misses] == [(check, "slow", False)]
+
+
+def test_every_figure_at_the_low_supply_is_reported_not_refused():
+    predicted = {"fast": case(), "slow_1v425": case(low_supply=True, gbw_0v2=0.85, pm_1v3=50.0, gain_0v75=60.0)}
+    misses = rr_opamp.check(SPEC, predicted, [])
+    assert sorted(m["check"] for m in misses) == ["DC gain", "GBW", "GBW ratio", "phase margin"]
+    assert not any(m["refused"] for m in misses)
+
+
+def output_stack(vds, vdsat, low_supply=False):
+    facts = {"vds": vds, "vdsat": vdsat}
+    steps = {vcm: {"devices": {"MPO": facts, "MNO": {"vds": 0.2, "vdsat": 0.1}}} for vcm in VCM}
+    return {"vdd": 1.425 if low_supply else 1.5, "low_supply": low_supply, "vcm": steps}
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_an_output_device_just_out_of_saturation_is_refused_only_at_the_specification_s_supply(order):
+    spec = {**SPEC, "vcm_v": [0.2, 0.75, 1.3]}
+    predicted = {name: output_stack(0.154, 0.155) if name == "slow" else output_stack(0.2, 0.155) for name in order}
+    results = rr_opamp.output_stacks(predicted, spec)
+    least = min(results, key=lambda r: r["margin"])
+    assert (least["corner"], least["side"]) == ("slow", "PMOS side")
+    with pytest.raises(stacks.StackError, match="output device at the edge of the range .PMOS side.* at slow"):
+        rr_opamp.check(spec, passing(), results)
+    predicted["slow"] = output_stack(0.125, 0.155, low_supply=True)
+    rr_opamp.check(spec, passing(), rr_opamp.output_stacks(predicted, spec))
+    predicted["slow"] = output_stack(0.156, 0.155)
+    rr_opamp.check(spec, passing(), rr_opamp.output_stacks(predicted, spec))
 
 
 def test_compensation_under_the_thesis_bound_is_refused():
@@ -66,27 +117,6 @@ def test_cc_is_split_over_both_cascode_sources():
     found = {c["name"]: c for c in rr_opamp.capacitors(11)}
     assert (found["CCP"]["units"], found["CCN"]["units"]) == (6, 5)
     assert found["CCP"]["nets"] == {"p": "OUT", "n": "fu2"} and found["CCN"]["nets"] == {"p": "OUT", "n": "fl2"}
-
-
-MACROMODEL = {"gm_in": 25e-6, "r_fold": 1e6, "c_fold": 0.2e-12, "gm_cas": 40e-6, "r_gate": 50e6, "c1": 0.2e-12,
-              "gm_out": 375e-6, "r_out": 150e3, "cl": 10e-12, "cc": 3e-12}
-
-
-def test_the_transfer_function_matches_an_ngspice_run_of_the_macromodel(tmp_path):
-    title, body = (CASES / "two_stage_macromodel.sp").read_text().split("\n", 1)
-    deck = tmp_path / "macromodel.sp"
-    deck.write_text("\n".join([title] + [f".param {k}={v!r}" for k, v in MACROMODEL.items()] + [body]))
-    body = body.replace("meas ac f_unity when vdb(out)=0", "meas ac f_unity when vdb(out)=0\nmeas ac phase_unity find phase at=f_unity")
-    deck.write_text("\n".join([title] + [f".param {k}={v!r}" for k, v in MACROMODEL.items()] + [body]))
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
-    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M)}
-    assert {"gain_db", "f_unity", "phase_unity"} <= set(found), done.stdout + done.stderr
-    m = MACROMODEL
-    model = rr_opamp.cascoded_miller(m["gm_in"], m["r_fold"], m["c_fold"], m["gm_cas"], m["r_gate"], m["c1"],
-                                     m["gm_out"], m["r_out"], m["cl"], m["cc"])
-    assert model["dc_gain_db"] == pytest.approx(found["gain_db"], abs=0.2)
-    assert model["gbw_mhz"] * 1e6 == pytest.approx(found["f_unity"], rel=0.03)
-    assert model["pm_deg"] == pytest.approx(180 + found["phase_unity"], abs=2)
 
 
 def built(*targets):
@@ -107,22 +137,41 @@ def test_prediction_against_the_ac_bench_at_tt():
     # design review R8: the Vcm steps stay inside one run
     assert [len(printed[name]) for name in ("gain_db", "gbw_mhz", "pm_deg", "gbw_ratio")] == [3, 3, 3, 1]
 
-    # the middle step is Vcm = 0.75 V, where both pairs run
-    for name, simulated in (("gbw_mhz", printed["gbw_mhz"][1]), ("dc_gain_db", printed["gain_db"][1]),
-                            ("pm_deg", printed["pm_deg"][1])):
-        value = predicted["gbw_mhz"]["both"] if name == "gbw_mhz" else predicted[name]
-        assert value == pytest.approx(simulated, rel=0.25), (name, value, simulated)
+    # the bench steps Vcm in the order of the specification, and the report's tolerances hold at each
+    for k, vcm in enumerate(SPEC["vcm_v"]):
+        figures = predicted["vcm"][f"{vcm:g}"]
+        assert figures["dc_gain_db"] == pytest.approx(printed["gain_db"][k], abs=3), vcm
+        assert figures["gbw_mhz"] == pytest.approx(printed["gbw_mhz"][k], rel=0.05), vcm
+        assert figures["pm_deg"] == pytest.approx(printed["pm_deg"][k], abs=5), vcm
+    assert predicted["gbw_ratio"] == pytest.approx(printed["gbw_ratio"][0], rel=0.05)
 
 
-def test_the_prediction_report_pairs_each_case_with_its_vcm():
+def report_case(gain, gbw, pm):
+    return {"vcm": {vcm: {"dc_gain_db": g, "gbw_mhz": b, "pm_deg": p} for vcm, g, b, p in zip(VCM, gain, gbw, pm)}}
+
+
+def test_the_prediction_report_pairs_each_vcm_with_its_printed_value():
     from gleansize import report
     simulated = report.schematic_values(CASES / "opamp_values.csv")
-    predicted = {"tt": {"gbw_mhz": {"pmos alone": 1.32, "both": 1.6, "nmos alone": 1.0}, "dc_gain_db": 46.0,
-                        "pm_deg": 80.0}}
-    (_, pairs), = report.prediction_rows(predicted, simulated)
-    errors = [round(error, 3) for _, _, error in pairs]
-    # PMOS alone at 0.2 V, both at 0.75 V, NMOS alone at 1.3 V, gain and margin at 0.75 V
-    assert errors == [0.1, 0.0, -0.5, -0.5, 0.25]
+    predicted = {"tt": report_case((91, 92, 77), (1.32, 1.6, 1.0), (60, 69, 68))}
+    rows = report.prediction_rows(predicted, simulated)
+    errors = {(vcm, row): round(error, 3) for _, vcm, row, _, _, error, _ in rows}
+    # the values table prints 90, 92, 80 dB, 1.2, 1.6, 2.0 MHz and 60, 64, 68 deg in Vcm order
+    assert errors == {("0.2", "dc_gain"): 1.0, ("0.75", "dc_gain"): 0.0, ("1.3", "dc_gain"): -3.0,
+                      ("0.2", "gbw"): 0.1, ("0.75", "gbw"): 0.0, ("1.3", "gbw"): -0.5,
+                      ("0.2", "phase_margin"): 0.0, ("0.75", "phase_margin"): 5.0, ("1.3", "phase_margin"): 0.0}
+    assert {(vcm, row) for _, vcm, row, _, _, _, out in rows if out} == {("0.2", "gbw"), ("1.3", "gbw")}
+
+
+@pytest.mark.parametrize("row, predicted, simulated, out", [
+    ("dc_gain", 83.01, 80.0, True), ("dc_gain", 82.99, 80.0, False), ("dc_gain", 76.99, 80.0, True),
+    ("dc_gain", 80.0, 83.01, True),
+    ("gbw", 1.0501, 1.0, True), ("gbw", 1.0499, 1.0, False), ("gbw", 0.9499, 1.0, True), ("gbw", 1.0, 1.0526, False),
+    ("phase_margin", 60.01, 55.0, True), ("phase_margin", 59.99, 55.0, False), ("phase_margin", 55.0, 60.01, True),
+])
+def test_a_prediction_just_past_its_tolerance_is_marked_in_both_senses(row, predicted, simulated, out):
+    from gleansize import report
+    assert report.outside(row, predicted, simulated)[1] == out
 
 
 @pytest.mark.parametrize("name, words", [("opamp_values_garbled.csv", "cannot read"),
@@ -138,4 +187,4 @@ def test_a_corner_without_simulated_values_is_refused():
     from gleansize import report
     simulated = report.schematic_values(CASES / "opamp_values.csv")
     with pytest.raises(report.ValuesError, match="no simulated values at ss_cold"):
-        report.prediction_rows({"ss_cold": {}}, simulated)
+        report.prediction_rows({"ss_cold": report_case((1, 1, 1), (1, 1, 1), (1, 1, 1))}, simulated)

@@ -18,24 +18,24 @@ def tables(tmp_path_factory):
         table = characterise.run(device, "tt", "tt", 27, root / "runs" / device)
         path = characterise.table_path("tt", device, root)
         path.parent.mkdir(parents=True, exist_ok=True)
-        with gzip.open(path, "wt") as stream:
+        with gzip.open(path, "wt", compresslevel=1) as stream:
             table.to_csv(stream, index=False, float_format="%.6e")
     return root
 
 
-def operating_point(folder, device, fingers, length, vgs, vds, vsb):
+def operating_point(folder, device, fingers, length, vgs, vds, vsb, quantities=("id", "gm", "gds"), geometry=""):
     """A device of 5 um fingers, as the layout draws it, straight from ngspice."""
     sign = DEVICES[device]
     lines = [f"* {device} operating point", f".lib {characterise.library()} tt", ".temp 27"]
-    lines += [f"x{f} d g 0 b sky130_fd_pr__{device} w=5 l={length}" for f in range(fingers)]
+    lines += [f"x{f} d g 0 b sky130_fd_pr__{device} w=5 l={length} {geometry}" for f in range(fingers)]
     lines += [f"vd d 0 {sign * vds}", f"vg g 0 {sign * vgs}", f"vb b 0 {-sign * vsb}", ".control",
               "set num_threads=1", "op"]
-    lines += [f"print @m.x{f}.msky130_fd_pr__{device}[{q}]" for f in range(fingers) for q in ("id", "gm", "gds")]
+    lines += [f"print @m.x{f}.msky130_fd_pr__{device}[{q}]" for f in range(fingers) for q in quantities]
     lines += [".endc", ".end"]
     (folder / "op.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     total = {}
-    for quantity in ("id", "gm", "gds"):
+    for quantity in quantities:
         found = re.findall(rf"\[{quantity}\] = (\S+)", done.stdout)
         assert len(found) == fingers, done.stdout + done.stderr
         total[quantity] = sum(abs(float(value)) for value in found)
@@ -54,13 +54,61 @@ def test_a_look_up_matches_a_direct_operating_point(tables, tmp_path, device, vd
         assert direct["gm"] / direct["gds"] == pytest.approx(facts["gm_gds"], rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: gm/gds between the VDS points 0.2 and 0.4 V is 4 to 5 % low")
 @pytest.mark.parametrize("device", DEVICES)
 def test_gm_gds_between_vds_points(tables, tmp_path, device):
     table = lookup.load(device, "tt", tables)
     facts = lookup.at_gm_id(table, 1.0, 0.3, 0.2, 15.0)
     direct = operating_point(tmp_path, device, 3, 1.0, facts["vgs"], 0.3, 0.2)
     assert direct["gm"] / direct["gds"] == pytest.approx(facts["gm_gds"], rel=0.02)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_gds_just_above_a_vds_point(tables, tmp_path, device):
+    table = lookup.load(device, "tt", tables)
+    facts = lookup.at_gm_id(table, 1.0, 0.21, 0.2, 15.0)
+    direct = operating_point(tmp_path, device, characterise.FINGERS, 1.0, facts["vgs"], 0.21, 0.2)
+    assert direct["gds"] == pytest.approx(facts["gds"] * characterise.WIDTH, rel=0.02)
+    assert direct["gm"] == pytest.approx(facts["gm"] * characterise.WIDTH, rel=0.02)
+
+
+@pytest.mark.parametrize("device", DEVICES)
+def test_junction_coefficients_predict_a_drawn_diffusion(tables, tmp_path, device):
+    table = lookup.load(device, "tt", tables)
+    vgs, vds, vsb, area, perimeter = 0.5, 0.21, 0.3, 1.45, 10.58
+    facts = lookup.at_vgs(table, 1.0, vds, vsb, vgs)
+    junction = lookup.junction(table, vds, vsb)
+    direct = operating_point(tmp_path, device, 1, 1.0, vgs, vds, vsb, ("capbd", "capbs"),
+                             f"ad={area} as={area} pd={perimeter} ps={perimeter}")
+    for quantity, side, plain in (("capbd", "drain", facts["cdb"]), ("capbs", "source", facts["csb"])):
+        predicted = (plain * characterise.FINGER + area * junction[f"junction_area_{side}"]
+                     + (perimeter - characterise.FINGER) * junction[f"junction_perimeter_{side}"])
+        assert direct[quantity] == pytest.approx(predicted, rel=0.02), quantity
+
+
+def test_a_look_up_at_vgs_matches_one_at_density(tables):
+    table = lookup.load("pfet_01v8_lvt", "tt", tables)
+    facts = lookup.at_density(table, 1.0, 0.15, 0.9, 0.05e-6)
+    again = lookup.at_vgs(table, 1.0, 0.15, 0.9, facts["vgs"])
+    assert again.keys() == facts.keys()
+    for name, value in facts.items():
+        assert again[name] == pytest.approx(value, rel=1e-9), name
+
+
+def test_a_look_up_at_vgs_is_refused_just_outside_the_sweep(tables):
+    table = lookup.load("nfet_01v8_lvt", "tt", tables)
+    for vgs in (0.001, 1.499):
+        assert lookup.at_vgs(table, 1.0, 0.4, 0.0, vgs)["density"] > 0
+    for vgs in (-0.001, 1.501):
+        with pytest.raises(lookup.RangeError, match="VGS"):
+            lookup.at_vgs(table, 1.0, 0.4, 0.0, vgs)
+
+
+def test_a_junction_look_up_is_refused_outside_the_bias_range(tables):
+    table = lookup.load("nfet_01v8_lvt", "tt", tables)
+    assert lookup.junction(table, 1.4, 1.2)["junction_area_drain"] > 0
+    for vds, vsb, name in ((1.401, 0.0, "VDS"), (0.4, 1.201, "VSB")):
+        with pytest.raises(lookup.RangeError, match=name):
+            lookup.junction(table, vds, vsb)
 
 
 def test_density_and_gm_id_look_ups_agree(tables):
@@ -93,7 +141,7 @@ def test_requests_just_outside_each_range_are_refused(tables):
         lookup.at_density(table, 1.0, 0.4, 0.0, densities[-1] * 1.001)
     with pytest.raises(lookup.RangeError, match="L 1.2"):
         lookup.at_gm_id(table, 1.2, 0.4, 0.0, 15.0)
-    for vds, vsb, name in ((1.401, 0.0, "VDS"), (0.049, 0.0, "VDS"), (0.4, 0.801, "VSB"), (0.4, -0.001, "VSB")):
+    for vds, vsb, name in ((1.401, 0.0, "VDS"), (0.0049, 0.0, "VDS"), (0.4, 1.201, "VSB"), (0.4, -0.001, "VSB")):
         with pytest.raises(lookup.RangeError, match=name):
             lookup.at_gm_id(table, 1.0, vds, vsb, 15.0)
 
@@ -112,9 +160,22 @@ def damaged(tables, tmp_path, change):
     with gzip.open(characterise.table_path("tt", "nfet_01v8_lvt", tables), "rt") as stream:
         lines = stream.read().splitlines()
     path = tmp_path / "damaged.csv.gz"
-    with gzip.open(path, "wt") as stream:
+    with gzip.open(path, "wt", compresslevel=1) as stream:
         stream.write("\n".join(change(lines)) + "\n")
     return path
+
+
+def without(line, column):
+    fields = line.split(",")
+    del fields[characterise.COLUMNS.index(column)]
+    return ",".join(fields)
+
+
+def nudged(line, column):
+    fields = line.split(",")
+    index = characterise.COLUMNS.index(column)
+    fields[index] = "%.6e" % (float(fields[index]) * 1.00001)
+    return ",".join(fields)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -123,6 +184,9 @@ def damaged(tables, tmp_path, change):
      "not a finite number"),
     (lambda lines: lines[:500] + [lines[500].replace(",", ",x", 1)] + lines[501:], "not a finite number"),
     (lambda lines: [lines[0].replace("gds", "go")] + lines[1:], "columns"),
+    (lambda lines: [without(line, "csb") for line in lines], "columns"),
+    (lambda lines: [without(line, "junction_perimeter_source") for line in lines], "columns"),
+    (lambda lines: lines[:500] + [nudged(lines[500], "junction_area_drain")] + lines[501:], "junction"),
 ])
 def test_a_damaged_table_is_refused(tables, tmp_path, change, message):
     with pytest.raises(lookup.TableError, match=message):
@@ -143,13 +207,15 @@ def sweep_file(tmp_path, device, drop=None, rows=None, garble=False):
 
 def test_a_whole_sweep_file_is_read(tmp_path):
     values = characterise.read_sweep(sweep_file(tmp_path, "nfet_01v8_lvt"), "nfet_01v8_lvt", "tt nfet_01v8_lvt")
-    assert values.shape == (151, 1 + 8 * 2 * 7)
+    assert values.shape == (151, 1 + 8 * 2 * 11 + 2 * 2)
 
 
-def test_a_missing_vector_names_corner_device_and_length(tmp_path):
-    vector = characterise.vectors("pfet_01v8_lvt")[2 * 14 + 2]
+@pytest.mark.parametrize("index, length", [(2 * characterise.FINGERS * len(characterise.QUANTITIES) + 2, "0.75"),
+                                           (-1, "1.0")])
+def test_a_missing_vector_names_corner_device_and_length(tmp_path, index, length):
+    vector = characterise.vectors("pfet_01v8_lvt")[index]
     path = sweep_file(tmp_path, "pfet_01v8_lvt", drop=vector)
-    with pytest.raises(characterise.CharacteriseError, match=r"ss_cold pfet_01v8_lvt L 0.75: .* lacks"):
+    with pytest.raises(characterise.CharacteriseError, match=rf"ss_cold pfet_01v8_lvt L {length}: .* lacks"):
         characterise.read_sweep(path, "pfet_01v8_lvt", "ss_cold pfet_01v8_lvt")
 
 
@@ -158,6 +224,27 @@ def test_a_short_or_garbled_sweep_is_refused(tmp_path, rows, garble, message):
     path = sweep_file(tmp_path, "nfet_01v8_lvt", rows=rows, garble=garble)
     with pytest.raises(characterise.CharacteriseError, match=message):
         characterise.read_sweep(path, "nfet_01v8_lvt", "tt nfet_01v8_lvt")
+
+
+def test_a_sweep_file_becomes_rows_for_every_length(tmp_path):
+    sweep_file(tmp_path, "nfet_01v8_lvt")
+    sweeps = [{"file": "sweep.txt", "vds": 0.2, "vsb": 0.4}]
+    frame = characterise.tabulate(tmp_path, sweeps, "nfet_01v8_lvt", "tt nfet_01v8_lvt")
+    assert list(frame.columns) == characterise.COLUMNS and len(frame) == 8 * 151
+
+
+@pytest.mark.parametrize("column, message", [(1, "L 0.35: sweep.txt holds a value"),
+                                             (-1, "L 1.0: sweep.txt holds a junction")])
+def test_a_sweep_value_that_is_not_finite_is_refused(tmp_path, column, message):
+    path = sweep_file(tmp_path, "nfet_01v8_lvt")
+    lines = path.read_text().splitlines()
+    fields = lines[5].split()
+    fields[column] = "nan"
+    lines[5] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    sweeps = [{"file": "sweep.txt", "vds": 0.2, "vsb": 0.4}]
+    with pytest.raises(characterise.CharacteriseError, match=message):
+        characterise.tabulate(tmp_path, sweeps, "nfet_01v8_lvt", "tt nfet_01v8_lvt")
 
 
 def test_a_sweep_that_ngspice_never_wrote_is_refused(tmp_path):

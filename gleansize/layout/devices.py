@@ -166,6 +166,32 @@ def _tap(pen, polarity, middle, bottom, top, facing, implant_edge):
     return tap, metal
 
 
+def diffusion(w, l, fingers):
+    """Drain and source area (um2) and perimeter (um) of each finger of a mos() device, as (ad, as, pd, ps).
+
+    Columns alternate s, d, s, ... as mos() draws them; a column between two gates is shared, half to each
+    finger. A perimeter holds the diffusion's sidewall and its gate edge, as BSIM4 counts pd and ps.
+    """
+    finger, length = _check_mos("nfet_01v8_lvt", w, l, fingers)
+    pitch = track_above(length + 2 * CONTACT_TO_GATE)
+    space = (pitch - length) // 2 // GRID * GRID
+    widths = [space + DIFF_END] + [pitch - length] * (fingers - 1) + [pitch - length - space + DIFF_END]
+    height = finger * rules.DBU
+
+    def share(column):
+        x = widths[column] * rules.DBU
+        if column in (0, fingers):
+            return x * height, 2 * x + height + height
+        return x * height / 2, x + height
+
+    found = []
+    for k in range(fingers):
+        left, right = share(k), share(k + 1)
+        source, drain = (left, right) if k % 2 == 0 else (right, left)
+        found.append((drain[0], source[0], drain[1], source[1]))
+    return found
+
+
 def mos(layout, kind, w, l, fingers=1, tap=True):
     """One lvt mosfet of total width w um in `fingers` gate fingers of length l um.
 

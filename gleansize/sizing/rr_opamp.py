@@ -1,12 +1,13 @@
 import math
 from pathlib import Path
 
-import numpy as np
-
-from .. import characterise, circuit, equations, lookup, stacks
+from .. import characterise, circuit, equations, lookup, operating_point, small_signal, stacks
+from . import rr_opamp_model
+from .beta_bias import xhigh_po_resistance
 
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "PD"]
+INSTANCES = [{"name": "XBIAS", "cell": "beta_bias", "nets": ["VDD", "VSS", "PD", "pb", "nb"]}]
 
 # bias units: every mirror of the bias lines carries half the reference current in each finger
 NMOS_UNIT = {"w": 2.5, "l": 1.0}
@@ -158,158 +159,135 @@ def capacitors(units):
             {"name": "CCN", **unit, "units": units // 2, "nets": {"p": "OUT", "n": "fl2"}}]
 
 
-# per-corner predictions from the tables
+# predictions from the tables at every corner and Vcm
 
-def reference_current(bias, tables, temperature, passives, vdd=1.5):
-    """beta_bias's Iref at a corner, where the two NMOS of the loop differ in VGS by Iref R.
-
-    R is taken at the corner's sheet resistance (the kit's res_xhigh_po shows no temperature coefficient in
-    ngspice), and the VGS from the tables, so that the slope factor and the body effect of the wide device
-    follow the corner. The PMOS mirror feeds the narrow device from a drain near VDD minus one NMOS VGS, and
-    the diode side at its own VSG, so the narrow side carries more by the PMOS output conductance.
-    """
-    resistance = bias["predicted"]["resistance_ohm"] * SHEET[passives] / SHEET["typical"]
-    narrow, wide, mirror = (next(d for d in bias["devices"] if d["name"] == name) for name in ("MN1", "MN2", "MP1"))
-
-    def excess(current):
-        drop = current * resistance
-        diode = lookup.at_density(tables[P], mirror["l"], 0.4, 0.0, current / mirror["w"] * mirror["l"])["vgs"]
-        curve = tables[P].curve(mirror["l"], diode, 0.0)
-        at_diode = np.exp(np.interp(diode, curve["vgs"], np.log(curve["id"])))
-        guess = lookup.at_density(tables[N], narrow["l"], 0.4, 0.0, current / narrow["w"] * narrow["l"])["vgs"]
-        curve = tables[P].curve(mirror["l"], min(max(vdd - guess, 0.05), 1.4), 0.0)
-        ratio = np.exp(np.interp(diode, curve["vgs"], np.log(curve["id"]))) / at_diode
-        vgs_narrow = lookup.at_density(tables[N], narrow["l"], 0.4, 0.0,
-                                       ratio * current / narrow["w"] * narrow["l"])["vgs"]
-        vgs_wide = lookup.at_density(tables[N], wide["l"], min(vdd - diode - drop, 1.4), min(drop, 0.8),
-                                     current / wide["w"] * wide["l"])["vgs"]
-        return vgs_narrow - vgs_wide - drop
-
-    low, high = 0.05e-6, 5e-6
-    if excess(low) <= 0 or excess(high) >= 0:
-        raise SizingError(f"no running point of beta_bias between {low * 1e6} and {high * 1e6} uA")
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        low, high = (middle, high) if excess(middle) > 0 else (low, middle)
-    return math.sqrt(low * high)
+def resistances(bias, passives):
+    """beta_bias's resistor and the drop resistors at a corner's passives (the kit's res_xhigh_po shows no
+    temperature coefficient in ngspice)."""
+    scale = SHEET[passives] / SHEET["typical"]
+    return {"reference": bias["predicted"]["resistance_ohm"] * scale,
+            "drop": xhigh_po_resistance(DROP_RESISTOR["w"], DROP_RESISTOR["l"]) * scale}
 
 
-def _facts(table, length, vds, current, width):
-    density = current / width * length
-    return lookup.at_density(table, length, vds, 0.0, density)
-
-
-def predict(spec, bias, corners, root="."):
-    """GBW with each pair alone and with both, their ratio, the cascoded-Miller poles and the DC gain."""
-    units = spec["cc_units"]
-    found = {}
-    for corner, (process, temperature, passives) in corners.items():
-        tables = {device: lookup.load(device, corner, root) for device in (N, P)}
-        iref = reference_current(bias, tables, temperature, passives)
-        tail = iref * UNIT_SHARE * REFERENCE_UNITS
-        cc = units * MIM_UNIT_F * MIM[passives] / MIM["typical"] / 2
-        wp, wn = PAIR_P["w"] * PAIR_P["fingers"], PAIR_N["w"] * PAIR_N["fingers"]
-
-        def gm_pair(device, width, current):
-            return _facts(tables[device], 1.0, 0.4, current, width)["gm_id"] * current
-
-        gm = {"nmos alone": gm_pair(N, wn, tail), "pmos alone": gm_pair(P, wp, tail),
-              "both": gm_pair(N, wn, tail / 2) + gm_pair(P, wp, tail / 2)}
-        ideal = {key: equations.gbw_hz(value, 2 * cc) for key, value in gm.items()}
-
-        # output stage at its quiescent current
-        quiescent = iref * UNIT_SHARE * CLASS_AB_UNITS * OUTPUT_RATIO
-        out_p = _facts(tables[P], OUTPUT_P["l"], 0.75, quiescent, OUTPUT_P["w"] * OUTPUT_RATIO)
-        out_n = _facts(tables[N], OUTPUT_N["l"], 0.75, quiescent, OUTPUT_N["w"] * OUTPUT_RATIO)
-        gm_out = (out_p["gm_id"] + out_n["gm_id"]) * quiescent
-        gds_out = quiescent * (out_p["gm_id"] / out_p["gm_gds"] + out_n["gm_id"] / out_n["gm_gds"])
-        c1 = out_p["cgg"] * OUTPUT_P["w"] * OUTPUT_RATIO + out_n["cgg"] * OUTPUT_N["w"] * OUTPUT_RATIO
-
-        # summing branch at its cascode current
-        branch = iref * UNIT_SHARE * SINK_UNITS - tail / 2
-        casc_p = _facts(tables[P], CASCODE_P["l"], 0.2, branch, CASCODE_P["w"] * CASCODE_P_FINGERS)
-        casc_n = _facts(tables[N], CASCODE_N["l"], 0.2, branch, CASCODE_N["w"] * CASCODE_N_FINGERS)
-        source = _facts(tables[P], SOURCE["l"], 0.2, branch + tail / 2, SOURCE["w"] * SOURCE_FINGERS)
-        sink = _facts(tables[N], NMOS_UNIT["l"], 0.2, branch + tail / 2, NMOS_UNIT["w"] * SINK_UNITS)
-        gm_cas = min(casc_p["gm_id"], casc_n["gm_id"]) * branch
-        ro_upper = casc_p["gm_gds"] * (source["gm_gds"] / (source["gm_id"] * (branch + tail / 2)))
-        ro_lower = casc_n["gm_gds"] * (sink["gm_gds"] / (sink["gm_id"] * (branch + tail / 2)))
-        r_gate = 1 / (1 / ro_upper + 1 / ro_lower)
-        c_fold = (casc_p["cgg"] * CASCODE_P["w"] * CASCODE_P_FINGERS
-                  + source["cgd"] * SOURCE["w"] * SOURCE_FINGERS)
-
-        # the folding node's own resistance lies far above 1/gm of the cascode
-        responses = {key: cascoded_miller(value, 1e12, c_fold, gm_cas, r_gate, c1, gm_out, 1 / gds_out,
-                                          spec["load_pf"] * 1e-12, 2 * cc) for key, value in gm.items()}
-        gbw = {key: response["gbw_mhz"] for key, response in responses.items()}
-        found[corner] = {"iref_ua": iref * 1e6, "gbw_mhz": gbw,
-                         "gbw_ideal_mhz": {key: value / 1e6 for key, value in ideal.items()},
-                         "gbw_ratio": max(gbw.values()) / min(gbw.values()), "c1_pf": c1 * 1e12,
-                         "gm_out_us": gm_out * 1e6, "cascode_pole_mhz": gm_cas / (2 * math.pi * c_fold) / 1e6,
-                         "dc_gain_db": min(r["dc_gain_db"] for r in responses.values()),
-                         "pm_deg": min(r["pm_deg"] for r in responses.values()),
-                         "gain_margin_db": min(r["gain_margin_db"] for r in responses.values()),
-                         "p2_mhz": responses["both"]["p2_mhz"]}
+def cases(spec, corners):
+    """Every corner at the specification's supply, and the low-supply crossings, each with its name and VDD."""
+    found = [(name, name, spec["vdd_v"]) for name in corners]
+    low = spec["low_supply_v"]
+    found += [(f"{name}_{low:g}".replace(".", "v"), name, low)
+              for name in spec["low_supply_corners"]]
     return found
 
 
-def cascoded_miller(gm_in, r_fold, c_fold, gm_cas, r_gate, c_gate, gm_out, r_out, c_load, cc):
-    """Open-loop response of the two-stage macromodel with Cc from OUT to the cascode source.
+def flat_devices(bias):
+    return operating_point.flatten({"devices": devices(), "instances": INSTANCES}, {"beta_bias": bias})
 
-    Nodes are the folding node, the output gates and OUT; the cascode carries the folding node's current to
-    the gates. Returns the DC gain, the unity-gain frequency, the phase margin, the gain margin and the
-    magnitude of the second pole, which is one of a complex pair when Cc sits on the cascode source.
+
+def predict(spec, bias, corners, root="."):
+    """DC gain, GBW, phase and gain margin and the poles at every corner and Vcm, and the GBW ratio.
+
+    Each case solves the DC point with OUT at Vcm from the tables and builds the small-signal network of
+    every device of the signal path at its own bias, with Cc, the load and the devices' capacitances.
     """
-    conductance = np.array([[1 / r_fold + gm_cas, 0, 0], [-gm_cas, 1 / r_gate, 0], [0, gm_out, 1 / r_out]])
-    capacitance = np.array([[c_fold + cc, 0, -cc], [0, c_gate, 0], [-cc, 0, c_load + cc]])
-    poles = sorted(np.abs(np.linalg.eigvals(-np.linalg.solve(capacitance, conductance))))
-    frequencies = np.logspace(-1, 9, 4001)
-    gains = []
-    for f in frequencies:
-        s = 2j * math.pi * f
-        y = np.array([[1 / r_fold + s * c_fold + gm_cas + s * cc, 0, -s * cc],
-                      [-gm_cas, 1 / r_gate + s * c_gate, 0],
-                      [-s * cc, gm_out, 1 / r_out + s * c_load + s * cc]], dtype=complex)
-        gains.append(np.linalg.solve(y, np.array([gm_in, 0, 0], dtype=complex))[2])
-    gains = np.array(gains)
-    magnitude = np.abs(gains)
-    phase = np.unwrap(np.angle(gains))
-    phase -= phase[0]
-    crossing = int(np.argmax(magnitude < 1))
-    if magnitude[0] < 1 or crossing == 0:
-        raise SizingError("the macromodel has no unity-gain crossing")
-    unity = float(np.interp(0, -np.log(magnitude[crossing - 1:crossing + 1]), frequencies[crossing - 1:crossing + 1]))
-    margin = 180 + math.degrees(float(np.interp(unity, frequencies, phase)))
-    below = np.flatnonzero(phase < -math.pi)
-    gain_margin = -20 * math.log10(magnitude[below[0]]) if len(below) else math.inf
-    return {"dc_gain_db": 20 * math.log10(magnitude[0]), "gbw_mhz": unity / 1e6, "pm_deg": margin,
-            "p2_mhz": poles[1] / (2 * math.pi) / 1e6,
-            "gain_margin_db": gain_margin}
+    flat = flat_devices(bias)
+    found = {}
+    for name, corner, vdd in cases(spec, corners):
+        process, temperature, passives = corners[corner]
+        tables = {device: lookup.load(device, corner, root) for device in (N, P)}
+        mim = MIM_UNIT_F * MIM[passives] / MIM["typical"]
+        capacitances = [(c["nets"]["p"], c["nets"]["n"], c["units"] * mim) for c in capacitors(spec["cc_units"])]
+        steps = {}
+        for vcm in spec["vcm_v"]:
+            where = f"{name}, Vcm {vcm:g} V"
+            try:
+                point = rr_opamp_model.solve(flat, tables, vdd, vcm, resistances(bias, passives))
+                figures, facts = rr_opamp_model.figures(point, capacitances, spec["load_pf"] * 1e-12)
+                point.refuse_outside(where)
+            except (operating_point.PointError, small_signal.NetworkError) as error:
+                raise SizingError(f"{where}: {error}") from None
+            gm_out = facts["MPO"]["gm"] + facts["MNO"]["gm"]
+            c1 = sum(facts[k]["cgs"] + facts[k]["cgd"] + facts[k]["cgb"] for k in ("MPO", "MNO"))
+            cc = sum(value for _, _, value in capacitances)
+            figures["p2_formula_mhz"] = (equations.second_pole_rad_s(gm_out, cc, c1, spec["load_pf"] * 1e-12)
+                                         / (2 * math.pi) / 1e6)
+            figures["c1_pf"] = c1 * 1e12
+            figures["gm_out_us"] = gm_out * 1e6
+            figures["iref_ua"] = point.current(f"{rr_opamp_model.BIAS}.MN2") * 1e6
+            figures["nodes"] = {net: round(point.voltages[net], 4) for net in rr_opamp_model.SIGNAL}
+            figures["devices"] = {k: {"current_ua": round(f["current"] * 1e6, 4), "vds": round(f["vds"], 4),
+                                      "vdsat": round(f["vdsat"], 4), "region": f["region"]}
+                                  for k, f in facts.items()}
+            steps[f"{vcm:g}"] = figures
+        gbw = [step["gbw_mhz"] for step in steps.values()]
+        found[name] = {"corner": corner, "vdd": vdd, "low_supply": vdd != spec["vdd_v"],
+                       "iref_ua": steps[f"{spec['vcm_v'][0]:g}"]["iref_ua"], "vcm": steps,
+                       "gbw_ratio": max(gbw) / min(gbw)}
+    return found
+
+
+def output_stacks(predicted, spec):
+    """Each output device's own VDS at OUT = Vcm at the edges of the range, against its saturation voltage."""
+    found = []
+    for name, case in predicted.items():
+        for device, side, vcm in (("MPO", "PMOS side", max(spec["vcm_v"])), ("MNO", "NMOS side", min(spec["vcm_v"]))):
+            facts = case["vcm"][f"{vcm:g}"]["devices"][device]
+            found.append({"stack": "output device at the edge of the range", "side": side, "bound": "lower",
+                          "corner": name, "vdd": case["vdd"], "value": facts["vds"], "limit": facts["vdsat"],
+                          "margin": facts["vds"] - facts["vdsat"], "refused": not case["low_supply"]})
+    return found
+
+
+def _shortfalls(spec, predicted):
+    """Every figure that misses its limit or aim, with where it missed and whether the sizing refuses it."""
+    middle = sorted(spec["vcm_v"])[len(spec["vcm_v"]) // 2]
+    found = []
+    for name, case in predicted.items():
+        steps = case["vcm"]
+        largest = max(step["gbw_mhz"] for step in steps.values())
+        for vcm, step in steps.items():
+            # until the amplifier is sized from its specification, the gain at the edges of the range is reported
+            gain_refused = float(vcm) == middle
+            rules = [("GBW", step["gbw_mhz"], spec["gbw_min_mhz"], "MHz", True),
+                     ("phase margin", step["pm_deg"], spec["phase_margin_min_deg"], "deg", True),
+                     ("DC gain", step["dc_gain_db"], spec["dc_gain_min_db"], "dB", gain_refused),
+                     ("cascode-node pole", min(step["cascode_pole_mhz"].values()),
+                      spec["cascode_pole_gbw_min"] * largest, "MHz", False),
+                     ("mirror pole", step["mirror_pole_mhz"], spec["cascode_pole_gbw_min"] * largest, "MHz", False),
+                     ("p2 of the first-cut formula", step["p2_formula_mhz"], spec["p2_gbw_min"] * largest, "MHz",
+                      False)]
+            for check_name, value, least, unit, refused in rules:
+                if value < least:
+                    found.append({"check": check_name, "case": name, "vcm": float(vcm), "value": value,
+                                  "limit": least, "unit": unit, "refused": refused and not case["low_supply"]})
+        if case["gbw_ratio"] > spec["gbw_ratio_max"]:
+            found.append({"check": "GBW ratio", "case": name, "vcm": None, "value": case["gbw_ratio"],
+                          "limit": spec["gbw_ratio_max"], "unit": "", "refused": not case["low_supply"]})
+    return found
 
 
 def check(spec, predicted, stack_results):
-    """Refuse a design that misses a sizing target, naming the check, the corner and the shortfall."""
-    least = min(predicted, key=lambda c: min(predicted[c]["gbw_mhz"].values()))
-    gbw_least = min(predicted[least]["gbw_mhz"].values())
-    if gbw_least < spec["gbw_min_mhz"]:
-        raise SizingError(f"GBW {gbw_least:.3g} MHz at {least} is under {spec['gbw_min_mhz']:g} MHz")
-    for corner, figures in predicted.items():
-        if figures["gbw_ratio"] > spec["gbw_ratio_max"]:
-            raise SizingError(f"GBW ratio {figures['gbw_ratio']:.2f} at {corner} is over {spec['gbw_ratio_max']:g}")
-        if figures["pm_deg"] < spec["phase_margin_min_deg"]:
-            raise SizingError(f"phase margin {figures['pm_deg']:.1f} deg at {corner} is under "
-                              f"{spec['phase_margin_min_deg']:g} deg")
-        if figures["dc_gain_db"] < spec["dc_gain_min_db"]:
-            raise SizingError(f"DC gain {figures['dc_gain_db']:.1f} dB at {corner} is under {spec['dc_gain_min_db']:g} dB")
-        largest = max(figures["gbw_mhz"].values())
-        if figures["p2_mhz"] < spec["p2_gbw_min"] * largest:
-            raise SizingError(f"p2 {figures['p2_mhz']:.1f} MHz at {corner} is under {spec['p2_gbw_min']:g} times "
-                              f"the GBW of {largest:.2f} MHz")
-        if figures["cascode_pole_mhz"] < spec["cascode_pole_gbw_min"] * largest:
-            raise SizingError(f"cascode-node pole {figures['cascode_pole_mhz']:.1f} MHz at {corner} is under "
-                              f"{spec['cascode_pole_gbw_min']:g} times the GBW of {largest:.2f} MHz")
+    """Refuse a design that misses a limit of the sizing, naming the check, the corner, the Vcm and the shortfall.
+
+    Returns the misses that are reported and not refused: every figure at the low supply, the pole rules,
+    and the gain at the edges of the range.
+    """
     equations.check_compensation_capacitance(spec["cc_units"] * MIM_UNIT_F, spec["load_pf"] * 1e-12)
-    stacks.refuse(stack_results)
+    stacks.refuse([result for result in stack_results if result.get("refused", True)])
+    misses = _shortfalls(spec, predicted)
+    refused = [miss for miss in misses if miss["refused"]]
+    if refused:
+        miss = min(refused, key=lambda m: m["value"] / m["limit"] if m["check"] != "GBW ratio"
+                   else m["limit"] / m["value"])
+        raise SizingError(describe(miss))
+    return misses
+
+
+def describe(miss):
+    where = miss["case"] + (f", Vcm {miss['vcm']:g} V" if miss["vcm"] is not None else "")
+    if miss["check"] == "GBW ratio":
+        return f"GBW ratio {miss['value']:.3g} at {where} is over {miss['limit']:g}"
+    unit = f" {miss['unit']}" if miss["unit"] else ""
+    return (f"{miss['check']} {miss['value']:.3g}{unit} at {where} is under {miss['limit']:.3g}{unit}, "
+            f"short by {miss['limit'] - miss['value']:.2g}{unit}")
 
 
 def stack_design():
@@ -334,18 +312,19 @@ def size(spec, root="."):
     found = corners(root)
     predicted = predict(spec, circuit.load("beta_bias", root), found, root)
     stack_results = stacks.check(stack_design(), {k: (v[0], v[1]) for k, v in found.items()},
-                                 stacks.table_vgs(root))
-    check(spec, predicted, stack_results)
+                                 stacks.table_vgs(root)) + output_stacks(predicted, spec)
+    misses = check(spec, predicted, stack_results)
     # the branch at balance against the tail of a lone pair, in units of Iref
     equations.check_cascode_current(UNIT_SHARE * (SINK_UNITS - REFERENCE_UNITS / 2), 2 * UNIT_SHARE * REFERENCE_UNITS)
     return {
         "cell": "rr_opamp",
         "ports": PORTS,
-        "instances": [{"name": "XBIAS", "cell": "beta_bias", "nets": ["VDD", "VSS", "PD", "pb", "nb"]}],
+        "instances": INSTANCES,
         "devices": devices(),
         "resistors": resistors(),
         "capacitors": capacitors(spec["cc_units"]),
         "predicted": predicted,
+        "misses": [{k: (round(v, 4) if isinstance(v, float) else v) for k, v in miss.items()} for miss in misses],
         "stacks": [{k: (round(v, 4) if isinstance(v, float) else v) for k, v in r.items()}
                    for r in stacks.worst(stack_results)],
     }

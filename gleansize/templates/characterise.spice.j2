@@ -6,6 +6,10 @@
 {% for f in range(fingers) %}
 x{{ instance }}f{{ f }} d{{ instance }} g 0 b sky130_fd_pr__{{ device }} w={{ finger }} l={{ length }}
 {% endfor %}
+{% if length == junction_length %}
+xarea d{{ instance }} g 0 b sky130_fd_pr__{{ device }} w={{ finger }} l={{ length }} ad={{ area }} as={{ area }} pd=0 ps=0
+xperimeter d{{ instance }} g 0 b sky130_fd_pr__{{ device }} w={{ finger }} l={{ length }} ad=0 as=0 pd={{ perimeter }} ps={{ perimeter }}
+{% endif %}
 vd{{ instance }} d{{ instance }} 0 0
 {% endfor %}
 vg g 0 0

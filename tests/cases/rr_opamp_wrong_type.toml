@@ -1,5 +1,8 @@
 cell = "rr_opamp"
 vdd_v = 1.5
+low_supply_v = 1.425
+low_supply_corners = ["ss_cold", "ff_hot"]
+vcm_v = [0.2, 0.75, 1.3]
 load_pf = 10
 cc_units = 11.5
 gbw_min_mhz = 1.0

@@ -1,0 +1,91 @@
+import math
+
+import numpy as np
+import scipy.linalg
+
+
+class NetworkError(Exception):
+    pass
+
+
+class Network:
+    """A linear small-signal network over named nodes, one of them driven with 1 V; every other net is AC ground."""
+
+    def __init__(self, nodes, driven):
+        if driven in nodes:
+            raise NetworkError(f"{driven} cannot be both solved for and driven")
+        self.nodes = list(nodes)
+        self.driven = driven
+        self.index = {name: k for k, name in enumerate(self.nodes + [driven])}
+        size = len(self.index)
+        self.conductance = np.zeros((size, size))
+        self.capacitance = np.zeros((size, size))
+
+    def _add(self, matrix, row, column, value):
+        if row in self.index and column in self.index:
+            matrix[self.index[row], self.index[column]] += value
+
+    def transconductance(self, out_plus, out_minus, control_plus, control_minus, value):
+        """A current of value * (v(control_plus) - v(control_minus)) from out_plus through to out_minus."""
+        for out, sign in ((out_plus, 1), (out_minus, -1)):
+            for control, polarity in ((control_plus, 1), (control_minus, -1)):
+                self._add(self.conductance, out, control, sign * polarity * value)
+
+    def admittance(self, first, second, conductance=0.0, capacitance=0.0):
+        for matrix, value in ((self.conductance, conductance), (self.capacitance, capacitance)):
+            for row, column, sign in ((first, first, 1), (second, second, 1), (first, second, -1),
+                                      (second, first, -1)):
+                self._add(matrix, row, column, sign * value)
+
+    def mos(self, nets, facts):
+        """A transistor from its nets (d, g, s, b) and its small-signal facts in S and F."""
+        d, g, s, b = (nets[k] for k in "dgsb")
+        self.transconductance(d, s, g, s, facts["gm"])
+        self.transconductance(d, s, b, s, facts["gmb"])
+        self.admittance(d, s, conductance=facts["gds"])
+        for first, second, name in ((g, s, "cgs"), (g, d, "cgd"), (g, b, "cgb"), (d, b, "cdb"), (s, b, "csb")):
+            self.admittance(first, second, capacitance=facts[name])
+
+    def solve(self, frequencies):
+        """Node voltages for the 1 V drive at each frequency (Hz), one row per frequency, columns as nodes."""
+        size = len(self.nodes)
+        found = []
+        for f in np.atleast_1d(frequencies):
+            matrix = self.conductance + 2j * math.pi * f * self.capacitance
+            try:
+                found.append(np.linalg.solve(matrix[:size, :size], -matrix[:size, size]))
+            except np.linalg.LinAlgError:
+                raise NetworkError(f"the network is singular at {f:g} Hz") from None
+        return np.array(found)
+
+    def voltage(self, frequencies, node):
+        return self.solve(frequencies)[:, self.index[node]]
+
+    def poles_hz(self):
+        """Magnitudes of the finite natural frequencies, least first."""
+        size = len(self.nodes)
+        values = scipy.linalg.eigvals(-self.conductance[:size, :size], self.capacitance[:size, :size])
+        finite = values[np.isfinite(values)]
+        return np.sort(np.abs(finite)) / (2 * math.pi)
+
+    def node_capacitance(self, node):
+        """Every capacitance from node to any other net, the driven node and AC ground included."""
+        return float(self.capacitance[self.index[node], self.index[node]])
+
+
+def loop_figures(frequencies, gain):
+    """DC gain, unity-gain frequency, phase margin and gain margin of a loop gain sampled over frequency."""
+    magnitude = np.abs(gain)
+    phase = np.unwrap(np.angle(gain))
+    phase -= 2 * math.pi * round(phase[0] / (2 * math.pi))
+    below = np.flatnonzero(magnitude < 1)
+    if magnitude[0] <= 1 or len(below) == 0:
+        raise NetworkError("the loop gain has no unity-gain crossing in the sweep")
+    k = below[0]
+    logs = np.log(frequencies[k - 1:k + 1])
+    unity = float(np.exp(np.interp(0, -np.log(magnitude[k - 1:k + 1]), logs)))
+    margin = 180 + math.degrees(float(np.interp(math.log(unity), np.log(frequencies), phase)))
+    turned = np.flatnonzero(phase < -math.pi)
+    gain_margin = -20 * math.log10(magnitude[turned[0]]) if len(turned) else math.inf
+    return {"dc_gain_db": 20 * math.log10(magnitude[0]), "gbw_mhz": unity / 1e6, "pm_deg": margin,
+            "gain_margin_db": gain_margin}

@@ -1,0 +1,76 @@
+import math
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from conftest import ROOT
+from gleansize import small_signal
+
+DECK = ROOT / "tests/cases/two_stage_macromodel.sp"
+MACROMODEL = {"gm_in": 25e-6, "r_fold": 1e6, "c_fold": 0.2e-12, "gm_cas": 40e-6, "r_gate": 50e6, "c1": 0.2e-12,
+              "gm_out": 375e-6, "r_out": 150e3, "cl": 10e-12, "cc": 3e-12}
+FREQUENCIES = np.logspace(-1, 9, 2001)
+
+
+def macromodel(m):
+    """The test deck's two-stage amplifier, element by element."""
+    network = small_signal.Network(["fold", "gate", "out"], "in")
+    network.transconductance("fold", "0", "in", "0", m["gm_in"])
+    network.admittance("fold", "0", conductance=1 / m["r_fold"], capacitance=m["c_fold"])
+    network.transconductance("gate", "fold", "0", "fold", m["gm_cas"])
+    network.admittance("gate", "0", conductance=1 / m["r_gate"], capacitance=m["c1"])
+    network.transconductance("out", "0", "gate", "0", m["gm_out"])
+    network.admittance("out", "0", conductance=1 / m["r_out"], capacitance=m["cl"])
+    network.admittance("out", "fold", capacitance=m["cc"])
+    return network
+
+
+def test_the_network_matches_an_ngspice_run_of_the_macromodel(tmp_path):
+    title, body = DECK.read_text().split("\n", 1)
+    body = body.replace("meas ac f_unity when vdb(out)=0",
+                        "meas ac f_unity when vdb(out)=0\nmeas ac phase_unity find phase at=f_unity")
+    deck = tmp_path / "macromodel.sp"
+    deck.write_text("\n".join([title] + [f".param {k}={v!r}" for k, v in MACROMODEL.items()] + [body]))
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M)}
+    assert {"gain_db", "f_unity", "phase_unity"} <= set(found), done.stdout + done.stderr
+
+    # the deck's gain is v(out) for 1 V at in, whose sign the first stage inverts twice
+    figures = small_signal.loop_figures(FREQUENCIES, macromodel(MACROMODEL).voltage(FREQUENCIES, "out"))
+    assert figures["dc_gain_db"] == pytest.approx(found["gain_db"], abs=0.2)
+    assert figures["gbw_mhz"] * 1e6 == pytest.approx(found["f_unity"], rel=0.02)
+    assert figures["pm_deg"] == pytest.approx(180 + found["phase_unity"], abs=1)
+
+
+def test_the_dominant_pole_is_the_miller_pole():
+    m = MACROMODEL
+    # the cascode carries Cc's current to the output gates, whose resistance sees Cc times the output stage's gain
+    miller = 1 / (2 * math.pi * m["r_gate"] * m["cc"] * m["gm_out"] * m["r_out"])
+    assert macromodel(m).poles_hz()[0] == pytest.approx(miller, rel=0.05)
+
+
+def test_a_node_s_capacitance_holds_every_capacitor_on_it():
+    network = macromodel(MACROMODEL)
+    assert network.node_capacitance("fold") == pytest.approx(0.2e-12 + 3e-12)
+    assert network.node_capacitance("out") == pytest.approx(10e-12 + 3e-12)
+
+
+def test_a_loop_gain_without_a_unity_crossing_is_refused():
+    with pytest.raises(small_signal.NetworkError, match="no unity-gain crossing"):
+        small_signal.loop_figures(FREQUENCIES, 1e3 / (1 + 1j * FREQUENCIES / 1e12))
+    with pytest.raises(small_signal.NetworkError, match="no unity-gain crossing"):
+        small_signal.loop_figures(FREQUENCIES, 0.5 / (1 + 1j * FREQUENCIES))
+
+
+def test_a_driven_node_cannot_be_solved_for():
+    with pytest.raises(small_signal.NetworkError, match="both solved for and driven"):
+        small_signal.Network(["in", "out"], "in")
+
+
+def test_a_floating_node_is_refused():
+    network = small_signal.Network(["a", "b"], "in")
+    network.admittance("a", "in", conductance=1e-6)
+    with pytest.raises(small_signal.NetworkError, match="singular"):
+        network.solve([1.0])

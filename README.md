@@ -28,17 +28,53 @@ The packages come from PyPI at the versions in `requirements.txt` (numpy, scipy,
 
 ## Device tables
 
-`gleansize characterise` runs ngspice once for each device type (`nfet_01v8_lvt`, `pfet_01v8_lvt`) at each of the seven corners, in a process pool with one run folder each under `build/tables/runs/` and one thread for each run. Each run holds one device for each L of 0.35, 0.5, 0.75, 1, 1.5, 2, 3 and 4 um and sweeps VGS from 0 to 1.5 V in 10 mV steps at VDS of 0.05, 0.1, 0.2, 0.4, 0.75 and 1.4 V and VSB of 0 to 0.8 V in 0.2 V steps. The tables hold ID, gm, gds, gmb, Cgg and Cgd per um of W, and VTH, as magnitudes. An ngspice error, a missing vector or a sweep with a gap stops the stage with the corner, the device and, where it is known, the L.
+`gleansize characterise` runs ngspice once for each device type (`nfet_01v8_lvt`, `pfet_01v8_lvt`) at each of the seven corners, in a process pool with one run folder each under `build/tables/runs/` and one thread for each run. Each run holds one device for each L of 0.35, 0.5, 0.75, 1, 1.5, 2, 3 and 4 um and sweeps VGS from 0 to 1.5 V in 10 mV steps at VDS of 0.005, 0.01, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 1 and 1.4 V and VSB of 0 to 1.2 V in 0.2 V steps. The VDS points lie 25 mV apart up to 0.2 V, because the output devices sit at 0.125 to 0.2 V, and reach down to 5 mV, because rr_opamp's floating current source and its mirror-side upper cascode run in triode with 10 to 90 mV across them. VSB reaches past the 0.9 V of the input pairs' sources at the edges of the common-mode range. An ngspice error, a missing vector or a sweep with a gap stops the stage with the corner, the device and, where it is known, the L.
+
+Every quantity is a magnitude, so one table serves both device types:
+
+| Column | Unit | Content |
+|---|---|---|
+| `l`, `vds`, `vsb`, `vgs` | um, V | the grid point |
+| `id`, `gm`, `gds`, `gmb` | A or S per um of W | drain current and conductances |
+| `cgg`, `cgs`, `cgd` | F per um of W | gate capacitances |
+| `cdb`, `csb` | F per um of W | capbd and capbs of a finger without diffusion area or perimeter (ad, as, pd and ps of 0), which leaves the gate-edge sidewall only |
+| `vth`, `vdsat` | V | threshold and saturation voltage of one finger |
+| `junction_area_drain`, `junction_area_source` | F per um2 | junction capacitance of diffusion area at the drain's and the source's reverse bias |
+| `junction_perimeter_drain`, `junction_perimeter_source` | F per um | the same for sidewall, without the gate edge |
+
+The junction coefficients come from two more 5 um fingers beside the L = 1 um device, on its drain, gate and bulk. One has ad and as of 10 um2 and pd and ps of 0, the other ad and as of 0 and pd and ps of W plus 10 um, because BSIM4 counts the gate edge in pd. Their capbd and capbs less those of the plain finger, divided by 10 um2 or 10 um, are the coefficients, which repeat over L and VGS. A finger with drawn diffusion then has a drain capacitance of `cdb` W + ad `junction_area_drain` + (pd - W) `junction_perimeter_drain`, and the same holds for the source. The tests hold this to 2 % against an ngspice operating point of a finger with ad of 1.45 um2 and pd of 10.58 um at tt, where both devices agree within 0.05 %.
 
 Each device of the tables is W = 10 um drawn as two 5 um fingers, not one 10 um finger. The kit bins its models on the width of each instance, and the layout draws fingers of at most 5 um, which the extractor lists one by one. A single 10 um PMOS runs about 20 % weaker at the same bias than two 5 um fingers. For the same reason the netlist writes one instance for each finger.
 
-`gleansize.lookup` gives, for a device, corner, L, VDS and VSB, the density (A per square), VGS, gm/gds and capacitance per um of W at a requested gm/ID, and the same at a requested density. It interpolates with scipy and refuses a request outside the table's range. `gleansize.stacks` checks each headroom stack of the class-AB output and the input pairs at every corner and at VDD of 1.5 and 1.425 V, and `gleansize.equations` holds the sizing equations of the reference thesis. `doc/reports/device_tables.md` is written by `python -m gleansize tables-report --out doc/reports/device_tables.md`, and CI fails when the committed copy differs from a fresh one.
+`gleansize.lookup` gives, for a device, corner, L, VDS and VSB, the density (A per square), VGS, gm/ID, gm/gds and gmb/gm, and gm, gds, Cgg, Cgs, Cgd, Cgb, Cdb and Csb per um of W and the saturation voltage at a requested gm/ID (`at_gm_id`), density (`at_density`) or |VGS| (`at_vgs`). The first two search the sweep from the peak of gm/ID up, and `at_vgs` takes any VGS of the sweep, so it also serves a device that is nearly off. Cgb is Cgg less Cgs and Cgd, held at zero or above. `lookup.junction` gives the four junction coefficients at a VDS and VSB. The look-up interpolates with scipy and refuses a request outside the table's range. It also refuses a table with a column missing, a value that is not a finite number, a gap in its grid, or a junction coefficient that differs between the L and VGS points of one VDS and VSB.
+
+`gleansize.stacks` checks each headroom stack of the class-AB output and the input pairs at every corner and at VDD of 1.5 and 1.425 V, and `gleansize.equations` holds the sizing equations of the reference thesis. `doc/reports/device_tables.md` is written by `python -m gleansize tables-report --out doc/reports/device_tables.md`, and CI fails when the committed copy differs from a fresh one.
 
 ## rr_opamp
 
 `rr_opamp` is the whole amplifier of the architecture: complementary input pairs (the PMOS pair of 28 fingers of 5 um in deep weak inversion, its well at VDD, the NMOS pair near moderate inversion), a current switch on each tail whose 1:1 mirror hands the tail to the other pair, a folded-cascode summing circuit with long PMOS sources and cascodes, a floating current source and a floating class-AB control with their replica stacks, the output pair, Cc of `cap_mim_m3_1` split over the two cascode sources, the bias network fed by one `beta_bias` instance, and power-down switches on every gate line. The cascode gates and the gm-control references are each a diode and a `res_xhigh_po` drop, so the sources keep IB R of headroom, which is PTAT and follows beta_bias's R.
 
-The sizing (`gleansize/sizing/rr_opamp.py`) predicts, at every corner from the tables, beta_bias's running point, GBW with each pair alone and with both, their ratio, DC gain, phase and gain margin and the second pole from the cascoded-Miller transfer function with C1 from the Cgg tables, the cascode-node pole and every headroom stack, and refuses a design that misses a target of `specs/rr_opamp.toml`, naming the check, the corner and the shortfall. The translinear loop sets the quiescent current of the output stage to 11 times the class-AB reference current of half Iref (5.5 uA at Iref = 1 uA), below the budget's 11 uA, so that the output PMOS keeps its density low with 0.2 V across it at Vcm = 1.3 V. The non-dominant poles of the cascoded-Miller transfer function form a complex pair, so the sizing holds the magnitude of the second pole to 2.2 times the largest GBW and checks the phase margin of the same transfer function besides. It has no layout yet, so `signoff/opamp.toml` holds the schematic to every row. `doc/reports/rr_opamp_sizing.md` holds the predictions and `doc/reports/rr_opamp_prediction.md` compares them with a schematic run (`python -m gleansize prediction-report --source "..."`).
+The translinear loop sets the quiescent current of the output stage to 11 times the class-AB reference current of half Iref (5.5 uA at Iref = 1 uA), below the budget's 11 uA, so that the output PMOS keeps its density low with 0.2 V across it at Vcm = 1.3 V. Its fingers, lengths and unit counts are still constants of `gleansize/sizing/rr_opamp.py`, which the tool predicts and checks but does not yet choose. The amplifier has no layout yet, so `signoff/opamp.toml` holds the schematic to every row.
+
+### Prediction
+
+The sizing predicts every figure at each corner of the specification, at each Vcm of the benches (0.2, 0.75 and 1.3 V) with OUT held at Vcm as in the ac bench, and at ss_cold and ff_hot at the supply's low end of 1.425 V.
+
+1. `gleansize.operating_point` and `rr_opamp_model.solve` find the DC point of the amplifier and its `beta_bias` from the tables. beta_bias runs where both sides of its NMOS diode agree, ISNK and ISRC follow from their mirrors at their own drain voltages, and every bias line, tail, folding node and output gate follows from the currents and the devices' own VDS and VSB. The input difference moves until both summing branches carry the same current, as the bench's feedback does. A conducting device outside the tables is refused.
+2. `gleansize.small_signal` builds the linear network of every device with a terminal on the signal path (the tails and the gm-control mirrors, fu1, fu2, fl1, fl2, the gate line `mirror` of the upper sources, the floating source, the output gates and OUT), each device with its own gm, gmb, gds and capacitances, Cc and the load, and solves it from 0.1 Hz to 1 GHz for the DC gain, GBW, phase margin and gain margin. The GBW ratio is the largest over the least GBW of the three Vcm.
+3. The mirror pole (gm of an upper source over the capacitance of `mirror`) and the cascode-node pole (gm of each cascode over the capacitance of its source, without Cc) are compared with the largest GBW of the corner, and p2 of the two-stage formula gm_out Cc / (C1 CL + Cc (C1 + CL)) with 2.2 times that GBW. The same network is solved again with the drain and source junctions of the diffusion that the layout draws for each finger (`layout.devices.diffusion`), which the netlist does not carry yet.
+4. The headroom stacks of `gleansize.stacks` hold at every corner and at both supplies, and each output device must stay in saturation at its own VDS at the edge of the range, at 1.5 V.
+
+A figure under its limit at 1.5 V (GBW of 1 MHz, a ratio of 1.35, phase margin of 55 deg, DC gain of 80 dB) is refused with the check, the corner, the Vcm and the shortfall. Every figure at 1.425 V, the pole rules and, until the amplifier is sized from its specification, the DC gain at the edges of the common-mode range are reported and not refused. `doc/reports/rr_opamp_sizing.md` lists every figure, every miss, every device of the signal path in triode and every stack.
+
+`doc/reports/rr_opamp_prediction.md` compares gain, GBW and phase margin at every corner, Vcm and crossing with the ac bench on the schematic. The tolerances are 3 dB, 5 % and 5 deg. It is written by
+
+    signoff run signoff/opamp.toml --only spec
+    signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425 --samples 0
+    python -m gleansize prediction-report --values build/signoff/opamp/spec/values.csv \
+        --values build/signoff/opamp.crossings.sim.ac/spec/values.csv --source "..." --out doc/reports/rr_opamp_prediction.md
+
+`signoff/opamp.crossings.toml` adds the crossings that CI does not run as corners, for `signoff sim` only.
 
 | Bench | Deck | Prints |
 |---|---|---|

@@ -2,7 +2,7 @@
 
 # Device tables
 
-The tables hold every device type at every corner of the specification, W = 10 um drawn as 2 fingers of 5 um, for L of 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um. They are built by `python -m gleansize characterise` and looked up with `gleansize.lookup`.
+The tables hold every device type at every corner of the specification, W = 10 um drawn as 2 fingers of 5 um, for L of 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um, at |VDS| of 0.005, 0.01, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 1, 1.4 V and VSB of 0, 0.2, 0.4, 0.6, 0.8, 1, 1.2 V. They are built by `python -m gleansize characterise` and looked up with `gleansize.lookup`.
 
 ## Device facts
 
@@ -10,34 +10,34 @@ The architecture's device facts, looked up at |VDS| = 0.3 V and VSB = 0. A figur
 
 | Quantity | Device | Corner | Density (uA per square) | L (um) | Architecture | Tables | Difference |
 |---|---|---|---|---|---|---|---|
-| gm/ID (S/A) | nfet_01v8_lvt | ss_cold | 0.01 | 1 | 33 | 33.1 | +0.3% |
-| gm/ID (S/A) | nfet_01v8_lvt | tt | 0.01 | 1 | 27 | 27.2 | +0.8% |
+| gm/ID (S/A) | nfet_01v8_lvt | ss_cold | 0.01 | 1 | 33 | 33.1 | +0.2% |
+| gm/ID (S/A) | nfet_01v8_lvt | tt | 0.01 | 1 | 27 | 27.2 | +0.7% |
 | gm/ID (S/A) | nfet_01v8_lvt | ff_hot | 0.01 | 1 | 23 | 23.2 | +1.0% |
-| gm/ID (S/A) | pfet_01v8_lvt | ss_cold | 0.01 | 1 | 21 | 21.6 | +2.9% |
+| gm/ID (S/A) | pfet_01v8_lvt | ss_cold | 0.01 | 1 | 21 | 21.6 | +2.8% |
 | gm/ID (S/A) | pfet_01v8_lvt | tt | 0.01 | 1 | 19 | 19.7 | +3.8% |
-| gm/ID (S/A) | pfet_01v8_lvt | ff_hot | 0.01 | 1 | 18 | 18 | +0.0% |
+| gm/ID (S/A) | pfet_01v8_lvt | ff_hot | 0.01 | 1 | 18 | 18 | +0.1% |
 | gm/ID (S/A) | nfet_01v8_lvt | tt | 0.002 | 1 | 28.6 | 28.8 | +0.6% |
 | gm/ID (S/A) | pfet_01v8_lvt | tt | 0.002 | 1 | 22 | 22.4 | +1.8% |
 | gm/ID (S/A) | nfet_01v8_lvt | tt | 0.2 | 1 | 22.6 | 22.5 | -0.3% |
-| gm/ID (S/A) | pfet_01v8_lvt | tt | 0.2 | 1 | 14.4 | 14.1 | -2.2% |
+| gm/ID (S/A) | pfet_01v8_lvt | tt | 0.2 | 1 | 14.4 | 14.1 | -2.0% |
 | VGS (V) | nfet_01v8_lvt | ss_cold | 0.002 | 1 | 0.39 | 0.388 | -0.4% |
 | VGS (V) | nfet_01v8_lvt | ff_hot | 0.002 | 1 | 0.2 | 0.197 | -1.4% |
-| VGS (V) | pfet_01v8_lvt | ss_cold | 0.002 | 1 | 0.5 | 0.495 | -1.1% |
-| VGS (V) | pfet_01v8_lvt | ff_hot | 0.002 | 1 | 0.05 | 0.0393 | -21.3% (over 5 %) |
+| VGS (V) | pfet_01v8_lvt | ss_cold | 0.002 | 1 | 0.5 | 0.495 | -1.0% |
+| VGS (V) | pfet_01v8_lvt | ff_hot | 0.002 | 1 | 0.05 | 0.0394 | -21.1% (over 5 %) |
 | VGS (V) | nfet_01v8_lvt | ss_cold | 0.2 | 1 | 0.53 | 0.537 | +1.3% |
-| VGS (V) | nfet_01v8_lvt | ff_hot | 0.2 | 1 | 0.41 | 0.402 | -1.8% |
+| VGS (V) | nfet_01v8_lvt | ff_hot | 0.2 | 1 | 0.41 | 0.403 | -1.8% |
 | VGS (V) | pfet_01v8_lvt | ss_cold | 0.2 | 1 | 0.72 | 0.715 | -0.6% |
 | VGS (V) | pfet_01v8_lvt | ff_hot | 0.2 | 1 | 0.33 | 0.317 | -3.9% |
-| gm/gds | nfet_01v8_lvt | tt | 0.1 | 0.35 | 43 | 45.1 | +4.9% |
-| gm/gds | nfet_01v8_lvt | tt | 0.1 | 1 | 69 | 60.5 | -12.3% (over 5 %) |
-| gm/gds | nfet_01v8_lvt | tt | 0.1 | 4 | 156 | 119 | -23.9% (over 5 %) |
-| gm/gds | pfet_01v8_lvt | tt | 0.1 | 0.35 | 8.5 | 8.9 | +4.7% |
-| gm/gds | pfet_01v8_lvt | tt | 0.1 | 1 | 40 | 32.7 | -18.3% (over 5 %) |
-| gm/gds | pfet_01v8_lvt | tt | 0.1 | 4 | 133 | 130 | -2.3% |
+| gm/gds | nfet_01v8_lvt | tt | 0.1 | 0.35 | 43 | 45.2 | +5.1% (over 5 %) |
+| gm/gds | nfet_01v8_lvt | tt | 0.1 | 1 | 69 | 60.8 | -11.8% (over 5 %) |
+| gm/gds | nfet_01v8_lvt | tt | 0.1 | 4 | 156 | 120 | -22.9% (over 5 %) |
+| gm/gds | pfet_01v8_lvt | tt | 0.1 | 0.35 | 8.5 | 8.97 | +5.5% (over 5 %) |
+| gm/gds | pfet_01v8_lvt | tt | 0.1 | 1 | 40 | 33.9 | -15.3% (over 5 %) |
+| gm/gds | pfet_01v8_lvt | tt | 0.1 | 4 | 133 | 137 | +2.9% |
 
-The architecture's figures were read off single devices of W = 10 um. The kit bins its models on the width of each instance, and a 5 um finger has less intrinsic gain than a single 10 um device. At tt, |VDS| = 0.3 V and 0.1 uA per square, direct ngspice operating points, run once when this report was first written, gave gm/gds of 69.2 and 157 for a single 10 um NMOS at L = 1 and 4 um against 60.8 and 120 for two 5 um fingers, and 39.6 for a single 10 um PMOS at L = 1 um against 33.9. The marked gm/gds figures follow the finger width, which is what the layout draws.
+The architecture's figures were read off single devices of W = 10 um. The kit bins its models on the width of each instance, so the intrinsic gain of a 5 um finger differs from that of a single 10 um device. At tt, |VDS| = 0.3 V, VSB = 0 and 0.1 uA per square, direct ngspice runs (VGS swept in 1 mV steps and read at the density) gave gm/gds of 43.2, 69.2 and 156 for a single 10 um NMOS at L = 0.35, 1 and 4 um against 45.2, 60.8 and 120 for two 5 um fingers, and 8.48, 40 and 133 for a single 10 um PMOS against 8.97, 33.9 and 137. The marked gm/gds figures follow the finger width, which is what the layout draws.
 
-0.3 V also lies between the table's VDS points of 0.2 and 0.4 V, where gds falls steeply, and there the look-up reads gm/gds 4 to 5 % low (a listed miss of the tests). The marked VGS of the PMOS at 0.002 uA per square at ff, 85 C differs by about 11 mV on a figure near zero.
+0.3 V is one of the table's VDS points, so these figures need no interpolation in VDS. The marked VGS of the PMOS at 0.002 uA per square at ff, 85 C differs by about 11 mV on a figure near zero.
 
 ## Headroom stacks
 
@@ -49,4 +49,4 @@ The stack check at the densities of the architecture's budgets (output devices a
 | summing branch under the output gate | PMOS side | lower | ff_hot | 1.5 | 0.355 | 0.247 | 108 |
 | class-AB reference | NMOS side | upper | ss_cold | 1.425 | 1.026 | 1.425 | 399 |
 | summing branch under the output gate | NMOS side | lower | ff_hot | 1.5 | 0.425 | 0.247 | 178 |
-| input common-mode overlap | both pairs | overlap | ss_cold | 1.425 | 0.617 | 0.797 | 180 |
+| input common-mode overlap | both pairs | overlap | ss_cold | 1.425 | 0.617 | 0.797 | 179 |

@@ -2,14 +2,36 @@
 
 # rr_opamp prediction against the schematic
 
-Each figure of the sizing is compared with the ac bench on the schematic, from `signoff run signoff/opamp.toml --only spec` of 2026-12-25 on the schematic of the commit that adds this report. GBW with the PMOS pair alone is compared at Vcm = 0.2 V, with both pairs at 0.75 V and with the NMOS pair alone at 1.3 V. DC gain and phase margin are compared at 0.75 V. The error is the prediction over the simulation, less one.
+Each figure of the sizing is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff run signoff/opamp.toml --only spec` and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425 --samples 0` of 2026-12-25 on the schematic of the commit that adds this report, whose netlist is that of 1660a28. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
 
-| Corner | GBW, PMOS alone (MHz) | GBW, both (MHz) | GBW, NMOS alone (MHz) | DC gain (dB) | Phase margin (deg) |
-|---|---|---|---|---|---|
-| tt | 1.58 against 1.65 (-4%) | 1.8 against 1.72 (+5%) | 1.78 against 1.69 (+5%) | 91.5 against 94.7 (-3%) | 79.9 against 64.4 (+24%) |
-| tt_cold | 1.43 against 1.4 (+2%) | 1.7 against 1.51 (+12%) | 1.73 against 1.53 (+13%) | 92.1 against 93 (-1%) | 81.3 against 66.2 (+23%) |
-| tt_hot | 1.67 against 1.8 (-7%) | 1.85 against 1.84 (+0%) | 1.8 against 1.8 (+0%) | 89.9 against 94.2 (-5%) | 79.1 against 63.5 (+25%) |
-| ss_cold | 1.1 against 1.02 (+8%) | 1.3 against 1.1 (+18%) | 1.31 against 1.11 (+18%) | 92 against 91.4 (+1%) | 83.7 against 69.2 (+21%) |
-| ss_hot | 1.27 against 1.37 (-7%) | 1.39 against 1.38 (+1%) | 1.37 against 1.35 (+2%) | 90.4 against 94.8 (-5%) | 82.2 against 68.3 (+20%) |
-| ff_cold | 1.93 against 1.94 (-1%) | 2.31 against 2.1 (+10%) | 2.38 against 2.14 (+11%) | 92.1 against 94.1 (-2%) | 77.4 against 61.3 (+26%) |
-| ff_hot | 2.28 against 2.34 (-3%) | 2.57 against 2.46 (+5%) | 2.5 against 2.44 (+2%) | 89 against 91.6 (-3%) | 73.6 against 57.6 (+28%) |
+| Case | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) |
+|---|---|---|---|---|
+| tt | 0.2 | 93.6 against 92.3 (+1.2) | 1.674 against 1.646 (+1.7%) | 68.3 against 66.1 (+2.2) |
+| tt | 0.75 | 95.4 against 94.7 (+0.7) | 1.746 against 1.719 (+1.6%) | 66.8 against 64.4 (+2.4) |
+| tt | 1.3 | 82.6 against 82.5 (+0.1) | 1.709 against 1.692 (+1.0%) | 65.2 against 62.8 (+2.4) |
+| tt_cold | 0.2 | 93.3 against 92.3 (+1.0) | 1.418 against 1.395 (+1.6%) | 70.0 against 68.2 (+1.8) |
+| tt_cold | 0.75 | 93.5 against 93.0 (+0.5) | 1.540 against 1.512 (+1.8%) | 68.1 against 66.2 (+1.9) |
+| tt_cold | 1.3 | 84.6 against 84.5 (+0.1) | 1.563 against 1.533 (+2.0%) | 66.3 against 64.3 (+2.0) |
+| tt_hot | 0.2 | 90.9 against 89.6 (+1.3) | 1.843 against 1.804 (+2.2%) | 67.1 against 64.7 (+2.4) |
+| tt_hot | 0.75 | 94.9 against 94.2 (+0.8) | 1.871 against 1.843 (+1.5%) | 66.2 against 63.5 (+2.7) |
+| tt_hot | 1.3 | 78.2 against 78.1 (+0.1) | 1.811 against 1.796 (+0.8%) | 64.9 against 62.1 (+2.8) |
+| ss_cold | 0.2 | 92.3 against 91.4 (+0.9) | 1.045 against 1.016 (+2.9%) | 72.4 against 71.1 (+1.3) |
+| ss_cold | 0.75 | 92.0 against 91.4 (+0.6) | 1.138 against 1.097 (+3.7%) | 70.6 against 69.2 (+1.4) |
+| ss_cold | 1.3 | 84.4 against 84.1 (+0.3) | 1.148 against 1.112 (+3.3%) | 68.4 against 67.1 (+1.2) |
+| ss_hot | 0.2 | 92.5 against 91.3 (+1.2) | 1.411 against 1.372 (+2.8%) | 70.6 against 68.6 (+2.0) |
+| ss_hot | 0.75 | 95.5 against 94.8 (+0.7) | 1.419 against 1.381 (+2.7%) | 70.2 against 68.3 (+2.0) |
+| ss_hot | 1.3 | 81.2 against 81.1 (+0.1) | 1.379 against 1.345 (+2.5%) | 68.9 against 67.0 (+1.9) |
+| ff_cold | 0.2 | 93.8 against 92.7 (+1.1) | 1.954 against 1.943 (+0.6%) | 66.4 against 63.9 (+2.5) |
+| ff_cold | 0.75 | 94.7 against 94.1 (+0.5) | 2.108 against 2.098 (+0.5%) | 63.9 against 61.3 (+2.7) |
+| ff_cold | 1.3 | 84.1 against 84.1 (+0.0) | 2.140 against 2.143 (-0.1%) | 61.6 against 58.8 (+2.9) |
+| ff_hot | 0.2 | 87.5 against 86.1 (+1.5) | 2.388 against 2.343 (+1.9%) | 62.3 against 61.1 (+1.2) |
+| ff_hot | 0.75 | 92.5 against 91.6 (+0.9) | 2.487 against 2.459 (+1.1%) | 60.6 against 57.6 (+3.0) |
+| ff_hot | 1.3 | 72.6 against 72.7 (-0.2) | 2.432 against 2.438 (-0.3%) | 59.7 against 56.1 (+3.6) |
+| ss_cold_1v425 | 0.2 | 91.1 against 90.2 (+0.9) | 0.985 against 0.957 (+2.9%) | 71.9 against 70.6 (+1.3) |
+| ss_cold_1v425 | 0.75 | 90.3 against 89.7 (+0.6) | 1.071 against 1.031 (+3.8%) | 70.0 against 68.5 (+1.5) |
+| ss_cold_1v425 | 1.3 | 75.8 against 75.7 (+0.1) | 1.113 against 1.083 (+2.7%) | 68.0 against 66.9 (+1.0) |
+| ff_hot_1v425 | 0.2 | 87.4 against 85.9 (+1.5) | 2.325 against 2.283 (+1.8%) | 62.4 against 61.0 (+1.4) |
+| ff_hot_1v425 | 0.75 | 91.6 against 90.7 (+0.8) | 2.421 against 2.396 (+1.1%) | 60.6 against 57.4 (+3.2) |
+| ff_hot_1v425 | 1.3 | 60.6 against 60.8 (-0.2) | 2.241 against 2.203 (+1.7%) | 57.1 against 53.7 (+3.4) |
+
+0 of 81 figures lie outside their tolerance.

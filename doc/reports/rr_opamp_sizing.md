@@ -2,24 +2,198 @@
 
 # rr_opamp sizing
 
-The sizing predicts each figure at every corner from the device tables. Iref is beta_bias's running point from the tables, GBW, DC gain and the margins come from the cascoded-Miller macromodel with the gm, gds and Cgg of the tables, and the GBW ratio is the largest over the least of the three cases (either pair alone with both tails, and both pairs). p2 is the magnitude of the macromodel's second pole, one of a complex pair.
+Every figure is predicted from the device tables at each corner and Vcm, with OUT held at Vcm as in the ac bench. The DC point of the amplifier and its beta_bias is solved from the tables, so that every device is looked up at its own VDS and VSB, and the small-signal network of the signal path (the tails and gm-control mirrors, the folding nodes, the gate line of the upper sources, the floating source, the output gates and OUT) is solved over frequency with Cc, the load and each device's capacitances. The low-supply crossings are predicted and reported, never refused. The cascode-node pole is the least over the four folding nodes, each without Cc, and p2 is the first-cut formula of the reference thesis's two-stage amplifier, gm_out Cc / (C1 CL + Cc (C1 + CL)).
 
-| Corner | Iref (uA) | GBW, NMOS alone (MHz) | GBW, PMOS alone (MHz) | GBW, both (MHz) | GBW ratio | DC gain (dB) | Phase margin (deg) | Gain margin (dB) | p2 (MHz) | p2 over largest GBW | Cascode-node pole (MHz) | C1 (pF) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.046 | 1.78 | 1.58 | 1.80 | 1.14 | 91.5 | 79.9 | 5.3 | 6.2 | 3.5 | 14.5 | 0.49 |
-| tt_cold | 0.880 | 1.73 | 1.43 | 1.70 | 1.21 | 92.1 | 81.3 | 5.7 | 6.6 | 3.8 | 16.0 | 0.46 |
-| tt_hot | 1.211 | 1.80 | 1.67 | 1.85 | 1.11 | 89.9 | 79.1 | 5.4 | 6.1 | 3.3 | 13.9 | 0.52 |
-| ss_cold | 0.746 | 1.31 | 1.10 | 1.30 | 1.19 | 92.0 | 83.7 | 6.0 | 6.0 | 4.6 | 14.3 | 0.44 |
-| ss_hot | 1.033 | 1.37 | 1.27 | 1.39 | 1.09 | 90.4 | 82.2 | 5.8 | 5.7 | 4.1 | 12.7 | 0.50 |
-| ff_cold | 1.064 | 2.38 | 1.93 | 2.31 | 1.23 | 92.1 | 77.4 | 5.3 | 7.3 | 3.1 | 17.9 | 0.49 |
-| ff_hot | 1.454 | 2.50 | 2.28 | 2.57 | 1.13 | 89.0 | 73.6 | 4.8 | 6.7 | 2.6 | 15.2 | 0.55 |
+## Figures
+
+| Case | VDD (V) | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) | Gain margin (dB) | Mirror pole (MHz) | Cascode-node pole (MHz) | p2, formula (MHz) | C1 (pF) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.5 | 0.2 | 93.6 | 1.674 | 68.3 | 17.3 | 3.78 | 27.1 | 2.69 | 0.51 |
+| tt | 1.5 | 0.75 | 95.4 | 1.746 | 66.8 | 15.8 | 5.26 | 30.6 | 2.49 | 0.50 |
+| tt | 1.5 | 1.3 | 82.6 | 1.709 | 65.2 | 14.0 | 6.65 | 33.5 | 2.28 | 0.50 |
+| tt_cold | 1.5 | 0.2 | 93.3 | 1.418 | 70.0 | 17.7 | 3.76 | 34.1 | 2.33 | 0.46 |
+| tt_cold | 1.5 | 0.75 | 93.5 | 1.540 | 68.1 | 16.0 | 5.38 | 38.9 | 2.16 | 0.45 |
+| tt_cold | 1.5 | 1.3 | 84.6 | 1.563 | 66.3 | 14.6 | 6.90 | 42.6 | 2.02 | 0.45 |
+| tt_hot | 1.5 | 0.2 | 90.9 | 1.843 | 67.1 | 17.3 | 3.79 | 21.4 | 2.91 | 0.56 |
+| tt_hot | 1.5 | 0.75 | 94.9 | 1.871 | 66.2 | 16.3 | 5.22 | 25.1 | 2.72 | 0.54 |
+| tt_hot | 1.5 | 1.3 | 78.2 | 1.811 | 64.9 | 14.2 | 6.52 | 27.9 | 2.46 | 0.54 |
+| ss_cold | 1.5 | 0.2 | 92.3 | 1.045 | 72.4 | 18.2 | 3.28 | 31.7 | 1.77 | 0.42 |
+| ss_cold | 1.5 | 0.75 | 92.0 | 1.138 | 70.6 | 16.9 | 4.69 | 36.3 | 1.65 | 0.42 |
+| ss_cold | 1.5 | 1.3 | 84.4 | 1.148 | 68.4 | 16.2 | 5.97 | 39.7 | 1.58 | 0.42 |
+| ss_hot | 1.5 | 0.2 | 92.5 | 1.411 | 70.6 | 17.2 | 3.43 | 22.0 | 2.48 | 0.52 |
+| ss_hot | 1.5 | 0.75 | 95.5 | 1.419 | 70.2 | 16.7 | 4.72 | 25.0 | 2.30 | 0.51 |
+| ss_hot | 1.5 | 1.3 | 81.2 | 1.379 | 68.9 | 15.1 | 5.96 | 27.5 | 2.09 | 0.51 |
+| ff_cold | 1.5 | 0.2 | 93.8 | 1.954 | 66.4 | 17.4 | 4.37 | 36.5 | 2.94 | 0.50 |
+| ff_cold | 1.5 | 0.75 | 94.7 | 2.108 | 63.9 | 15.3 | 6.21 | 41.2 | 2.73 | 0.49 |
+| ff_cold | 1.5 | 1.3 | 84.1 | 2.140 | 61.6 | 13.4 | 7.93 | 45.0 | 2.53 | 0.49 |
+| ff_hot | 1.5 | 0.2 | 87.5 | 2.388 | 62.3 | 17.7 | 4.05 | 16.4 | 3.36 | 0.60 |
+| ff_hot | 1.5 | 0.75 | 92.5 | 2.487 | 60.6 | 16.0 | 5.70 | 21.1 | 3.19 | 0.58 |
+| ff_hot | 1.5 | 1.3 | 72.6 | 2.432 | 59.7 | 13.5 | 6.96 | 24.7 | 2.87 | 0.58 |
+| ss_cold_1v425 | 1.425 | 0.2 | 91.1 | 0.985 | 71.9 | 18.2 | 3.22 | 31.2 | 1.56 | 0.41 |
+| ss_cold_1v425 | 1.425 | 0.75 | 90.3 | 1.071 | 70.0 | 16.8 | 4.68 | 35.8 | 1.45 | 0.41 |
+| ss_cold_1v425 | 1.425 | 1.3 | 75.8 | 1.113 | 68.0 | 15.2 | 5.78 | 38.7 | 1.37 | 0.41 |
+| ff_hot_1v425 | 1.425 | 0.2 | 87.4 | 2.325 | 62.4 | 17.8 | 4.05 | 16.6 | 3.23 | 0.59 |
+| ff_hot_1v425 | 1.425 | 0.75 | 91.6 | 2.421 | 60.6 | 15.6 | 5.66 | 21.4 | 3.06 | 0.58 |
+| ff_hot_1v425 | 1.425 | 1.3 | 60.6 | 2.241 | 57.1 | 13.1 | 7.05 | 25.3 | 2.45 | 0.59 |
+
+The GBW ratio is the largest over the least GBW of the three Vcm at one case.
+
+| Case | Iref (uA) | Least GBW (MHz) | GBW ratio |
+|---|---|---|---|
+| tt | 1.041 | 1.674 | 1.043 |
+| tt_cold | 0.870 | 1.418 | 1.102 |
+| tt_hot | 1.208 | 1.811 | 1.033 |
+| ss_cold | 0.736 | 1.045 | 1.099 |
+| ss_hot | 1.031 | 1.379 | 1.029 |
+| ff_cold | 1.053 | 1.954 | 1.095 |
+| ff_hot | 1.451 | 2.388 | 1.041 |
+| ss_cold_1v425 | 0.724 | 0.985 | 1.130 |
+| ff_hot_1v425 | 1.438 | 2.241 | 1.080 |
+
+## With the diffusion of every finger
+
+The netlist does not yet give its fingers drain and source areas and perimeters. With the diffusion that the layout draws for each finger, the network predicts:
+
+| Case | Vcm (V) | GBW (MHz) | Phase margin (deg) | Change of phase margin (deg) |
+|---|---|---|---|---|
+| tt | 0.2 | 1.666 | 67.1 | -1.2 |
+| tt | 0.75 | 1.737 | 65.3 | -1.5 |
+| tt | 1.3 | 1.703 | 63.4 | -1.7 |
+| tt_cold | 0.2 | 1.411 | 68.7 | -1.2 |
+| tt_cold | 0.75 | 1.530 | 66.4 | -1.6 |
+| tt_cold | 1.3 | 1.550 | 64.1 | -2.1 |
+| tt_hot | 0.2 | 1.833 | 65.9 | -1.2 |
+| tt_hot | 0.75 | 1.861 | 64.8 | -1.4 |
+| tt_hot | 1.3 | 1.805 | 63.2 | -1.6 |
+| ss_cold | 0.2 | 1.040 | 71.0 | -1.4 |
+| ss_cold | 0.75 | 1.129 | 68.6 | -2.0 |
+| ss_cold | 1.3 | 1.135 | 66.2 | -2.2 |
+| ss_hot | 0.2 | 1.405 | 69.4 | -1.2 |
+| ss_hot | 0.75 | 1.413 | 68.8 | -1.4 |
+| ss_hot | 1.3 | 1.375 | 67.3 | -1.6 |
+| ff_cold | 0.2 | 1.944 | 65.2 | -1.2 |
+| ff_cold | 0.75 | 2.095 | 62.4 | -1.5 |
+| ff_cold | 1.3 | 2.128 | 59.8 | -1.8 |
+| ff_hot | 0.2 | 2.365 | 61.2 | -1.1 |
+| ff_hot | 0.75 | 2.468 | 59.2 | -1.4 |
+| ff_hot | 1.3 | 2.419 | 58.1 | -1.6 |
+| ss_cold_1v425 | 0.2 | 0.980 | 70.4 | -1.5 |
+| ss_cold_1v425 | 0.75 | 1.060 | 67.9 | -2.2 |
+| ss_cold_1v425 | 1.3 | 1.107 | 66.0 | -2.0 |
+| ff_hot_1v425 | 0.2 | 2.303 | 61.2 | -1.2 |
+| ff_hot_1v425 | 0.75 | 2.402 | 59.1 | -1.4 |
+| ff_hot_1v425 | 1.3 | 2.219 | 55.6 | -1.5 |
+
+## Devices of the signal path in triode
+
+A device is in triode where its VDS is under the saturation voltage of its model at its bias.
+
+| Case | Vcm (V) | Device | Current (uA) | VDS (V) | VDSsat (V) |
+|---|---|---|---|---|---|
+| tt | 0.2 | MPF | 2.158 | 0.012 | 0.089 |
+| tt | 0.75 | MPF | 2.759 | 0.024 | 0.077 |
+| tt | 1.3 | MPF | 3.353 | 0.049 | 0.069 |
+| tt_cold | 0.2 | MPF | 1.727 | 0.018 | 0.055 |
+| tt_cold | 0.75 | MPF | 2.188 | 0.046 | 0.049 |
+| tt_hot | 0.2 | MPF | 2.595 | 0.011 | 0.123 |
+| tt_hot | 0.75 | MPF | 3.310 | 0.020 | 0.106 |
+| tt_hot | 1.3 | MPF | 4.005 | 0.035 | 0.095 |
+| ss_cold | 0.2 | MPF | 1.453 | 0.027 | 0.047 |
+| ss_hot | 0.2 | MPF | 2.205 | 0.013 | 0.104 |
+| ss_hot | 0.75 | MPF | 2.805 | 0.024 | 0.090 |
+| ss_hot | 1.3 | MPF | 3.398 | 0.046 | 0.081 |
+| ff_cold | 0.2 | MPF | 2.096 | 0.013 | 0.069 |
+| ff_cold | 0.75 | MPF | 2.672 | 0.030 | 0.059 |
+| ff_hot | 0.2 | MPC1 | 3.091 | 0.043 | 0.091 |
+| ff_hot | 0.2 | MPF | 3.080 | 0.010 | 0.150 |
+| ff_hot | 0.75 | MPC1 | 3.989 | 0.068 | 0.090 |
+| ff_hot | 0.75 | MPF | 4.002 | 0.017 | 0.129 |
+| ff_hot | 1.3 | MPC1 | 4.770 | 0.090 | 0.092 |
+| ff_hot | 1.3 | MPF | 4.765 | 0.027 | 0.116 |
+| ss_cold_1v425 | 0.2 | MPF | 1.430 | 0.031 | 0.045 |
+| ff_hot_1v425 | 0.2 | MPC1 | 3.062 | 0.045 | 0.090 |
+| ff_hot_1v425 | 0.2 | MPF | 3.084 | 0.010 | 0.147 |
+| ff_hot_1v425 | 0.75 | MPC1 | 3.949 | 0.071 | 0.089 |
+| ff_hot_1v425 | 0.75 | MPF | 3.955 | 0.018 | 0.127 |
+| ff_hot_1v425 | 1.3 | MPF | 4.814 | 0.030 | 0.112 |
+| ff_hot_1v425 | 1.3 | MPO | 8.736 | 0.125 | 0.155 |
+
+## Misses
+
+A figure under its limit at the specification's supply is refused, except the DC gain at the edges of the common-mode range until the amplifier is sized from its specification. The pole rules and every figure at the low supply are reported.
+
+| Check | Case | Vcm (V) | Figure | Limit | Unit |
+|---|---|---|---|---|---|
+| mirror pole | tt | 0.2 | 3.78 | 8.73 | MHz |
+| p2 of the first-cut formula | tt | 0.2 | 2.69 | 3.84 | MHz |
+| mirror pole | tt | 0.75 | 5.26 | 8.73 | MHz |
+| p2 of the first-cut formula | tt | 0.75 | 2.49 | 3.84 | MHz |
+| mirror pole | tt | 1.3 | 6.65 | 8.73 | MHz |
+| p2 of the first-cut formula | tt | 1.3 | 2.28 | 3.84 | MHz |
+| mirror pole | tt_cold | 0.2 | 3.76 | 7.81 | MHz |
+| p2 of the first-cut formula | tt_cold | 0.2 | 2.33 | 3.44 | MHz |
+| mirror pole | tt_cold | 0.75 | 5.38 | 7.81 | MHz |
+| p2 of the first-cut formula | tt_cold | 0.75 | 2.16 | 3.44 | MHz |
+| mirror pole | tt_cold | 1.3 | 6.9 | 7.81 | MHz |
+| p2 of the first-cut formula | tt_cold | 1.3 | 2.02 | 3.44 | MHz |
+| mirror pole | tt_hot | 0.2 | 3.79 | 9.35 | MHz |
+| p2 of the first-cut formula | tt_hot | 0.2 | 2.91 | 4.12 | MHz |
+| mirror pole | tt_hot | 0.75 | 5.22 | 9.35 | MHz |
+| p2 of the first-cut formula | tt_hot | 0.75 | 2.72 | 4.12 | MHz |
+| DC gain | tt_hot | 1.3 | 78.2 | 80 | dB |
+| mirror pole | tt_hot | 1.3 | 6.52 | 9.35 | MHz |
+| p2 of the first-cut formula | tt_hot | 1.3 | 2.46 | 4.12 | MHz |
+| mirror pole | ss_cold | 0.2 | 3.28 | 5.74 | MHz |
+| p2 of the first-cut formula | ss_cold | 0.2 | 1.77 | 2.53 | MHz |
+| mirror pole | ss_cold | 0.75 | 4.69 | 5.74 | MHz |
+| p2 of the first-cut formula | ss_cold | 0.75 | 1.65 | 2.53 | MHz |
+| p2 of the first-cut formula | ss_cold | 1.3 | 1.58 | 2.53 | MHz |
+| mirror pole | ss_hot | 0.2 | 3.43 | 7.09 | MHz |
+| p2 of the first-cut formula | ss_hot | 0.2 | 2.48 | 3.12 | MHz |
+| mirror pole | ss_hot | 0.75 | 4.72 | 7.09 | MHz |
+| p2 of the first-cut formula | ss_hot | 0.75 | 2.3 | 3.12 | MHz |
+| mirror pole | ss_hot | 1.3 | 5.96 | 7.09 | MHz |
+| p2 of the first-cut formula | ss_hot | 1.3 | 2.09 | 3.12 | MHz |
+| mirror pole | ff_cold | 0.2 | 4.37 | 10.7 | MHz |
+| p2 of the first-cut formula | ff_cold | 0.2 | 2.94 | 4.71 | MHz |
+| mirror pole | ff_cold | 0.75 | 6.21 | 10.7 | MHz |
+| p2 of the first-cut formula | ff_cold | 0.75 | 2.73 | 4.71 | MHz |
+| mirror pole | ff_cold | 1.3 | 7.93 | 10.7 | MHz |
+| p2 of the first-cut formula | ff_cold | 1.3 | 2.53 | 4.71 | MHz |
+| mirror pole | ff_hot | 0.2 | 4.05 | 12.4 | MHz |
+| p2 of the first-cut formula | ff_hot | 0.2 | 3.36 | 5.47 | MHz |
+| mirror pole | ff_hot | 0.75 | 5.7 | 12.4 | MHz |
+| p2 of the first-cut formula | ff_hot | 0.75 | 3.19 | 5.47 | MHz |
+| DC gain | ff_hot | 1.3 | 72.6 | 80 | dB |
+| mirror pole | ff_hot | 1.3 | 6.96 | 12.4 | MHz |
+| p2 of the first-cut formula | ff_hot | 1.3 | 2.87 | 5.47 | MHz |
+| GBW | ss_cold_1v425 | 0.2 | 0.985 | 1 | MHz |
+| mirror pole | ss_cold_1v425 | 0.2 | 3.22 | 5.56 | MHz |
+| p2 of the first-cut formula | ss_cold_1v425 | 0.2 | 1.56 | 2.45 | MHz |
+| mirror pole | ss_cold_1v425 | 0.75 | 4.68 | 5.56 | MHz |
+| p2 of the first-cut formula | ss_cold_1v425 | 0.75 | 1.45 | 2.45 | MHz |
+| DC gain | ss_cold_1v425 | 1.3 | 75.8 | 80 | dB |
+| p2 of the first-cut formula | ss_cold_1v425 | 1.3 | 1.37 | 2.45 | MHz |
+| mirror pole | ff_hot_1v425 | 0.2 | 4.05 | 12.1 | MHz |
+| p2 of the first-cut formula | ff_hot_1v425 | 0.2 | 3.23 | 5.33 | MHz |
+| mirror pole | ff_hot_1v425 | 0.75 | 5.66 | 12.1 | MHz |
+| p2 of the first-cut formula | ff_hot_1v425 | 0.75 | 3.06 | 5.33 | MHz |
+| DC gain | ff_hot_1v425 | 1.3 | 60.6 | 80 | dB |
+| mirror pole | ff_hot_1v425 | 1.3 | 7.05 | 12.1 | MHz |
+| p2 of the first-cut formula | ff_hot_1v425 | 1.3 | 2.45 | 5.33 | MHz |
 
 ## Headroom stacks
 
-| Stack | Side | Bound | Worst corner | VDD (V) | Stack (V) | Limit (V) | Margin (mV) |
+The worst case of each stack. A stack at the low supply that is only predicted is marked.
+
+| Stack | Side | Bound | Worst case | VDD (V) | Stack (V) | Limit (V) | Margin (mV) |
 |---|---|---|---|---|---|---|---|
 | class-AB reference | PMOS side | upper | ss_cold | 1.425 | 1.307 | 1.425 | 118 |
 | summing branch under the output gate | PMOS side | lower | ff_hot | 1.5 | 0.371 | 0.247 | 124 |
 | class-AB reference | NMOS side | upper | ss_cold | 1.425 | 1.060 | 1.425 | 365 |
 | summing branch under the output gate | NMOS side | lower | ff_hot | 1.5 | 0.407 | 0.247 | 160 |
 | input common-mode overlap | both pairs | overlap | ss_cold | 1.425 | 0.603 | 0.811 | 208 |
+| output device at the edge of the range | PMOS side | lower | ff_hot | 1.5 | 0.200 | 0.155 | 45 |
+| output device at the edge of the range | NMOS side | lower | ff_hot | 1.5 | 0.200 | 0.125 | 75 |
+| output device at the edge of the range | PMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.125 | 0.155 | -30 |
+| output device at the edge of the range | NMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.200 | 0.122 | 78 |
