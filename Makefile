@@ -48,7 +48,7 @@ reports: build/reports/device_tables.md
 # rr_opamp is sized from the tables and the running point of its beta_bias, and its netlist holds beta_bias
 build/sizing/rr_opamp.json: build/tables/complete build/sizing/beta_bias.json \
 		$(addprefix gleansize/,lookup.py stacks.py equations.py characterise.py operating_point.py small_signal.py \
-		sizing/beta_bias.py sizing/rr_opamp_model.py layout/devices.py layout/rules.py)
+		sizing/beta_bias.py sizing/rr_opamp_model.py sizing/rr_opamp_design.py layout/devices.py layout/rules.py)
 build/netlists/rr_opamp.spice: build/sizing/beta_bias.json
 
 # listed as targets, so make keeps them instead of deleting them as intermediates

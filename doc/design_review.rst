@@ -12,16 +12,16 @@ The findings R1 to R11 come from the design review of the architecture. Each row
      - Covered by
    * - R1
      - The output PMOS at deep weak-inversion density was far too wide for phase margin and too weak in VSG for the summing devices above it.
-     - ``gleansize.stacks`` checks the class-AB reference stack and the summing branch under the output gate on both sides, and the overlap of the input pairs, at every corner and at VDD of 1.5 and 1.425 V, from the device tables. ``tests/test_stacks.py`` gives each stack a case just inside and just outside its bound at two corners in both orders. With the densities of the architecture's budgets the least margin is 108 mV, on the summing branch of the PMOS side at ff, 85 C (``doc/reports/device_tables.md``). The sizing of rr_opamp runs the same check on its own densities and refuses a design that misses a stack. Its least margin is 118 mV, on the class-AB reference stack of the PMOS side at ss, -40 C and 1.425 V (``doc/reports/rr_opamp_sizing.md``).
+     - ``gleansize.stacks`` checks the class-AB reference stack and the summing branch under the output gate on both sides, and the overlap of the input pairs, at every corner and at VDD of 1.5 and 1.425 V, from the device tables. ``tests/test_stacks.py`` gives each stack a case just inside and just outside its bound at two corners in both orders. With the densities of the architecture's budgets the least margin is 108 mV, on the summing branch of the PMOS side at ff, 85 C (``doc/reports/device_tables.md``). The sizing of rr_opamp runs the same check on its own densities and refuses a design that misses a stack. It also holds each output device in saturation at its own VDS at the edge of the range. Its least margins are 124 mV on the summing branch of the PMOS side at ff, 85 C and 31 mV on the output NMOS at Vcm = 0.2 V at ff, 85 C (``doc/reports/rr_opamp_sizing.md``).
    * - R2
      - The stability rule left out C1 and was checked at the typical GBW.
-     - ``tests/test_second_pole.py`` compares the architecture's p2 formula with an ngspice AC run of a two-stage macromodel with cascoded Miller compensation. They disagree: the macromodel's p2 is 117 % above the formula's, because the two high-frequency poles form a complex pair. The case is a listed miss (``tests/misses.md``). The sizing of rr_opamp therefore takes the phase and gain margin from the small-signal network of every device of the signal path (``gleansize.small_signal``), which ``tests/test_small_signal.py`` compares with the same ngspice run, and reports the formula's p2 against 2.2 times the largest GBW of each corner. The network's phase margin lies 1.0 to 3.6 deg above the schematic's at every corner, Vcm and low-supply crossing (``doc/reports/rr_opamp_prediction.md``). On the schematic the least phase margin is 56.1 deg at ff, 85 C and Vcm = 1.3 V.
+     - ``tests/test_second_pole.py`` compares the architecture's p2 formula with an ngspice AC run of a two-stage macromodel with cascoded Miller compensation. They disagree: the macromodel's p2 is 117 % above the formula's, because the two high-frequency poles form a complex pair. The case is a listed miss (``tests/misses.md``). The sizing of rr_opamp therefore takes the phase and gain margin from the small-signal network of every device of the signal path (``gleansize.small_signal``), which ``tests/test_small_signal.py`` compares with the same ngspice run, and reports the formula's p2 against 2.2 times the largest GBW of each corner. On the sized schematic the network's phase margin lies within -7.7 to +2.6 deg of the schematic's at every corner, Vcm and low-supply crossing, outside the tolerance twice and both times under the schematic (``doc/reports/rr_opamp_prediction.md``), and the least phase margin is 61.2 deg at ff, 85 C and Vcm = 1.3 V.
    * - R3
      - The 1:1 gm control keeps gm constant only where both pairs have equal gm/ID.
-     - The sizing predicts GBW at each Vcm of the benches, where the tails share their current between the pairs and the gm-control switches as the DC point from the tables sets it, and refuses a GBW ratio over 1.35. On the schematic the ratio is at most 1.10 over corners and 1.12 over 40 samples (``signoff run signoff/opamp.toml --only spec``). ``doc/reports/rr_opamp_prediction.md`` gives the prediction's error at every corner and Vcm, and ``tests/test_rr_opamp.py`` holds the prediction at tt to the ac bench within 3 dB, 5 % and 5 deg at each Vcm.
+     - The sizing predicts GBW at each Vcm of the benches, where the tails share their current between the pairs and the gm-control switches as the DC point from the tables sets it, refuses a GBW ratio over the row's 1.6 and reports one over the aim of 1.35. On the sized schematic the ratio is at most 1.18 over corners and 1.10 over 40 samples (``signoff run signoff/opamp.toml --only spec``). ``doc/reports/rr_opamp_prediction.md`` gives the prediction's error at every corner and Vcm, and ``tests/test_rr_opamp.py`` holds the prediction at tt to the ac bench within 3 dB, 5 % and 5 deg at each Vcm.
    * - R4
      - The GBW floor sat at 1.0 MHz with the PMOS pair alone at ss, -40 C.
-     - The sizing refuses a least GBW under the row's 1 MHz at any corner from the tables. On the schematic the least GBW is 1.016 MHz at ss, -40 C with the high capacitor corner, with Cc of 11 MIM units (2.27 pF, at least 0.22 CL). The prediction at Vcm = 0.2 V, where the PMOS pair runs alone, lies 0.6 to 2.9 % above the schematic at every corner.
+     - The sizing refuses a least GBW under the row's 1 MHz at any corner and Vcm from the tables, and its tail follows from the aim of 1.3 MHz with the PMOS pair alone at ss, -40 C with the high capacitor corner. On the sized schematic the least GBW is 1.295 MHz, at ss, -40 C and Vcm = 1.3 V, with Cc of 11 MIM units (2.27 pF), where the prediction lies 4.6 % above it. At Vcm = 0.2 V, where the PMOS pair runs alone, the prediction lies within -4.7 to +1.4 % at every corner.
    * - R5
      - A CMRR bench driven at the follower's input measures the loop gain.
      - The rej bench drives the follower with equal AC sources in series with INP and between OUT and INN. ``tests/test_opamp_benches.py`` reads back a stand-in's known finite CMRR of 75 dB within 1 dB.
@@ -39,7 +39,7 @@ The findings R1 to R11 come from the design review of the architecture. Each row
      - Not built yet: the layout check and its tests come with the layout of rr_opamp.
    * - R10
      - The halved_cc fault could not be planted in the sizing.
-     - The fault ``halved_cc`` in ``signoff/opamp.toml`` halves the MIM units of Cc in the circuit description after the sizing's checks have passed, so the rule Cc >= 0.22 CL does not stop it and the netlist carries 5 units instead of 11. It is run on the schematic and caught by the phase_margin row at all seven corners (21.1 to 43.4 deg). At ff, 85 C the GBW over the three Vcm is 3.73 to 3.92 MHz with the fault and 2.34 to 2.46 MHz without it, and the least phase margin is 21.1 deg against 56.1 deg.
+     - The fault ``halved_cc`` in ``signoff/opamp.toml`` halves the MIM units of Cc in the circuit description after the sizing's checks have passed, so the rule Cc >= 0.22 CL does not stop it and the netlist carries 5 units instead of the sized 11. It is run on the schematic and caught by the phase_margin row at all seven corners and three Vcm (3.6 to 31.3 deg, ``signoff run signoff/opamp.toml --only faults``).
    * - R11
      - A weak start-up device could stay stuck on inside the supply-current row, and the bias budget left out ISRC.
      - The op bench draws ISRC from VDD, so the supply_current row holds about 3 Iref. The start-up device MNS is 2 um by 0.5 um. The fault ``startup_stuck`` in ``signoff/bias.toml`` ties its gate to VDD in the circuit description and is caught by the supply_current row at all seven corners after extraction (22.4 to 46.6 uA). The strength run, with the start-up branch held on at the seven corners and the four crossings, is in ``doc/reports/beta_bias_startup.md``.
@@ -81,24 +81,49 @@ The second round followed the amplifier's first schematic, which missed the dc_g
      - The amplifier was sized at 1.5 V only. At 1.425 V and Vcm = 1.3 V the output PMOS has 0.125 V across it, under its saturation voltage at ff, 85 C. The schematic gives 60.8 dB and 53.7 deg there, and 75.7 dB at ss, -40 C.
      - high
      - The sizing predicts every figure at ss_cold and ff_hot at 1.425 V and reports it. Each output device's own VDS at OUT = Vcm at the edge of the range is a headroom stack against its model's saturation voltage, refused at 1.5 V and reported at 1.425 V. ``signoff/opamp.crossings.toml`` runs the ac bench at both crossings on the schematic.
-     - ``tests/test_rr_opamp.py`` (a device 1 mV out of saturation refused at 1.5 V and reported at 1.425 V, in both orders of two corners; every figure at the low supply reported). ``doc/reports/rr_opamp_prediction.md`` compares the crossings with ``signoff sim signoff/opamp.crossings.toml ac``: 60.6 against 60.8 dB and 57.1 against 53.7 deg at ff_hot_1v425, Vcm = 1.3 V. Meeting the gain there is the next step's sizing (the issue that sizes rr_opamp from its specification).
+     - ``tests/test_rr_opamp.py`` (a device 1 mV out of saturation refused at 1.5 V and reported at 1.425 V, in both orders of two corners; every figure at the low supply reported). ``doc/reports/rr_opamp_prediction.md`` compares the crossings with ``signoff sim signoff/opamp.crossings.toml ac``: on the sized schematic it gives 72.5 dB at ff_hot_1v425 and 87.1 dB at ss_cold_1v425, both at Vcm = 1.3 V, against 71.9 and 87.1 dB predicted. ss_cold_1v425 meets every row of the ac bench there; ff_hot_1v425 stands in ``signoff/pending`` with its figure.
    * - D2
      - The macromodel left out the gate line ``mirror`` of the upper summing sources, where the trial lost its GBW, and put the phase margin 20 to 28 % above the schematic's.
      - high
      - The small-signal network holds every device with a terminal on the signal path at its own DC point: the tails, the gm-control mirrors, fu1, fu2, fl1, fl2, ``mirror``, the floating source, the output gates and OUT. The mirror pole and the cascode-node pole are reported against the largest GBW of each corner.
-     - ``tests/test_operating_point.py::test_the_mirror_pole_against_a_hand_calculation``, ``tests/test_small_signal.py``, and ``doc/reports/rr_opamp_prediction.md``: GBW within -0.3 to +3.8 % and phase margin within +1.0 to +3.6 deg of the schematic at 7 corners, 3 Vcm and 2 crossings. The mirror pole lies at 1.6 to 5.2 times the largest GBW of its corner (``doc/reports/rr_opamp_sizing.md``).
+     - ``tests/test_operating_point.py::test_the_mirror_pole_against_a_hand_calculation``, ``tests/test_small_signal.py``, and ``doc/reports/rr_opamp_prediction.md``: on the sized schematic, GBW within -6.5 to +4.9 % and phase margin within -7.7 to +2.6 deg at 7 corners, 3 Vcm and 2 crossings, with three figures outside the tolerances, each on the safe side and listed in ``tests/misses.md``. The mirror pole lies at 1.6 to 13.7 times the largest GBW of its corner (``doc/reports/rr_opamp_sizing.md``).
    * - D3
      - A GBW target of 1.2 MHz with a 10 % error allowance did not cover the measured errors. The old prediction ran 18 % high at ss, -40 C, and the schematic gives 0.957 MHz at ss_cold and 1.425 V.
      - medium
-     - The prediction follows beta_bias's ISNK and ISRC through their own mirrors and every mirror at its own VDS, which removed most of the error. The sizing aim of 1.3 MHz predicted with a 5 % tolerance is applied by the next step's sizing.
-     - ``doc/reports/rr_opamp_prediction.md``: at ss_cold the prediction lies 2.9 to 3.7 % above the schematic, and at ss_cold_1v425 2.9 % above it at Vcm = 0.2 V. The ``gbw`` rows at 7 corners and 40 samples.
+     - The prediction follows beta_bias's ISNK and ISRC through their own mirrors and every mirror at its own VDS, which removed most of the error. The sizing maximises the least margin against the aim of 1.3 MHz predicted, and reports the aim where it is missed.
+     - ``doc/reports/rr_opamp_sizing.md``: the least GBW predicted is 1.346 MHz at ss_cold and Vcm = 0.2 V, over the aim. On the sized schematic the least is 1.295 MHz at ss_cold and Vcm = 1.3 V, where the prediction runs 4.6 % high. The ``gbw`` rows at 7 corners and 40 samples.
    * - D4
      - A 60 deg target with a 5 deg tolerance left nothing for extraction, and the netlist had no junction areas. Adding the fingers' diffusion at ff, 85 C lowered the phase margin from 56.0 to 53.3 deg at 1.3 V.
      - medium
-     - The network can add each finger's drain and source junctions from the diffusion that ``layout.devices.diffusion`` gives for it, with junction coefficients per um2 and per um from the device tables. The netlist writes ad, as, pd and ps in the next step, which also sizes for the 62 deg aim.
-     - ``tests/test_tables.py::test_junction_coefficients_predict_a_drawn_diffusion``. The sizing report gives both predictions; with the diffusion the phase margin falls by 1.1 to 2.2 deg, to 58.1 deg at ff_hot and 1.3 V.
+     - The netlist gives every finger the ad, as, pd and ps of the diffusion that ``layout.devices.device_diffusion`` gives for it, and the network predicts with the same junctions, from coefficients per um2 and per um in the device tables. The sizing maximises the least margin against the 62 deg aim.
+     - ``tests/test_tables.py::test_junction_coefficients_predict_a_drawn_diffusion``. ``signoff run signoff/bias.toml --only lvs`` passes with the new beta_bias netlist. On the sized schematic with junctions the least phase margin is 61.2 deg at ff_hot, Vcm = 1.3 V, against 63.8 deg predicted.
    * - D5
      - A floorplan-only layout step would end the schematic items of every row and leave the halved_cc fault nothing to measure.
      - high
      - rr_opamp keeps ``layout = ""`` until the step that takes its layout to a clean LVS. The fault ``halved_cc`` is planted on the schematic now.
-     - ``signoff run signoff/opamp.toml``: halved_cc is caught by ``spec:phase_margin/schematic`` at 21.1 deg (R10).
+     - ``signoff run signoff/opamp.toml``: halved_cc is caught by ``spec:phase_margin/schematic`` at 3.6 deg (R10).
+
+Findings of the amplifier's sizing
+----------------------------------
+
+The sizing from the specification raised two findings of its own. Neither misses a row of the specification on the schematic; both bear on the next sizing (the issue that sizes beta_bias from the tables and the amplifier again for it).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - S1
+     - The class-AB control runs on one side. The search gives the output PMOS far more fingers than the output NMOS (30 and 4), so that the PMOS keeps a low density with 0.2 V across it at Vcm = 1.3 V. The two translinear loops then ask for different quiescent currents: MNCTL carries 0.030 uA of the right branch's 2.6 uA at ff_hot and Vcm = 0.2 V, MNF carries none, and the PMOS loop alone sets Iq. The NMOS output's least current is not held, and alpha is not one ratio.
+     - medium
+     - Kept, because no balanced design was found. With one ratio for both output devices, a grid of output pairs on the first cut predicted 71.9 dB at ff_hot and Vcm = 1.3 V for every NMOS count from 6 to 24 (with fewer, the phase margin fell short first), and a trial of output L up to 4 um reached 76.8 dB, against the 80 dB limit. Output replicas of several fingers, which would lower the output PMOS's density at one ratio, left the DC solve without a point (the floating source could not carry the left branch). Both were runs of the sizing's own prediction on 2026-12-25. The next sizing is to balance the loops with output replicas of several fingers and the upper summing sources at the output PMOS's VSG, so that the floating source stays matched to the control.
+     - ``tests/test_rr_opamp_sizing.py::test_both_halves_of_the_class_ab_control_conduct_at_every_case``, a listed miss. An ngspice operating point of the schematic at ff_hot and Vcm = 0.2 V gives MNCTL 0.030 uA and MPCTL 2.60 uA, as predicted.
+   * - S2
+     - The supply current has no aim in the specification, so the search spends it: 56.5 uA at ff_hot and Vcm = 0.2 V on the schematic, 3.5 uA under the limit. Over 40 samples at tt the supply current reaches 37.6 uA against 33.2 uA without mismatch, 13 % more; the specification runs no samples at ff_hot.
+     - medium
+     - Reported here. The next sizing lowers Iref by about 14 % at every corner, and every current of the amplifier with it.
+     - The supply_current and supply_current_mc rows (``signoff run signoff/opamp.toml --only spec``).

@@ -11,7 +11,11 @@ SIZERS = {"beta_bias": beta_bias.size, "devtest": devtest.size, "rr_opamp": rr_o
 
 def size(arguments):
     loaded = spec.load(arguments.spec)
-    described = SIZERS[loaded["cell"]](loaded)
+    if loaded["cell"] == "rr_opamp":
+        described = rr_opamp.size(loaded, progress=lambda row: print(
+            f"round {row['round']}: least margin {row['margin']:.3f}, {row['least']}; {row['move']}", flush=True))
+    else:
+        described = SIZERS[loaded["cell"]](loaded)
     print(f"wrote {circuit.write(described)}")
     if loaded["cell"] == "rr_opamp":
         path = Path("build", "reports", "rr_opamp_sizing.md")

@@ -22,6 +22,8 @@ CURVES = [name for name in QUANTITIES if name not in JUNCTION]
 # currents and conductances move exponentially near the knee, so they are interpolated in their logarithms
 LOGARITHMIC = {"id", "gm", "gds", "gmb"}
 FLOOR = 1e-30
+# interpolators across VDS kept for recent VSB values, a bound on memory in long searches
+RECENT = 4000
 
 
 def read(path):
@@ -59,6 +61,8 @@ class Table:
         shape = (len(self.lengths), len(self.vds), len(self.vsb), len(self.vgs))
         self.values = {name: frame[name].to_numpy().reshape(shape) for name in QUANTITIES}
         self._interpolators = {}
+        self._recent = {}
+        self._length_index = {round(float(length), 6): k for k, length in enumerate(self.lengths)}
 
     def _across_vsb(self, index, name):
         key = (index, name)
@@ -69,10 +73,20 @@ class Table:
             self._interpolators[key] = PchipInterpolator(self.vsb, values, axis=1)
         return self._interpolators[key]
 
+    def _across_vds(self, index, name, vsb):
+        key = (index, name, vsb)
+        found = self._recent.pop(key, None)
+        if found is None:
+            found = PchipInterpolator(self.vds, self._across_vsb(index, name)(vsb), axis=0)
+            if len(self._recent) >= RECENT:
+                self._recent.pop(next(iter(self._recent)))
+        self._recent[key] = found
+        return found
+
     def curve(self, length, vds, vsb, names=CURVES):
         """Every quantity over VGS at one L, interpolated in VDS and VSB."""
-        matches = np.flatnonzero(np.isclose(self.lengths, length, atol=1e-9))
-        if len(matches) != 1:
+        index = self._length_index.get(round(float(length), 6))
+        if index is None:
             raise RangeError(f"{self.path}: L {length} um is not one of the table's {list(self.lengths)}")
         for name, value, axis in (("VDS", vds, self.vds), ("VSB", vsb, self.vsb)):
             if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
@@ -80,7 +94,7 @@ class Table:
         # the curve lies on the table's own VGS points, so only VDS and VSB are interpolated
         curve = {"vgs": self.vgs}
         for name in names:
-            curve[name] = PchipInterpolator(self.vds, self._across_vsb(matches[0], name)(vsb), axis=0)(vds)
+            curve[name] = self._across_vds(index, name, float(vsb))(vds)
             if name in LOGARITHMIC:
                 curve[name] = np.exp(curve[name])
         return curve

@@ -3,6 +3,7 @@ from pathlib import Path
 import jinja2
 
 from . import circuit as circuits
+from .layout.devices import device_diffusion
 
 TEMPLATES = Path(__file__).parent / "templates"
 
@@ -12,6 +13,12 @@ FLAT = "flat.spice.j2"
 
 
 def render(circuit):
+    """A cell's netlist; each finger carries the drain and source area and perimeter that the layout draws."""
+    grouped = {name for group in circuit.get("groups", []) for name in group["members"].values()}
+    circuit = {**circuit, "devices": [{**device, "diffusion": [
+        {"ad": round(ad, 4), "as": round(source, 4), "pd": round(pd, 4), "ps": round(ps, 4)}
+        for ad, source, pd, ps in device_diffusion(device, device["name"] in grouped)]}
+        for device in circuit["devices"]]}
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     own = f"{circuit['cell']}.spice.j2"

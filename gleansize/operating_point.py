@@ -1,28 +1,47 @@
-import functools
 import math
 
 import numpy as np
 
 from . import lookup
-from .layout.devices import diffusion
+from .layout.devices import device_diffusion
 
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
-# a device that carries less than this may sit outside the tables' VDS and VSB, and is taken at their edge
-OFF_CURRENT = 1e-9
+# a device that carries less than this, about 1 % of a bias unit, may sit outside the tables' VDS and VSB, and is
+# taken at their edge
+OFF_CURRENT = 1e-8
 
 
 class PointError(Exception):
     pass
 
 
-def bisect(function, low, high, what, steps=50):
-    """The root of an increasing function between low and high, where the function is left evaluated."""
-    if function(low) > 0 or function(high) < 0:
+def bisect(function, low, high, what, tolerance=1e-7, steps=100):
+    """The root of an increasing function between low and high, where the function is left evaluated.
+
+    The bracket narrows by regula falsi with the Illinois step, which halves the weight of an end that
+    stays, so that a curved function still closes in a few steps.
+    """
+    at_low, at_high = function(low), function(high)
+    if at_low > 0 or at_high < 0:
         raise PointError(f"{what}: no solution between {low:.4g} and {high:.4g}")
+    side = 0
     for _ in range(steps):
-        middle = (low + high) / 2
-        low, high = (middle, high) if function(middle) < 0 else (low, middle)
-    root = (low + high) / 2
+        if high - low < tolerance or at_low == at_high:
+            break
+        middle = (low * at_high - high * at_low) / (at_high - at_low)
+        middle = min(max(middle, low + tolerance / 4), high - tolerance / 4)
+        value = function(middle)
+        if value < 0:
+            low, at_low = middle, value
+            if side == -1:
+                at_high /= 2
+            side = -1
+        else:
+            high, at_high = middle, value
+            if side == 1:
+                at_low /= 2
+            side = 1
+    root = (low + high) / 2 if high - low < tolerance else (low if -at_low < at_high else high)
     function(root)
     return root
 
@@ -32,7 +51,8 @@ def flatten(circuit, cells):
 
     cells maps a cell name to its own description; an instance's inner nets are named INSTANCE.NET.
     """
-    found = [dict(device) for device in circuit["devices"]]
+    grouped = {name for group in circuit.get("groups", []) for name in group["members"].values()}
+    found = [{**device, "grouped": device["name"] in grouped} for device in circuit["devices"]]
     for instance in circuit.get("instances", []):
         inner = cells[instance["cell"]]
         ports = dict(zip(inner["ports"], instance["nets"]))
@@ -50,6 +70,7 @@ class Point:
         self.tables = tables
         self.voltages = dict(voltages)
         self.outside = {}
+        self._curves = {}
 
     def terminals(self, name):
         """|VGS|, |VDS| and VSB of a device at the present node voltages."""
@@ -60,13 +81,17 @@ class Point:
 
     def _inside(self, name, vds, vsb):
         table = self.tables[self.devices[name]["type"]]
-        inside = (min(max(vds, table.vds[0]), table.vds[-1]), min(max(vsb, table.vsb[0]), table.vsb[-1]))
-        return round(inside[0], 4), round(inside[1], 4)
+        vds = min(max(vds, table.vds[0]), table.vds[-1])
+        vsb = min(max(vsb, table.vsb[0]), table.vsb[-1])
+        # curves are kept for rounded biases; a device in deep triode needs the finer step
+        return round(vds, 4 if vds >= 0.01 else 6), round(vsb, 4)
 
-    @functools.lru_cache(maxsize=None)
     def _curve(self, kind, length, vds, vsb):
-        grid, current = self.tables[kind].current_curve(length, vds, vsb)
-        return grid, np.maximum.accumulate(np.log(np.maximum(current, lookup.FLOOR)))
+        key = (kind, length, vds, vsb)
+        if key not in self._curves:
+            grid, current = self.tables[kind].current_curve(length, vds, vsb)
+            self._curves[key] = grid, np.maximum.accumulate(np.log(np.maximum(current, lookup.FLOOR)))
+        return self._curves[key]
 
     def _logarithm(self, name, vgs, vds, vsb):
         device = self.devices[name]
@@ -79,8 +104,8 @@ class Point:
 
     def _note(self, name, vds, vsb, current):
         table = self.tables[self.devices[name]["type"]]
-        if not (table.vds[0] - 1e-9 <= vds <= table.vds[-1] + 1e-9 and table.vsb[0] - 1e-9 <= vsb
-                <= table.vsb[-1] + 1e-9):
+        # under the least VDS the current is taken in proportion to VDS, so only VDS past the top is outside
+        if not (-1e-9 <= vds <= table.vds[-1] + 1e-9 and table.vsb[0] - 1e-9 <= vsb <= table.vsb[-1] + 1e-9):
             self.outside[name] = (vds, vsb, current)
         else:
             self.outside.pop(name, None)
@@ -90,6 +115,10 @@ class Point:
         present = self.terminals(name)
         vgs, vds, vsb = (value if value is not None else default for value, default in zip((vgs, vds, vsb), present))
         current = math.exp(self._logarithm(name, vgs, vds, vsb)) * self.devices[name]["w"]
+        least = self.tables[self.devices[name]["type"]].vds[0]
+        if 0 <= vds < least:
+            # in deep triode, under the table's least VDS, the current falls in proportion to VDS
+            current *= vds / least
         self._note(name, vds, vsb, current)
         return current
 
@@ -116,13 +145,19 @@ class Point:
 
         Under the table's least VDS the current is taken to fall in proportion to VDS, as in deep triode.
         """
-        least = self.tables[self.devices[name]["type"]].vds[0]
+        points = self.tables[self.devices[name]["type"]].vds
+        least = points[0]
         if self.current(name, vds=largest) < current:
             return None
         at_least = self.current(name, vds=least)
         if at_least >= current:
             return least * current / at_least
-        return bisect(lambda x: self.current(name, vds=x) - current, least, largest, f"{name} drain voltage")
+        # the current rises with VDS, so it is inverted between the table's own VDS points below largest
+        grid = [x for x in points if x < largest] + [largest]
+        logarithm = np.maximum.accumulate([math.log(self.current(name, vds=x)) for x in grid])
+        found = float(np.interp(math.log(current), logarithm, grid))
+        self.current(name, vds=found)
+        return found
 
     def diode(self, name, current, source_voltage, vsb=0.0):
         """The gate of a diode-connected device whose source sits at source_voltage."""
@@ -141,13 +176,21 @@ class Point:
         table = self.tables[device["type"]]
         inside = self._inside(name, vds, vsb)
         found = lookup.at_vgs(table, device["l"], inside[0], inside[1], min(max(vgs, table.vgs[0]), table.vgs[-1]))
+        tabled = found["density"] / device["l"] * device["w"]
+        if vds < table.vds[0]:
+            # in deep triode the channel is a conductance of ID over VDS, and gm falls with the current
+            found = {**found, "gm": found["gm"] * current / tabled, "gds": current / max(vds, 1e-6) / device["w"]}
+        elif vgs < table.vgs[0]:
+            # below the table's VGS the conductances follow the current, as gm/ID and gds/ID hold there
+            found = {**found, "gm": found["gm"] * current / tabled, "gds": found["gds"] * current / tabled}
         width = device["w"]
         junction = lookup.junction(table, *inside)
         drain_area, source_area, drain_perimeter, source_perimeter = (
-            sum(values) for values in zip(*diffusion(width, device["l"], device["fingers"])))
+            sum(values) for values in zip(*device_diffusion(device, device.get("grouped", False))))
         return {"current": current, "vgs": vgs, "vds": vds, "vsb": vsb,
                 "gm": found["gm"] * width, "gds": found["gds"] * width, "gmb": found["gmb_gm"] * found["gm"] * width,
-                "cgs": found["cgs"] * width, "cgd": found["cgd"] * width, "cgb": found["cgb"] * width,
+                "cgg": found["cgg"] * width, "cgs": found["cgs"] * width, "cgd": found["cgd"] * width,
+                "cgb": found["cgb"] * width,
                 "cdb": found["cdb"] * width, "csb": found["csb"] * width,
                 "cdb_diffusion": (junction["junction_area_drain"] * drain_area
                                   + junction["junction_perimeter_drain"] * (drain_perimeter - width)),

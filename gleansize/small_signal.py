@@ -38,7 +38,11 @@ class Network:
                 self._add(matrix, row, column, sign * value)
 
     def mos(self, nets, facts):
-        """A transistor from its nets (d, g, s, b) and its small-signal facts in S and F."""
+        """A transistor from its nets (d, g, s, b) and its small-signal facts in S and F.
+
+        The gate's capacitances are reciprocal, Cgs, Cgd and Cgb, and cdb and csb are the junctions; the charge
+        model's transcapacitances are left out.
+        """
         d, g, s, b = (nets[k] for k in "dgsb")
         self.transconductance(d, s, g, s, facts["gm"])
         self.transconductance(d, s, b, s, facts["gmb"])
@@ -49,14 +53,12 @@ class Network:
     def solve(self, frequencies):
         """Node voltages for the 1 V drive at each frequency (Hz), one row per frequency, columns as nodes."""
         size = len(self.nodes)
-        found = []
-        for f in np.atleast_1d(frequencies):
-            matrix = self.conductance + 2j * math.pi * f * self.capacitance
-            try:
-                found.append(np.linalg.solve(matrix[:size, :size], -matrix[:size, size]))
-            except np.linalg.LinAlgError:
-                raise NetworkError(f"the network is singular at {f:g} Hz") from None
-        return np.array(found)
+        s = 2j * math.pi * np.atleast_1d(frequencies)[:, None, None]
+        matrices = self.conductance[None] + s * self.capacitance[None]
+        try:
+            return np.linalg.solve(matrices[:, :size, :size], -matrices[:, :size, size:size + 1])[:, :, 0]
+        except np.linalg.LinAlgError:
+            raise NetworkError("the network is singular in the sweep") from None
 
     def voltage(self, frequencies, node):
         return self.solve(frequencies)[:, self.index[node]]

@@ -10,10 +10,12 @@ KEYS = {
     "beta_bias": {"cell": str, "iref_ua": float, "temperature_c": float, "k_ratio": int, "slope_factor": float},
     "devtest": {"cell": str},
     "rr_opamp": {"cell": str, "vdd_v": float, "low_supply_v": float, "low_supply_corners": (list, str),
-                 "vcm_v": (list, float),
-                 "load_pf": float, "cc_units": int, "gbw_min_mhz": float,
-                 "gbw_ratio_max": float, "phase_margin_min_deg": float, "dc_gain_min_db": float,
-                 "p2_gbw_min": float, "cascode_pole_gbw_min": float, "supply_current_max_ua": float},
+                 "vcm_v": (list, float), "load_pf": float, "gbw_min_mhz": float, "gbw_ratio_max": float,
+                 "phase_margin_min_deg": float, "dc_gain_min_db": float, "supply_current_max_ua": float,
+                 "gbw_aim_mhz": float, "gbw_ratio_aim": float, "phase_margin_aim_deg": float, "dc_gain_aim_db": float,
+                 "p2_gbw_min": float, "cascode_pole_gbw_min": float, "pair_p_density_ua": float,
+                 "output_density_ua": float, "control_density_ua": float, "summing_density_ua": float,
+                 "summing_length_um": float},
 }
 
 

@@ -1,4 +1,5 @@
 import os
+import shutil
 import subprocess
 import time
 
@@ -8,7 +9,7 @@ from conftest import ROOT, copy_project
 
 
 def make(project, *targets):
-    return subprocess.run(["make", *targets], cwd=project, capture_output=True, text=True, timeout=1200)
+    return subprocess.run(["make", *targets], cwd=project, capture_output=True, text=True, timeout=3600)
 
 
 @pytest.fixture(scope="module")
@@ -18,6 +19,14 @@ def built(tmp_path_factory):
     venv = ROOT / ".venv"
     assert (venv / ".installed").exists(), "no installed .venv: run make test"
     (project / ".venv").symlink_to(venv)
+    # the tables and the amplifier's sizing are the longest stages, so the copy starts with the project's own,
+    # and builds the other cells' descriptions itself
+    done = make(ROOT, "build/tables/complete", "build/sizing/rr_opamp.json")
+    assert done.returncode == 0, done.stdout + done.stderr
+    shutil.copytree(ROOT / "build/tables", project / "build/tables", ignore=shutil.ignore_patterns("runs"))
+    (project / "build/sizing").mkdir(parents=True)
+    for cell in ("beta_bias", "rr_opamp"):
+        shutil.copy2(ROOT / "build/sizing" / f"{cell}.json", project / "build/sizing")
     done = make(project, "build")
     assert done.returncode == 0, done.stdout + done.stderr
     return project
@@ -49,6 +58,7 @@ def commands(project, touched):
     ("gleansize/lookup.py", {"tables-report --out", "size specs/rr_opamp.toml", "netlist rr_opamp"}),
     ("gleansize/small_signal.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
     ("gleansize/sizing/rr_opamp_model.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
+    ("gleansize/sizing/rr_opamp_design.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
 ])
 def test_a_change_reruns_only_the_stages_it_touches(built, touched, expected):
     assert commands(built, touched) == expected

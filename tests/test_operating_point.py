@@ -1,10 +1,11 @@
+import json
 import math
 import subprocess
 
 import pytest
 
 from conftest import ROOT
-from gleansize import circuit, lookup, operating_point, spec
+from gleansize import circuit, lookup, operating_point
 from gleansize.sizing import rr_opamp, rr_opamp_model
 
 N, P = operating_point.N, operating_point.P
@@ -69,22 +70,25 @@ def test_an_instance_s_devices_take_its_nets():
 
 
 def test_the_mirror_pole_against_a_hand_calculation(tables):
-    loaded = spec.load(ROOT / "specs/rr_opamp.toml")
+    design = json.loads((ROOT / "tests/cases/rr_opamp_design.json").read_text())
     bias = circuit.load("beta_bias", ROOT)
     passives = rr_opamp.corners(ROOT)["ff_hot"][2]
-    point = rr_opamp_model.solve(rr_opamp.flat_devices(bias), tables, 1.5, 1.3, rr_opamp.resistances(bias, passives))
+    point = rr_opamp_model.solve(rr_opamp.flat_devices(design, bias), tables, 1.5, 1.3,
+                                 rr_opamp.resistances(bias, passives, design))
     mim = rr_opamp.MIM_UNIT_F * rr_opamp.MIM[passives] / rr_opamp.MIM["typical"]
-    capacitors = [(c["nets"]["p"], c["nets"]["n"], c["units"] * mim) for c in rr_opamp.capacitors(loaded["cc_units"])]
+    capacitors = [(c["nets"]["p"], c["nets"]["n"], c["units"] * mim) for c in rr_opamp.capacitors(design)]
     figures, facts = rr_opamp_model.figures(point, capacitors, 10e-12)
 
     # every capacitance on the gate line: the gates of both upper sources, the drain of MPC1, the floating
     # source's two ends and the power-down switch
     on_gate = {"MPS1": ("cgs", "cgd", "cgb"), "MPS2": ("cgs", "cgd", "cgb"), "MPC1": ("cgd", "cdb"),
                "MPF": ("cgs", "csb"), "MNF": ("cgd", "cdb"), "MPPDM": ("cgd", "cdb")}
-    total = sum(facts[name][part] for name, parts in on_gate.items() for part in parts)
+    # the drawn diffusion adds its junctions to each drain and source on the line
+    total = sum(facts[name][part] + facts[name].get(f"{part}_diffusion", 0.0)
+                for name, parts in on_gate.items() for part in parts)
     hand = facts["MPS1"]["gm"] / (2 * math.pi * total) / 1e6
     assert figures["mirror_pole_mhz"] == pytest.approx(hand, rel=1e-6)
-    # a few pF, nearly all of it the gates of the 72 upper-source fingers
-    assert 2 < total * 1e12 < 8
+    # nearly all of the line's capacitance is the gates of the upper sources
+    assert 0.1 < total * 1e12 < 10
     gates = sum(facts[name][part] for name in ("MPS1", "MPS2") for part in ("cgs", "cgd", "cgb"))
     assert gates > 0.7 * total

@@ -1,4 +1,3 @@
-import copy
 import json
 import re
 import subprocess
@@ -16,7 +15,7 @@ SPEC = spec.load(ROOT / "specs/rr_opamp.toml")
 @pytest.mark.parametrize("name, words", [
     ("rr_opamp_missing_key.toml", "missing key 'cascode_pole_gbw_min'"),
     ("rr_opamp_unknown_key.toml", "unknown key 'slew_target'"),
-    ("rr_opamp_wrong_type.toml", "'cc_units' must be int"),
+    ("rr_opamp_wrong_type.toml", "'vdd_v' must be float"),
     ("rr_opamp_wrong_list.toml", "'vcm_v\\[1\\]' must be float, not 'middle'"),
     ("rr_opamp_empty_list.toml", "'low_supply_corners' must be a list of str"),
 ])
@@ -26,11 +25,18 @@ def test_a_bad_specification_is_refused_by_name(name, words):
 
 
 VCM = ("0.2", "0.75", "1.3")
+# a design that holds the thesis's rules; the checks below judge only its predicted figures
+DESIGN = {"tail_units": 2, "sink_units": 7, "class_ab_units": 1, "pair_p": {"l": 1.0, "fingers": 28},
+          "pair_n": {"l": 1.0, "fingers": 1}, "source": {"l": 2.0, "fingers": 36},
+          "cascode_p": {"l": 2.0, "fingers": 24}, "cascode_p_diode": 2, "cascode_n": {"l": 1.0, "fingers": 4},
+          "cascode_n_diode": 1, "control": {"fingers": 10}, "control_replica": 5,
+          "output_p": {"l": 2.0, "fingers": 11}, "output_n": {"l": 2.0, "fingers": 11}, "reference_p": 20,
+          "reference_n": 1, "drop_l": 30.0, "cc_units": 11, "cc_p_units": 6}
 
 
-def step(gbw=1.2, pm=60.0, gain=90.0, cascode=40.0, mirror=40.0, p2=10.0):
-    return {"gbw_mhz": gbw, "pm_deg": pm, "dc_gain_db": gain, "cascode_pole_mhz": {"fu1": cascode, "fl1": 99.0},
-            "mirror_pole_mhz": mirror, "p2_formula_mhz": p2}
+def step(gbw=1.4, pm=64.0, gain=90.0, supply=30.0, cascode=40.0, mirror=40.0, p2=10.0):
+    return {"gbw_mhz": gbw, "pm_deg": pm, "dc_gain_db": gain, "supply_ua": supply,
+            "cascode_pole_mhz": {"fu1": cascode, "fl1": 99.0}, "mirror_pole_mhz": mirror, "p2_formula_mhz": p2}
 
 
 def case(low_supply=False, **changes):
@@ -50,39 +56,56 @@ def passing():
 
 @pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
 @pytest.mark.parametrize("change, words", [
-    ({"gbw_0v2": 0.999}, "GBW 0.999 MHz at slow, Vcm 0.2 V is under 1 MHz"),
-    ({"gbw_1v3": 0.999}, "GBW 0.999 MHz at slow, Vcm 1.3 V is under 1 MHz"),
-    ({"gbw_0v2": 1.11, "gbw_1v3": 1.5}, "GBW ratio 1.35 at slow is over 1.35"),
+    ({"gbw_0v2": 0.999, "gbw_0v75": 1.2, "gbw_1v3": 1.2}, "GBW 0.999 MHz at slow, Vcm 0.2 V is under 1 MHz"),
+    ({"gbw_1v3": 0.999, "gbw_0v2": 1.2, "gbw_0v75": 1.2}, "GBW 0.999 MHz at slow, Vcm 1.3 V is under 1 MHz"),
+    ({"gbw_0v2": 1.0, "gbw_1v3": 1.601}, "GBW ratio 1.6 at slow is over 1.6"),
     ({"pm_1v3": 54.9}, "phase margin 54.9 deg at slow, Vcm 1.3 V is under 55 deg, short by 0.1 deg"),
     ({"gain_0v75": 79.9}, "DC gain 79.9 dB at slow, Vcm 0.75 V is under 80 dB, short by 0.1 dB"),
+    ({"gain_1v3": 79.9}, "DC gain 79.9 dB at slow, Vcm 1.3 V is under 80 dB, short by 0.1 dB"),
+    ({"supply_0v2": 60.1}, "supply current 60.1 uA at slow, Vcm 0.2 V is over 60 uA, over by 0.1 uA"),
 ])
 def test_a_design_just_past_a_limit_is_refused_at_its_corner_and_vcm(order, change, words):
     predicted = {name: case(**change) if name == "slow" else case() for name in order}
     with pytest.raises(rr_opamp.SizingError, match=re.escape(words)):
-        rr_opamp.check(SPEC, predicted, [])
+        rr_opamp.check(SPEC, DESIGN, predicted, [])
 
 
-@pytest.mark.parametrize("change", [{"gbw_0v2": 1.0}, {"gbw_0v2": 1.112, "gbw_1v3": 1.5}, {"pm_0v75": 55.0},
-                                    {"gain_0v75": 80.0}])
-def test_a_design_just_inside_every_limit_passes(change):
-    assert rr_opamp.check(SPEC, {"fast": case(), "slow": case(**change)}, []) == []
+@pytest.mark.parametrize("change, aim", [({"gbw_0v2": 1.0, "gbw_0v75": 1.0, "gbw_1v3": 1.0}, "GBW"),
+                                         ({"gbw_0v2": 1.0, "gbw_1v3": 1.6}, "GBW ratio"), ({"pm_0v75": 55.0}, "phase margin"),
+                                         ({"gain_0v2": 80.0}, "DC gain"), ({"supply_1v3": 60.0}, None)])
+def test_a_design_just_inside_every_limit_passes_and_reports_its_missed_aims(change, aim):
+    misses = rr_opamp.check(SPEC, DESIGN, {"fast": case(), "slow": case(**change)}, [])
+    assert all(miss["missed"] == "aim" and miss["case"] == "slow" for miss in misses)
+    assert (aim in {miss["check"] for miss in misses}) if aim else misses == []
 
 
-@pytest.mark.parametrize("change, check", [
-    ({"gain_1v3": 72.7}, "DC gain"), ({"gain_0v2": 79.9}, "DC gain"),
-    ({"cascode_0v75": 5.99}, "cascode-node pole"), ({"mirror_0v2": 5.99}, "mirror pole"),
-    ({"p2_1v3": 2.63}, "p2 of the first-cut formula"),
-])
-def test_the_edge_gain_and_the_pole_rules_are_reported_not_refused(change, check):
-    misses = rr_opamp.check(SPEC, {"fast": case(), "slow": case(**change)}, [])
-    assert [(m["check"], m["case"], m["refused"]) for m in misses] == [(check, "slow", False)]
+@pytest.mark.parametrize("change, check", [({"gain_1v3": 82.9}, "DC gain"), ({"gbw_0v2": 1.299}, "GBW"),
+                                           ({"pm_0v2": 61.9}, "phase margin"),
+                                           ({"gbw_0v2": 1.0, "gbw_1v3": 1.351}, "GBW ratio")])
+def test_an_aim_just_missed_is_reported_with_its_case(change, check):
+    misses = rr_opamp.check(SPEC, DESIGN, {"fast": case(), "slow": case(**change)}, [])
+    assert check in {(m["check"]) for m in misses if m["missed"] == "aim" and m["case"] == "slow"}
+
+
+def test_aims_that_are_met_are_not_reported():
+    assert rr_opamp.check(SPEC, DESIGN, passing(), []) == []
+
+
+@pytest.mark.parametrize("change, rule", [({"cascode_0v75": 6.99}, "cascode-node pole"),
+                                          ({"mirror_0v2": 6.99}, "mirror pole"),
+                                          ({"p2_1v3": 3.07}, "p2 of the first-cut formula")])
+def test_a_pole_rule_just_missed_is_reported(change, rule):
+    rules = rr_opamp.pole_rules(SPEC, {"fast": case(), "slow": case(**change)})
+    assert [(r["check"], r["case"]) for r in rules] == [(rule, "slow")]
 
 
 def test_every_figure_at_the_low_supply_is_reported_not_refused():
-    predicted = {"fast": case(), "slow_1v425": case(low_supply=True, gbw_0v2=0.85, pm_1v3=50.0, gain_0v75=60.0)}
-    misses = rr_opamp.check(SPEC, predicted, [])
-    assert sorted(m["check"] for m in misses) == ["DC gain", "GBW", "GBW ratio", "phase margin"]
-    assert not any(m["refused"] for m in misses)
+    predicted = {"fast": case(), "slow_1v425": case(low_supply=True, gbw_0v2=0.85, pm_1v3=50.0, gain_0v75=60.0,
+                                                     supply_1v3=61.0)}
+    misses = rr_opamp.check(SPEC, DESIGN, predicted, [])
+    assert {m["check"] for m in misses if m["missed"] == "limit"} == {"DC gain", "GBW", "GBW ratio", "phase margin",
+                                                                      "supply current"}
+    assert all(m["low_supply"] for m in misses if m["missed"] == "limit")
 
 
 def output_stack(vds, vdsat, low_supply=False):
@@ -93,28 +116,31 @@ def output_stack(vds, vdsat, low_supply=False):
 
 @pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
 def test_an_output_device_just_out_of_saturation_is_refused_only_at_the_specification_s_supply(order):
-    spec = {**SPEC, "vcm_v": [0.2, 0.75, 1.3]}
     predicted = {name: output_stack(0.154, 0.155) if name == "slow" else output_stack(0.2, 0.155) for name in order}
-    results = rr_opamp.output_stacks(predicted, spec)
+    results = rr_opamp.output_stacks(predicted, SPEC)
     least = min(results, key=lambda r: r["margin"])
     assert (least["corner"], least["side"]) == ("slow", "PMOS side")
     with pytest.raises(stacks.StackError, match="output device at the edge of the range .PMOS side.* at slow"):
-        rr_opamp.check(spec, passing(), results)
+        rr_opamp.check(SPEC, DESIGN, passing(), results)
     predicted["slow"] = output_stack(0.125, 0.155, low_supply=True)
-    rr_opamp.check(spec, passing(), rr_opamp.output_stacks(predicted, spec))
+    rr_opamp.check(SPEC, DESIGN, passing(), rr_opamp.output_stacks(predicted, SPEC))
     predicted["slow"] = output_stack(0.156, 0.155)
-    rr_opamp.check(spec, passing(), rr_opamp.output_stacks(predicted, spec))
+    rr_opamp.check(SPEC, DESIGN, passing(), rr_opamp.output_stacks(predicted, SPEC))
+
+
+def test_a_summing_current_outside_the_cascode_rule_is_refused():
+    for sink in (5, 8):
+        with pytest.raises(ValueError, match="cascode current"):
+            rr_opamp.check(SPEC, {**DESIGN, "sink_units": sink}, passing(), [])
 
 
 def test_compensation_under_the_thesis_bound_is_refused():
-    small = copy.deepcopy(SPEC)
-    small["cc_units"] = 10
     with pytest.raises(ValueError, match="under 0.22 CL"):
-        rr_opamp.check(small, passing(), [])
+        rr_opamp.check(SPEC, {**DESIGN, "cc_units": 10, "cc_p_units": 5}, passing(), [])
 
 
 def test_cc_is_split_over_both_cascode_sources():
-    found = {c["name"]: c for c in rr_opamp.capacitors(11)}
+    found = {c["name"]: c for c in rr_opamp.capacitors(DESIGN)}
     assert (found["CCP"]["units"], found["CCN"]["units"]) == (6, 5)
     assert found["CCP"]["nets"] == {"p": "OUT", "n": "fu2"} and found["CCN"]["nets"] == {"p": "OUT", "n": "fl2"}
 

@@ -74,3 +74,44 @@ def test_a_floating_node_is_refused():
     network.admittance("a", "in", conductance=1e-6)
     with pytest.raises(small_signal.NetworkError, match="singular"):
         network.solve([1.0])
+
+
+def common_source_stage(folder, frequencies, resistance=100e3):
+    """One finger with its drain into a resistor, from the network and from an ngspice AC run at the same bias."""
+    from gleansize import characterise, lookup, operating_point
+    done = subprocess.run(["make", "build/tables/complete"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stdout + done.stderr
+    tables = {kind: lookup.load(kind, "tt", ROOT) for kind in ("nfet_01v8_lvt", "pfet_01v8_lvt")}
+    device = {"name": "M1", "type": "nfet_01v8_lvt", "w": 5.0, "l": 1.0, "fingers": 1,
+              "nets": {"d": "d", "g": "in", "s": "VSS", "b": "VSS"}}
+    point = operating_point.Point([device], tables, {"d": 0.6, "in": 0.5, "VSS": 0.0})
+    facts = point.facts("M1")
+    network = small_signal.Network(["d"], "in")
+    network.mos(device["nets"], facts)
+    network.admittance("d", "VSS", conductance=1 / resistance)
+    predicted = network.voltage(np.array(frequencies), "d")
+
+    # the drain is held at 0.6 V by a source behind the resistor, so that its DC point is the table's
+    lines = ["* common-source stage against the small-signal network", f".lib {characterise.library()} tt", ".temp 27",
+             "x1 d in 0 0 sky130_fd_pr__nfet_01v8_lvt w=5 l=1", "vin in 0 dc 0.5 ac 1",
+             f"rload d top {resistance!r}", f"vtop top 0 {0.6 + facts['current'] * resistance!r}", ".control",
+             "set num_threads=1"]
+    for f in frequencies:
+        lines += [f"ac lin 1 {f!r} {f!r}", "print vr(d) vi(d)"]
+    (folder / "stage.sp").write_text("\n".join(lines + [".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", "stage.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    real = [float(x) for x in re.findall(r"^vr\(d\)\s*=\s*(\S+)", done.stdout, re.M)]
+    imaginary = [float(x) for x in re.findall(r"^vi\(d\)\s*=\s*(\S+)", done.stdout, re.M)]
+    assert len(real) == len(imaginary) == len(frequencies), done.stdout + done.stderr
+    return predicted, np.array(real) + 1j * np.array(imaginary)
+
+
+def test_a_common_source_stage_matches_ngspice_up_to_the_amplifier_s_frequencies(tmp_path):
+    predicted, simulated = common_source_stage(tmp_path, [1e3, 1e6, 1e7])
+    assert np.abs(predicted / simulated - 1) == pytest.approx(0, abs=0.03)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the reciprocal capacitances depart from ngspice's AC answer at GHz")
+def test_a_common_source_stage_matches_ngspice_at_high_frequency(tmp_path):
+    predicted, simulated = common_source_stage(tmp_path, [1e9, 1e10])
+    assert np.abs(predicted / simulated - 1) == pytest.approx(0, abs=0.03)

@@ -207,7 +207,7 @@ def sweep_file(tmp_path, device, drop=None, rows=None, garble=False):
 
 def test_a_whole_sweep_file_is_read(tmp_path):
     values = characterise.read_sweep(sweep_file(tmp_path, "nfet_01v8_lvt"), "nfet_01v8_lvt", "tt nfet_01v8_lvt")
-    assert values.shape == (151, 1 + 8 * 2 * 11 + 2 * 2)
+    assert values.shape == (151, 1 + 8 * 2 * len(characterise.QUANTITIES) + 2 * 2)
 
 
 @pytest.mark.parametrize("index, length", [(2 * characterise.FINGERS * len(characterise.QUANTITIES) + 2, "0.75"),

@@ -192,6 +192,14 @@ def diffusion(w, l, fingers):
     return found
 
 
+def device_diffusion(device, grouped=False):
+    """(ad, as, pd, ps) of each finger of a circuit description's device, as the layout draws it: a member of a
+    matched group is a row of one-finger units, any other device one mos() of all its fingers."""
+    if grouped:
+        return diffusion(device["w"] / device["fingers"], device["l"], 1) * device["fingers"]
+    return diffusion(device["w"], device["l"], device["fingers"])
+
+
 def mos(layout, kind, w, l, fingers=1, tap=True):
     """One lvt mosfet of total width w um in `fingers` gate fingers of length l um.
 

@@ -2,46 +2,26 @@ import math
 from pathlib import Path
 
 from .. import characterise, circuit, equations, lookup, operating_point, small_signal, stacks
-from . import rr_opamp_model
+from . import rr_opamp_design, rr_opamp_model
+from .rr_opamp_model import SizingError
 from .beta_bias import xhigh_po_resistance
 
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "PD"]
 INSTANCES = [{"name": "XBIAS", "cell": "beta_bias", "nets": ["VDD", "VSS", "PD", "pb", "nb"]}]
 
-# bias units: every mirror of the bias lines carries half the reference current in each finger
-NMOS_UNIT = {"w": 2.5, "l": 1.0}
+# bias units: every mirror of the bias lines carries half the reference current in each finger; every finger
+# is as wide as the tables' own, because the kit bins its models on the finger's width
+NMOS_UNIT = {"w": 5.0, "l": 1.0}
 PMOS_UNIT = {"w": 5.0, "l": 1.0}
 UNIT_SHARE = 0.5
 REFERENCE_UNITS = 2
 
-# the PMOS pair in deep weak inversion, the NMOS pair near moderate inversion (Input stage)
-PAIR_P = {"w": 5.0, "l": 1.0, "fingers": 28}
-PAIR_N = {"w": 5.0, "l": 1.0, "fingers": 1}
-
-# summing circuit: long PMOS sources and cascodes, because the PMOS has little intrinsic gain
-SOURCE = {"w": 5.0, "l": 2.0}
-SOURCE_FINGERS = 36
-CASCODE_P = {"w": 5.0, "l": 2.0}
-CASCODE_P_FINGERS = 24
-CASCODE_N = {"w": 5.0, "l": 1.0}
-CASCODE_N_FINGERS = 4
-SINK_UNITS = 7
-
-# class-AB control at low density, output devices and their replicas at moderate density
-CONTROL = {"w": 5.0, "l": 0.5}
-CONTROL_FINGERS = 10
-CONTROL_REPLICA_FINGERS = 5
-OUTPUT_P = {"w": 5.0, "l": 2.0}
-OUTPUT_N = {"w": 1.4, "l": 2.0}
-OUTPUT_RATIO = 11
-CLASS_AB_UNITS = 1
-
-# cascode and gm-control references: a diode and a drop of IB R
-DROP_RESISTOR = {"w": 0.35, "l": 30.0}
-CASCODE_DIODE_P_FINGERS = 2
-REFERENCE_DIODE_P_FINGERS = 20
-REFERENCE_DIODE_N = {"w": 3.5, "l": 1.0}
+# unit geometry of a finger of each group and of the drop resistors; the sizing chooses every L and count
+FINGER = 5.0
+OUTPUT_N_FINGER = FINGER
+CONTROL_LENGTH = 0.5
+DROP_WIDTH = 0.35
 
 # cap_mim_m3_1 units of Cc on each side
 MIM_UNIT = {"w": 10.0, "l": 10.0}
@@ -56,18 +36,24 @@ SHEET = {"low": 1700.0, "typical": 2000.0, "high": 2300.0}
 MIM = {"low": 1.78, "typical": 2.0, "high": 2.23}
 
 
-class SizingError(Exception):
-    pass
-
-
 def _mos(name, kind, unit, fingers, d, g, s):
     return {"name": name, "type": kind, "w": round(unit["w"] * fingers, 4), "l": unit["l"], "fingers": fingers,
             "nets": {"d": d, "g": g, "s": s, "b": "VSS" if kind == N else "VDD"}}
 
 
-def devices():
-    """The whole amplifier; the fingers of every group follow from the constants above."""
-    tail = REFERENCE_UNITS
+def devices(design):
+    """The whole amplifier from a design; every group's fingers and L come from it."""
+    tail = design["tail_units"]
+
+    def unit(group, width=FINGER):
+        return {"w": width, "l": design[group]["l"]}
+    pair_p, pair_n = unit("pair_p"), unit("pair_n")
+    source, cascode_p, cascode_n = unit("source"), unit("cascode_p"), unit("cascode_n")
+    output_p, output_n = unit("output_p"), unit("output_n", OUTPUT_N_FINGER)
+    control = {"w": FINGER, "l": CONTROL_LENGTH}
+    reference_n = {"w": FINGER, "l": NMOS_UNIT["l"]}
+    fingers = {group: design[group]["fingers"] for group in ("pair_p", "pair_n", "source", "cascode_p", "cascode_n",
+                                                            "control", "output_p", "output_n")}
     found = [
         # bias lines fed by beta_bias
         _mos("MPB", P, PMOS_UNIT, REFERENCE_UNITS, "pb", "pb", "VDD"),
@@ -76,55 +62,55 @@ def devices():
         # tails and pairs
         _mos("MPT", P, PMOS_UNIT, tail, "ptail", "pb", "VDD"),
         _mos("MNT", N, NMOS_UNIT, tail, "ntail", "nb", "VSS"),
-        _mos("MPI1", P, PAIR_P, PAIR_P["fingers"], "fl1", "INN", "ptail"),
-        _mos("MPI2", P, PAIR_P, PAIR_P["fingers"], "fl2", "INP", "ptail"),
-        _mos("MNI1", N, PAIR_N, PAIR_N["fingers"], "fu1", "INN", "ntail"),
-        _mos("MNI2", N, PAIR_N, PAIR_N["fingers"], "fu2", "INP", "ntail"),
+        _mos("MPI1", P, pair_p, fingers["pair_p"], "fl1", "INN", "ptail"),
+        _mos("MPI2", P, pair_p, fingers["pair_p"], "fl2", "INP", "ptail"),
+        _mos("MNI1", N, pair_n, fingers["pair_n"], "fu1", "INN", "ntail"),
+        _mos("MNI2", N, pair_n, fingers["pair_n"], "fu2", "INP", "ntail"),
 
         # gm control: each switch hands its tail to the other pair through a 1:1 mirror
-        _mos("MPSW", P, PAIR_P, PAIR_P["fingers"], "nmir", "vrefp", "ptail"),
+        _mos("MPSW", P, pair_p, fingers["pair_p"], "nmir", "vrefp", "ptail"),
         _mos("MNM1", N, NMOS_UNIT, tail, "nmir", "nmir", "VSS"),
         _mos("MNM2", N, NMOS_UNIT, tail, "ntail", "nmir", "VSS"),
-        _mos("MNSW", N, PAIR_N, PAIR_N["fingers"], "pmir", "vrefn", "ntail"),
+        _mos("MNSW", N, pair_n, fingers["pair_n"], "pmir", "vrefn", "ntail"),
         _mos("MPM1", P, PMOS_UNIT, tail, "pmir", "pmir", "VDD"),
         _mos("MPM2", P, PMOS_UNIT, tail, "ptail", "pmir", "VDD"),
 
         # summing circuit
-        _mos("MPS1", P, SOURCE, SOURCE_FINGERS, "fu1", "mirror", "VDD"),
-        _mos("MPS2", P, SOURCE, SOURCE_FINGERS, "fu2", "mirror", "VDD"),
-        _mos("MPC1", P, CASCODE_P, CASCODE_P_FINGERS, "mirror", "pcas", "fu1"),
-        _mos("MPC2", P, CASCODE_P, CASCODE_P_FINGERS, "gp", "pcas", "fu2"),
-        _mos("MNS1", N, NMOS_UNIT, SINK_UNITS, "fl1", "nb", "VSS"),
-        _mos("MNS2", N, NMOS_UNIT, SINK_UNITS, "fl2", "nb", "VSS"),
-        _mos("MNC1", N, CASCODE_N, CASCODE_N_FINGERS, "float", "ncas", "fl1"),
-        _mos("MNC2", N, CASCODE_N, CASCODE_N_FINGERS, "gn", "ncas", "fl2"),
+        _mos("MPS1", P, source, fingers["source"], "fu1", "mirror", "VDD"),
+        _mos("MPS2", P, source, fingers["source"], "fu2", "mirror", "VDD"),
+        _mos("MPC1", P, cascode_p, fingers["cascode_p"], "mirror", "pcas", "fu1"),
+        _mos("MPC2", P, cascode_p, fingers["cascode_p"], "gp", "pcas", "fu2"),
+        _mos("MNS1", N, NMOS_UNIT, design["sink_units"], "fl1", "nb", "VSS"),
+        _mos("MNS2", N, NMOS_UNIT, design["sink_units"], "fl2", "nb", "VSS"),
+        _mos("MNC1", N, cascode_n, fingers["cascode_n"], "float", "ncas", "fl1"),
+        _mos("MNC2", N, cascode_n, fingers["cascode_n"], "gn", "ncas", "fl2"),
 
         # floating current source and class-AB control
-        _mos("MPF", P, CONTROL, CONTROL_FINGERS, "float", "vcp", "mirror"),
-        _mos("MNF", N, CONTROL, CONTROL_FINGERS, "mirror", "vcn", "float"),
-        _mos("MPCTL", P, CONTROL, CONTROL_FINGERS, "gn", "vcp", "gp"),
-        _mos("MNCTL", N, CONTROL, CONTROL_FINGERS, "gp", "vcn", "gn"),
+        _mos("MPF", P, control, fingers["control"], "float", "vcp", "mirror"),
+        _mos("MNF", N, control, fingers["control"], "mirror", "vcn", "float"),
+        _mos("MPCTL", P, control, fingers["control"], "gn", "vcp", "gp"),
+        _mos("MNCTL", N, control, fingers["control"], "gp", "vcn", "gn"),
 
         # class-AB references: an output replica and a control replica between each rail and its line
-        _mos("MPR1", P, OUTPUT_P, 1, "preplica", "preplica", "VDD"),
-        _mos("MPR2", P, CONTROL, CONTROL_REPLICA_FINGERS, "vcp", "vcp", "preplica"),
-        _mos("MNRB", N, NMOS_UNIT, CLASS_AB_UNITS, "vcp", "nb", "VSS"),
-        _mos("MNR1", N, OUTPUT_N, 1, "nreplica", "nreplica", "VSS"),
-        _mos("MNR2", N, CONTROL, CONTROL_REPLICA_FINGERS, "vcn", "vcn", "nreplica"),
-        _mos("MPRB", P, PMOS_UNIT, CLASS_AB_UNITS, "vcn", "pb", "VDD"),
+        _mos("MPR1", P, output_p, 1, "preplica", "preplica", "VDD"),
+        _mos("MPR2", P, control, design["control_replica"], "vcp", "vcp", "preplica"),
+        _mos("MNRB", N, NMOS_UNIT, design["class_ab_units"], "vcp", "nb", "VSS"),
+        _mos("MNR1", N, output_n, 1, "nreplica", "nreplica", "VSS"),
+        _mos("MNR2", N, control, design["control_replica"], "vcn", "vcn", "nreplica"),
+        _mos("MPRB", P, PMOS_UNIT, design["class_ab_units"], "vcn", "pb", "VDD"),
 
         # output
-        _mos("MPO", P, OUTPUT_P, OUTPUT_RATIO, "OUT", "gp", "VDD"),
-        _mos("MNO", N, OUTPUT_N, OUTPUT_RATIO, "OUT", "gn", "VSS"),
+        _mos("MPO", P, output_p, fingers["output_p"], "OUT", "gp", "VDD"),
+        _mos("MNO", N, output_n, fingers["output_n"], "OUT", "gn", "VSS"),
 
         # cascode biases and gm-control references
-        _mos("MPCB", P, CASCODE_P, CASCODE_DIODE_P_FINGERS, "pcasdiode", "pcasdiode", "VDD"),
+        _mos("MPCB", P, cascode_p, design["cascode_p_diode"], "pcasdiode", "pcasdiode", "VDD"),
         _mos("MNPCB", N, NMOS_UNIT, 1, "pcas", "nb", "VSS"),
-        _mos("MNCB", N, CASCODE_N, 1, "ncasdiode", "ncasdiode", "VSS"),
+        _mos("MNCB", N, cascode_n, design["cascode_n_diode"], "ncasdiode", "ncasdiode", "VSS"),
         _mos("MPNCB", P, PMOS_UNIT, 1, "ncas", "pb", "VDD"),
-        _mos("MPRD", P, PMOS_UNIT, REFERENCE_DIODE_P_FINGERS, "prefdiode", "prefdiode", "VDD"),
+        _mos("MPRD", P, PMOS_UNIT, design["reference_p"], "prefdiode", "prefdiode", "VDD"),
         _mos("MNRPS", N, NMOS_UNIT, 1, "vrefp", "nb", "VSS"),
-        _mos("MNRD", N, REFERENCE_DIODE_N, 1, "nrefdiode", "nrefdiode", "VSS"),
+        _mos("MNRD", N, reference_n, design["reference_n"], "nrefdiode", "nrefdiode", "VSS"),
         _mos("MPRNS", P, PMOS_UNIT, 1, "vrefn", "pb", "VDD"),
 
         # power-down: every gate line to its off rail, the output gates off
@@ -144,29 +130,32 @@ def devices():
     return found
 
 
-def resistors():
-    drop = {"type": "res_xhigh_po", **DROP_RESISTOR}
+def resistors(design):
+    drop = {"type": "res_xhigh_po", "w": DROP_WIDTH, "l": design["drop_l"]}
     return [{"name": "RPC", **drop, "nets": {"p": "pcasdiode", "n": "pcas", "b": "VSS"}},
             {"name": "RNC", **drop, "nets": {"p": "ncas", "n": "ncasdiode", "b": "VSS"}},
             {"name": "RRP", **drop, "nets": {"p": "prefdiode", "n": "vrefp", "b": "VSS"}},
             {"name": "RRN", **drop, "nets": {"p": "vrefn", "n": "nrefdiode", "b": "VSS"}}]
 
 
-def capacitors(units):
-    """Cc split over the two cascode sources, the odd unit on the PMOS side."""
+def capacitors(design):
+    """Cc split over the two cascode sources."""
     unit = {"type": "cap_mim_m3_1", **MIM_UNIT}
-    return [{"name": "CCP", **unit, "units": units - units // 2, "nets": {"p": "OUT", "n": "fu2"}},
-            {"name": "CCN", **unit, "units": units // 2, "nets": {"p": "OUT", "n": "fl2"}}]
+    return [{"name": "CCP", **unit, "units": design["cc_p_units"], "nets": {"p": "OUT", "n": "fu2"}},
+            {"name": "CCN", **unit, "units": design["cc_units"] - design["cc_p_units"],
+             "nets": {"p": "OUT", "n": "fl2"}}]
 
 
 # predictions from the tables at every corner and Vcm
 
-def resistances(bias, passives):
+def resistances(bias, passives, design=None):
     """beta_bias's resistor and the drop resistors at a corner's passives (the kit's res_xhigh_po shows no
     temperature coefficient in ngspice)."""
     scale = SHEET[passives] / SHEET["typical"]
-    return {"reference": bias["predicted"]["resistance_ohm"] * scale,
-            "drop": xhigh_po_resistance(DROP_RESISTOR["w"], DROP_RESISTOR["l"]) * scale}
+    found = {"reference": bias["predicted"]["resistance_ohm"] * scale}
+    if design:
+        found["drop"] = xhigh_po_resistance(DROP_WIDTH, design["drop_l"]) * scale
+    return found
 
 
 def cases(spec, corners):
@@ -178,30 +167,44 @@ def cases(spec, corners):
     return found
 
 
-def flat_devices(bias):
-    return operating_point.flatten({"devices": devices(), "instances": INSTANCES}, {"beta_bias": bias})
+def flat_devices(design, bias):
+    return operating_point.flatten({"devices": devices(design), "instances": INSTANCES}, {"beta_bias": bias})
 
 
-def predict(spec, bias, corners, root="."):
-    """DC gain, GBW, phase and gain margin and the poles at every corner and Vcm, and the GBW ratio.
+def load_context(root="."):
+    """What every prediction reads: the corners, the built beta_bias and, as they are loaded, the tables."""
+    return {"root": root, "corners": corners(root), "bias": circuit.load("beta_bias", root), "tables": {}}
+
+
+def predict(spec, design, context, select=None, start=None, keep=None):
+    """DC gain, GBW, phase and gain margin, the poles and the supply current at every case and Vcm.
 
     Each case solves the DC point with OUT at Vcm from the tables and builds the small-signal network of
-    every device of the signal path at its own bias, with Cc, the load and the devices' capacitances.
+    every device of the signal path at its own bias, with its fingers' drawn diffusion, Cc and the load.
+    select may name the cases and Vcm to predict ({case: [Vcm, ...]}); start may hold node voltages of a
+    near design for each case and Vcm, from which the DC point begins, and keep receives this design's.
     """
-    flat = flat_devices(bias)
+    flat = flat_devices(design, context["bias"])
     found = {}
-    for name, corner, vdd in cases(spec, corners):
-        process, temperature, passives = corners[corner]
-        tables = {device: lookup.load(device, corner, root) for device in (N, P)}
+    for name, corner, vdd in cases(spec, context["corners"]):
+        if select is not None and name not in select:
+            continue
+        process, temperature, passives = context["corners"][corner]
+        if corner not in context["tables"]:
+            context["tables"][corner] = {device: lookup.load(device, corner, context["root"]) for device in (N, P)}
         mim = MIM_UNIT_F * MIM[passives] / MIM["typical"]
-        capacitances = [(c["nets"]["p"], c["nets"]["n"], c["units"] * mim) for c in capacitors(spec["cc_units"])]
+        capacitances = [(c["nets"]["p"], c["nets"]["n"], c["units"] * mim) for c in capacitors(design)]
         steps = {}
-        for vcm in spec["vcm_v"]:
+        for vcm in spec["vcm_v"] if select is None else select[name]:
             where = f"{name}, Vcm {vcm:g} V"
             try:
-                point = rr_opamp_model.solve(flat, tables, vdd, vcm, resistances(bias, passives))
+                point = rr_opamp_model.solve(flat, context["tables"][corner], vdd, vcm,
+                                             resistances(context["bias"], passives, design),
+                                             start=(start or {}).get((name, vcm)))
                 figures, facts = rr_opamp_model.figures(point, capacitances, spec["load_pf"] * 1e-12)
                 point.refuse_outside(where)
+                if keep is not None:
+                    keep[(name, vcm)] = dict(point.voltages)
             except (operating_point.PointError, small_signal.NetworkError) as error:
                 raise SizingError(f"{where}: {error}") from None
             gm_out = facts["MPO"]["gm"] + facts["MNO"]["gm"]
@@ -212,6 +215,7 @@ def predict(spec, bias, corners, root="."):
             figures["c1_pf"] = c1 * 1e12
             figures["gm_out_us"] = gm_out * 1e6
             figures["iref_ua"] = point.current(f"{rr_opamp_model.BIAS}.MN2") * 1e6
+            figures["supply_ua"] = rr_opamp_model.supply_current(point) * 1e6
             figures["nodes"] = {net: round(point.voltages[net], 4) for net in rr_opamp_model.SIGNAL}
             figures["devices"] = {k: {"current_ua": round(f["current"] * 1e6, 4), "vds": round(f["vds"], 4),
                                       "vdsat": round(f["vdsat"], 4), "region": f["region"]}
@@ -219,9 +223,17 @@ def predict(spec, bias, corners, root="."):
             steps[f"{vcm:g}"] = figures
         gbw = [step["gbw_mhz"] for step in steps.values()]
         found[name] = {"corner": corner, "vdd": vdd, "low_supply": vdd != spec["vdd_v"],
-                       "iref_ua": steps[f"{spec['vcm_v'][0]:g}"]["iref_ua"], "vcm": steps,
+                       "iref_ua": next(iter(steps.values()))["iref_ua"], "vcm": steps,
                        "gbw_ratio": max(gbw) / min(gbw)}
     return found
+
+
+def stack_results_of(spec, design, context):
+    """The density stacks of the class-AB output and the input pairs at every corner and both supplies."""
+    if "vgs" not in context:
+        context["vgs"] = stacks.table_vgs(context["root"])
+    return stacks.check(stack_design(design), {k: (v[0], v[1]) for k, v in context["corners"].items()},
+                        context["vgs"], supplies=(spec["vdd_v"], spec["low_supply_v"]))
 
 
 def output_stacks(predicted, spec):
@@ -229,6 +241,8 @@ def output_stacks(predicted, spec):
     found = []
     for name, case in predicted.items():
         for device, side, vcm in (("MPO", "PMOS side", max(spec["vcm_v"])), ("MNO", "NMOS side", min(spec["vcm_v"]))):
+            if f"{vcm:g}" not in case["vcm"]:
+                continue
             facts = case["vcm"][f"{vcm:g}"]["devices"][device]
             found.append({"stack": "output device at the edge of the range", "side": side, "bound": "lower",
                           "corner": name, "vdd": case["vdd"], "value": facts["vds"], "limit": facts["vdsat"],
@@ -236,70 +250,97 @@ def output_stacks(predicted, spec):
     return found
 
 
-def _shortfalls(spec, predicted):
-    """Every figure that misses its limit or aim, with where it missed and whether the sizing refuses it."""
-    middle = sorted(spec["vcm_v"])[len(spec["vcm_v"]) // 2]
+# each judged figure: name, key of its step or case, limit key, aim key, and whether it is a least or a largest
+FIGURES = [("DC gain", "dc_gain_db", "dc_gain_min_db", "dc_gain_aim_db", "least", "dB"),
+           ("GBW", "gbw_mhz", "gbw_min_mhz", "gbw_aim_mhz", "least", "MHz"),
+           ("phase margin", "pm_deg", "phase_margin_min_deg", "phase_margin_aim_deg", "least", "deg"),
+           ("supply current", "supply_ua", "supply_current_max_ua", None, "largest", "uA")]
+
+
+def margins(spec, predicted):
+    """Every judged figure at every case and Vcm, with its limit, aim and margin.
+
+    The margin is the distance from the limit over the distance from the limit to the aim, so that 0 is the
+    limit and 1 the aim; a figure without an aim has a margin only when it misses its limit.
+    """
     found = []
+
+    def judge(name, case_name, vcm, value, limit, aim, sense, unit, low_supply):
+        sign = 1 if sense == "least" else -1
+        if aim is None:
+            margin = sign * (value - limit) / limit if sign * (value - limit) < 0 else math.inf
+        else:
+            margin = (value - limit) / (aim - limit)
+        found.append({"check": name, "case": case_name, "vcm": vcm, "value": value, "limit": limit, "aim": aim,
+                      "sense": sense, "unit": unit, "margin": float(margin), "low_supply": low_supply})
+
     for name, case in predicted.items():
-        steps = case["vcm"]
-        largest = max(step["gbw_mhz"] for step in steps.values())
-        for vcm, step in steps.items():
-            # until the amplifier is sized from its specification, the gain at the edges of the range is reported
-            gain_refused = float(vcm) == middle
-            rules = [("GBW", step["gbw_mhz"], spec["gbw_min_mhz"], "MHz", True),
-                     ("phase margin", step["pm_deg"], spec["phase_margin_min_deg"], "deg", True),
-                     ("DC gain", step["dc_gain_db"], spec["dc_gain_min_db"], "dB", gain_refused),
-                     ("cascode-node pole", min(step["cascode_pole_mhz"].values()),
-                      spec["cascode_pole_gbw_min"] * largest, "MHz", False),
-                     ("mirror pole", step["mirror_pole_mhz"], spec["cascode_pole_gbw_min"] * largest, "MHz", False),
-                     ("p2 of the first-cut formula", step["p2_formula_mhz"], spec["p2_gbw_min"] * largest, "MHz",
-                      False)]
-            for check_name, value, least, unit, refused in rules:
-                if value < least:
-                    found.append({"check": check_name, "case": name, "vcm": float(vcm), "value": value,
-                                  "limit": least, "unit": unit, "refused": refused and not case["low_supply"]})
-        if case["gbw_ratio"] > spec["gbw_ratio_max"]:
-            found.append({"check": "GBW ratio", "case": name, "vcm": None, "value": case["gbw_ratio"],
-                          "limit": spec["gbw_ratio_max"], "unit": "", "refused": not case["low_supply"]})
+        for vcm, step in case["vcm"].items():
+            for check_name, key, limit, aim, sense, unit in FIGURES:
+                judge(check_name, name, float(vcm), step[key], spec[limit], spec[aim] if aim else None, sense, unit,
+                      case["low_supply"])
+        judge("GBW ratio", name, None, case["gbw_ratio"], spec["gbw_ratio_max"], spec["gbw_ratio_aim"], "largest",
+              "", case["low_supply"])
     return found
 
 
-def check(spec, predicted, stack_results):
-    """Refuse a design that misses a limit of the sizing, naming the check, the corner, the Vcm and the shortfall.
+def pole_rules(spec, predicted):
+    """The pole rules against the largest GBW of each case, every one that misses; they are reported only."""
+    found = []
+    for name, case in predicted.items():
+        largest = max(step["gbw_mhz"] for step in case["vcm"].values())
+        for vcm, step in case["vcm"].items():
+            for check_name, value, factor in (
+                    ("cascode-node pole", min(step["cascode_pole_mhz"].values()), spec["cascode_pole_gbw_min"]),
+                    ("mirror pole", step["mirror_pole_mhz"], spec["cascode_pole_gbw_min"]),
+                    ("p2 of the first-cut formula", step["p2_formula_mhz"], spec["p2_gbw_min"])):
+                if value < factor * largest:
+                    found.append({"check": check_name, "case": name, "vcm": float(vcm), "value": value,
+                                  "limit": factor * largest, "unit": "MHz"})
+    return found
 
-    Returns the misses that are reported and not refused: every figure at the low supply, the pole rules,
-    and the gain at the edges of the range.
+
+def check(spec, design, predicted, stack_results):
+    """Refuse a design that misses a limit at the specification's supply, naming the check, the corner, the Vcm
+    and the shortfall.
+
+    Returns every limit missed at the low supply and every aim missed, which are reported and not refused.
     """
-    equations.check_compensation_capacitance(spec["cc_units"] * MIM_UNIT_F, spec["load_pf"] * 1e-12)
+    equations.check_compensation_capacitance(design["cc_units"] * MIM_UNIT_F, spec["load_pf"] * 1e-12)
+    # the branch at balance against the tail of a lone pair, in mirror units
+    equations.check_cascode_current(design["sink_units"] - design["tail_units"] / 2, 2 * design["tail_units"])
     stacks.refuse([result for result in stack_results if result.get("refused", True)])
-    misses = _shortfalls(spec, predicted)
-    refused = [miss for miss in misses if miss["refused"]]
+    judged = margins(spec, predicted)
+    refused = [m for m in judged if m["margin"] < 0 and not m["low_supply"]]
     if refused:
-        miss = min(refused, key=lambda m: m["value"] / m["limit"] if m["check"] != "GBW ratio"
-                   else m["limit"] / m["value"])
-        raise SizingError(describe(miss))
-    return misses
+        raise SizingError(describe(min(refused, key=lambda m: m["margin"])))
+    return [{**m, "missed": "limit" if m["margin"] < 0 else "aim"} for m in judged
+            if m["margin"] < 0 or (m["aim"] is not None and m["margin"] < 1)]
 
 
 def describe(miss):
     where = miss["case"] + (f", Vcm {miss['vcm']:g} V" if miss["vcm"] is not None else "")
-    if miss["check"] == "GBW ratio":
-        return f"GBW ratio {miss['value']:.3g} at {where} is over {miss['limit']:g}"
     unit = f" {miss['unit']}" if miss["unit"] else ""
+    if miss["sense"] == "largest":
+        return (f"{miss['check']} {miss['value']:.3g}{unit} at {where} is over {miss['limit']:.3g}{unit}, "
+                f"over by {miss['value'] - miss['limit']:.2g}{unit}")
     return (f"{miss['check']} {miss['value']:.3g}{unit} at {where} is under {miss['limit']:.3g}{unit}, "
             f"short by {miss['limit'] - miss['value']:.2g}{unit}")
 
 
-def stack_design():
-    iref = 1e-6
-    quiescent = iref * UNIT_SHARE * CLASS_AB_UNITS * OUTPUT_RATIO
-    return {"output": {"density": quiescent / (OUTPUT_P["w"] * OUTPUT_RATIO) * OUTPUT_P["l"], "length": OUTPUT_P["l"]},
-            "control": {"density": iref * UNIT_SHARE / (CONTROL["w"] * CONTROL_REPLICA_FINGERS) * CONTROL["l"],
-                        "length": CONTROL["l"]},
+def stack_design(design, iref=1e-6):
+    """Densities (A per square) and L of the stacks' devices at a reference current."""
+    unit = iref * UNIT_SHARE
+    quiescent = unit * design["class_ab_units"] * design["output_p"]["fingers"]
+    output, pair_p, pair_n = design["output_p"], design["pair_p"], design["pair_n"]
+    return {"output": {"density": quiescent / (FINGER * output["fingers"]) * output["l"], "length": output["l"]},
+            "control": {"density": unit * design["class_ab_units"] / (FINGER * design["control_replica"])
+                        * CONTROL_LENGTH, "length": CONTROL_LENGTH},
             "output_peak": 1.6,
-            "pair_n": {"density": iref * UNIT_SHARE / PAIR_N["w"] * PAIR_N["l"], "length": PAIR_N["l"]},
-            "pair_p": {"density": iref * UNIT_SHARE / (PAIR_P["w"] * PAIR_P["fingers"]) * PAIR_P["l"],
-                       "length": PAIR_P["l"]}}
+            "pair_n": {"density": unit * design["tail_units"] / 2 / (FINGER * pair_n["fingers"]) * pair_n["l"],
+                       "length": pair_n["l"]},
+            "pair_p": {"density": unit * design["tail_units"] / 2 / (FINGER * pair_p["fingers"]) * pair_p["l"],
+                       "length": pair_p["l"]}}
 
 
 def corners(root="."):
@@ -308,23 +349,52 @@ def corners(root="."):
             for c in characterise.read_corners(Path(root, characterise.CORNERS_FROM))}
 
 
-def size(spec, root="."):
-    found = corners(root)
-    predicted = predict(spec, circuit.load("beta_bias", root), found, root)
-    stack_results = stacks.check(stack_design(), {k: (v[0], v[1]) for k, v in found.items()},
-                                 stacks.table_vgs(root)) + output_stacks(predicted, spec)
-    misses = check(spec, predicted, stack_results)
-    # the branch at balance against the tail of a lone pair, in units of Iref
-    equations.check_cascode_current(UNIT_SHARE * (SINK_UNITS - REFERENCE_UNITS / 2), 2 * UNIT_SHARE * REFERENCE_UNITS)
+def earlier_design(spec, root="."):
+    """The design of the circuit description under build/, where it was sized from the same specification.
+
+    A rebuild after a change of code then starts its search there and takes only the rounds that the change
+    needs; a clean build starts from the first cut, and the committed views come from a clean build.
+    """
+    try:
+        earlier = circuit.load("rr_opamp", root)
+    except circuit.CircuitError:
+        return None
+    design = earlier.get("design")
+    try:
+        if earlier.get("specification") != spec or not rr_opamp_design.legal(design):
+            return None
+    except (KeyError, TypeError):
+        return None
+    return design
+
+
+def size(spec, root=".", progress=None, rounds=None):
+    """The amplifier sized from its specification: a first cut, the search on its least margin for at most
+    rounds steps, and the whole prediction, which refuses a design that misses a limit."""
+    found = load_context(root)
+    earlier = earlier_design(spec, root)
+    design = earlier or rr_opamp_design.first_cut(spec, found)
+    design, trail = rr_opamp_design.improve(spec, found, design, progress=progress,
+                                            rounds=rounds or rr_opamp_design.ROUNDS,
+                                            origin="the earlier design of this specification" if earlier
+                                            else "first cut")
+    predicted = predict(spec, design, found)
+    stack_results = stack_results_of(spec, design, found) + output_stacks(predicted, spec)
+    misses = check(spec, design, predicted, stack_results)
     return {
         "cell": "rr_opamp",
         "ports": PORTS,
         "instances": INSTANCES,
-        "devices": devices(),
-        "resistors": resistors(),
-        "capacitors": capacitors(spec["cc_units"]),
+        "specification": spec,
+        "design": design,
+        "sizing_rounds": trail,
+        "devices": devices(design),
+        "resistors": resistors(design),
+        "capacitors": capacitors(design),
         "predicted": predicted,
         "misses": [{k: (round(v, 4) if isinstance(v, float) else v) for k, v in miss.items()} for miss in misses],
+        "pole_rules": [{k: (round(v, 4) if isinstance(v, float) else v) for k, v in rule.items()}
+                       for rule in pole_rules(spec, predicted)],
         "stacks": [{k: (round(v, 4) if isinstance(v, float) else v) for k, v in r.items()}
                    for r in stacks.worst(stack_results)],
     }

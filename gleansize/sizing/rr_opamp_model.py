@@ -5,10 +5,14 @@ import numpy as np
 from .. import small_signal
 from ..operating_point import Point, PointError, bisect
 
+class SizingError(Exception):
+    pass
+
+
 # nets that carry the signal; every other net is a bias line or a rail, and AC ground
 SIGNAL = ["ptail", "ntail", "nmir", "pmir", "fl1", "fl2", "fu1", "fu2", "mirror", "float", "gp", "gn", "OUT"]
 FOLDING = {"fu1": "MPC1", "fu2": "MPC2", "fl1": "MNC1", "fl2": "MNC2"}
-FREQUENCIES = np.logspace(-1, 9, 801)
+FREQUENCIES = np.logspace(-1, 9, 401)
 SETTLED = 1e-4
 BIAS = "XBIAS"
 
@@ -35,7 +39,7 @@ def reference(point, vdd, resistance):
     return math.exp(math.log(point.current(name["MN2"])))
 
 
-def solve(devices, tables, vdd, vcm, resistances, rounds=80):
+def solve(devices, tables, vdd, vcm, resistances, rounds=80, start=None):
     """The DC point of the amplifier and its beta_bias with OUT held at Vcm, as in the ac bench, from the tables.
 
     resistances holds the bias resistor of beta_bias ("reference") and the drop resistors of the cascode and
@@ -43,18 +47,25 @@ def solve(devices, tables, vdd, vcm, resistances, rounds=80):
     tails share their current between the pair and the gm-control switch, the left summing branch sets
     the gate line of the upper sources, and the class-AB control and the output pair take the right
     branch's current with equal currents in both output devices. The input difference is moved until
-    both summing branches carry the same current, as the bench's feedback does.
+    both summing branches carry the same current, as the bench's feedback does. start may hold the node
+    voltages of a near design, from which the rounds begin.
     """
     v = {net: 0.0 for device in devices for net in device["nets"].values()}
     v.update({"VDD": vdd, "VSS": 0.0, "PD": 0.0, "INP": vcm, "INN": vcm, "OUT": vcm, "pdb": vdd,
               "pb": vdd - 0.4, "nb": 0.4, "pcas": vdd - 0.6, "ncas": 0.6, "vcp": vdd - 0.6, "vcn": 0.6,
-              "ptail": min(vcm + 0.4, vdd), "ntail": max(vcm - 0.4, 0.0), "pmir": vdd, "nmir": 0.0, "fl1": 0.2, "fl2": 0.2,
+              "ptail": min(vcm + 0.4, vdd), "ntail": max(vcm - 0.4, 0.0), "pmir": vdd, "nmir": 0.0,
+              "fl1": 0.2, "fl2": 0.2,
               "fu1": vdd - 0.2, "fu2": vdd - 0.2, "mirror": vdd - 0.3, "float": vdd - 0.3, "gp": vdd - 0.4,
               "gn": 0.4, f"{BIAS}.pdb": vdd})
+    # beta_bias's start-up branch rests while the reference runs: its gate line low, its pull-up stack at VDD
+    v.update({f"{BIAS}.{net}": vdd for net in ("pu0", "pu1", "pu2")})
+    v[f"{BIAS}.st"] = 0.0
+    v.update({net: value for net, value in (start or {}).items() if net in v and net not in ("INP", "INN")})
     point = Point(devices, tables, v)
     v = point.voltages
     line_drop = resistances["drop"]
     difference = 0.0
+    earlier = None
     for _ in range(rounds):
         before = dict(v)
 
@@ -127,18 +138,16 @@ def solve(devices, tables, vdd, vcm, resistances, rounds=80):
 
         def output_gate(gp):
             v["gp"] = gp
-
-            def balance(gn):
-                v["gn"] = gn
-                return point.current("MNO") - point.current("MPO")
             # an output NMOS that cannot match the PMOS leaves its gate at the rail, where the search goes on
-            if balance(vdd) >= 0 and balance(0.0) <= 0:
-                bisect(balance, 0.0, vdd, "output NMOS gate")
+            v["gn"] = min(point.vgs("MNO", point.current("MPO"), vcm), vdd)
             return point.current("MPCTL") + point.current("MNCTL") - right
         bisect(output_gate, v["vcp"], vdd, "output PMOS gate")
 
-        if max(abs(v[net] - before[net]) for net in v) < SETTLED:
+        # the rounded curves can leave a cycle of two rounds, whose spread bounds the error
+        if max(abs(v[net] - before[net]) for net in v) < SETTLED or (
+                earlier and max(abs(v[net] - earlier[net]) for net in v) < SETTLED / 10):
             break
+        earlier = before
     else:
         raise PointError(f"the operating point at Vcm {vcm} V did not settle in {rounds} rounds")
     return point
@@ -173,16 +182,30 @@ def signal_facts(point):
     return {name: point.facts(name) for name, device in point.devices.items() if touched & set(device["nets"].values())}
 
 
-def figures(point, capacitors, load):
-    """Loop figures and poles at one DC point, as drawn now and with each finger's diffusion, and the facts of
-    every device of the signal path."""
+def figures(point, capacitors, load, diffusion=True):
+    """Loop figures and poles at one DC point and the facts of every device of the signal path; with diffusion
+    each finger carries the junctions of its drawn drain and source, as the netlist gives them."""
     facts = signal_facts(point)
-    circuit = network(facts, point.devices, capacitors, load)
+    circuit = network(facts, point.devices, capacitors, load, diffusion)
     found = small_signal.loop_figures(FREQUENCIES, circuit.voltage(FREQUENCIES, "OUT"))
     found["mirror_pole_mhz"] = facts["MPS1"]["gm"] / (2 * math.pi * circuit.node_capacitance("mirror")) / 1e6
     cc = {node: sum(value for first, second, value in capacitors if node in (first, second)) for node in FOLDING}
     found["cascode_pole_mhz"] = {node: facts[name]["gm"] / (2 * math.pi * (circuit.node_capacitance(node) - cc[node]))
                                  / 1e6 for node, name in FOLDING.items()}
-    drawn = network(facts, point.devices, capacitors, load, diffusion=True)
-    found["with_diffusion"] = small_signal.loop_figures(FREQUENCIES, drawn.voltage(FREQUENCIES, "OUT"))
     return found, facts
+
+
+# beta_bias's start-up branch, which draws under 0.1 uA while the reference runs and whose 20 um devices lie
+# past the tables' L; the DC point leaves it at rest and the supply current leaves it out
+STARTUP = {f"{BIAS}.{name}" for name in ("MPEN", "MPU1", "MPU2", "MPU3", "MNS", "MNSENSE")}
+
+
+def supply_current(point):
+    """The current drawn from VDD: every channel with its source or drain there, but the start-up branch's."""
+    total = 0.0
+    for name, device in point.devices.items():
+        if name in STARTUP:
+            continue
+        if "VDD" in (device["nets"]["s"], device["nets"]["d"]) and device["nets"]["s"] != device["nets"]["d"]:
+            total += point.current(name)
+    return total

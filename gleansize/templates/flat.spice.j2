@@ -2,8 +2,8 @@
 .subckt {{ cell }} {{ ports | join(" ") }}
 {#- one instance for each finger, because the kit bins its models on the instance's width, as the extractor lists it #}
 {%- for device in devices %}
-{%- for finger in range(device.fingers) %}
-X{{ device.name }}{{ "_%d" % finger if device.fingers > 1 else "" }} {{ device.nets.d }} {{ device.nets.g }} {{ device.nets.s }} {{ device.nets.b }} sky130_fd_pr__{{ device.type }} w={{ "%g" % (device.w / device.fingers) }} l={{ device.l }}
+{%- for finger in device.diffusion %}
+X{{ device.name }}{{ "_%d" % loop.index0 if device.fingers > 1 else "" }} {{ device.nets.d }} {{ device.nets.g }} {{ device.nets.s }} {{ device.nets.b }} sky130_fd_pr__{{ device.type }} w={{ "%g" % (device.w / device.fingers) }} l={{ device.l }} ad={{ "%g" % finger.ad }} as={{ "%g" % finger["as"] }} pd={{ "%g" % finger.pd }} ps={{ "%g" % finger.ps }}
 {%- endfor %}
 {%- endfor %}
 {%- for instance in instances | default([]) %}

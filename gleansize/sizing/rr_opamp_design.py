@@ -1,0 +1,516 @@
+import copy
+import math
+from concurrent.futures import ProcessPoolExecutor
+
+from .. import characterise, equations, lookup
+from ..operating_point import Point, flatten
+from . import rr_opamp as amplifier
+from . import rr_opamp_model
+from .beta_bias import xhigh_po_length
+
+N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
+# the gain path keeps L of 1 um or more, because the PMOS has almost no intrinsic gain at 0.35 um
+LEAST_LENGTH = 1.0
+# search budget, in rounds of moves, and the bound on the cases added when the whole prediction finds a new worst one
+ROUNDS = 60
+WIDENINGS = 3
+# an improvement smaller than this, in margin, ends the search
+PROGRESS = 1e-2
+# the most fingers of one group, a bound on area where a step gains the least margin almost nothing
+MOST_FINGERS = 200
+SCALE = 1.25
+# the best single steps whose pairs are tried when no single step raises the least margin
+PAIRS = 6
+# candidates judged together before a step is taken, the same on any number of cores, so that the search
+# takes the same path everywhere
+CHUNK = 4
+
+# the variables that each figure depends on, which the search moves when that figure is the least margin
+LEVERS = {
+    "DC gain": ["cascode_p.l", "source.l", "cascode_n.l", "pair_n.l", "output_p.fingers", "output_n.fingers",
+                "output_p.l", "cascode_p_diode", "cascode_n.fingers", "cascode_p.fingers", "source.fingers",
+                "drop_l"],
+    "phase margin": ["cc_units", "cc_p_units", "output_p.fingers", "output_n.fingers", "output_p.l",
+                     "cascode_p.l", "source.fingers", "cascode_p.fingers", "cascode_n.fingers"],
+    "GBW": ["pair_p.fingers", "tail", "cc_units", "source.fingers", "source.l", "cascode_p.fingers"],
+    "GBW ratio": ["pair_n.fingers", "pair_n.l", "pair_p.fingers", "reference_p", "reference_n"],
+    "supply current": ["tail", "output_p.fingers", "output_n.fingers", "sink_units"],
+}
+
+
+class DesignError(rr_opamp_model.SizingError):
+    pass
+
+
+def _tables(context, corner):
+    if corner not in context["tables"]:
+        context["tables"][corner] = {device: lookup.load(device, corner, context["root"]) for device in (N, P)}
+    return context["tables"][corner]
+
+
+def unit_current(context, corner, vdd):
+    """The current of one mirror finger of the bias lines at a corner: beta_bias's ISNK over the two fingers
+    of its diode, solved with the bias diodes at their own voltages."""
+    bias = context["bias"]
+    devices = [amplifier._mos("MPB", P, amplifier.PMOS_UNIT, amplifier.REFERENCE_UNITS, "pb", "pb", "VDD"),
+               amplifier._mos("MNB", N, amplifier.NMOS_UNIT, amplifier.REFERENCE_UNITS, "nb", "nb", "VSS")]
+    flat = flatten({"devices": devices, "instances": [{"name": rr_opamp_model.BIAS, "cell": "beta_bias",
+                                                       "nets": ["VDD", "VSS", "PD", "pb", "nb"]}]},
+                   {"beta_bias": bias})
+    voltages = {net: 0.0 for device in flat for net in device["nets"].values()}
+    voltages.update({"VDD": vdd, "pb": vdd - 0.4, "nb": 0.4, f"{rr_opamp_model.BIAS}.pdb": vdd})
+    point = Point(flat, _tables(context, corner), voltages)
+    passives = context["corners"][corner][2]
+    for _ in range(8):
+        rr_opamp_model.reference(point, vdd, amplifier.resistances(bias, passives)["reference"])
+        point.voltages["pb"] = point.diode("MPB", point.current(f"{rr_opamp_model.BIAS}.MN3"), vdd)
+        point.voltages["nb"] = point.diode("MNB", point.current(f"{rr_opamp_model.BIAS}.MP3"), 0.0)
+    return point.current("MPB") / amplifier.REFERENCE_UNITS
+
+
+def _fingers(current, length, density, width):
+    return max(1, math.ceil(current * length / (width * density) - 1e-9))
+
+
+def first_cut(spec, context):
+    """A design from the specification and the tables, in the order of the sizing procedure.
+
+    Cc is the least whole number of MIM units that holds 0.22 CL. The tail follows from the least GBW aim at
+    the slow corner with the high capacitor corner; where the supply limit leaves the output pair of that tail
+    short of a limit at the fast corners, the tail steps down, to the least that holds the GBW limit at most.
+    The PMOS pair is sized into deep weak inversion and the NMOS pair to the same gm/ID at its lone-pair
+    density. The summing current is the least that holds the thesis's cascode rule, the summing devices and
+    the control sit at their specified densities, the output pair from the margins that the network predicts
+    at the fast corners, and the references put the cascode and switch lines where the tables place the
+    devices they bias.
+    """
+    MIM, MIM_UNIT_F = amplifier.MIM, amplifier.MIM_UNIT_F
+    vdd = spec["vdd_v"]
+    slow, typical, fast = "ss_cold", "tt", "ff_hot"
+    for corner in (slow, typical, fast):
+        if corner not in context["corners"]:
+            raise DesignError(f"the first cut needs the corner {corner}, which the specification lacks")
+    load = spec["load_pf"] * 1e-12
+    density = {key: spec[f"{key}_density_ua"] * 1e-6 for key in ("pair_p", "summing", "control", "output")}
+    density["summing_length"] = spec["summing_length_um"]
+
+    # Cc
+    cc_units = math.ceil(equations.min_compensation_capacitance(load) / MIM_UNIT_F - 1e-9)
+
+    # tail from the least GBW aim, and from the limit: a lone pair's device carries one tail's units
+    unit = {corner: unit_current(context, corner, vdd) for corner in (slow, typical, fast)}
+    cc_slow = cc_units * MIM_UNIT_F * MIM[context["corners"][slow][2]] / MIM["typical"]
+    tables = {corner: _tables(context, corner) for corner in (slow, typical, fast)}
+    gm_id_p = lookup.at_density(tables[slow][P], LEAST_LENGTH, 0.4, 0.4, density["pair_p"])["gm_id"]
+    aim, least = (max(1, math.ceil(2 * math.pi * spec[key] * 1e6 * cc_slow / (gm_id_p * unit[slow]) - 1e-9))
+                  for key in ("gbw_aim_mhz", "gbw_min_mhz"))
+    refuse_out_of_reach(spec, gm_id_p, cc_slow, unit, slow, fast)
+    best = None
+    for tail in range(aim, least - 1, -1):
+        design, margin = _cut(spec, context, tail, cc_units, unit, tables, density)
+        if best is None or margin > best[1]:
+            best = design, margin
+        if margin >= 0:
+            break
+    return best[0]
+
+
+def refuse_out_of_reach(spec, gm_id_p, cc_slow, unit, slow, fast):
+    """Refuse a specification whose GBW limit needs more current than its supply limit allows.
+
+    The least tail that holds the GBW limit at the slow corner with the PMOS pair alone, and the least summing
+    current of the cascode rule with it, draw at least their units of current from VDD at the fast corner.
+    """
+    gm = 2 * math.pi * spec["gbw_min_mhz"] * 1e6 * cc_slow
+    tail = max(1, math.ceil(gm / (gm_id_p * unit[slow]) - 1e-9))
+    sink = math.ceil(equations.CASCODE_RATIO[0] * 2 * tail + tail / 2 - 1e-9)
+    least = (tail + 2 * sink) * unit[fast] * 1e6
+    if least > spec["supply_current_max_ua"]:
+        least_vcm = min(spec["vcm_v"])
+        limit = spec["supply_current_max_ua"]
+        raise DesignError(f"supply current at least {least:.3g} uA at {fast}, which a GBW of "
+                          f"{spec['gbw_min_mhz']:g} MHz at {slow}, Vcm {least_vcm:g} V needs with a tail of {tail} "
+                          f"units, is over {limit:g} uA, over by {least - limit:.3g} uA")
+
+
+def _cut(spec, context, tail, cc_units, unit, tables, density):
+    """The first cut for one tail, in mirror units, with every other group sized from it, and the least margin
+    of its output pair."""
+    FINGER = amplifier.FINGER
+    typical = "tt"
+
+    # pairs: PMOS in deep weak inversion, NMOS at the PMOS's gm/ID at its own lone-pair density
+    pair_p = _fingers(tail * unit[typical], LEAST_LENGTH, density["pair_p"], FINGER)
+    lone_p = tail * unit[typical] / (pair_p * FINGER) * LEAST_LENGTH
+    target = lookup.at_density(tables[typical][P], LEAST_LENGTH, 0.4, 0.4, lone_p)["gm_id"]
+    try:
+        lone_n = lookup.at_gm_id(tables[typical][N], LEAST_LENGTH, 0.4, 0.4, target)["density"]
+    except lookup.RangeError:
+        raise DesignError(f"no NMOS density gives the PMOS pair's gm/ID of {target:.3g} S/A") from None
+    pair_n = _fingers(tail * unit[typical], LEAST_LENGTH, lone_n, FINGER)
+
+    # summing circuit at the least current of the cascode rule
+    sink = math.ceil(equations.CASCODE_RATIO[0] * 2 * tail + tail / 2 - 1e-9)
+    branch = (sink - tail / 2) * unit[typical]
+    length = density["summing_length"]
+    summing = {"source": _fingers(sink * unit[typical], length, density["summing"], FINGER),
+               "cascode_p": _fingers(branch, length, density["summing"], FINGER),
+               "cascode_n": _fingers(branch, length, density["summing"], FINGER)}
+    diode_p = _fingers(unit[typical], length, density["summing"], FINGER)
+    diode_n = _fingers(unit[typical], length, density["summing"], FINGER)
+
+    # class-AB control and its replicas at the control density, one replica unit of the reference current
+    class_ab = 1
+    replica = _fingers(class_ab * unit[typical], amplifier.CONTROL_LENGTH, density["control"], FINGER)
+    control = max(replica, round(replica * branch / 2 / (class_ab * unit[typical])))
+
+    # output pair: the replica finger at the output density sets L, and the p2 rule sets the ratio
+    lengths = [length for length in characterise.LENGTHS if length >= LEAST_LENGTH]
+    output_l = {kind: min(lengths, key=lambda length, width=width: abs(
+        class_ab * unit[typical] / width * length - density["output"]))
+        for kind, width in ((P, FINGER), (N, amplifier.OUTPUT_N_FINGER))}
+
+    # references: the cascode diodes' drop and the switch lines where the pairs run out of headroom
+    facts_p = lookup.at_density(tables[typical][P], output_l[P], 0.4, 0.0,
+                                class_ab * unit[typical] / FINGER * output_l[P])
+    drop = facts_p["vgs"] / 2
+    resistance = drop / unit[typical]
+    drop_l = round(xhigh_po_length(amplifier.DROP_WIDTH, resistance), 2)
+    reference_p = reference_fingers(tables[typical][P], amplifier.PMOS_UNIT, unit[typical], lone_p, drop,
+                                    tail * unit[typical])
+    reference_n = reference_fingers(tables[typical][N], {"w": FINGER, "l": amplifier.NMOS_UNIT["l"]},
+                                    unit[typical], lone_n, drop, tail * unit[typical])
+    design = {"tail_units": tail, "sink_units": sink, "class_ab_units": class_ab,
+            "pair_p": {"l": LEAST_LENGTH, "fingers": pair_p}, "pair_n": {"l": LEAST_LENGTH, "fingers": pair_n},
+            "source": {"l": length, "fingers": summing["source"]},
+            "cascode_p": {"l": length, "fingers": summing["cascode_p"]}, "cascode_p_diode": diode_p,
+            "cascode_n": {"l": length, "fingers": summing["cascode_n"]}, "cascode_n_diode": diode_n,
+            "control": {"fingers": control}, "control_replica": replica,
+            "output_p": {"l": output_l[P], "fingers": 1}, "output_n": {"l": output_l[N], "fingers": 1},
+            "reference_p": reference_p, "reference_n": reference_n, "drop_l": drop_l,
+            "cc_units": cc_units, "cc_p_units": cc_units // 2}
+
+    # output pair: the fingers that the network finds best at the fast corners
+    (design["output_p"]["fingers"], design["output_n"]["fingers"]), margin = output_pair(spec, context, design)
+    return design, margin
+
+
+# the output NMOS fingers and the PMOS-to-NMOS finger ratios of the output pair's first cut
+OUTPUT_N = (2, 3, 4, 6, 8, 12, 16, 24)
+OUTPUT_SPLIT = (1, 2, 3, 4, 6, 8)
+
+
+def output_pair(spec, context, design):
+    """The output pair's fingers with the largest least margin of DC gain, phase margin and supply current at
+    the fast corners, where GBW is largest and the output devices have least headroom, and that margin.
+
+    The NMOS fingers set Iq together with the PMOS's, and the ratio of PMOS to NMOS fingers sets which device
+    is left short of VDS at the edges of the common-mode range, so both are searched on a grid, each pair
+    predicted at every Vcm at ff_hot and at the highest Vcm at ff_cold.
+    """
+    select = {name: vcm for name, vcm in (("ff_hot", spec["vcm_v"]), ("ff_cold", [max(spec["vcm_v"])]))
+              if name in context["corners"]}
+    judged = ("DC gain", "phase margin", "supply current")
+
+    def least(pair):
+        trial = copy.deepcopy(design)
+        trial["output_p"]["fingers"], trial["output_n"]["fingers"] = pair
+        try:
+            predicted = amplifier.predict(spec, trial, context, select)
+        except (amplifier.SizingError, lookup.RangeError):
+            return -math.inf
+        return min(m["margin"] for m in amplifier.margins(spec, predicted) if m["check"] in judged)
+
+    pairs = [(n * split, n) for n in OUTPUT_N for split in OUTPUT_SPLIT if n * split <= MOST_FINGERS]
+    # the fewest fingers where margins tie
+    ranked = sorted(((least(pair), -sum(pair), pair) for pair in pairs), reverse=True)
+    return ranked[0][2], ranked[0][0]
+
+
+def reference_fingers(table, unit_geometry, unit, lone_density, drop, tail, largest=100):
+    """Fingers of a gm-control reference diode, which carries one unit: its VGS and the drop place the switch's
+    gate where the pair at its lone-pair density leaves the tail source its saturation voltage, as near as a
+    diode of up to largest fingers can."""
+    pair = lookup.at_density(table, LEAST_LENGTH, 0.4, 0.4, lone_density)
+    saturation = lookup.at_density(table, unit_geometry["l"], 0.4, 0.0, tail / (2 * unit_geometry["w"])
+                                   * unit_geometry["l"])["vdsat"]
+    wanted = pair["vgs"] + saturation - drop
+
+    def error(fingers):
+        density = unit / (fingers * unit_geometry["w"]) * unit_geometry["l"]
+        try:
+            return abs(lookup.at_density(table, unit_geometry["l"], 0.4, 0.0, density)["vgs"] - wanted)
+        except lookup.RangeError:
+            return math.inf
+    return min(range(1, largest + 1), key=error)
+
+
+def _get(design, key):
+    group, _, field = key.partition(".")
+    return design[group][field] if field else design[group]
+
+
+def _set(design, key, value):
+    group, _, field = key.partition(".")
+    if field:
+        design[group][field] = value
+    else:
+        design[group] = value
+
+
+def moves(design, levers):
+    """Every design one step away along the levers, each within the cascode rule and the tables' L."""
+    lengths = [length for length in characterise.LENGTHS if length >= LEAST_LENGTH]
+    found = []
+
+    def add(change):
+        moved = copy.deepcopy(design)
+        change(moved)
+        if legal(moved) and moved != design and moved not in found:
+            found.append(moved)
+
+    for lever in levers:
+        if lever == "tail":
+            for step in (-1, 1):
+                def change(d, step=step):
+                    tail = d["tail_units"] + step
+                    if tail < 1:
+                        return
+                    scale = tail / d["tail_units"]
+                    d["tail_units"] = tail
+                    # the sinks follow within the cascode rule, which a rounded scale can leave
+                    least, largest = (ratio * 2 * tail + tail / 2 for ratio in equations.CASCODE_RATIO)
+                    d["sink_units"] = min(max(round(d["sink_units"] * scale), math.ceil(least - 1e-9)),
+                                          math.floor(largest + 1e-9))
+                    for group in ("source", "cascode_p", "cascode_n"):
+                        d[group]["fingers"] = max(1, round(d[group]["fingers"] * scale))
+                    d["pair_p"]["fingers"] = max(1, round(d["pair_p"]["fingers"] * scale))
+                add(change)
+        elif lever.endswith(".l"):
+            group = lever[:-2]
+            index = lengths.index(design[group]["l"])
+            for step in (-1, 1):
+                if 0 <= index + step < len(lengths):
+                    def change(d, group=group, length=lengths[index + step]):
+                        # the density stays, so W grows with L, except at the output, whose ratio sets Iq
+                        if group in ("source", "cascode_p", "cascode_n", "pair_n"):
+                            d[group]["fingers"] = max(1, round(d[group]["fingers"] * length / d[group]["l"]))
+                        d[group]["l"] = length
+                    add(change)
+        elif lever == "drop_l":
+            for factor in (1 / SCALE, SCALE):
+                add(lambda d, factor=factor: _set(d, "drop_l", round(d["drop_l"] * factor, 2)))
+        else:
+            value = _get(design, lever)
+            step = max(1, round(value * (SCALE - 1)))
+            # the sinks' legal range under the cascode rule can be narrower than a step
+            steps = (-step, step, -1, 1) if lever == "sink_units" and step > 1 else (-step, step)
+            for change in steps:
+                add(lambda d, lever=lever, change=change: _set(d, lever, value + change))
+    return found
+
+
+def legal(design):
+    tail, sink = design["tail_units"], design["sink_units"]
+    least, largest = equations.CASCODE_RATIO
+    ratio = (sink - tail / 2) / (2 * tail)
+    counts = [design[group]["fingers"] for group in ("pair_p", "pair_n", "source", "cascode_p", "cascode_n",
+                                                      "control", "output_p", "output_n")]
+    counts += [design[key] for key in ("cascode_p_diode", "cascode_n_diode", "control_replica", "reference_p",
+                                       "reference_n", "class_ab_units")]
+    # each side of Cc keeps a third of its units at least: the network and the schematic were seen to part
+    # where one side held a single unit of fourteen, with the phase margin gone on the schematic
+    side = math.ceil(design["cc_units"] / 3)
+    return (least - 1e-9 <= ratio <= largest + 1e-9 and 1 <= min(counts) and max(counts) <= MOST_FINGERS
+            and side <= design["cc_p_units"] <= design["cc_units"] - side and design["drop_l"] > 1.0)
+
+
+def objective(spec, predicted, stack_results):
+    """The least margin of every judged figure, or, where a limit or a stack misses, how far it misses."""
+    judged = [m for m in amplifier.margins(spec, predicted) if not m["low_supply"]]
+    stack_margin = min((r["margin"] for r in stack_results if r.get("refused", True)), default=math.inf)
+    least = min(judged, key=lambda m: m["margin"])
+    if stack_margin < 0:
+        return stack_margin * 100 - 10, {"check": "headroom stack", "margin": stack_margin}
+    return least["margin"], least
+
+
+# the search's workers fork from the process that holds the loaded tables, and read them from here
+_SHARED = {}
+
+
+def _evaluate(arguments):
+    design, select, start = arguments
+    spec, context = _SHARED["spec"], _SHARED["context"]
+    voltages = {}
+    try:
+        predicted = amplifier.predict(spec, design, context, select, start, voltages)
+        stacks_found = amplifier.stack_results_of(spec, design, context) + amplifier.output_stacks(predicted, spec)
+    except (amplifier.SizingError, lookup.RangeError) as error:
+        return -math.inf, {"check": "operating point", "error": str(error)}, design, None, None
+    score, least = objective(spec, predicted, stacks_found)
+    return score, least, design, predicted, voltages
+
+
+def _worst(spec, predicted, count=1):
+    """The cases and Vcm of the least margins of each figure, and every Vcm of the cases of the worst ratios."""
+    judged = [m for m in amplifier.margins(spec, predicted) if not m["low_supply"] and math.isfinite(m["margin"])]
+    select = {}
+    for check in {m["check"] for m in judged}:
+        for miss in sorted((m for m in judged if m["check"] == check), key=lambda m: m["margin"])[:count]:
+            vcm = spec["vcm_v"] if miss["vcm"] is None else [miss["vcm"]]
+            select.setdefault(miss["case"], set()).update(vcm)
+    return {name: sorted(values) for name, values in select.items()}
+
+
+def improve(spec, context, design, workers=None, progress=None, rounds=ROUNDS, origin="first cut"):
+    """Move the levers of the least margin, a step at a time, while the least margin grows.
+
+    The search predicts only the cases and Vcm where each figure was least in the whole prediction; when it
+    ends, the whole prediction is made again, and a case that is now the least joins the search, a bounded
+    number of times. origin names where the design came from. Returns the design and one row for each round.
+    """
+    workers = workers or characterise.workers()
+    _SHARED.update(spec=spec, context=context)
+    # the whole prediction loads every table and the stacks' look-up before the workers fork
+    full = _evaluate((design, None, None))
+    if full[3] is None:
+        raise DesignError(f"the first cut has no operating point: {full[1]['error']}")
+    safe = full
+    select = _worst(spec, full[3])
+    score, least, _, predicted, voltages = _evaluate((design, select, full[4]))
+    trail = [{"round": 0, "margin": round(score, 4), "least": _where(least),
+              "move": f"{origin}, judged at " + ", ".join(f"{k} ({', '.join(f'{v:g}' for v in vs)})"
+                                                         for k, vs in select.items())}]
+    if progress:
+        progress(trail[0])
+    every = sorted({lever for group in LEVERS.values() for lever in group})
+    previous = None
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        widenings = 0
+        for round_number in range(1, rounds + 1):
+            if score >= 1:
+                # every aim holds at the judged cases; the whole prediction below decides whether to go on
+                best = None
+            else:
+                best = _step(pool, design, least, score, select, voltages, every, CHUNK, previous)
+            if best is None or best[0] < score + PROGRESS:
+                full = _evaluate((design, None, None))
+                if full[3] is None:
+                    # a case outside the judged ones has no DC point: step back to the last design that had one
+                    trail.append({"round": round_number, "margin": round(safe[0], 4), "least": _where(full[1]),
+                                  "move": "back to the last design predicted at every case"})
+                    design = safe[2]
+                    break
+                safe = full
+                wider = _worst(spec, full[3])
+                if (full[0] >= 1 or widenings >= WIDENINGS
+                        or all(set(v) <= set(select.get(k, [])) for k, v in wider.items())):
+                    break
+                widenings += 1
+                for name, values in wider.items():
+                    select[name] = sorted(set(select.get(name, [])) | set(values))
+                score, least, _, predicted, voltages = _evaluate((design, select, full[4]))
+                previous = None
+                trail.append({"round": round_number, "margin": round(score, 4), "least": _where(least),
+                              "move": "cases widened to " + ", ".join(f"{k} ({', '.join(f'{v:g}' for v in vs)})"
+                                                                      for k, vs in select.items())})
+                if progress:
+                    progress(trail[-1])
+                continue
+            trail.append({"round": round_number, "margin": round(best[0], 4), "least": _where(best[1]),
+                          "move": describe_move(design, best[2])})
+            if progress:
+                progress(trail[-1])
+            previous = design
+            score, least, design, predicted, voltages = best
+    if design is not safe[2] and _evaluate((design, None, None))[3] is None:
+        trail.append({"round": len(trail), "margin": round(safe[0], 4), "least": _where(safe[1]),
+                      "move": "back to the last design predicted at every case"})
+        design = safe[2]
+    return design, trail
+
+
+def _step(pool, design, least, score, select, voltages, every, chunk, previous=None):
+    """The best design one step away along the levers of the least margin, then along every lever, then two
+    steps away along the best single steps; None where nothing was tried. The step that the last round took,
+    taken once more from here, is tried first."""
+    tried = []
+    best = None
+    again = _repeat(previous, design) if previous else None
+    for levers in (LEVERS.get(least.get("check"), every), every, None):
+        if levers is None:
+            # a pair of steps, where margins of two figures bind together and no single step helps
+            leading = sorted(tried, key=lambda result: -result[0])[:PAIRS]
+            candidates = [combined for k, first in enumerate(leading) for second in leading[k + 1:]
+                          if legal(combined := _combine(design, first[2], second[2]))]
+        else:
+            candidates = [candidate for candidate in moves(design, levers)
+                          if all(candidate != result[2] for result in tried)]
+            if again is not None and legal(again) and all(again != result[2] for result in tried):
+                candidates = [again] + [candidate for candidate in candidates if candidate != again]
+                again = None
+        # the candidates go in chunks, in the order of the levers, and the first chunk that raises the least
+        # margin ends the step
+        for start in range(0, len(candidates), chunk):
+            results = list(pool.map(_evaluate, [(candidate, select, voltages)
+                                                 for candidate in candidates[start:start + chunk]]))
+            tried += results
+            best = max(tried, key=lambda result: result[0])
+            if best[0] >= score + PROGRESS:
+                return best
+    return best
+
+
+def _repeat(before, after):
+    """after moved again by the step that led from before to it; a change of L takes the next table L."""
+    lengths = [length for length in characterise.LENGTHS if length >= LEAST_LENGTH]
+    found = copy.deepcopy(after)
+    for key, value in after.items():
+        if isinstance(value, dict):
+            if value.get("l") != before[key].get("l"):
+                index = lengths.index(value["l"]) + (1 if value["l"] > before[key]["l"] else -1)
+                if not 0 <= index < len(lengths):
+                    return None
+                found[key]["l"] = lengths[index]
+                if "fingers" in value:
+                    found[key]["fingers"] = max(1, round(value["fingers"] * lengths[index] / value["l"]))
+            elif value.get("fingers") != before[key].get("fingers"):
+                found[key]["fingers"] = max(1, 2 * value["fingers"] - before[key]["fingers"])
+        elif value != before[key]:
+            found[key] = round(2 * value - before[key], 2) if isinstance(value, float) else 2 * value - before[key]
+    return found
+
+
+def _combine(base, first, second):
+    """base with the changes of both first and second."""
+    found = copy.deepcopy(first)
+    for key, value in second.items():
+        if isinstance(value, dict):
+            for field, inner in value.items():
+                if inner != base[key][field]:
+                    found[key][field] = inner
+        elif value != base[key]:
+            found[key] = value
+    return found
+
+
+def _where(least):
+    if "error" in least:
+        return least["error"]
+    if least.get("case") is None:
+        return least["check"]
+    where = least["case"] + (f", Vcm {least['vcm']:g} V" if least.get("vcm") is not None else "")
+    return f"{least['check']} at {where}"
+
+
+def describe_move(before, after):
+    changes = []
+    for key in sorted(set(before) | set(after)):
+        if before[key] != after[key]:
+            if isinstance(before[key], dict):
+                changes += [f"{key} {field} {before[key][field]:g} to {after[key][field]:g}"
+                            for field in before[key] if before[key][field] != after[key][field]]
+            else:
+                changes.append(f"{key} {before[key]:g} to {after[key]:g}")
+    return ", ".join(changes)

@@ -52,20 +52,37 @@ Each device of the tables is W = 10 um drawn as two 5 um fingers, not one 10 um 
 
 ## rr_opamp
 
-`rr_opamp` is the whole amplifier of the architecture: complementary input pairs (the PMOS pair of 28 fingers of 5 um in deep weak inversion, its well at VDD, the NMOS pair near moderate inversion), a current switch on each tail whose 1:1 mirror hands the tail to the other pair, a folded-cascode summing circuit with long PMOS sources and cascodes, a floating current source and a floating class-AB control with their replica stacks, the output pair, Cc of `cap_mim_m3_1` split over the two cascode sources, the bias network fed by one `beta_bias` instance, and power-down switches on every gate line. The cascode gates and the gm-control references are each a diode and a `res_xhigh_po` drop, so the sources keep IB R of headroom, which is PTAT and follows beta_bias's R.
+`rr_opamp` is the whole amplifier of the architecture: complementary input pairs (the PMOS pair in deep weak inversion, its well at VDD, the NMOS pair at the PMOS pair's gm/ID), a current switch on each tail whose 1:1 mirror hands the tail to the other pair, a folded-cascode summing circuit, a floating current source and a floating class-AB control with their replica stacks, the output pair, Cc of `cap_mim_m3_1` split over the two cascode sources, the bias network fed by one `beta_bias` instance, and power-down switches on every gate line. The cascode gates and the gm-control references are each a diode and a `res_xhigh_po` drop, so the sources keep IB R of headroom, which is PTAT and follows beta_bias's R. The amplifier has no layout yet, so `signoff/opamp.toml` holds the schematic to every row.
 
-The translinear loop sets the quiescent current of the output stage to 11 times the class-AB reference current of half Iref (5.5 uA at Iref = 1 uA), below the budget's 11 uA, so that the output PMOS keeps its density low with 0.2 V across it at Vcm = 1.3 V. Its fingers, lengths and unit counts are still constants of `gleansize/sizing/rr_opamp.py`, which the tool predicts and checks but does not yet choose. The amplifier has no layout yet, so `signoff/opamp.toml` holds the schematic to every row.
+### Sizing
+
+`python -m gleansize size specs/rr_opamp.toml` sizes the amplifier from its specification and the device tables. Only the topology and the unit geometry of a finger (5 um wide, L of 0.5 um in the class-AB control, the bias units and the power-down switches) are constants of the code.
+
+1. Cc is the least whole number of MIM units that holds Cc >= 0.22 CL.
+2. The tail is the whole number of mirror units that gives the least GBW aim with the PMOS pair alone at ss_cold with the high capacitor corner, from the pair's gm/ID at its specified density and beta_bias's unit current there. Where the output pair of that tail misses a limit at the fast corners (step 5), the tail steps down, at most to the tail of the GBW limit. A specification whose GBW limit needs more supply current than its limit allows is refused here.
+3. The PMOS pair is sized to its specified density, and the NMOS pair to the PMOS pair's gm/ID at its own lone-pair density.
+4. The summing current is the least that holds the thesis's cascode rule, 1.2 to 1.5 times the lone-pair tail, and the summing devices, the control and its replicas start at their specified densities and lengths.
+5. The output pair's fingers come from a grid of 2 to 24 NMOS fingers and 1 to 8 times as many PMOS fingers, each pair predicted at every Vcm at ff_hot and at 1.3 V at ff_cold; the pair with the largest least margin of DC gain, phase margin and supply current is taken. The NMOS fingers set Iq together with the PMOS's, and their ratio sets which output device is short of VDS at the edges of the common-mode range.
+6. The references put the upper cascode's source at half the output PMOS's VSG and each gm-control switch where its pair leaves the tail its saturation voltage.
+
+From this first cut, the search (`gleansize/sizing/rr_opamp_design.py`) moves the variables on which the least margin depends, one step of 25 % or one table L at a time (the sinks also by one unit, and with the tail they keep within the cascode rule), then any variable, then pairs of the best steps, for at most 60 rounds. A margin is the distance of a figure from its limit over the distance from the limit to its aim (GBW 1.3 MHz, GBW ratio 1.35, phase margin 62 deg, DC gain 83 dB), so that the search maximises the least margin over every corner and Vcm until every aim holds or no step raises it by 0.01. Each round predicts only the cases where each figure was least, and takes the first of its chunks of four candidates that raises the least margin, the step of the round before being tried first. The search then predicts every case again, and a case that has become the least joins the search, at most three times. Each side of Cc keeps a third of its units at least, because the network and the schematic parted where one side held a single unit, and no group exceeds 200 fingers. The rounds run in a process pool, one worker for each core, and take the same path on any number of cores. Where a circuit description of the same specification lies under `build/`, the search starts from its design, so that a rebuild after a change of code takes only the rounds that the change needs; a clean build starts from the first cut, and the committed views come from a clean build.
+
+The output pair that this search finds has many more PMOS than NMOS fingers (30 and 4 in the committed design), so that the output PMOS runs at low density with 0.2 V across it at Vcm = 1.3 V. The two translinear loops then ask for different quiescent currents, and the NMOS half of the class-AB control carries almost nothing (MNCTL 30 nA of the right branch's 2.6 uA at ff_hot and Vcm = 0.2 V, in the prediction and in an ngspice operating point of the schematic alike). The PMOS loop alone sets Iq, and the NMOS output's least current is not held. With one alpha for both outputs, no output pair on the grid reaches the DC gain limit at ff_hot and Vcm = 1.3 V. The design review's findings of the sizing (S1) give the figures; `tests/test_rr_opamp_sizing.py` holds the case as a listed miss.
+
+`tests/test_rr_opamp_sizing.py` also sizes other specifications from `tests/cases/`: a load of 5 pF, and a supply limit of 40 uA with a least GBW of 0.8 MHz, each of which gives another design whose predictions hold every limit, a least GBW of 1.5 MHz within 60 uA, which the search leaves 20 uA over the supply limit (a listed miss), and a least GBW of 10 MHz, which is refused with the supply current that it needs.
 
 ### Prediction
 
 The sizing predicts every figure at each corner of the specification, at each Vcm of the benches (0.2, 0.75 and 1.3 V) with OUT held at Vcm as in the ac bench, and at ss_cold and ff_hot at the supply's low end of 1.425 V.
 
-1. `gleansize.operating_point` and `rr_opamp_model.solve` find the DC point of the amplifier and its `beta_bias` from the tables. beta_bias runs where both sides of its NMOS diode agree, ISNK and ISRC follow from their mirrors at their own drain voltages, and every bias line, tail, folding node and output gate follows from the currents and the devices' own VDS and VSB. The input difference moves until both summing branches carry the same current, as the bench's feedback does. A conducting device outside the tables is refused.
-2. `gleansize.small_signal` builds the linear network of every device with a terminal on the signal path (the tails and the gm-control mirrors, fu1, fu2, fl1, fl2, the gate line `mirror` of the upper sources, the floating source, the output gates and OUT), each device with its own gm, gmb, gds and capacitances, Cc and the load, and solves it from 0.1 Hz to 1 GHz for the DC gain, GBW, phase margin and gain margin. The GBW ratio is the largest over the least GBW of the three Vcm.
-3. The mirror pole (gm of an upper source over the capacitance of `mirror`) and the cascode-node pole (gm of each cascode over the capacitance of its source, without Cc) are compared with the largest GBW of the corner, and p2 of the two-stage formula gm_out Cc / (C1 CL + Cc (C1 + CL)) with 2.2 times that GBW. The same network is solved again with the drain and source junctions of the diffusion that the layout draws for each finger (`layout.devices.diffusion`), which the netlist does not carry yet.
+1. `gleansize.operating_point` and `rr_opamp_model.solve` find the DC point of the amplifier and its `beta_bias` from the tables. beta_bias runs where both sides of its NMOS diode agree, ISNK and ISRC follow from their mirrors at their own drain voltages, and every bias line, tail, folding node and output gate follows from the currents and the devices' own VDS and VSB. The input difference moves until both summing branches carry the same current, as the bench's feedback does. Under the tables' least VDS of 5 mV a device's current falls in proportion to VDS. A conducting device outside the tables is refused.
+2. `gleansize.small_signal` builds the linear network of every device with a terminal on the signal path (the tails and the gm-control mirrors, fu1, fu2, fl1, fl2, the gate line `mirror` of the upper sources, the floating source, the output gates and OUT), each device with its own gm, gmb, gds and capacitances and the junctions of its fingers' drawn diffusion, Cc and the load, and solves it from 0.1 Hz to 1 GHz for the DC gain, GBW, phase margin and gain margin. The GBW ratio is the largest over the least GBW of the three Vcm, and the supply current is every channel current from VDD.
+3. The mirror pole (gm of an upper source over the capacitance of `mirror`) and the cascode-node pole (gm of each cascode over the capacitance of its source, without Cc) are compared with five times the largest GBW of the corner, and p2 of the two-stage formula gm_out Cc / (C1 CL + Cc (C1 + CL)) with 2.2 times that GBW. These rules are reported, because the phase margin of the network is what the sizing holds.
 4. The headroom stacks of `gleansize.stacks` hold at every corner and at both supplies, and each output device must stay in saturation at its own VDS at the edge of the range, at 1.5 V.
 
-A figure under its limit at 1.5 V (GBW of 1 MHz, a ratio of 1.35, phase margin of 55 deg, DC gain of 80 dB) is refused with the check, the corner, the Vcm and the shortfall. Every figure at 1.425 V, the pole rules and, until the amplifier is sized from its specification, the DC gain at the edges of the common-mode range are reported and not refused. `doc/reports/rr_opamp_sizing.md` lists every figure, every miss, every device of the signal path in triode and every stack.
+A figure that misses its limit at 1.5 V (GBW of 1 MHz, a GBW ratio of 1.6, phase margin of 55 deg, DC gain of 80 dB, supply current of 60 uA) is refused with the check, the corner, the Vcm and the shortfall. Every figure at 1.425 V and every missed aim is reported. `doc/reports/rr_opamp_sizing.md` lists the design, the sizing rounds, every figure, every miss, the pole rules, every device of the signal path in triode and every stack.
+
+The netlist gives every finger the drain and source area and perimeter (ad, as, pd and ps) of the diffusion that the layout draws for it: a member of a matched group as a one-finger unit, any other device as one device of all its fingers (`layout.devices.device_diffusion`).
 
 `doc/reports/rr_opamp_prediction.md` compares gain, GBW and phase margin at every corner, Vcm and crossing with the ac bench on the schematic. The tolerances are 3 dB, 5 % and 5 deg. It is written by
 
@@ -74,7 +91,7 @@ A figure under its limit at 1.5 V (GBW of 1 MHz, a ratio of 1.35, phase margin o
     python -m gleansize prediction-report --values build/signoff/opamp/spec/values.csv \
         --values build/signoff/opamp.crossings.sim.ac/spec/values.csv --source "..." --out doc/reports/rr_opamp_prediction.md
 
-`signoff/opamp.crossings.toml` adds the crossings that CI does not run as corners, for `signoff sim` only.
+`signoff/opamp.crossings.toml` adds the crossings that CI does not run as corners, for `signoff sim` only. The fault `halved_cc` of `signoff/opamp.toml` halves Cc in the circuit description after the sizing's checks and must fail the phase_margin row on the schematic.
 
 | Bench | Deck | Prints |
 |---|---|---|

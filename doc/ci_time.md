@@ -4,6 +4,7 @@
 
 | Commit | Content | Wall time on 2 cores | Largest steps |
 |---|---|---|---|
+| 76a944b | as 1660a28, with the rr_opamp prediction at every corner, Vcm and low-supply crossing, device tables of 18 VDS and 7 VSB points, and the halved_cc fault | 58 min 40 s, slowed by other work | bias spec check 2238 s, opamp spec check 556 s, tests 477 s, opamp faults 94 s |
 | e1e9afa | as ebb2ad1, with rr_opamp sized, netlisted and held to every row on the schematic (ac, follower and wake at 7 corners and 40 samples, rej, slew and swing at 7 corners) | 24 min 35 s | opamp spec check 628 s, bias spec check 489 s, tests 184 s (they build the tables), bias faults 142 s |
 | ebb2ad1 | as 137e108, with the device tables built from source and their tests | 13 min 57 s | bias spec check 510 s, bias faults 133 s, tests 114 s, characterisation 41 s |
 | 137e108 | as 094afbe, with the start and wake benches (14 and 7 more runs) and the startup_stuck fault | 9 min 38 s | bias spec check 446 s, bias faults 102 s, tests 8 s |
@@ -11,4 +12,4 @@
 | 6f745b5 | as 19ab8d2, with mos refusing a diffusion out of its taps' reach | 8 min 34 s | bias spec check 392 s, bias faults 69 s, tests 16 s |
 | 19ab8d2 | beta_bias with the op bench and the startup_dead fault; rr_opamp configuration without a schematic | 8 min 28 s | bias spec check 396 s (7 corners and 40 samples), bias faults 68 s, tests 13 s |
 
-The run was `HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run` in a clone beside a copy of the shared folder. During the runs of 137e108 and ebb2ad1 other work ran on the machine's other cores and, unpinned, at times on the same two.
+The run was `HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0,1 bash .ci/run` in a clone beside a copy of the shared folder. During the runs of 137e108 and ebb2ad1 other work ran on the machine's other cores and, unpinned, at times on the same two. During the run of 76a944b a design search on the other cores filled the machine's memory until the kernel ended it, and the bias spec check took 4.6 times its earlier time, so that run's time is no measure of CI.

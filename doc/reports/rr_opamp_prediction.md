@@ -2,36 +2,36 @@
 
 # rr_opamp prediction against the schematic
 
-Each figure of the sizing is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff run signoff/opamp.toml --only spec` and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425 --samples 0` of 2026-12-25 on the schematic of the commit that adds this report, whose netlist is that of 1660a28. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
+Each figure of the sizing is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff run signoff/opamp.toml --only spec` and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425 --samples 0` of 2026-12-25 on the schematic of the commit that adds this report. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
 
 | Case | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| tt | 0.2 | 93.6 against 92.3 (+1.2) | 1.674 against 1.646 (+1.7%) | 68.3 against 66.1 (+2.2) |
-| tt | 0.75 | 95.4 against 94.7 (+0.7) | 1.746 against 1.719 (+1.6%) | 66.8 against 64.4 (+2.4) |
-| tt | 1.3 | 82.6 against 82.5 (+0.1) | 1.709 against 1.692 (+1.0%) | 65.2 against 62.8 (+2.4) |
-| tt_cold | 0.2 | 93.3 against 92.3 (+1.0) | 1.418 against 1.395 (+1.6%) | 70.0 against 68.2 (+1.8) |
-| tt_cold | 0.75 | 93.5 against 93.0 (+0.5) | 1.540 against 1.512 (+1.8%) | 68.1 against 66.2 (+1.9) |
-| tt_cold | 1.3 | 84.6 against 84.5 (+0.1) | 1.563 against 1.533 (+2.0%) | 66.3 against 64.3 (+2.0) |
-| tt_hot | 0.2 | 90.9 against 89.6 (+1.3) | 1.843 against 1.804 (+2.2%) | 67.1 against 64.7 (+2.4) |
-| tt_hot | 0.75 | 94.9 against 94.2 (+0.8) | 1.871 against 1.843 (+1.5%) | 66.2 against 63.5 (+2.7) |
-| tt_hot | 1.3 | 78.2 against 78.1 (+0.1) | 1.811 against 1.796 (+0.8%) | 64.9 against 62.1 (+2.8) |
-| ss_cold | 0.2 | 92.3 against 91.4 (+0.9) | 1.045 against 1.016 (+2.9%) | 72.4 against 71.1 (+1.3) |
-| ss_cold | 0.75 | 92.0 against 91.4 (+0.6) | 1.138 against 1.097 (+3.7%) | 70.6 against 69.2 (+1.4) |
-| ss_cold | 1.3 | 84.4 against 84.1 (+0.3) | 1.148 against 1.112 (+3.3%) | 68.4 against 67.1 (+1.2) |
-| ss_hot | 0.2 | 92.5 against 91.3 (+1.2) | 1.411 against 1.372 (+2.8%) | 70.6 against 68.6 (+2.0) |
-| ss_hot | 0.75 | 95.5 against 94.8 (+0.7) | 1.419 against 1.381 (+2.7%) | 70.2 against 68.3 (+2.0) |
-| ss_hot | 1.3 | 81.2 against 81.1 (+0.1) | 1.379 against 1.345 (+2.5%) | 68.9 against 67.0 (+1.9) |
-| ff_cold | 0.2 | 93.8 against 92.7 (+1.1) | 1.954 against 1.943 (+0.6%) | 66.4 against 63.9 (+2.5) |
-| ff_cold | 0.75 | 94.7 against 94.1 (+0.5) | 2.108 against 2.098 (+0.5%) | 63.9 against 61.3 (+2.7) |
-| ff_cold | 1.3 | 84.1 against 84.1 (+0.0) | 2.140 against 2.143 (-0.1%) | 61.6 against 58.8 (+2.9) |
-| ff_hot | 0.2 | 87.5 against 86.1 (+1.5) | 2.388 against 2.343 (+1.9%) | 62.3 against 61.1 (+1.2) |
-| ff_hot | 0.75 | 92.5 against 91.6 (+0.9) | 2.487 against 2.459 (+1.1%) | 60.6 against 57.6 (+3.0) |
-| ff_hot | 1.3 | 72.6 against 72.7 (-0.2) | 2.432 against 2.438 (-0.3%) | 59.7 against 56.1 (+3.6) |
-| ss_cold_1v425 | 0.2 | 91.1 against 90.2 (+0.9) | 0.985 against 0.957 (+2.9%) | 71.9 against 70.6 (+1.3) |
-| ss_cold_1v425 | 0.75 | 90.3 against 89.7 (+0.6) | 1.071 against 1.031 (+3.8%) | 70.0 against 68.5 (+1.5) |
-| ss_cold_1v425 | 1.3 | 75.8 against 75.7 (+0.1) | 1.113 against 1.083 (+2.7%) | 68.0 against 66.9 (+1.0) |
-| ff_hot_1v425 | 0.2 | 87.4 against 85.9 (+1.5) | 2.325 against 2.283 (+1.8%) | 62.4 against 61.0 (+1.4) |
-| ff_hot_1v425 | 0.75 | 91.6 against 90.7 (+0.8) | 2.421 against 2.396 (+1.1%) | 60.6 against 57.4 (+3.2) |
-| ff_hot_1v425 | 1.3 | 60.6 against 60.8 (-0.2) | 2.241 against 2.203 (+1.7%) | 57.1 against 53.7 (+3.4) |
+| tt | 0.2 | 95.6 against 95.5 (+0.1) | 2.092 against 2.122 (-1.4%) | 70.4 against 72.3 (-2.0) |
+| tt | 0.75 | 102.5 against 102.5 (+0.0) | 2.055 against 2.114 (-2.8%) | 72.6 against 72.0 (+0.6) |
+| tt | 1.3 | 93.5 against 93.4 (+0.0) | 2.092 against 2.110 (-0.9%) | 70.7 against 69.8 (+0.9) |
+| tt_cold | 0.2 | 97.7 against 97.6 (+0.1) | 1.832 against 1.881 (-2.6%) | 70.3 against 71.3 (-1.1) |
+| tt_cold | 0.75 | 100.9 against 100.9 (+0.1) | 1.870 against 1.939 (-3.6%) | 71.2 against 70.3 (+0.9) |
+| tt_cold | 1.3 | 95.1 against 95.1 (+0.0) | 1.911 against 1.915 (-0.2%) | 68.6 against 68.1 (+0.5) |
+| tt_hot | 0.2 | 89.3 against 89.1 (+0.3) | 2.088 against 2.073 (+0.7%) | 68.0 against 72.4 (-4.4) |
+| tt_hot | 0.75 | 102.2 against 102.2 (+0.0) | 2.133 against 2.162 (-1.4%) | 71.9 against 72.0 (-0.0) |
+| tt_hot | 1.3 | 88.9 against 89.0 (-0.1) | 2.187 against 2.199 (-0.5%) | 70.3 against 68.9 (+1.3) |
+| ss_cold | 0.2 | 97.8 against 97.8 (+0.0) | 1.346 against 1.347 (-0.1%) | 71.2 against 73.0 (-1.9) |
+| ss_cold | 0.75 | 99.8 against 99.8 (+0.0) | 1.352 against 1.350 (+0.1%) | 71.6 against 72.1 (-0.5) |
+| ss_cold | 1.3 | 94.7 against 94.7 (+0.0) | 1.354 against 1.295 (+4.6%) | 67.4 against 69.2 (-1.8) |
+| ss_hot | 0.2 | 92.9 against 92.9 (+0.0) | 1.667 against 1.644 (+1.4%) | 72.3 against 75.0 (-2.7) |
+| ss_hot | 0.75 | 102.5 against 102.5 (-0.0) | 1.611 against 1.606 (+0.3%) | 75.2 against 75.7 (-0.5) |
+| ss_hot | 1.3 | 91.8 against 91.9 (-0.0) | 1.646 against 1.616 (+1.8%) | 73.7 against 73.9 (-0.2) |
+| ff_cold | 0.2 | 96.9 against 96.8 (+0.1) | 2.504 against 2.627 (-4.7%) | 68.8 against 69.1 (-0.3) |
+| ff_cold | 0.75 | 101.7 against 101.6 (+0.1) | 2.616 against 2.798 (-6.5%) outside | 69.5 against 66.9 (+2.6) |
+| ff_cold | 1.3 | 94.7 against 94.7 (+0.1) | 2.687 against 2.792 (-3.8%) | 66.8 against 64.2 (+2.6) |
+| ff_hot | 0.2 | 83.4 against 82.5 (+0.9) | 2.410 against 2.526 (-4.6%) | 63.1 against 70.8 (-7.7) outside |
+| ff_hot | 0.75 | 100.5 against 100.4 (+0.1) | 2.708 against 2.791 (-3.0%) | 65.4 against 67.3 (-2.0) |
+| ff_hot | 1.3 | 83.0 against 83.5 (-0.5) | 2.922 against 2.981 (-2.0%) | 63.8 against 61.2 (+2.6) |
+| ss_cold_1v425 | 0.2 | 97.3 against 97.3 (+0.0) | 1.269 against 1.266 (+0.3%) | 70.3 against 71.9 (-1.6) |
+| ss_cold_1v425 | 0.75 | 98.9 against 98.8 (+0.0) | 1.273 against 1.263 (+0.9%) | 70.3 against 70.3 (-0.1) |
+| ss_cold_1v425 | 1.3 | 87.1 against 87.1 (+0.0) | 1.253 against 1.194 (+4.9%) | 64.4 against 66.2 (-1.8) |
+| ff_hot_1v425 | 0.2 | 84.1 against 83.2 (+0.9) | 2.374 against 2.470 (-3.9%) | 63.3 against 70.5 (-7.2) outside |
+| ff_hot_1v425 | 0.75 | 100.0 against 99.9 (+0.1) | 2.657 against 2.736 (-2.9%) | 65.6 against 67.0 (-1.4) |
+| ff_hot_1v425 | 1.3 | 71.9 against 72.5 (-0.6) | 2.676 against 2.672 (+0.2%) | 63.0 against 60.7 (+2.3) |
 
-0 of 81 figures lie outside their tolerance.
+3 of 81 figures lie outside their tolerance.

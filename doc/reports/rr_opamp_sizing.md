@@ -2,87 +2,162 @@
 
 # rr_opamp sizing
 
-Every figure is predicted from the device tables at each corner and Vcm, with OUT held at Vcm as in the ac bench. The DC point of the amplifier and its beta_bias is solved from the tables, so that every device is looked up at its own VDS and VSB, and the small-signal network of the signal path (the tails and gm-control mirrors, the folding nodes, the gate line of the upper sources, the floating source, the output gates and OUT) is solved over frequency with Cc, the load and each device's capacitances. The low-supply crossings are predicted and reported, never refused. The cascode-node pole is the least over the four folding nodes, each without Cc, and p2 is the first-cut formula of the reference thesis's two-stage amplifier, gm_out Cc / (C1 CL + Cc (C1 + CL)).
+The amplifier is sized from its specification and the device tables. A first cut follows the sizing procedure in order, and a search then moves, a step at a time, the variables on which the least margin depends, until no step raises it. A margin is the distance of a figure from its limit over the distance from the limit to its aim, so that the limit is 0 and the aim 1.
+
+Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the ac bench. The DC point of the amplifier and its beta_bias is solved from the tables, so that every device is looked up at its own VDS and VSB, and the small-signal network of the signal path (the tails and gm-control mirrors, the folding nodes, the gate line of the upper sources, the floating source, the output gates and OUT) is solved over frequency with Cc, the load and each device's capacitances, its fingers' drawn diffusion included. The low-supply crossings are predicted and reported, never refused. The cascode-node pole is the least over the four folding nodes, each without Cc, and p2 is the first-cut formula gm_out Cc / (C1 CL + Cc (C1 + CL)).
+
+## Design
+
+| Variable | Value |
+|---|---|
+| Tail, each pair (units) | 2 |
+| Summing sinks (units) | 6 |
+| Class-AB reference (units) | 1 |
+| PMOS pair | l 1, fingers 192 |
+| NMOS pair | l 1.5, fingers 3 |
+| Upper summing sources | l 1, fingers 15 |
+| Upper cascodes | l 3, fingers 34 |
+| Upper cascode diode (fingers) | 4 |
+| Lower cascodes | l 2, fingers 18 |
+| Lower cascode diode (fingers) | 4 |
+| Class-AB control | fingers 32 |
+| Control replicas (fingers) | 13 |
+| Output PMOS | l 2, fingers 30 |
+| Output NMOS | l 2, fingers 4 |
+| PMOS switch reference diode (fingers) | 100 |
+| NMOS switch reference diode (fingers) | 32 |
+| Drop resistors, L (um) | 46.57 |
+| Cc (MIM units) | 11 |
+| Cc on the PMOS side (MIM units) | 5 |
+
+## Sizing rounds
+
+| Round | Least margin | Where | Move |
+|---|---|---|---|
+| 0 | 0.738 | GBW at ss_cold, Vcm 1.3 V | first cut, judged at ff_hot (0.2, 0.75, 1.3), ss_cold (1.3) |
+| 1 | 0.789 | DC gain at ff_hot, Vcm 1.3 V | source fingers 22 to 28 |
+| 2 | 0.832 | phase margin at ff_hot, Vcm 0.2 V | pair_n l 1 to 1.5, pair_n fingers 2 to 3 |
+| 3 | 0.880 | phase margin at ff_hot, Vcm 0.2 V | drop_l 58.21 to 46.57 |
+| 4 | 1.003 | GBW at ss_cold, Vcm 1.3 V | output_p fingers 24 to 30 |
+| 5 | 0.652 | GBW at ss_cold, Vcm 0.2 V | cases widened to ff_hot (0.2, 0.75, 1.3), ss_cold (0.2, 1.3), ff_cold (0.2, 0.75, 1.3) |
+| 6 | 0.725 | GBW at ss_cold, Vcm 0.2 V | pair_p fingers 123 to 154 |
+| 7 | 0.789 | GBW at ss_cold, Vcm 0.2 V | pair_p fingers 154 to 192 |
+| 8 | 0.804 | GBW at ss_cold, Vcm 1.3 V | source fingers 28 to 21 |
+| 9 | 0.873 | GBW at ss_cold, Vcm 0.2 V | source fingers 21 to 14 |
+| 10 | 0.888 | GBW at ss_cold, Vcm 0.2 V | source fingers 14 to 18 |
+| 11 | 0.976 | GBW at ss_cold, Vcm 0.2 V | source l 2 to 1.5, source fingers 18 to 14 |
+| 12 | 0.990 | GBW at ss_cold, Vcm 0.2 V | source fingers 14 to 18 |
+| 13 | 1.001 | GBW at ss_cold, Vcm 0.2 V | cascode_p l 2 to 3, cascode_p fingers 18 to 27 |
+| 14 | 0.906 | GBW at ss_cold, Vcm 0.75 V | cases widened to ff_hot (0.2, 0.75, 1.3), ss_cold (0.2, 0.75, 1.3), ff_cold (0.2, 0.75, 1.3) |
+| 15 | 0.918 | GBW at ss_cold, Vcm 0.75 V | cascode_p fingers 27 to 34 |
+| 16 | 0.929 | GBW at ss_cold, Vcm 1.3 V | source fingers 18 to 22 |
+| 17 | 1.006 | DC gain at ff_hot, Vcm 1.3 V | source l 1.5 to 1, source fingers 22 to 15 |
 
 ## Figures
 
-| Case | VDD (V) | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) | Gain margin (dB) | Mirror pole (MHz) | Cascode-node pole (MHz) | p2, formula (MHz) | C1 (pF) |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.5 | 0.2 | 93.6 | 1.674 | 68.3 | 17.3 | 3.78 | 27.1 | 2.69 | 0.51 |
-| tt | 1.5 | 0.75 | 95.4 | 1.746 | 66.8 | 15.8 | 5.26 | 30.6 | 2.49 | 0.50 |
-| tt | 1.5 | 1.3 | 82.6 | 1.709 | 65.2 | 14.0 | 6.65 | 33.5 | 2.28 | 0.50 |
-| tt_cold | 1.5 | 0.2 | 93.3 | 1.418 | 70.0 | 17.7 | 3.76 | 34.1 | 2.33 | 0.46 |
-| tt_cold | 1.5 | 0.75 | 93.5 | 1.540 | 68.1 | 16.0 | 5.38 | 38.9 | 2.16 | 0.45 |
-| tt_cold | 1.5 | 1.3 | 84.6 | 1.563 | 66.3 | 14.6 | 6.90 | 42.6 | 2.02 | 0.45 |
-| tt_hot | 1.5 | 0.2 | 90.9 | 1.843 | 67.1 | 17.3 | 3.79 | 21.4 | 2.91 | 0.56 |
-| tt_hot | 1.5 | 0.75 | 94.9 | 1.871 | 66.2 | 16.3 | 5.22 | 25.1 | 2.72 | 0.54 |
-| tt_hot | 1.5 | 1.3 | 78.2 | 1.811 | 64.9 | 14.2 | 6.52 | 27.9 | 2.46 | 0.54 |
-| ss_cold | 1.5 | 0.2 | 92.3 | 1.045 | 72.4 | 18.2 | 3.28 | 31.7 | 1.77 | 0.42 |
-| ss_cold | 1.5 | 0.75 | 92.0 | 1.138 | 70.6 | 16.9 | 4.69 | 36.3 | 1.65 | 0.42 |
-| ss_cold | 1.5 | 1.3 | 84.4 | 1.148 | 68.4 | 16.2 | 5.97 | 39.7 | 1.58 | 0.42 |
-| ss_hot | 1.5 | 0.2 | 92.5 | 1.411 | 70.6 | 17.2 | 3.43 | 22.0 | 2.48 | 0.52 |
-| ss_hot | 1.5 | 0.75 | 95.5 | 1.419 | 70.2 | 16.7 | 4.72 | 25.0 | 2.30 | 0.51 |
-| ss_hot | 1.5 | 1.3 | 81.2 | 1.379 | 68.9 | 15.1 | 5.96 | 27.5 | 2.09 | 0.51 |
-| ff_cold | 1.5 | 0.2 | 93.8 | 1.954 | 66.4 | 17.4 | 4.37 | 36.5 | 2.94 | 0.50 |
-| ff_cold | 1.5 | 0.75 | 94.7 | 2.108 | 63.9 | 15.3 | 6.21 | 41.2 | 2.73 | 0.49 |
-| ff_cold | 1.5 | 1.3 | 84.1 | 2.140 | 61.6 | 13.4 | 7.93 | 45.0 | 2.53 | 0.49 |
-| ff_hot | 1.5 | 0.2 | 87.5 | 2.388 | 62.3 | 17.7 | 4.05 | 16.4 | 3.36 | 0.60 |
-| ff_hot | 1.5 | 0.75 | 92.5 | 2.487 | 60.6 | 16.0 | 5.70 | 21.1 | 3.19 | 0.58 |
-| ff_hot | 1.5 | 1.3 | 72.6 | 2.432 | 59.7 | 13.5 | 6.96 | 24.7 | 2.87 | 0.58 |
-| ss_cold_1v425 | 1.425 | 0.2 | 91.1 | 0.985 | 71.9 | 18.2 | 3.22 | 31.2 | 1.56 | 0.41 |
-| ss_cold_1v425 | 1.425 | 0.75 | 90.3 | 1.071 | 70.0 | 16.8 | 4.68 | 35.8 | 1.45 | 0.41 |
-| ss_cold_1v425 | 1.425 | 1.3 | 75.8 | 1.113 | 68.0 | 15.2 | 5.78 | 38.7 | 1.37 | 0.41 |
-| ff_hot_1v425 | 1.425 | 0.2 | 87.4 | 2.325 | 62.4 | 17.8 | 4.05 | 16.6 | 3.23 | 0.59 |
-| ff_hot_1v425 | 1.425 | 0.75 | 91.6 | 2.421 | 60.6 | 15.6 | 5.66 | 21.4 | 3.06 | 0.58 |
-| ff_hot_1v425 | 1.425 | 1.3 | 60.6 | 2.241 | 57.1 | 13.1 | 7.05 | 25.3 | 2.45 | 0.59 |
+| Case | VDD (V) | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) | Gain margin (dB) | Supply (uA) | Mirror pole (MHz) | Cascode-node pole (MHz) | p2, formula (MHz) | C1 (pF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.5 | 0.2 | 95.6 | 2.092 | 70.4 | 11.9 | 33.1 | 10.25 | 8.7 | 4.77 | 1.16 |
+| tt | 1.5 | 0.75 | 102.5 | 2.055 | 72.6 | 10.2 | 30.3 | 15.45 | 11.1 | 4.28 | 1.12 |
+| tt | 1.5 | 1.3 | 93.5 | 2.092 | 70.7 | 8.8 | 30.1 | 20.68 | 13.5 | 3.71 | 1.10 |
+| tt_cold | 1.5 | 0.2 | 97.7 | 1.832 | 70.3 | 13.1 | 22.9 | 10.07 | 8.1 | 4.08 | 0.99 |
+| tt_cold | 1.5 | 0.75 | 100.9 | 1.870 | 71.2 | 10.3 | 20.9 | 15.64 | 10.3 | 3.49 | 0.96 |
+| tt_cold | 1.5 | 1.3 | 95.1 | 1.911 | 68.6 | 10.1 | 21.2 | 21.47 | 12.2 | 2.95 | 0.95 |
+| tt_hot | 1.5 | 0.2 | 89.3 | 2.088 | 68.0 | 11.1 | 42.9 | 8.46 | 8.2 | 5.09 | 1.30 |
+| tt_hot | 1.5 | 0.75 | 102.2 | 2.133 | 71.9 | 10.5 | 39.3 | 14.50 | 10.7 | 4.72 | 1.25 |
+| tt_hot | 1.5 | 1.3 | 88.9 | 2.187 | 70.3 | 8.8 | 38.6 | 19.78 | 12.7 | 4.11 | 1.23 |
+| ss_cold | 1.5 | 0.2 | 97.8 | 1.346 | 71.2 | 13.2 | 16.9 | 8.57 | 6.9 | 3.04 | 0.91 |
+| ss_cold | 1.5 | 0.75 | 99.8 | 1.352 | 71.6 | 11.6 | 15.6 | 13.27 | 8.6 | 2.55 | 0.89 |
+| ss_cold | 1.5 | 1.3 | 94.7 | 1.354 | 67.4 | 11.6 | 16.1 | 18.01 | 10.1 | 2.14 | 0.88 |
+| ss_hot | 1.5 | 0.2 | 92.9 | 1.667 | 72.3 | 12.1 | 33.3 | 8.98 | 7.6 | 4.45 | 1.19 |
+| ss_hot | 1.5 | 0.75 | 102.5 | 1.611 | 75.2 | 10.6 | 30.5 | 13.49 | 9.8 | 4.03 | 1.15 |
+| ss_hot | 1.5 | 1.3 | 91.8 | 1.646 | 73.7 | 9.3 | 30.3 | 17.91 | 11.8 | 3.49 | 1.13 |
+| ff_cold | 1.5 | 0.2 | 96.9 | 2.504 | 68.8 | 12.2 | 31.6 | 12.02 | 9.7 | 5.15 | 1.11 |
+| ff_cold | 1.5 | 0.75 | 101.7 | 2.616 | 69.5 | 9.2 | 28.7 | 18.67 | 12.5 | 4.52 | 1.07 |
+| ff_cold | 1.5 | 1.3 | 94.7 | 2.687 | 66.8 | 8.6 | 28.6 | 25.60 | 15.1 | 3.87 | 1.05 |
+| ff_hot | 1.5 | 0.2 | 83.4 | 2.410 | 63.1 | 10.4 | 56.5 | 4.79 | 5.4 | 5.66 | 1.42 |
+| ff_hot | 1.5 | 0.75 | 100.5 | 2.708 | 65.4 | 11.3 | 52.0 | 10.27 | 7.3 | 5.42 | 1.37 |
+| ff_hot | 1.5 | 1.3 | 83.0 | 2.922 | 63.8 | 9.0 | 50.6 | 17.32 | 9.1 | 4.73 | 1.35 |
+| ss_cold_1v425 | 1.425 | 0.2 | 97.3 | 1.269 | 70.3 | 14.2 | 15.4 | 8.40 | 6.8 | 2.64 | 0.89 |
+| ss_cold_1v425 | 1.425 | 0.75 | 98.9 | 1.273 | 70.3 | 12.5 | 14.4 | 13.21 | 8.5 | 2.19 | 0.87 |
+| ss_cold_1v425 | 1.425 | 1.3 | 87.1 | 1.253 | 64.4 | 12.7 | 14.8 | 17.43 | 9.8 | 1.79 | 0.86 |
+| ff_hot_1v425 | 1.425 | 0.2 | 84.1 | 2.374 | 63.3 | 11.0 | 53.9 | 5.03 | 5.6 | 5.48 | 1.40 |
+| ff_hot_1v425 | 1.425 | 0.75 | 100.0 | 2.657 | 65.6 | 11.0 | 49.6 | 10.75 | 7.5 | 5.22 | 1.35 |
+| ff_hot_1v425 | 1.425 | 1.3 | 71.9 | 2.676 | 63.0 | 9.8 | 45.9 | 18.12 | 9.4 | 3.95 | 1.34 |
 
 The GBW ratio is the largest over the least GBW of the three Vcm at one case.
 
 | Case | Iref (uA) | Least GBW (MHz) | GBW ratio |
 |---|---|---|---|
-| tt | 1.041 | 1.674 | 1.043 |
-| tt_cold | 0.870 | 1.418 | 1.102 |
-| tt_hot | 1.208 | 1.811 | 1.033 |
-| ss_cold | 0.736 | 1.045 | 1.099 |
-| ss_hot | 1.031 | 1.379 | 1.029 |
-| ff_cold | 1.053 | 1.954 | 1.095 |
-| ff_hot | 1.451 | 2.388 | 1.041 |
-| ss_cold_1v425 | 0.724 | 0.985 | 1.130 |
-| ff_hot_1v425 | 1.438 | 2.241 | 1.080 |
+| tt | 1.041 | 2.055 | 1.018 |
+| tt_cold | 0.870 | 1.832 | 1.043 |
+| tt_hot | 1.208 | 2.088 | 1.048 |
+| ss_cold | 0.736 | 1.346 | 1.005 |
+| ss_hot | 1.031 | 1.611 | 1.035 |
+| ff_cold | 1.053 | 2.504 | 1.073 |
+| ff_hot | 1.451 | 2.410 | 1.212 |
+| ss_cold_1v425 | 0.724 | 1.253 | 1.017 |
+| ff_hot_1v425 | 1.438 | 2.374 | 1.128 |
 
-## With the diffusion of every finger
+## Missed limits and aims
 
-The netlist does not yet give its fingers drain and source areas and perimeters. With the diffusion that the layout draws for each finger, the network predicts:
+A limit missed at the specification's supply is refused, so every missed limit here lies at the low supply. An aim that is missed is reported with its shortfall.
 
-| Case | Vcm (V) | GBW (MHz) | Phase margin (deg) | Change of phase margin (deg) |
+| Check | Missed | Case | Vcm (V) | Figure | Limit | Aim | Shortfall | Unit |
+|---|---|---|---|---|---|---|---|---|
+| GBW | aim | ss_cold_1v425 | 0.2 | 1.269 | 1 | 1.3 | 0.031 | MHz |
+| GBW | aim | ss_cold_1v425 | 0.75 | 1.273 | 1 | 1.3 | 0.0267 | MHz |
+| GBW | aim | ss_cold_1v425 | 1.3 | 1.252 | 1 | 1.3 | 0.0475 | MHz |
+| DC gain | limit | ff_hot_1v425 | 1.3 | 71.92 | 80 | 83 | 8.08 | dB |
+
+## Pole rules
+
+Each pole against its rule times the largest GBW of its case; only misses are listed, and they are reported, because the phase margin of the network is what the sizing holds.
+
+| Rule | Case | Vcm (V) | Pole (MHz) | Rule (MHz) |
 |---|---|---|---|---|
-| tt | 0.2 | 1.666 | 67.1 | -1.2 |
-| tt | 0.75 | 1.737 | 65.3 | -1.5 |
-| tt | 1.3 | 1.703 | 63.4 | -1.7 |
-| tt_cold | 0.2 | 1.411 | 68.7 | -1.2 |
-| tt_cold | 0.75 | 1.530 | 66.4 | -1.6 |
-| tt_cold | 1.3 | 1.550 | 64.1 | -2.1 |
-| tt_hot | 0.2 | 1.833 | 65.9 | -1.2 |
-| tt_hot | 0.75 | 1.861 | 64.8 | -1.4 |
-| tt_hot | 1.3 | 1.805 | 63.2 | -1.6 |
-| ss_cold | 0.2 | 1.040 | 71.0 | -1.4 |
-| ss_cold | 0.75 | 1.129 | 68.6 | -2.0 |
-| ss_cold | 1.3 | 1.135 | 66.2 | -2.2 |
-| ss_hot | 0.2 | 1.405 | 69.4 | -1.2 |
-| ss_hot | 0.75 | 1.413 | 68.8 | -1.4 |
-| ss_hot | 1.3 | 1.375 | 67.3 | -1.6 |
-| ff_cold | 0.2 | 1.944 | 65.2 | -1.2 |
-| ff_cold | 0.75 | 2.095 | 62.4 | -1.5 |
-| ff_cold | 1.3 | 2.128 | 59.8 | -1.8 |
-| ff_hot | 0.2 | 2.365 | 61.2 | -1.1 |
-| ff_hot | 0.75 | 2.468 | 59.2 | -1.4 |
-| ff_hot | 1.3 | 2.419 | 58.1 | -1.6 |
-| ss_cold_1v425 | 0.2 | 0.980 | 70.4 | -1.5 |
-| ss_cold_1v425 | 0.75 | 1.060 | 67.9 | -2.2 |
-| ss_cold_1v425 | 1.3 | 1.107 | 66.0 | -2.0 |
-| ff_hot_1v425 | 0.2 | 2.303 | 61.2 | -1.2 |
-| ff_hot_1v425 | 0.75 | 2.402 | 59.1 | -1.4 |
-| ff_hot_1v425 | 1.3 | 2.219 | 55.6 | -1.5 |
+| cascode-node pole | tt | 0.2 | 8.68 | 10.5 |
+| mirror pole | tt | 0.2 | 10.2 | 10.5 |
+| p2 of the first-cut formula | tt | 0.75 | 4.28 | 4.6 |
+| p2 of the first-cut formula | tt | 1.3 | 3.71 | 4.6 |
+| cascode-node pole | tt_cold | 0.2 | 8.1 | 9.55 |
+| p2 of the first-cut formula | tt_cold | 0.2 | 4.08 | 4.2 |
+| p2 of the first-cut formula | tt_cold | 0.75 | 3.49 | 4.2 |
+| p2 of the first-cut formula | tt_cold | 1.3 | 2.95 | 4.2 |
+| cascode-node pole | tt_hot | 0.2 | 8.17 | 10.9 |
+| mirror pole | tt_hot | 0.2 | 8.46 | 10.9 |
+| cascode-node pole | tt_hot | 0.75 | 10.7 | 10.9 |
+| p2 of the first-cut formula | tt_hot | 0.75 | 4.72 | 4.81 |
+| p2 of the first-cut formula | tt_hot | 1.3 | 4.11 | 4.81 |
+| p2 of the first-cut formula | ss_cold | 0.75 | 2.55 | 2.98 |
+| p2 of the first-cut formula | ss_cold | 1.3 | 2.14 | 2.98 |
+| cascode-node pole | ss_hot | 0.2 | 7.64 | 8.33 |
+| p2 of the first-cut formula | ss_hot | 1.3 | 3.49 | 3.67 |
+| cascode-node pole | ff_cold | 0.2 | 9.74 | 13.4 |
+| mirror pole | ff_cold | 0.2 | 12 | 13.4 |
+| p2 of the first-cut formula | ff_cold | 0.2 | 5.15 | 5.91 |
+| cascode-node pole | ff_cold | 0.75 | 12.5 | 13.4 |
+| p2 of the first-cut formula | ff_cold | 0.75 | 4.52 | 5.91 |
+| p2 of the first-cut formula | ff_cold | 1.3 | 3.87 | 5.91 |
+| cascode-node pole | ff_hot | 0.2 | 5.37 | 14.6 |
+| mirror pole | ff_hot | 0.2 | 4.79 | 14.6 |
+| p2 of the first-cut formula | ff_hot | 0.2 | 5.66 | 6.43 |
+| cascode-node pole | ff_hot | 0.75 | 7.31 | 14.6 |
+| mirror pole | ff_hot | 0.75 | 10.3 | 14.6 |
+| p2 of the first-cut formula | ff_hot | 0.75 | 5.42 | 6.43 |
+| cascode-node pole | ff_hot | 1.3 | 9.06 | 14.6 |
+| p2 of the first-cut formula | ff_hot | 1.3 | 4.73 | 6.43 |
+| p2 of the first-cut formula | ss_cold_1v425 | 0.2 | 2.64 | 2.8 |
+| p2 of the first-cut formula | ss_cold_1v425 | 0.75 | 2.19 | 2.8 |
+| p2 of the first-cut formula | ss_cold_1v425 | 1.3 | 1.79 | 2.8 |
+| cascode-node pole | ff_hot_1v425 | 0.2 | 5.59 | 13.4 |
+| mirror pole | ff_hot_1v425 | 0.2 | 5.03 | 13.4 |
+| p2 of the first-cut formula | ff_hot_1v425 | 0.2 | 5.48 | 5.89 |
+| cascode-node pole | ff_hot_1v425 | 0.75 | 7.49 | 13.4 |
+| mirror pole | ff_hot_1v425 | 0.75 | 10.8 | 13.4 |
+| p2 of the first-cut formula | ff_hot_1v425 | 0.75 | 5.22 | 5.89 |
+| cascode-node pole | ff_hot_1v425 | 1.3 | 9.42 | 13.4 |
+| p2 of the first-cut formula | ff_hot_1v425 | 1.3 | 3.95 | 5.89 |
 
 ## Devices of the signal path in triode
 
@@ -90,97 +165,38 @@ A device is in triode where its VDS is under the saturation voltage of its model
 
 | Case | Vcm (V) | Device | Current (uA) | VDS (V) | VDSsat (V) |
 |---|---|---|---|---|---|
-| tt | 0.2 | MPF | 2.158 | 0.012 | 0.089 |
-| tt | 0.75 | MPF | 2.759 | 0.024 | 0.077 |
-| tt | 1.3 | MPF | 3.353 | 0.049 | 0.069 |
-| tt_cold | 0.2 | MPF | 1.727 | 0.018 | 0.055 |
-| tt_cold | 0.75 | MPF | 2.188 | 0.046 | 0.049 |
-| tt_hot | 0.2 | MPF | 2.595 | 0.011 | 0.123 |
-| tt_hot | 0.75 | MPF | 3.310 | 0.020 | 0.106 |
-| tt_hot | 1.3 | MPF | 4.005 | 0.035 | 0.095 |
-| ss_cold | 0.2 | MPF | 1.453 | 0.027 | 0.047 |
-| ss_hot | 0.2 | MPF | 2.205 | 0.013 | 0.104 |
-| ss_hot | 0.75 | MPF | 2.805 | 0.024 | 0.090 |
-| ss_hot | 1.3 | MPF | 3.398 | 0.046 | 0.081 |
-| ff_cold | 0.2 | MPF | 2.096 | 0.013 | 0.069 |
-| ff_cold | 0.75 | MPF | 2.672 | 0.030 | 0.059 |
-| ff_hot | 0.2 | MPC1 | 3.091 | 0.043 | 0.091 |
-| ff_hot | 0.2 | MPF | 3.080 | 0.010 | 0.150 |
-| ff_hot | 0.75 | MPC1 | 3.989 | 0.068 | 0.090 |
-| ff_hot | 0.75 | MPF | 4.002 | 0.017 | 0.129 |
-| ff_hot | 1.3 | MPC1 | 4.770 | 0.090 | 0.092 |
-| ff_hot | 1.3 | MPF | 4.765 | 0.027 | 0.116 |
-| ss_cold_1v425 | 0.2 | MPF | 1.430 | 0.031 | 0.045 |
-| ff_hot_1v425 | 0.2 | MPC1 | 3.062 | 0.045 | 0.090 |
-| ff_hot_1v425 | 0.2 | MPF | 3.084 | 0.010 | 0.147 |
-| ff_hot_1v425 | 0.75 | MPC1 | 3.949 | 0.071 | 0.089 |
-| ff_hot_1v425 | 0.75 | MPF | 3.955 | 0.018 | 0.127 |
-| ff_hot_1v425 | 1.3 | MPF | 4.814 | 0.030 | 0.112 |
-| ff_hot_1v425 | 1.3 | MPO | 8.736 | 0.125 | 0.155 |
-
-## Misses
-
-A figure under its limit at the specification's supply is refused, except the DC gain at the edges of the common-mode range until the amplifier is sized from its specification. The pole rules and every figure at the low supply are reported.
-
-| Check | Case | Vcm (V) | Figure | Limit | Unit |
-|---|---|---|---|---|---|
-| mirror pole | tt | 0.2 | 3.78 | 8.73 | MHz |
-| p2 of the first-cut formula | tt | 0.2 | 2.69 | 3.84 | MHz |
-| mirror pole | tt | 0.75 | 5.26 | 8.73 | MHz |
-| p2 of the first-cut formula | tt | 0.75 | 2.49 | 3.84 | MHz |
-| mirror pole | tt | 1.3 | 6.65 | 8.73 | MHz |
-| p2 of the first-cut formula | tt | 1.3 | 2.28 | 3.84 | MHz |
-| mirror pole | tt_cold | 0.2 | 3.76 | 7.81 | MHz |
-| p2 of the first-cut formula | tt_cold | 0.2 | 2.33 | 3.44 | MHz |
-| mirror pole | tt_cold | 0.75 | 5.38 | 7.81 | MHz |
-| p2 of the first-cut formula | tt_cold | 0.75 | 2.16 | 3.44 | MHz |
-| mirror pole | tt_cold | 1.3 | 6.9 | 7.81 | MHz |
-| p2 of the first-cut formula | tt_cold | 1.3 | 2.02 | 3.44 | MHz |
-| mirror pole | tt_hot | 0.2 | 3.79 | 9.35 | MHz |
-| p2 of the first-cut formula | tt_hot | 0.2 | 2.91 | 4.12 | MHz |
-| mirror pole | tt_hot | 0.75 | 5.22 | 9.35 | MHz |
-| p2 of the first-cut formula | tt_hot | 0.75 | 2.72 | 4.12 | MHz |
-| DC gain | tt_hot | 1.3 | 78.2 | 80 | dB |
-| mirror pole | tt_hot | 1.3 | 6.52 | 9.35 | MHz |
-| p2 of the first-cut formula | tt_hot | 1.3 | 2.46 | 4.12 | MHz |
-| mirror pole | ss_cold | 0.2 | 3.28 | 5.74 | MHz |
-| p2 of the first-cut formula | ss_cold | 0.2 | 1.77 | 2.53 | MHz |
-| mirror pole | ss_cold | 0.75 | 4.69 | 5.74 | MHz |
-| p2 of the first-cut formula | ss_cold | 0.75 | 1.65 | 2.53 | MHz |
-| p2 of the first-cut formula | ss_cold | 1.3 | 1.58 | 2.53 | MHz |
-| mirror pole | ss_hot | 0.2 | 3.43 | 7.09 | MHz |
-| p2 of the first-cut formula | ss_hot | 0.2 | 2.48 | 3.12 | MHz |
-| mirror pole | ss_hot | 0.75 | 4.72 | 7.09 | MHz |
-| p2 of the first-cut formula | ss_hot | 0.75 | 2.3 | 3.12 | MHz |
-| mirror pole | ss_hot | 1.3 | 5.96 | 7.09 | MHz |
-| p2 of the first-cut formula | ss_hot | 1.3 | 2.09 | 3.12 | MHz |
-| mirror pole | ff_cold | 0.2 | 4.37 | 10.7 | MHz |
-| p2 of the first-cut formula | ff_cold | 0.2 | 2.94 | 4.71 | MHz |
-| mirror pole | ff_cold | 0.75 | 6.21 | 10.7 | MHz |
-| p2 of the first-cut formula | ff_cold | 0.75 | 2.73 | 4.71 | MHz |
-| mirror pole | ff_cold | 1.3 | 7.93 | 10.7 | MHz |
-| p2 of the first-cut formula | ff_cold | 1.3 | 2.53 | 4.71 | MHz |
-| mirror pole | ff_hot | 0.2 | 4.05 | 12.4 | MHz |
-| p2 of the first-cut formula | ff_hot | 0.2 | 3.36 | 5.47 | MHz |
-| mirror pole | ff_hot | 0.75 | 5.7 | 12.4 | MHz |
-| p2 of the first-cut formula | ff_hot | 0.75 | 3.19 | 5.47 | MHz |
-| DC gain | ff_hot | 1.3 | 72.6 | 80 | dB |
-| mirror pole | ff_hot | 1.3 | 6.96 | 12.4 | MHz |
-| p2 of the first-cut formula | ff_hot | 1.3 | 2.87 | 5.47 | MHz |
-| GBW | ss_cold_1v425 | 0.2 | 0.985 | 1 | MHz |
-| mirror pole | ss_cold_1v425 | 0.2 | 3.22 | 5.56 | MHz |
-| p2 of the first-cut formula | ss_cold_1v425 | 0.2 | 1.56 | 2.45 | MHz |
-| mirror pole | ss_cold_1v425 | 0.75 | 4.68 | 5.56 | MHz |
-| p2 of the first-cut formula | ss_cold_1v425 | 0.75 | 1.45 | 2.45 | MHz |
-| DC gain | ss_cold_1v425 | 1.3 | 75.8 | 80 | dB |
-| p2 of the first-cut formula | ss_cold_1v425 | 1.3 | 1.37 | 2.45 | MHz |
-| mirror pole | ff_hot_1v425 | 0.2 | 4.05 | 12.1 | MHz |
-| p2 of the first-cut formula | ff_hot_1v425 | 0.2 | 3.23 | 5.33 | MHz |
-| mirror pole | ff_hot_1v425 | 0.75 | 5.66 | 12.1 | MHz |
-| p2 of the first-cut formula | ff_hot_1v425 | 0.75 | 3.06 | 5.33 | MHz |
-| DC gain | ff_hot_1v425 | 1.3 | 60.6 | 80 | dB |
-| mirror pole | ff_hot_1v425 | 1.3 | 7.05 | 12.1 | MHz |
-| p2 of the first-cut formula | ff_hot_1v425 | 1.3 | 2.45 | 5.33 | MHz |
+| tt | 0.2 | MPF | 1.789 | 0.004 | 0.076 |
+| tt | 0.75 | MPF | 2.392 | 0.011 | 0.065 |
+| tt | 1.3 | MPF | 3.011 | 0.022 | 0.058 |
+| tt_cold | 0.2 | MPF | 1.421 | 0.008 | 0.047 |
+| tt_cold | 0.75 | MPF | 1.888 | 0.021 | 0.042 |
+| tt_hot | 0.2 | MPC1 | 2.131 | 0.044 | 0.075 |
+| tt_hot | 0.2 | MPF | 2.131 | 0.004 | 0.107 |
+| tt_hot | 0.75 | MPC1 | 2.879 | 0.076 | 0.076 |
+| tt_hot | 0.75 | MPF | 2.879 | 0.008 | 0.090 |
+| tt_hot | 1.3 | MPF | 3.592 | 0.015 | 0.079 |
+| ss_cold | 0.2 | MPF | 1.213 | 0.013 | 0.041 |
+| ss_cold | 0.75 | MPF | 1.588 | 0.036 | 0.038 |
+| ss_hot | 0.2 | MPF | 1.843 | 0.005 | 0.088 |
+| ss_hot | 0.75 | MPF | 2.456 | 0.011 | 0.076 |
+| ss_hot | 1.3 | MPF | 3.059 | 0.021 | 0.068 |
+| ff_cold | 0.2 | MPF | 1.707 | 0.005 | 0.057 |
+| ff_cold | 0.75 | MPF | 2.307 | 0.014 | 0.049 |
+| ff_cold | 1.3 | MPF | 2.892 | 0.031 | 0.044 |
+| ff_hot | 0.2 | MPC1 | 2.488 | 0.017 | 0.119 |
+| ff_hot | 0.2 | MPF | 2.489 | 0.003 | 0.133 |
+| ff_hot | 0.75 | MPC1 | 3.442 | 0.031 | 0.107 |
+| ff_hot | 0.75 | MPF | 3.442 | 0.006 | 0.111 |
+| ff_hot | 1.3 | MPC1 | 4.342 | 0.047 | 0.103 |
+| ff_hot | 1.3 | MPF | 4.333 | 0.011 | 0.097 |
+| ss_cold_1v425 | 0.2 | MPF | 1.191 | 0.015 | 0.040 |
+| ff_hot_1v425 | 0.2 | MPC1 | 2.480 | 0.018 | 0.115 |
+| ff_hot_1v425 | 0.2 | MPF | 2.478 | 0.003 | 0.130 |
+| ff_hot_1v425 | 0.75 | MPC1 | 3.405 | 0.033 | 0.104 |
+| ff_hot_1v425 | 0.75 | MPF | 3.404 | 0.007 | 0.109 |
+| ff_hot_1v425 | 1.3 | MPC1 | 4.336 | 0.051 | 0.100 |
+| ff_hot_1v425 | 1.3 | MPF | 4.342 | 0.012 | 0.094 |
+| ff_hot_1v425 | 1.3 | MPO | 20.325 | 0.125 | 0.144 |
 
 ## Headroom stacks
 
@@ -188,12 +204,12 @@ The worst case of each stack. A stack at the low supply that is only predicted i
 
 | Stack | Side | Bound | Worst case | VDD (V) | Stack (V) | Limit (V) | Margin (mV) |
 |---|---|---|---|---|---|---|---|
-| class-AB reference | PMOS side | upper | ss_cold | 1.425 | 1.307 | 1.425 | 118 |
+| class-AB reference | PMOS side | upper | ss_cold | 1.425 | 1.268 | 1.425 | 157 |
 | summing branch under the output gate | PMOS side | lower | ff_hot | 1.5 | 0.371 | 0.247 | 124 |
-| class-AB reference | NMOS side | upper | ss_cold | 1.425 | 1.060 | 1.425 | 365 |
+| class-AB reference | NMOS side | upper | ss_cold | 1.425 | 1.031 | 1.425 | 394 |
 | summing branch under the output gate | NMOS side | lower | ff_hot | 1.5 | 0.407 | 0.247 | 160 |
-| input common-mode overlap | both pairs | overlap | ss_cold | 1.425 | 0.603 | 0.811 | 208 |
-| output device at the edge of the range | PMOS side | lower | ff_hot | 1.5 | 0.200 | 0.155 | 45 |
-| output device at the edge of the range | NMOS side | lower | ff_hot | 1.5 | 0.200 | 0.125 | 75 |
-| output device at the edge of the range | PMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.125 | 0.155 | -30 |
-| output device at the edge of the range | NMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.200 | 0.122 | 78 |
+| input common-mode overlap | both pairs | overlap | ss_cold | 1.425 | 0.567 | 0.882 | 315 |
+| output device at the edge of the range | PMOS side | lower | ff_hot | 1.5 | 0.200 | 0.148 | 52 |
+| output device at the edge of the range | NMOS side | lower | ff_hot | 1.5 | 0.200 | 0.169 | 31 |
+| output device at the edge of the range | PMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.125 | 0.144 | -19 |
+| output device at the edge of the range | NMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.200 | 0.165 | 35 |
