@@ -176,6 +176,13 @@ def load_context(root="."):
     return {"root": root, "corners": corners(root), "bias": circuit.load("beta_bias", root), "tables": {}}
 
 
+def tables(context, corner):
+    """The NMOS and PMOS tables of a corner, loaded once into the context."""
+    if corner not in context["tables"]:
+        context["tables"][corner] = {device: lookup.load(device, corner, context["root"]) for device in (N, P)}
+    return context["tables"][corner]
+
+
 def predict(spec, design, context, select=None, start=None, keep=None):
     """DC gain, GBW, phase and gain margin, the poles and the supply current at every case and Vcm.
 
@@ -190,15 +197,13 @@ def predict(spec, design, context, select=None, start=None, keep=None):
         if select is not None and name not in select:
             continue
         process, temperature, passives = context["corners"][corner]
-        if corner not in context["tables"]:
-            context["tables"][corner] = {device: lookup.load(device, corner, context["root"]) for device in (N, P)}
         mim = MIM_UNIT_F * MIM[passives] / MIM["typical"]
         capacitances = [(c["nets"]["p"], c["nets"]["n"], c["units"] * mim) for c in capacitors(design)]
         steps = {}
         for vcm in spec["vcm_v"] if select is None else select[name]:
             where = f"{name}, Vcm {vcm:g} V"
             try:
-                point = rr_opamp_model.solve(flat, context["tables"][corner], vdd, vcm,
+                point = rr_opamp_model.solve(flat, tables(context, corner), vdd, vcm,
                                              resistances(context["bias"], passives, design),
                                              start=(start or {}).get((name, vcm)))
                 figures, facts = rr_opamp_model.figures(point, capacitances, spec["load_pf"] * 1e-12)
@@ -331,9 +336,9 @@ def describe(miss):
 def stack_design(design, iref=1e-6):
     """Densities (A per square) and L of the stacks' devices at a reference current."""
     unit = iref * UNIT_SHARE
-    quiescent = unit * design["class_ab_units"] * design["output_p"]["fingers"]
     output, pair_p, pair_n = design["output_p"], design["pair_p"], design["pair_n"]
-    return {"output": {"density": quiescent / (FINGER * output["fingers"]) * output["l"], "length": output["l"]},
+    # the output PMOS at the density of its one-finger replica
+    return {"output": {"density": unit * design["class_ab_units"] / FINGER * output["l"], "length": output["l"]},
             "control": {"density": unit * design["class_ab_units"] / (FINGER * design["control_replica"])
                         * CONTROL_LENGTH, "length": CONTROL_LENGTH},
             "output_peak": 1.6,
@@ -374,11 +379,10 @@ def size(spec, root=".", progress=None, rounds=None):
     found = load_context(root)
     earlier = earlier_design(spec, root)
     design = earlier or rr_opamp_design.first_cut(spec, found)
-    design, trail = rr_opamp_design.improve(spec, found, design, progress=progress,
-                                            rounds=rounds or rr_opamp_design.ROUNDS,
-                                            origin="the earlier design of this specification" if earlier
-                                            else "first cut")
-    predicted = predict(spec, design, found)
+    design, trail, predicted = rr_opamp_design.improve(spec, found, design, progress=progress,
+                                                       rounds=rounds or rr_opamp_design.ROUNDS,
+                                                       origin="the earlier design of this specification"
+                                                       if earlier else "first cut")
     stack_results = stack_results_of(spec, design, found) + output_stacks(predicted, spec)
     misses = check(spec, design, predicted, stack_results)
     return {

@@ -42,12 +42,6 @@ class DesignError(rr_opamp_model.SizingError):
     pass
 
 
-def _tables(context, corner):
-    if corner not in context["tables"]:
-        context["tables"][corner] = {device: lookup.load(device, corner, context["root"]) for device in (N, P)}
-    return context["tables"][corner]
-
-
 def unit_current(context, corner, vdd):
     """The current of one mirror finger of the bias lines at a corner: beta_bias's ISNK over the two fingers
     of its diode, solved with the bias diodes at their own voltages."""
@@ -59,12 +53,10 @@ def unit_current(context, corner, vdd):
                    {"beta_bias": bias})
     voltages = {net: 0.0 for device in flat for net in device["nets"].values()}
     voltages.update({"VDD": vdd, "pb": vdd - 0.4, "nb": 0.4, f"{rr_opamp_model.BIAS}.pdb": vdd})
-    point = Point(flat, _tables(context, corner), voltages)
+    point = Point(flat, amplifier.tables(context, corner), voltages)
     passives = context["corners"][corner][2]
     for _ in range(8):
-        rr_opamp_model.reference(point, vdd, amplifier.resistances(bias, passives)["reference"])
-        point.voltages["pb"] = point.diode("MPB", point.current(f"{rr_opamp_model.BIAS}.MN3"), vdd)
-        point.voltages["nb"] = point.diode("MNB", point.current(f"{rr_opamp_model.BIAS}.MP3"), 0.0)
+        rr_opamp_model.bias_lines(point, vdd, amplifier.resistances(bias, passives)["reference"])
     return point.current("MPB") / amplifier.REFERENCE_UNITS
 
 
@@ -100,11 +92,11 @@ def first_cut(spec, context):
     # tail from the least GBW aim, and from the limit: a lone pair's device carries one tail's units
     unit = {corner: unit_current(context, corner, vdd) for corner in (slow, typical, fast)}
     cc_slow = cc_units * MIM_UNIT_F * MIM[context["corners"][slow][2]] / MIM["typical"]
-    tables = {corner: _tables(context, corner) for corner in (slow, typical, fast)}
+    tables = {corner: amplifier.tables(context, corner) for corner in (slow, typical, fast)}
     gm_id_p = lookup.at_density(tables[slow][P], LEAST_LENGTH, 0.4, 0.4, density["pair_p"])["gm_id"]
     aim, least = (max(1, math.ceil(2 * math.pi * spec[key] * 1e6 * cc_slow / (gm_id_p * unit[slow]) - 1e-9))
                   for key in ("gbw_aim_mhz", "gbw_min_mhz"))
-    refuse_out_of_reach(spec, gm_id_p, cc_slow, unit, slow, fast)
+    refuse_out_of_reach(spec, least, unit, slow, fast)
     best = None
     for tail in range(aim, least - 1, -1):
         design, margin = _cut(spec, context, tail, cc_units, unit, tables, density)
@@ -115,16 +107,20 @@ def first_cut(spec, context):
     return best[0]
 
 
-def refuse_out_of_reach(spec, gm_id_p, cc_slow, unit, slow, fast):
+def sinks(tail):
+    """The least and the most sink units that hold the thesis's cascode rule with a tail of tail units."""
+    least, largest = (ratio * 2 * tail + tail / 2 for ratio in equations.CASCODE_RATIO)
+    return math.ceil(least - 1e-9), math.floor(largest + 1e-9)
+
+
+def refuse_out_of_reach(spec, tail, unit, slow, fast):
     """Refuse a specification whose GBW limit needs more current than its supply limit allows.
 
-    The least tail that holds the GBW limit at the slow corner with the PMOS pair alone, and the least summing
-    current of the cascode rule with it, draw at least their units of current from VDD at the fast corner.
+    tail is the least that holds the GBW limit at the slow corner with the PMOS pair alone; it and the least
+    summing current of the cascode rule with it draw at least their units of current from VDD at the fast
+    corner.
     """
-    gm = 2 * math.pi * spec["gbw_min_mhz"] * 1e6 * cc_slow
-    tail = max(1, math.ceil(gm / (gm_id_p * unit[slow]) - 1e-9))
-    sink = math.ceil(equations.CASCODE_RATIO[0] * 2 * tail + tail / 2 - 1e-9)
-    least = (tail + 2 * sink) * unit[fast] * 1e6
+    least = (tail + 2 * sinks(tail)[0]) * unit[fast] * 1e6
     if least > spec["supply_current_max_ua"]:
         least_vcm = min(spec["vcm_v"])
         limit = spec["supply_current_max_ua"]
@@ -150,7 +146,7 @@ def _cut(spec, context, tail, cc_units, unit, tables, density):
     pair_n = _fingers(tail * unit[typical], LEAST_LENGTH, lone_n, FINGER)
 
     # summing circuit at the least current of the cascode rule
-    sink = math.ceil(equations.CASCODE_RATIO[0] * 2 * tail + tail / 2 - 1e-9)
+    sink = sinks(tail)[0]
     branch = (sink - tail / 2) * unit[typical]
     length = density["summing_length"]
     summing = {"source": _fingers(sink * unit[typical], length, density["summing"], FINGER),
@@ -279,9 +275,8 @@ def moves(design, levers):
                     scale = tail / d["tail_units"]
                     d["tail_units"] = tail
                     # the sinks follow within the cascode rule, which a rounded scale can leave
-                    least, largest = (ratio * 2 * tail + tail / 2 for ratio in equations.CASCODE_RATIO)
-                    d["sink_units"] = min(max(round(d["sink_units"] * scale), math.ceil(least - 1e-9)),
-                                          math.floor(largest + 1e-9))
+                    least, largest = sinks(tail)
+                    d["sink_units"] = min(max(round(d["sink_units"] * scale), least), largest)
                     for group in ("source", "cascode_p", "cascode_n"):
                         d[group]["fingers"] = max(1, round(d[group]["fingers"] * scale))
                     d["pair_p"]["fingers"] = max(1, round(d["pair_p"]["fingers"] * scale))
@@ -311,9 +306,7 @@ def moves(design, levers):
 
 
 def legal(design):
-    tail, sink = design["tail_units"], design["sink_units"]
-    least, largest = equations.CASCODE_RATIO
-    ratio = (sink - tail / 2) / (2 * tail)
+    least, largest = sinks(design["tail_units"])
     counts = [design[group]["fingers"] for group in ("pair_p", "pair_n", "source", "cascode_p", "cascode_n",
                                                       "control", "output_p", "output_n")]
     counts += [design[key] for key in ("cascode_p_diode", "cascode_n_diode", "control_replica", "reference_p",
@@ -321,7 +314,7 @@ def legal(design):
     # each side of Cc keeps a third of its units at least: the network and the schematic were seen to part
     # where one side held a single unit of fourteen, with the phase margin gone on the schematic
     side = math.ceil(design["cc_units"] / 3)
-    return (least - 1e-9 <= ratio <= largest + 1e-9 and 1 <= min(counts) and max(counts) <= MOST_FINGERS
+    return (least <= design["sink_units"] <= largest and 1 <= min(counts) and max(counts) <= MOST_FINGERS
             and side <= design["cc_p_units"] <= design["cc_units"] - side and design["drop_l"] > 1.0)
 
 
@@ -368,7 +361,8 @@ def improve(spec, context, design, workers=None, progress=None, rounds=ROUNDS, o
 
     The search predicts only the cases and Vcm where each figure was least in the whole prediction; when it
     ends, the whole prediction is made again, and a case that is now the least joins the search, a bounded
-    number of times. origin names where the design came from. Returns the design and one row for each round.
+    number of times. origin names where the design came from. Returns the design, one row for each round
+    and the whole prediction of the design.
     """
     workers = workers or characterise.workers()
     _SHARED.update(spec=spec, context=context)
@@ -424,11 +418,15 @@ def improve(spec, context, design, workers=None, progress=None, rounds=ROUNDS, o
                 progress(trail[-1])
             previous = design
             score, least, design, predicted, voltages = best
-    if design is not safe[2] and _evaluate((design, None, None))[3] is None:
-        trail.append({"round": len(trail), "margin": round(safe[0], 4), "least": _where(safe[1]),
-                      "move": "back to the last design predicted at every case"})
-        design = safe[2]
-    return design, trail
+    if design is not safe[2]:
+        # the rounds ran out after a step: the whole prediction of the last design
+        full = _evaluate((design, None, None))
+        if full[3] is None:
+            trail.append({"round": len(trail), "margin": round(safe[0], 4), "least": _where(safe[1]),
+                          "move": "back to the last design predicted at every case"})
+        else:
+            safe = full
+    return safe[2], trail, safe[3]
 
 
 def _step(pool, design, least, score, select, voltages, every, chunk, previous=None):

@@ -39,6 +39,13 @@ def reference(point, vdd, resistance):
     return math.exp(math.log(point.current(name["MN2"])))
 
 
+def bias_lines(point, vdd, resistance):
+    """beta_bias's running point and the lines pb and nb that its ISNK and ISRC set through their diodes."""
+    reference(point, vdd, resistance)
+    point.voltages["pb"] = point.diode("MPB", point.current(f"{BIAS}.MN3"), vdd)
+    point.voltages["nb"] = point.diode("MNB", point.current(f"{BIAS}.MP3"), 0.0)
+
+
 def solve(devices, tables, vdd, vcm, resistances, rounds=80, start=None):
     """The DC point of the amplifier and its beta_bias with OUT held at Vcm, as in the ac bench, from the tables.
 
@@ -70,9 +77,7 @@ def solve(devices, tables, vdd, vcm, resistances, rounds=80, start=None):
         before = dict(v)
 
         # beta_bias and the bias lines
-        reference(point, vdd, resistances["reference"])
-        v["pb"] = point.diode("MPB", point.current(f"{BIAS}.MN3"), vdd)
-        v["nb"] = point.diode("MNB", point.current(f"{BIAS}.MP3"), 0.0)
+        bias_lines(point, vdd, resistances["reference"])
         for source, diode_name, top, line, sign in (("MNPCB", "MPCB", "pcasdiode", "pcas", -1),
                                                     ("MPNCB", "MNCB", "ncasdiode", "ncas", 1),
                                                     ("MNRPS", "MPRD", "prefdiode", "vrefp", -1),
