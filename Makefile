@@ -14,7 +14,7 @@ NETLIST := $(COMMON) gleansize/netlist.py $(filter-out %/characterise.spice.j2,$
 LAYOUT := $(COMMON) $(wildcard gleansize/layout/*.py)
 CHARACTERISE := gleansize/characterise.py gleansize/templates/characterise.spice.j2 signoff/opamp.limits.toml
 
-.PHONY: all build tables reports sizings netlists layouts signoff test views-commit clean
+.PHONY: all build tables reports sizings netlists layouts signoff test bench views-commit clean
 
 all: build signoff
 
@@ -48,7 +48,8 @@ reports: build/reports/device_tables.md
 # rr_opamp is sized from the tables and the running point of its beta_bias, and its netlist holds beta_bias
 build/sizing/rr_opamp.json: build/tables/complete build/sizing/beta_bias.json \
 		$(addprefix gleansize/,lookup.py stacks.py equations.py characterise.py operating_point.py small_signal.py \
-		sizing/beta_bias.py sizing/rr_opamp_model.py sizing/rr_opamp_design.py layout/devices.py layout/rules.py)
+		array_model.py dc_solver.py sizing/beta_bias.py sizing/rr_opamp_model.py sizing/rr_opamp_design.py \
+		layout/devices.py layout/rules.py)
 build/netlists/rr_opamp.spice: build/sizing/beta_bias.json
 
 # listed as targets, so make keeps them instead of deleting them as intermediates
@@ -67,6 +68,11 @@ signoff: build
 
 test: $(STAMP)
 	$(PY) -m pytest tests -q
+
+# a benchmark on one core, not a test: the prediction against the ngspice ac bench on the schematic
+BENCH_CORE ?= 0
+bench: build
+	taskset -c $(BENCH_CORE) $(PY) -m gleansize bench --out doc/reports/prediction_speed.md
 
 views-commit: $(BLOCKS:%=build/netlists/%.spice)
 	mkdir -p views

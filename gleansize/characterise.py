@@ -1,8 +1,11 @@
+import functools
 import gzip
+import hashlib
 import os
 import subprocess
 import sys
 import tomllib
+import zlib
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -11,7 +14,7 @@ import numpy as np
 import pandas as pd
 
 DEVICES = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1}
-LENGTHS = [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0]
+LENGTHS = [0.35, 0.5, 0.75, 1.0, 1.5, 2.0, 3.0, 4.0, 6.0, 8.0]
 # the layout draws fingers of at most 5 um and the extractor lists each finger as a device of its own; the kit
 # bins its models on that width, so a single 10 um device would run about 20 % weaker than the drawn PMOS
 FINGER = 5.0
@@ -41,6 +44,10 @@ TEMPLATE = Path(__file__).parent / "templates" / "characterise.spice.j2"
 
 
 class CharacteriseError(Exception):
+    pass
+
+
+class TableError(Exception):
     pass
 
 
@@ -179,16 +186,119 @@ def tabulate(folder, sweeps, device, where):
     return pd.concat(rows, ignore_index=True)
 
 
+def read(path):
+    """A table file, refused unless it holds a whole grid of finite numbers."""
+    path = Path(path)
+    try:
+        frame = pd.read_csv(path, compression="gzip", low_memory=False)
+    except FileNotFoundError:
+        raise TableError(f"{path} is missing: run gleansize characterise first") from None
+    except (OSError, EOFError, zlib.error, gzip.BadGzipFile, pd.errors.ParserError, UnicodeDecodeError,
+            pd.errors.EmptyDataError) as error:
+        raise TableError(f"{path}: not a table ({error})") from None
+    if list(frame.columns) != COLUMNS:
+        raise TableError(f"{path}: columns {list(frame.columns)}, not {COLUMNS}")
+    numeric = all(pd.api.types.is_numeric_dtype(frame[name]) for name in COLUMNS)
+    if not numeric or not np.all(np.isfinite(frame.to_numpy(dtype=float))):
+        raise TableError(f"{path}: holds a value that is not a finite number")
+    grid = [np.unique(frame[name]) for name in COLUMNS[:4]]
+    if len(frame) != np.prod([len(axis) for axis in grid]):
+        raise TableError(f"{path}: the grid has a gap ({len(frame)} rows for "
+                         f"{' x '.join(str(len(axis)) for axis in grid)} points)")
+    spread = frame.groupby(["vds", "vsb"])[JUNCTION].nunique()
+    if np.any(spread.to_numpy() != 1):
+        raise TableError(f"{path}: a junction coefficient differs between the L and VGS points of one VDS and VSB")
+    return frame, grid
+
+
+def read_table(path):
+    """The grid axes and every quantity of a table of record as [L, VDS, VSB, VGS] arrays."""
+    frame, grid = read(path)
+    frame = frame.sort_values(COLUMNS[:4])
+    shape = tuple(len(axis) for axis in grid)
+    return grid, {name: frame[name].to_numpy().reshape(shape) for name in COLUMNS[4:]}
+
+
 def table_path(corner, device, root="."):
     return Path(root, "build", "tables", corner, f"{device}.csv.gz")
 
 
+def binary_path(corner, device, root="."):
+    return Path(root, "build", "tables", corner, f"{device}.npz")
+
+
+AXES = ["l", "vds", "vsb", "vgs"]
+DIGESTS = {"table": "table of record", "library": "kit's model library", "deck": "characterisation deck"}
+BINARY_FIELDS = AXES + COLUMNS[4:] + [f"digest_{name}" for name in DIGESTS]
+
+
+def grid_axes():
+    return [np.array(LENGTHS, dtype=float), np.array(VDS, dtype=float), np.array(VSB, dtype=float), vgs_points()]
+
+
+def _sha256(data):
+    return hashlib.sha256(data).hexdigest()
+
+
+@functools.lru_cache(maxsize=None)
+def library_digest(process):
+    """A digest of the model library and of every file that its section for the process includes."""
+    path = library()
+    lines = path.read_text().splitlines()
+    digest = hashlib.sha256(path.read_bytes())
+    inside = False
+    for line in lines:
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".lib":
+            inside = words[1] == process
+        elif words and words[0].lower() == ".endl":
+            inside = False
+        elif inside and len(words) >= 2 and words[0].lower() == ".include":
+            included = path.parent / words[1].strip("'\"")
+            try:
+                digest.update(included.read_bytes())
+            except OSError:
+                raise CharacteriseError(f"{path}: the section {process} includes {included}, which is missing") from None
+    return digest.hexdigest()
+
+
+def digests(device, corner, root=".", csv=None):
+    """Digests of a table's CSV file, of the deck that the present code writes for it and of the model library."""
+    found = corners(Path(root, CORNERS_FROM))
+    if corner not in found:
+        raise CharacteriseError(f"the specification has no corner {corner}")
+    process, temperature = found[corner]
+    csv = csv or table_path(corner, device, root)
+    return {"table": _sha256(Path(csv).read_bytes()), "library": library_digest(process),
+            "deck": _sha256(deck(device, corner, process, temperature)[0].encode())}
+
+
+def write_binary(device, corner, root="."):
+    """The binary copy of a table of record, with the digests and axes that the sizing checks."""
+    grid, values = read_table(table_path(corner, device, root))
+    for name, axis, expected in zip(AXES, grid, grid_axes()):
+        if axis.shape != expected.shape or not np.allclose(axis, expected, rtol=0, atol=1e-9):
+            raise CharacteriseError(f"{corner} {device}: the table's {name} axis is not the characterisation's grid")
+    arrays = dict(zip(AXES, grid_axes()))
+    arrays.update(values)
+    arrays.update({f"digest_{name}": np.array(value) for name, value in digests(device, corner, root).items()})
+    path = binary_path(corner, device, root)
+    partial = path.with_name(path.stem + ".partial.npz")
+    np.savez(partial, **arrays)
+    partial.replace(path)
+    return path
+
+
 def _job(device, corner, process, temperature, root):
+    # a run that fails leaves neither copy of its table
+    for path in (table_path(corner, device, root), binary_path(corner, device, root)):
+        path.unlink(missing_ok=True)
     table = run(device, corner, process, temperature, Path(root, "build", "tables", "runs", f"{corner}_{device}"))
     path = table_path(corner, device, root)
     path.parent.mkdir(parents=True, exist_ok=True)
     with gzip.open(path, "wt", compresslevel=6) as stream:
         table.to_csv(stream, index=False, float_format="%.6e")
+    write_binary(device, corner, root)
     return path
 
 

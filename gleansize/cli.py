@@ -13,7 +13,7 @@ def size(arguments):
     loaded = spec.load(arguments.spec)
     if loaded["cell"] == "rr_opamp":
         described = rr_opamp.size(loaded, progress=lambda row: print(
-            f"round {row['round']}: least margin {row['margin']:.3f}, {row['least']}; {row['move']}", flush=True))
+            f"step {row['round']}: least margin {row['margin']:.3f}, {row['least']}; {row['move']}", flush=True))
     else:
         described = SIZERS[loaded["cell"]](loaded)
     print(f"wrote {circuit.write(described)}")
@@ -55,6 +55,11 @@ def prediction_report(arguments):
     print(f"wrote {path}")
 
 
+def bench(arguments):
+    from . import bench as benchmark
+    print(f"wrote {benchmark.write(arguments.out)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="gleansize")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -70,6 +75,9 @@ def main(argv=None):
     command.add_argument("--source", required=True, help="the runs that made the values, in words")
     command.add_argument("--out", default="build/reports/rr_opamp_prediction.md")
     command.set_defaults(run=prediction_report)
+    command = commands.add_parser("bench", help="time the prediction against the ngspice ac bench")
+    command.add_argument("--out", default="build/reports/prediction_speed.md")
+    command.set_defaults(run=bench)
     command = commands.add_parser("size", help="size a block from its specification")
     command.add_argument("spec")
     command.set_defaults(run=size)

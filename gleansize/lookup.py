@@ -1,16 +1,15 @@
-import gzip
+import zipfile
 import zlib
 from pathlib import Path
 
 import numpy as np
-import pandas as pd
 from scipy.interpolate import PchipInterpolator
 
-from .characterise import COLUMNS, JUNCTION, table_path
+from . import characterise
+from .characterise import COLUMNS, JUNCTION
 
 
-class TableError(Exception):
-    pass
+TableError = characterise.TableError
 
 
 class RangeError(ValueError):
@@ -26,43 +25,22 @@ FLOOR = 1e-30
 RECENT = 4000
 
 
-def read(path):
-    """A table file, refused unless it holds a whole grid of finite numbers."""
-    path = Path(path)
-    try:
-        frame = pd.read_csv(path, compression="gzip", low_memory=False)
-    except FileNotFoundError:
-        raise TableError(f"{path} is missing: run gleansize characterise first") from None
-    except (OSError, EOFError, zlib.error, gzip.BadGzipFile, pd.errors.ParserError, UnicodeDecodeError,
-            pd.errors.EmptyDataError) as error:
-        raise TableError(f"{path}: not a table ({error})") from None
-    if list(frame.columns) != COLUMNS:
-        raise TableError(f"{path}: columns {list(frame.columns)}, not {COLUMNS}")
-    numeric = all(pd.api.types.is_numeric_dtype(frame[name]) for name in COLUMNS)
-    if not numeric or not np.all(np.isfinite(frame.to_numpy(dtype=float))):
-        raise TableError(f"{path}: holds a value that is not a finite number")
-    grid = [np.unique(frame[name]) for name in COLUMNS[:4]]
-    if len(frame) != np.prod([len(axis) for axis in grid]):
-        raise TableError(f"{path}: the grid has a gap ({len(frame)} rows for "
-                         f"{' x '.join(str(len(axis)) for axis in grid)} points)")
-    spread = frame.groupby(["vds", "vsb"])[JUNCTION].nunique()
-    if np.any(spread.to_numpy() != 1):
-        raise TableError(f"{path}: a junction coefficient differs between the L and VGS points of one VDS and VSB")
-    return frame, grid
-
-
 class Table:
     """One device type at one corner, per micrometre of width."""
 
-    def __init__(self, path):
+    def __init__(self, path, grid, values):
         self.path = Path(path)
-        frame, (self.lengths, self.vds, self.vsb, self.vgs) = read(path)
-        frame = frame.sort_values(COLUMNS[:4])
-        shape = (len(self.lengths), len(self.vds), len(self.vsb), len(self.vgs))
-        self.values = {name: frame[name].to_numpy().reshape(shape) for name in QUANTITIES}
+        self.lengths, self.vds, self.vsb, self.vgs = (np.asarray(axis, dtype=float) for axis in grid)
+        self.values = values
         self._interpolators = {}
         self._recent = {}
         self._length_index = {round(float(length), 6): k for k, length in enumerate(self.lengths)}
+
+    @classmethod
+    def from_csv(cls, path):
+        """A table of record, refused unless it holds a whole grid of finite numbers."""
+        grid, values = characterise.read_table(path)
+        return cls(path, grid, values)
 
     def _across_vsb(self, index, name):
         key = (index, name)
@@ -106,7 +84,37 @@ class Table:
 
 
 def load(device, corner, root="."):
-    return Table(table_path(corner, device, root))
+    """The binary copy of a table, refused by name when it is missing, unreadable, or made from another table
+    of record, characterisation deck, model library or grid than the present ones."""
+    csv = characterise.table_path(corner, device, root)
+    path = characterise.binary_path(corner, device, root)
+    if not csv.is_file():
+        raise TableError(f"{csv} is missing: run gleansize characterise first")
+    if not path.is_file():
+        raise TableError(f"{path} is missing: run gleansize characterise first")
+    try:
+        with np.load(path, allow_pickle=False) as stored:
+            arrays = {name: stored[name] for name in stored.files}
+    except (OSError, ValueError, EOFError, zlib.error, zipfile.BadZipFile) as error:
+        raise TableError(f"{path}: not a binary table ({error})") from None
+    missing = [name for name in characterise.BINARY_FIELDS if name not in arrays]
+    if missing:
+        raise TableError(f"{path}: not a binary table, it lacks {missing}")
+    grid = characterise.grid_axes()
+    for name, axis in zip(characterise.AXES, grid):
+        if arrays[name].shape != axis.shape or not np.allclose(arrays[name], axis, rtol=0, atol=1e-9):
+            raise TableError(f"{path}: its {name} axis does not match the characterisation's grid; run gleansize "
+                             "characterise again")
+    shape = tuple(len(axis) for axis in grid)
+    for name in QUANTITIES:
+        if arrays[name].shape != shape or not np.all(np.isfinite(arrays[name])):
+            raise TableError(f"{path}: {name} is not a whole grid of finite numbers")
+    expected = characterise.digests(device, corner, root, csv)
+    for name, value in expected.items():
+        if str(arrays[f"digest_{name}"]) != value:
+            raise TableError(f"{path}: the digest of the {characterise.DIGESTS[name]} does not match; run gleansize "
+                             "characterise again")
+    return Table(path, grid, {name: arrays[name] for name in QUANTITIES})
 
 
 def _facts(curve, length, vgs):

@@ -1,4 +1,5 @@
 import csv
+import math
 from pathlib import Path
 
 from . import characterise, lookup, stacks
@@ -122,7 +123,12 @@ def render_sizing(circuit):
              "The amplifier is sized from its specification and the device tables. A first cut follows the sizing "
              "procedure in order, and a search then moves, a step at a time, the variables on which the least "
              "margin depends, until no step raises it. A margin is the distance of a figure from its limit over "
-             "the distance from the limit to its aim, so that the limit is 0 and the aim 1.", "",
+             "the distance from the limit to its aim, so that the limit is 0 and the aim 1. The search judges the "
+             "deciding cases, every Vcm at ss_cold, tt and ff_hot, within 200 candidate designs; the whole "
+             "prediction then follows, and a case at the specification's supply that is found below the deciding "
+             "cases' least margin joins them for a later round of 50 candidates, at most twice. Among candidates "
+             "within 0.1 of the best least margin, the one with the best least margin at the low-supply crossings "
+             "is taken.", "",
              "Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the ac bench. The DC "
              "point of the amplifier and its beta_bias is solved from the tables, so that every device is looked "
              "up at its own VDS and VSB, and the small-signal network of the signal path (the tails and "
@@ -133,14 +139,17 @@ def render_sizing(circuit):
              "the first-cut formula gm_out Cc / (C1 CL + Cc (C1 + CL)).", "", "## Design", ""]
     design = circuit["design"]
     lines += _table(["Variable", "Value"], [[label, _design_value(design[key])] for key, label in DESIGN])
-    lines += ["", "## Sizing rounds", ""]
-    lines += _table(["Round", "Least margin", "Where", "Move"],
+    lines += ["", "## Sizing steps", ""]
+    lines += _table(["Step", "Least margin", "Where", "Move"],
                     [[str(row["round"]), f"{row['margin']:.3f}", row["least"], row["move"]]
                      for row in circuit["sizing_rounds"]])
     lines += ["", "## Figures", ""]
     rows = []
     for name, case in predicted.items():
         for vcm, step in case["vcm"].items():
+            if "fault" in step:
+                rows.append([name, f"{case['vdd']:g}", vcm, f"no figures: {step['fault']}"] + [""] * 8)
+                continue
             rows.append([name, f"{case['vdd']:g}", vcm, f"{step['dc_gain_db']:.1f}", f"{step['gbw_mhz']:.3f}",
                          f"{step['pm_deg']:.1f}", f"{step['gain_margin_db']:.1f}", f"{step['supply_ua']:.1f}",
                          f"{step['mirror_pole_mhz']:.2f}", f"{min(step['cascode_pole_mhz'].values()):.1f}",
@@ -150,14 +159,18 @@ def render_sizing(circuit):
                      "p2, formula (MHz)", "C1 (pF)"], rows)
     lines += ["", "The GBW ratio is the largest over the least GBW of the three Vcm at one case.", ""]
     lines += _table(["Case", "Iref (uA)", "Least GBW (MHz)", "GBW ratio"],
-                    [[name, f"{case['iref_ua']:.3f}", f"{min(s['gbw_mhz'] for s in case['vcm'].values()):.3f}",
-                      f"{case['gbw_ratio']:.3f}"] for name, case in predicted.items()])
+                    [[name, f"{case['iref_ua']:.3f}",
+                      f"{min(s.get('gbw_mhz', math.nan) for s in case['vcm'].values()):.3f}",
+                      "" if case["gbw_ratio"] is None else f"{case['gbw_ratio']:.3f}"]
+                     for name, case in predicted.items()])
     lines += ["", "## Missed limits and aims", "",
               "A limit missed at the specification's supply is refused, so every missed limit here lies at the low "
               "supply. An aim that is missed is reported with its shortfall.", ""]
     rows = [[miss["check"], miss["missed"], miss["case"], "" if miss["vcm"] is None else f"{miss['vcm']:g}",
              f"{miss['value']:.4g}", f"{miss['limit']:.4g}", "" if miss["aim"] is None else f"{miss['aim']:.4g}",
              f"{abs((miss['aim'] if miss['missed'] == 'aim' else miss['limit']) - miss['value']):.3g}", miss["unit"]]
+            if miss["sense"] != "fault" else [miss["check"], "limit", miss["case"], f"{miss['vcm']:g}",
+                                             miss["fault"], "", "", "", ""]
             for miss in circuit["misses"]]
     lines += (_table(["Check", "Missed", "Case", "Vcm (V)", "Figure", "Limit", "Aim", "Shortfall", "Unit"], rows)
               if rows else ["None."])
@@ -171,7 +184,7 @@ def render_sizing(circuit):
               "A device is in triode where its VDS is under the saturation voltage of its model at its bias.", ""]
     rows = [[name, vcm, device, f"{facts['current_ua']:.3f}", f"{facts['vds']:.3f}", f"{facts['vdsat']:.3f}"]
             for name, case in predicted.items() for vcm, step in case["vcm"].items()
-            for device, facts in step["devices"].items() if facts["region"] == "triode" and facts["current_ua"] > 0.01]
+            for device, facts in step.get("devices", {}).items() if facts["region"] == "triode" and facts["current_ua"] > 0.01]
     lines += _table(["Case", "Vcm (V)", "Device", "Current (uA)", "VDS (V)", "VDSsat (V)"], rows) if rows else ["None."]
     lines += ["", "## Headroom stacks", "",
               "The worst case of each stack. A stack at the low supply that is only predicted is marked.", ""]

@@ -67,23 +67,28 @@ def refuse(results):
     return results
 
 
-def table_vgs(root="."):
+def table_vgs(root=".", load=None):
     """|VGS| from the tables at a density.
 
     VGS hardly moves with VDS in saturation, so each device is looked up at VDS = VGS, as a diode, found by
-    iteration and held to at least 0.1 V, where a weak-inversion device saturates.
+    iteration and held to at least 0.1 V, where a weak-inversion device saturates. load(device, corner) may
+    give the tables that a caller has loaded already; each answer is kept, because a search asks again.
     """
     tables = {}
+    answers = {}
 
     def vgs(device, corner, length, density, vsb):
+        if (device, corner, length, density, vsb) in answers:
+            return answers[device, corner, length, density, vsb]
         key = (device, corner)
         if key not in tables:
-            tables[key] = lookup.load(device, corner, root)
+            tables[key] = load(device, corner) if load else lookup.load(device, corner, root)
         vds = 0.4
         for _ in range(20):
             found = lookup.at_density(tables[key], length, vds, vsb, density)["vgs"]
             if math.isclose(found, vds, abs_tol=1e-4):
                 break
             vds = min(max(found, 0.1), 1.4)
+        answers[device, corner, length, density, vsb] = found
         return found
     return vgs

@@ -58,6 +58,8 @@ def commands(project, touched):
     ("gleansize/lookup.py", {"tables-report --out", "size specs/rr_opamp.toml", "netlist rr_opamp"}),
     ("gleansize/small_signal.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
     ("gleansize/sizing/rr_opamp_model.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
+    ("gleansize/array_model.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
+    ("gleansize/dc_solver.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
     ("gleansize/sizing/rr_opamp_design.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
 ])
 def test_a_change_reruns_only_the_stages_it_touches(built, touched, expected):

@@ -78,14 +78,18 @@ def test_a_floating_node_is_refused():
 
 def common_source_stage(folder, frequencies, resistance=100e3):
     """One finger with its drain into a resistor, from the network and from an ngspice AC run at the same bias."""
-    from gleansize import characterise, lookup, operating_point
+    from gleansize import array_model, characterise, lookup
     done = subprocess.run(["make", "build/tables/complete"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
     assert done.returncode == 0, done.stdout + done.stderr
-    tables = {kind: lookup.load(kind, "tt", ROOT) for kind in ("nfet_01v8_lvt", "pfet_01v8_lvt")}
+    grid = array_model.Stack([lookup.load("nfet_01v8_lvt", "tt", ROOT)])
     device = {"name": "M1", "type": "nfet_01v8_lvt", "w": 5.0, "l": 1.0, "fingers": 1,
               "nets": {"d": "d", "g": "in", "s": "VSS", "b": "VSS"}}
-    point = operating_point.Point([device], tables, {"d": 0.6, "in": 0.5, "VSS": 0.0})
-    facts = point.facts("M1")
+    where = (np.zeros(1, dtype=int), np.array([grid.length_index(1.0)]), np.array([0.5]), np.array([0.6]),
+             np.zeros(1))
+    per_width = grid.facts(*where)
+    facts = {name: float(per_width[name][0]) * device["w"] for name in ("current", "gm", "gds", "cgs", "cgd", "cgb",
+                                                                         "cdb", "csb")}
+    facts["gmb"] = float(per_width["gmb_gm"][0] * per_width["gm"][0]) * device["w"]
     network = small_signal.Network(["d"], "in")
     network.mos(device["nets"], facts)
     network.admittance("d", "VSS", conductance=1 / resistance)

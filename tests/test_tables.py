@@ -1,5 +1,6 @@
 import gzip
 import re
+import shutil
 import subprocess
 
 import numpy as np
@@ -9,18 +10,29 @@ from gleansize import characterise, lookup
 
 DEVICES = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1}
 CASES = characterise.Path(__file__).parent / "cases"
+ROOT = CASES.parent.parent
 
 
 @pytest.fixture(scope="module")
-def tables(tmp_path_factory):
-    root = tmp_path_factory.mktemp("tables")
+def tables():
+    """The project's own tables, which the build uses too, so that CI characterises once."""
+    done = subprocess.run(["make", "build/tables/complete"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return ROOT
+
+
+@pytest.fixture
+def copied(tables, tmp_path):
+    """The tt tables of record, their binary copies and the specification's corners in a folder of their own."""
     for device in DEVICES:
-        table = characterise.run(device, "tt", "tt", 27, root / "runs" / device)
-        path = characterise.table_path("tt", device, root)
-        path.parent.mkdir(parents=True, exist_ok=True)
-        with gzip.open(path, "wt", compresslevel=1) as stream:
-            table.to_csv(stream, index=False, float_format="%.6e")
-    return root
+        for path in (characterise.table_path("tt", device, tables), characterise.binary_path("tt", device, tables)):
+            target = tmp_path / path.relative_to(tables)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(path, target)
+    target = tmp_path / characterise.CORNERS_FROM
+    target.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copy2(tables / characterise.CORNERS_FROM, target)
+    return tmp_path
 
 
 def operating_point(folder, device, fingers, length, vgs, vds, vsb, quantities=("id", "gm", "gds"), geometry=""):
@@ -153,7 +165,7 @@ def test_a_missing_table_is_refused(tmp_path):
 
 def test_a_garbled_table_is_refused():
     with pytest.raises(lookup.TableError, match="not a table"):
-        lookup.Table(CASES / "table_garbled.csv.gz")
+        lookup.Table.from_csv(CASES / "table_garbled.csv.gz")
 
 
 def damaged(tables, tmp_path, change):
@@ -190,7 +202,7 @@ def nudged(line, column):
 ])
 def test_a_damaged_table_is_refused(tables, tmp_path, change, message):
     with pytest.raises(lookup.TableError, match=message):
-        lookup.Table(damaged(tables, tmp_path, change))
+        lookup.Table.from_csv(damaged(tables, tmp_path, change))
 
 
 def sweep_file(tmp_path, device, drop=None, rows=None, garble=False):
@@ -207,7 +219,7 @@ def sweep_file(tmp_path, device, drop=None, rows=None, garble=False):
 
 def test_a_whole_sweep_file_is_read(tmp_path):
     values = characterise.read_sweep(sweep_file(tmp_path, "nfet_01v8_lvt"), "nfet_01v8_lvt", "tt nfet_01v8_lvt")
-    assert values.shape == (151, 1 + 8 * 2 * len(characterise.QUANTITIES) + 2 * 2)
+    assert values.shape == (151, 1 + len(characterise.LENGTHS) * 2 * len(characterise.QUANTITIES) + 2 * 2)
 
 
 @pytest.mark.parametrize("index, length", [(2 * characterise.FINGERS * len(characterise.QUANTITIES) + 2, "0.75"),
@@ -230,7 +242,7 @@ def test_a_sweep_file_becomes_rows_for_every_length(tmp_path):
     sweep_file(tmp_path, "nfet_01v8_lvt")
     sweeps = [{"file": "sweep.txt", "vds": 0.2, "vsb": 0.4}]
     frame = characterise.tabulate(tmp_path, sweeps, "nfet_01v8_lvt", "tt nfet_01v8_lvt")
-    assert list(frame.columns) == characterise.COLUMNS and len(frame) == 8 * 151
+    assert list(frame.columns) == characterise.COLUMNS and len(frame) == len(characterise.LENGTHS) * 151
 
 
 @pytest.mark.parametrize("column, message", [(1, "L 0.35: sweep.txt holds a value"),
@@ -282,3 +294,77 @@ def test_the_report_needs_its_tables(tmp_path):
     from gleansize import report
     with pytest.raises(lookup.TableError, match="missing"):
         report.render(tmp_path)
+
+
+def test_the_binary_copy_holds_the_table_of_record(tables):
+    binary = lookup.load("nfet_01v8_lvt", "tt", tables)
+    record = lookup.Table.from_csv(characterise.table_path("tt", "nfet_01v8_lvt", tables))
+    assert list(binary.lengths) == characterise.LENGTHS and binary.lengths[-1] == 8.0
+    for name in lookup.QUANTITIES:
+        assert np.array_equal(binary.values[name], record.values[name]), name
+
+
+def test_a_binary_copy_loads_from_its_own_folder(copied):
+    assert lookup.load("nfet_01v8_lvt", "tt", copied).lengths[-1] == 8.0
+
+
+def test_a_changed_table_of_record_is_refused(copied):
+    path = characterise.table_path("tt", "nfet_01v8_lvt", copied)
+    with gzip.open(path, "rt") as stream:
+        lines = stream.read().splitlines()
+    lines[500] = nudged(lines[500], "gds")
+    with gzip.open(path, "wt", compresslevel=1) as stream:
+        stream.write("\n".join(lines) + "\n")
+    with pytest.raises(lookup.TableError, match="digest of the table of record"):
+        lookup.load("nfet_01v8_lvt", "tt", copied)
+
+
+@pytest.mark.parametrize("which", [characterise.table_path, characterise.binary_path])
+def test_a_deleted_table_is_refused(copied, which):
+    which("tt", "pfet_01v8_lvt", copied).unlink()
+    with pytest.raises(lookup.TableError, match="missing"):
+        lookup.load("pfet_01v8_lvt", "tt", copied)
+
+
+def test_a_garbled_binary_is_refused(copied):
+    path = characterise.binary_path("tt", "nfet_01v8_lvt", copied)
+    path.write_bytes(path.read_bytes()[:1000])
+    with pytest.raises(lookup.TableError, match="not a binary table"):
+        lookup.load("nfet_01v8_lvt", "tt", copied)
+
+
+def test_a_binary_of_another_grid_is_refused(copied, monkeypatch):
+    monkeypatch.setattr(characterise, "VSB", characterise.VSB[:-1])
+    with pytest.raises(lookup.TableError, match="vsb axis does not match"):
+        lookup.load("nfet_01v8_lvt", "tt", copied)
+
+
+def test_a_binary_of_another_deck_is_refused(copied, monkeypatch, tmp_path):
+    template = tmp_path / "characterise.spice.j2"
+    template.write_text(characterise.TEMPLATE.read_text().replace("\n", "\n* another deck\n", 1))
+    monkeypatch.setattr(characterise, "TEMPLATE", template)
+    with pytest.raises(lookup.TableError, match="digest of the characterisation deck"):
+        lookup.load("nfet_01v8_lvt", "tt", copied)
+
+
+def test_a_binary_of_another_model_library_is_refused(copied, monkeypatch, tmp_path):
+    kit = tmp_path / "kit"
+    shutil.copytree(characterise.library().parent, kit / "sky130A" / "libs.tech" / "combined")
+    included = kit / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
+    included.write_text(included.read_text() + "* another model library\n")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setenv("PDK", "sky130A")
+    characterise.library_digest.cache_clear()
+    try:
+        with pytest.raises(lookup.TableError, match="digest of the kit's model library"):
+            lookup.load("nfet_01v8_lvt", "tt", copied)
+    finally:
+        characterise.library_digest.cache_clear()
+
+
+def test_a_look_up_off_the_grid_is_refused_by_name(tables):
+    from gleansize import array_model
+    grid = array_model.Stack([lookup.load("nfet_01v8_lvt", "tt", tables)])
+    assert grid.length_index(8.0) == len(characterise.LENGTHS) - 1
+    with pytest.raises(lookup.RangeError, match="L 10 um"):
+        grid.length_index(10.0)

@@ -1,7 +1,9 @@
 import math
 from pathlib import Path
 
-from .. import characterise, circuit, equations, lookup, operating_point, small_signal, stacks
+import numpy as np
+
+from .. import array_model, characterise, circuit, equations, lookup, operating_point, small_signal, stacks
 from . import rr_opamp_design, rr_opamp_model
 from .rr_opamp_model import SizingError
 from .beta_bias import xhigh_po_resistance
@@ -172,7 +174,7 @@ def flat_devices(design, bias):
 
 
 def load_context(root="."):
-    """What every prediction reads: the corners, the built beta_bias and, as they are loaded, the tables."""
+    """What every prediction reads: the corners, the built beta_bias and, once asked for, the tables."""
     return {"root": root, "corners": corners(root), "bias": circuit.load("beta_bias", root), "tables": {}}
 
 
@@ -183,60 +185,149 @@ def tables(context, corner):
     return context["tables"][corner]
 
 
-def predict(spec, design, context, select=None, start=None, keep=None):
+def stack(context):
+    """Every corner's tables stacked for the array look-up, with each corner's positions of NMOS and PMOS."""
+    if "stack" not in context:
+        loaded = [tables(context, corner)[device] for corner in context["corners"] for device in (N, P)]
+        context["stack"] = array_model.Stack(loaded).prepare()
+        context["positions"] = {corner: (2 * k, 2 * k + 1) for k, corner in enumerate(context["corners"])}
+    return context["stack"]
+
+
+def predict(spec, design, context, select=None, start=None, keep=None, diffusion=True):
     """DC gain, GBW, phase and gain margin, the poles and the supply current at every case and Vcm.
 
     Each case solves the DC point with OUT at Vcm from the tables and builds the small-signal network of
     every device of the signal path at its own bias, with its fingers' drawn diffusion, Cc and the load.
-    select may name the cases and Vcm to predict ({case: [Vcm, ...]}); start may hold node voltages of a
+    select may name the cases and Vcm to predict ({case: [Vcm, ...]}); start may hold the unknowns of a
     near design for each case and Vcm, from which the DC point begins, and keep receives this design's.
     """
-    flat = flat_devices(design, context["bias"])
-    found = {}
-    for name, corner, vdd in cases(spec, context["corners"]):
-        if select is not None and name not in select:
+    return predict_many(spec, [design], context, select, [start] if start else None,
+                        [keep] if keep is not None else None, diffusion)[0]
+
+
+def predict_many(spec, designs, context, select=None, starts=None, keeps=None, diffusion=True):
+    """predict() for several designs of one topology at once."""
+    return predict_circuits(spec, [described(design, context["bias"]) for design in designs], context, select,
+                            starts, keeps, diffusion)
+
+
+def described(design, bias):
+    """What the prediction reads of a design: its flat devices with beta_bias's, Cc and the drop resistance."""
+    return {"flat": flat_devices(design, bias), "capacitors": capacitors(design),
+            "drop": xhigh_po_resistance(DROP_WIDTH, design["drop_l"])}
+
+
+def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=None, diffusion=True, facts=False):
+    """The prediction of several circuits of one topology, every case of every circuit in one DC solve.
+
+    A case and Vcm whose DC point leaves the tables or does not settle holds its fault instead of figures,
+    and the other cases keep theirs. With facts, each case also holds the small-signal facts of every device
+    of its signal path and the capacitance of every signal node.
+    """
+    grid = stack(context)
+    bias = context["bias"]
+    flats = [entry["flat"] for entry in circuits]
+    capacitor_lists = [entry["capacitors"] for entry in circuits]
+    table_devices = rr_opamp_model.Devices(flats, grid)
+    rows = []
+    for k in range(len(flats)):
+        for name, corner, vdd in cases(spec, context["corners"]):
+            if select is not None and name not in select:
+                continue
+            for vcm in spec["vcm_v"] if select is None else select[name]:
+                rows.append((k, name, corner, vdd, vcm))
+    if not rows:
+        return [{} for _ in flats]
+    passives = [context["corners"][corner][2] for _, _, corner, _, _ in rows]
+    scale = np.array([SHEET[p] / SHEET["typical"] for p in passives])
+    drop = np.array([circuits[k]["drop"] for k, *_ in rows]) * scale
+    arrays = {"design": np.array([row[0] for row in rows]),
+              "tables": np.array([context["positions"][row[2]] for row in rows]),
+              "vdd": np.array([row[3] for row in rows], dtype=float),
+              "vcm": np.array([row[4] for row in rows], dtype=float),
+              "reference": bias["predicted"]["resistance_ohm"] * scale, "drop": drop}
+    mim = np.array([MIM_UNIT_F * MIM[p] / MIM["typical"] for p in passives])
+    begin = None
+    if starts and all(starts):
+        try:
+            begin = np.array([starts[k][(name, vcm)] for k, name, _, _, vcm in rows])
+        except KeyError:
+            begin = None
+    resistor_list = [{"name": r["name"], "nets": r["nets"]} for r in resistors({"drop_l": 1.0})]
+    point = rr_opamp_model.solve(grid, table_devices, resistor_list, arrays, begin, context.setdefault("references", {}))
+    network = rr_opamp_model.Network(table_devices)
+    design_of = arrays["design"]
+    found_facts = rr_opamp_model.signal_facts(grid, table_devices, network, point, design_of, diffusion)
+    load = np.full(len(rows), spec["load_pf"] * 1e-12)
+    capacitances = []
+    for m, entry in enumerate(capacitor_lists[0]):
+        units = np.array([capacitor_lists[k][m]["units"] for k in design_of])
+        capacitances.append((entry["nets"]["p"], entry["nets"]["n"], units * mim))
+    conductance, capacitance = network.matrices(found_facts, capacitances, load)
+    usable = np.array([fault is None for fault in point["faults"]])
+    output = np.zeros((len(rows), len(rr_opamp_model.FREQUENCIES)), dtype=complex)
+    if usable.any():
+        output[usable] = network.output(conductance[usable], capacitance[usable])
+    supply = rr_opamp_model.supply_current(table_devices, point)
+    column = {name: network.names.index(name) for name in network.names}
+    reference_column = table_devices.index[f"{rr_opamp_model.BIAS}.MN2"]
+    signal_nets = [point["circuit"].index[net] for net in rr_opamp_model.SIGNAL]
+    found = [{} for _ in flats]
+    for c, (k, name, corner, vdd, vcm) in enumerate(rows):
+        case = found[k].setdefault(name, {"corner": corner, "vdd": vdd, "low_supply": vdd != spec["vdd_v"],
+                                          "vcm": {}})
+        case["iref_ua"] = float(point["current"][c, reference_column]) * 1e6
+        if keeps is not None:
+            keeps[k][(name, vcm)] = point["unknowns"][c] if usable[c] else np.full(point["unknowns"].shape[1], np.nan)
+        if not usable[c]:
+            case["vcm"][f"{vcm:g}"] = {"fault": point["faults"][c]}
             continue
-        process, temperature, passives = context["corners"][corner]
-        mim = MIM_UNIT_F * MIM[passives] / MIM["typical"]
-        capacitances = [(c["nets"]["p"], c["nets"]["n"], c["units"] * mim) for c in capacitors(design)]
-        steps = {}
-        for vcm in spec["vcm_v"] if select is None else select[name]:
-            where = f"{name}, Vcm {vcm:g} V"
-            try:
-                point = rr_opamp_model.solve(flat, tables(context, corner), vdd, vcm,
-                                             resistances(context["bias"], passives, design),
-                                             start=(start or {}).get((name, vcm)))
-                figures, facts = rr_opamp_model.figures(point, capacitances, spec["load_pf"] * 1e-12)
-                point.refuse_outside(where)
-                if keep is not None:
-                    keep[(name, vcm)] = dict(point.voltages)
-            except (operating_point.PointError, small_signal.NetworkError) as error:
-                raise SizingError(f"{where}: {error}") from None
-            gm_out = facts["MPO"]["gm"] + facts["MNO"]["gm"]
-            c1 = sum(facts[k]["cgs"] + facts[k]["cgd"] + facts[k]["cgb"] for k in ("MPO", "MNO"))
-            cc = sum(value for _, _, value in capacitances)
-            figures["p2_formula_mhz"] = (equations.second_pole_rad_s(gm_out, cc, c1, spec["load_pf"] * 1e-12)
-                                         / (2 * math.pi) / 1e6)
-            figures["c1_pf"] = c1 * 1e12
-            figures["gm_out_us"] = gm_out * 1e6
-            figures["iref_ua"] = point.current(f"{rr_opamp_model.BIAS}.MN2") * 1e6
-            figures["supply_ua"] = rr_opamp_model.supply_current(point) * 1e6
-            figures["nodes"] = {net: round(point.voltages[net], 4) for net in rr_opamp_model.SIGNAL}
-            figures["devices"] = {k: {"current_ua": round(f["current"] * 1e6, 4), "vds": round(f["vds"], 4),
-                                      "vdsat": round(f["vdsat"], 4), "region": f["region"]}
-                                  for k, f in facts.items()}
-            steps[f"{vcm:g}"] = figures
-        gbw = [step["gbw_mhz"] for step in steps.values()]
-        found[name] = {"corner": corner, "vdd": vdd, "low_supply": vdd != spec["vdd_v"],
-                       "iref_ua": next(iter(steps.values()))["iref_ua"], "vcm": steps,
-                       "gbw_ratio": max(gbw) / min(gbw)}
+        try:
+            figures = small_signal.loop_figures(rr_opamp_model.FREQUENCIES, output[c])
+        except small_signal.NetworkError as error:
+            case["vcm"][f"{vcm:g}"] = {"fault": str(error)}
+            continue
+        one = {key: found_facts[key][c] for key in found_facts}
+        gm = one["gm"]
+        figures["mirror_pole_mhz"] = float(gm[column["MPS1"]] / (2 * math.pi * capacitance[c][
+            network.index["mirror"], network.index["mirror"]]) / 1e6)
+        cc = {node: sum(value[c] for first, second, value in capacitances if node in (first, second))
+              for node in rr_opamp_model.FOLDING}
+        figures["cascode_pole_mhz"] = {node: float(gm[column[device]] / (2 * math.pi * (
+            capacitance[c][network.index[node], network.index[node]] - cc[node])) / 1e6)
+            for node, device in rr_opamp_model.FOLDING.items()}
+        gm_out = gm[column["MPO"]] + gm[column["MNO"]]
+        c1 = sum(one[part][column[device]] for device in ("MPO", "MNO") for part in ("cgs", "cgd", "cgb"))
+        cc_total = sum(value[c] for _, _, value in capacitances)
+        figures["p2_formula_mhz"] = (equations.second_pole_rad_s(gm_out, cc_total, c1, load[c])
+                                     / (2 * math.pi) / 1e6)
+        figures["c1_pf"] = float(c1 * 1e12)
+        figures["gm_out_us"] = float(gm_out * 1e6)
+        figures["iref_ua"] = case["iref_ua"]
+        figures["supply_ua"] = float(supply[c] * 1e6)
+        figures["nodes"] = {net: round(float(point["voltages"][c, index]), 4)
+                            for net, index in zip(rr_opamp_model.SIGNAL, signal_nets)}
+        figures["devices"] = {device: {"current_ua": round(float(one["current"][m]) * 1e6, 4),
+                                       "vds": round(float(one["vds"][m]), 4), "vdsat": round(float(one["vdsat"][m]), 4),
+                                       "region": "saturation" if one["vds"][m] >= one["vdsat"][m] else "triode"}
+                              for m, device in enumerate(network.names)}
+        if facts:
+            figures["facts"] = {device: {key: float(value[m]) for key, value in one.items()}
+                                for m, device in enumerate(network.names)}
+            figures["node_capacitance"] = {node: float(capacitance[c][k, k]) for node, k in network.index.items()}
+        case["vcm"][f"{vcm:g}"] = figures
+    for design_found in found:
+        for case in design_found.values():
+            gbw = [step.get("gbw_mhz") for step in case["vcm"].values()]
+            case["gbw_ratio"] = max(gbw) / min(gbw) if gbw and None not in gbw else None
     return found
 
 
 def stack_results_of(spec, design, context):
     """The density stacks of the class-AB output and the input pairs at every corner and both supplies."""
     if "vgs" not in context:
-        context["vgs"] = stacks.table_vgs(context["root"])
+        context["vgs"] = stacks.table_vgs(context["root"], lambda device, corner: tables(context, corner)[device])
     return stacks.check(stack_design(design), {k: (v[0], v[1]) for k, v in context["corners"].items()},
                         context["vgs"], supplies=(spec["vdd_v"], spec["low_supply_v"]))
 
@@ -246,7 +337,7 @@ def output_stacks(predicted, spec):
     found = []
     for name, case in predicted.items():
         for device, side, vcm in (("MPO", "PMOS side", max(spec["vcm_v"])), ("MNO", "NMOS side", min(spec["vcm_v"]))):
-            if f"{vcm:g}" not in case["vcm"]:
+            if f"{vcm:g}" not in case["vcm"] or "fault" in case["vcm"][f"{vcm:g}"]:
                 continue
             facts = case["vcm"][f"{vcm:g}"]["devices"][device]
             found.append({"stack": "output device at the edge of the range", "side": side, "bound": "lower",
@@ -281,11 +372,18 @@ def margins(spec, predicted):
 
     for name, case in predicted.items():
         for vcm, step in case["vcm"].items():
+            if "fault" in step:
+                # a case without a DC point or a unity-gain crossing is a miss of its own, named by its fault
+                found.append({"check": "operating point", "case": name, "vcm": float(vcm), "value": None,
+                              "limit": None, "aim": None, "sense": "fault", "unit": "", "margin": -math.inf,
+                              "low_supply": case["low_supply"], "fault": step["fault"]})
+                continue
             for check_name, key, limit, aim, sense, unit in FIGURES:
                 judge(check_name, name, float(vcm), step[key], spec[limit], spec[aim] if aim else None, sense, unit,
                       case["low_supply"])
-        judge("GBW ratio", name, None, case["gbw_ratio"], spec["gbw_ratio_max"], spec["gbw_ratio_aim"], "largest",
-              "", case["low_supply"])
+        if case["gbw_ratio"] is not None:
+            judge("GBW ratio", name, None, case["gbw_ratio"], spec["gbw_ratio_max"], spec["gbw_ratio_aim"],
+                  "largest", "", case["low_supply"])
     return found
 
 
@@ -293,8 +391,11 @@ def pole_rules(spec, predicted):
     """The pole rules against the largest GBW of each case, every one that misses; they are reported only."""
     found = []
     for name, case in predicted.items():
-        largest = max(step["gbw_mhz"] for step in case["vcm"].values())
-        for vcm, step in case["vcm"].items():
+        steps = {vcm: step for vcm, step in case["vcm"].items() if "fault" not in step}
+        if not steps:
+            continue
+        largest = max(step["gbw_mhz"] for step in steps.values())
+        for vcm, step in steps.items():
             for check_name, value, factor in (
                     ("cascode-node pole", min(step["cascode_pole_mhz"].values()), spec["cascode_pole_gbw_min"]),
                     ("mirror pole", step["mirror_pole_mhz"], spec["cascode_pole_gbw_min"]),
@@ -325,6 +426,8 @@ def check(spec, design, predicted, stack_results):
 
 def describe(miss):
     where = miss["case"] + (f", Vcm {miss['vcm']:g} V" if miss["vcm"] is not None else "")
+    if miss["sense"] == "fault":
+        return f"no figures at {where}: {miss['fault']}"
     unit = f" {miss['unit']}" if miss["unit"] else ""
     if miss["sense"] == "largest":
         return (f"{miss['check']} {miss['value']:.3g}{unit} at {where} is over {miss['limit']:.3g}{unit}, "
@@ -354,35 +457,12 @@ def corners(root="."):
             for c in characterise.read_corners(Path(root, characterise.CORNERS_FROM))}
 
 
-def earlier_design(spec, root="."):
-    """The design of the circuit description under build/, where it was sized from the same specification.
-
-    A rebuild after a change of code then starts its search there and takes only the rounds that the change
-    needs; a clean build starts from the first cut, and the committed views come from a clean build.
-    """
-    try:
-        earlier = circuit.load("rr_opamp", root)
-    except circuit.CircuitError:
-        return None
-    design = earlier.get("design")
-    try:
-        if earlier.get("specification") != spec or not rr_opamp_design.legal(design):
-            return None
-    except (KeyError, TypeError):
-        return None
-    return design
-
-
-def size(spec, root=".", progress=None, rounds=None):
-    """The amplifier sized from its specification: a first cut, the search on its least margin for at most
-    rounds steps, and the whole prediction, which refuses a design that misses a limit."""
+def size(spec, root=".", progress=None):
+    """The amplifier sized from its specification: a first cut, the search on its least margin within the
+    architecture's budgets, and the whole prediction, which refuses a design that misses a limit."""
     found = load_context(root)
-    earlier = earlier_design(spec, root)
-    design = earlier or rr_opamp_design.first_cut(spec, found)
-    design, trail, predicted = rr_opamp_design.improve(spec, found, design, progress=progress,
-                                                       rounds=rounds or rr_opamp_design.ROUNDS,
-                                                       origin="the earlier design of this specification"
-                                                       if earlier else "first cut")
+    design = rr_opamp_design.first_cut(spec, found)
+    design, trail, predicted = rr_opamp_design.improve(spec, found, design, progress=progress)
     stack_results = stack_results_of(spec, design, found) + output_stacks(predicted, spec)
     misses = check(spec, design, predicted, stack_results)
     return {

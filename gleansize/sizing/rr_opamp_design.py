@@ -1,9 +1,8 @@
 import copy
 import math
-from concurrent.futures import ProcessPoolExecutor
 
 from .. import characterise, equations, lookup
-from ..operating_point import Point, flatten
+from ..operating_point import flatten
 from . import rr_opamp as amplifier
 from . import rr_opamp_model
 from .beta_bias import xhigh_po_length
@@ -11,19 +10,21 @@ from .beta_bias import xhigh_po_length
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 # the gain path keeps L of 1 um or more, because the PMOS has almost no intrinsic gain at 0.35 um
 LEAST_LENGTH = 1.0
-# search budget, in rounds of moves, and the bound on the cases added when the whole prediction finds a new worst one
-ROUNDS = 60
-WIDENINGS = 3
-# an improvement smaller than this, in margin, ends the search
+# the deciding cases of the search, at every Vcm, and its budgets in candidate designs: the first pass, each later
+# round, and the later rounds that a case missing at the whole prediction may start (architecture, Prediction cost)
+DECIDING = ("ss_cold", "tt", "ff_hot")
+FIRST_PASS = 200
+LATER_ROUND = 50
+WIDENINGS = 2
+# candidates within this of the best least margin are told apart by their least margin at the crossings
+TIE = 0.1
+# an improvement smaller than this, in margin, ends a step
 PROGRESS = 1e-2
 # the most fingers of one group, a bound on area where a step gains the least margin almost nothing
 MOST_FINGERS = 200
 SCALE = 1.25
 # the best single steps whose pairs are tried when no single step raises the least margin
 PAIRS = 6
-# candidates judged together before a step is taken, the same on any number of cores, so that the search
-# takes the same path everywhere
-CHUNK = 4
 
 # the variables that each figure depends on, which the search moves when that figure is the least margin
 LEVERS = {
@@ -45,19 +46,16 @@ class DesignError(rr_opamp_model.SizingError):
 def unit_current(context, corner, vdd):
     """The current of one mirror finger of the bias lines at a corner: beta_bias's ISNK over the two fingers
     of its diode, solved with the bias diodes at their own voltages."""
-    bias = context["bias"]
     devices = [amplifier._mos("MPB", P, amplifier.PMOS_UNIT, amplifier.REFERENCE_UNITS, "pb", "pb", "VDD"),
                amplifier._mos("MNB", N, amplifier.NMOS_UNIT, amplifier.REFERENCE_UNITS, "nb", "nb", "VSS")]
     flat = flatten({"devices": devices, "instances": [{"name": rr_opamp_model.BIAS, "cell": "beta_bias",
                                                        "nets": ["VDD", "VSS", "PD", "pb", "nb"]}]},
-                   {"beta_bias": bias})
-    voltages = {net: 0.0 for device in flat for net in device["nets"].values()}
-    voltages.update({"VDD": vdd, "pb": vdd - 0.4, "nb": 0.4, f"{rr_opamp_model.BIAS}.pdb": vdd})
-    point = Point(flat, amplifier.tables(context, corner), voltages)
-    passives = context["corners"][corner][2]
-    for _ in range(8):
-        rr_opamp_model.bias_lines(point, vdd, amplifier.resistances(bias, passives)["reference"])
-    return point.current("MPB") / amplifier.REFERENCE_UNITS
+                   {"beta_bias": context["bias"]})
+    grid = amplifier.stack(context)
+    found = rr_opamp_model.bias_point(grid, rr_opamp_model.Devices([flat], grid), context["positions"][corner], vdd,
+                                      amplifier.resistances(context["bias"], context["corners"][corner][2])["reference"],
+                                      context.setdefault("references", {}))
+    return found["MPB"] / amplifier.REFERENCE_UNITS
 
 
 def _fingers(current, length, density, width):
@@ -208,18 +206,17 @@ def output_pair(spec, context, design):
               if name in context["corners"]}
     judged = ("DC gain", "phase margin", "supply current")
 
-    def least(pair):
+    pairs = [(n * split, n) for n in OUTPUT_N for split in OUTPUT_SPLIT if n * split <= MOST_FINGERS]
+    trials = []
+    for pair in pairs:
         trial = copy.deepcopy(design)
         trial["output_p"]["fingers"], trial["output_n"]["fingers"] = pair
-        try:
-            predicted = amplifier.predict(spec, trial, context, select)
-        except (amplifier.SizingError, lookup.RangeError):
-            return -math.inf
-        return min(m["margin"] for m in amplifier.margins(spec, predicted) if m["check"] in judged)
-
-    pairs = [(n * split, n) for n in OUTPUT_N for split in OUTPUT_SPLIT if n * split <= MOST_FINGERS]
+        trials.append(trial)
+    predictions = amplifier.predict_many(spec, trials, context, select)
+    least = [min((m["margin"] for m in amplifier.margins(spec, predicted) if m["check"] in judged + ("operating point",)),
+                 default=-math.inf) for predicted in predictions]
     # the fewest fingers where margins tie
-    ranked = sorted(((least(pair), -sum(pair), pair) for pair in pairs), reverse=True)
+    ranked = sorted(((margin, -sum(pair), pair) for margin, pair in zip(least, pairs)), reverse=True)
     return ranked[0][2], ranked[0][0]
 
 
@@ -319,145 +316,127 @@ def legal(design):
 
 
 def objective(spec, predicted, stack_results):
-    """The least margin of every judged figure, or, where a limit or a stack misses, how far it misses."""
+    """The least margin of every judged figure at the specification's supply, or, where a stack misses, how far
+    it misses, and the least margin at the low-supply crossings."""
     judged = [m for m in amplifier.margins(spec, predicted) if not m["low_supply"]]
+    crossing = min((m["margin"] for m in amplifier.margins(spec, predicted) if m["low_supply"]), default=math.inf)
     stack_margin = min((r["margin"] for r in stack_results if r.get("refused", True)), default=math.inf)
     least = min(judged, key=lambda m: m["margin"])
     if stack_margin < 0:
-        return stack_margin * 100 - 10, {"check": "headroom stack", "margin": stack_margin}
-    return least["margin"], least
+        return stack_margin * 100 - 10, {"check": "headroom stack", "margin": stack_margin}, crossing
+    return least["margin"], least, crossing
 
 
-# the search's workers fork from the process that holds the loaded tables, and read them from here
-_SHARED = {}
+def evaluate(spec, context, designs, select, starts=None):
+    """Each design's least margin at the selected cases, its least and its crossing margin, with the design, its
+    prediction and the unknowns of its DC points, all designs solved together."""
+    keeps = [{} for _ in designs]
+    predictions = amplifier.predict_many(spec, designs, context, select, starts, keeps)
+    found = []
+    for design, predicted, keep in zip(designs, predictions, keeps):
+        try:
+            stacks_found = amplifier.stack_results_of(spec, design, context) + amplifier.output_stacks(predicted, spec)
+        except lookup.RangeError as error:
+            # a density off the tables' range leaves a stack unjudged, and the design is not taken
+            found.append({"score": -math.inf, "least": {"check": "headroom stack", "error": str(error)},
+                          "crossing": -math.inf, "design": design, "predicted": predicted, "start": keep})
+            continue
+        score, least, crossing = objective(spec, predicted, stacks_found)
+        found.append({"score": score, "least": least, "crossing": crossing, "design": design,
+                      "predicted": predicted, "start": keep})
+    return found
 
 
-def _evaluate(arguments):
-    design, select, start = arguments
-    spec, context = _SHARED["spec"], _SHARED["context"]
-    voltages = {}
-    try:
-        predicted = amplifier.predict(spec, design, context, select, start, voltages)
-        stacks_found = amplifier.stack_results_of(spec, design, context) + amplifier.output_stacks(predicted, spec)
-    except (amplifier.SizingError, lookup.RangeError) as error:
-        return -math.inf, {"check": "operating point", "error": str(error)}, design, None, None
-    score, least = objective(spec, predicted, stacks_found)
-    return score, least, design, predicted, voltages
+def choose(results):
+    """The result of the best least margin, where those within TIE of it are told apart by the crossings."""
+    best = max(result["score"] for result in results)
+    close = [result for result in results if result["score"] >= best - TIE]
+    return max(close, key=lambda result: (result["crossing"], result["score"]))
 
 
-def _worst(spec, predicted, count=1):
-    """The cases and Vcm of the least margins of each figure, and every Vcm of the cases of the worst ratios."""
-    judged = [m for m in amplifier.margins(spec, predicted) if not m["low_supply"] and math.isfinite(m["margin"])]
-    select = {}
-    for check in {m["check"] for m in judged}:
-        for miss in sorted((m for m in judged if m["check"] == check), key=lambda m: m["margin"])[:count]:
-            vcm = spec["vcm_v"] if miss["vcm"] is None else [miss["vcm"]]
-            select.setdefault(miss["case"], set()).update(vcm)
-    return {name: sorted(values) for name, values in select.items()}
+def deciding_cases(spec, context):
+    names = [name for name, _, _ in amplifier.cases(spec, context["corners"])]
+    missing = [name for name in DECIDING if name not in names]
+    if missing:
+        raise DesignError(f"the search needs the corners {missing}, which the specification lacks")
+    crossings = [name for name, _, vdd in amplifier.cases(spec, context["corners"]) if vdd != spec["vdd_v"]]
+    return {name: list(spec["vcm_v"]) for name in list(DECIDING) + crossings}
 
 
-def improve(spec, context, design, workers=None, progress=None, rounds=ROUNDS, origin="first cut"):
-    """Move the levers of the least margin, a step at a time, while the least margin grows.
+def search(spec, context, current, select, budget, trail, progress=None):
+    """Move the levers of the least margin a step at a time while the least margin grows, within budget
+    candidate designs; returns the last design's result and the candidates spent."""
+    spent = 0
+    previous = None
+    every = sorted({lever for group in LEVERS.values() for lever in group})
+    while spent < budget and current["score"] < 1:
+        design = current["design"]
+        tried = []
+        best = None
+        again = _repeat(previous, design) if previous else None
+        for levers in (LEVERS.get(current["least"].get("check"), every), every, None):
+            if levers is None:
+                # a pair of steps, where margins of two figures bind together and no single step helps
+                leading = sorted(tried, key=lambda result: -result["score"])[:PAIRS]
+                candidates = [combined for k, first in enumerate(leading) for second in leading[k + 1:]
+                              if legal(combined := _combine(design, first["design"], second["design"]))]
+            else:
+                candidates = moves(design, levers)
+                if again is not None and legal(again):
+                    candidates = [again] + [candidate for candidate in candidates if candidate != again]
+                    again = None
+            candidates = [c for c in candidates if all(c != result["design"] for result in tried)]
+            candidates = candidates[:budget - spent]
+            if not candidates:
+                continue
+            tried += evaluate(spec, context, candidates, select, [current["start"]] * len(candidates))
+            spent += len(candidates)
+            improving = [result for result in tried if result["score"] >= current["score"] + PROGRESS]
+            if improving:
+                best = choose(improving)
+                break
+            if spent >= budget:
+                break
+        if best is None:
+            break
+        trail.append({"round": len(trail), "margin": round(best["score"], 4), "least": _where(best["least"]),
+                      "move": describe_move(design, best["design"])})
+        if progress:
+            progress(trail[-1])
+        previous, current = design, best
+    return current, spent
 
-    The search predicts only the cases and Vcm where each figure was least in the whole prediction; when it
-    ends, the whole prediction is made again, and a case that is now the least joins the search, a bounded
-    number of times. origin names where the design came from. Returns the design, one row for each round
-    and the whole prediction of the design.
-    """
-    workers = workers or characterise.workers()
-    _SHARED.update(spec=spec, context=context)
-    # the whole prediction loads every table and the stacks' look-up before the workers fork
-    full = _evaluate((design, None, None))
-    if full[3] is None:
-        raise DesignError(f"the first cut has no operating point: {full[1]['error']}")
-    safe = full
-    select = _worst(spec, full[3])
-    score, least, _, predicted, voltages = _evaluate((design, select, full[4]))
-    trail = [{"round": 0, "margin": round(score, 4), "least": _where(least),
-              "move": f"{origin}, judged at " + ", ".join(f"{k} ({', '.join(f'{v:g}' for v in vs)})"
-                                                         for k, vs in select.items())}]
+
+def improve(spec, context, design, progress=None, origin="first cut"):
+    """The search from a design: a first pass at the deciding cases, then the whole prediction, and a later round
+    for each case at the specification's supply that the whole prediction finds below the deciding cases' least
+    margin, a bounded number of times. Returns the design, one row for each step and the whole prediction."""
+    select = deciding_cases(spec, context)
+    current = evaluate(spec, context, [design], select)[0]
+    def listed(names):
+        return ", ".join(f"{name} ({', '.join(f'{v:g}' for v in select[name])})" for name in names)
+    crossings = [name for name in select if name not in DECIDING]
+    trail = [{"round": 0, "margin": round(current["score"], 4), "least": _where(current["least"]),
+              "move": f"{origin}; deciding cases {listed(DECIDING)}; crossings, for ties, {listed(crossings)}"}]
     if progress:
         progress(trail[0])
-    every = sorted({lever for group in LEVERS.values() for lever in group})
-    previous = None
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        widenings = 0
-        for round_number in range(1, rounds + 1):
-            if score >= 1:
-                # every aim holds at the judged cases; the whole prediction below decides whether to go on
-                best = None
-            else:
-                best = _step(pool, design, least, score, select, voltages, every, CHUNK, previous)
-            if best is None or best[0] < score + PROGRESS:
-                full = _evaluate((design, None, None))
-                if full[3] is None:
-                    # a case outside the judged ones has no DC point: step back to the last design that had one
-                    trail.append({"round": round_number, "margin": round(safe[0], 4), "least": _where(full[1]),
-                                  "move": "back to the last design predicted at every case"})
-                    design = safe[2]
-                    break
-                safe = full
-                wider = _worst(spec, full[3])
-                if (full[0] >= 1 or widenings >= WIDENINGS
-                        or all(set(v) <= set(select.get(k, [])) for k, v in wider.items())):
-                    break
-                widenings += 1
-                for name, values in wider.items():
-                    select[name] = sorted(set(select.get(name, [])) | set(values))
-                score, least, _, predicted, voltages = _evaluate((design, select, full[4]))
-                previous = None
-                trail.append({"round": round_number, "margin": round(score, 4), "least": _where(least),
-                              "move": "cases widened to " + ", ".join(f"{k} ({', '.join(f'{v:g}' for v in vs)})"
-                                                                      for k, vs in select.items())})
-                if progress:
-                    progress(trail[-1])
-                continue
-            trail.append({"round": round_number, "margin": round(best[0], 4), "least": _where(best[1]),
-                          "move": describe_move(design, best[2])})
-            if progress:
-                progress(trail[-1])
-            previous = design
-            score, least, design, predicted, voltages = best
-    if design is not safe[2]:
-        # the rounds ran out after a step: the whole prediction of the last design
-        full = _evaluate((design, None, None))
-        if full[3] is None:
-            trail.append({"round": len(trail), "margin": round(safe[0], 4), "least": _where(safe[1]),
-                          "move": "back to the last design predicted at every case"})
-        else:
-            safe = full
-    return safe[2], trail, safe[3]
-
-
-def _step(pool, design, least, score, select, voltages, every, chunk, previous=None):
-    """The best design one step away along the levers of the least margin, then along every lever, then two
-    steps away along the best single steps; None where nothing was tried. The step that the last round took,
-    taken once more from here, is tried first."""
-    tried = []
-    best = None
-    again = _repeat(previous, design) if previous else None
-    for levers in (LEVERS.get(least.get("check"), every), every, None):
-        if levers is None:
-            # a pair of steps, where margins of two figures bind together and no single step helps
-            leading = sorted(tried, key=lambda result: -result[0])[:PAIRS]
-            candidates = [combined for k, first in enumerate(leading) for second in leading[k + 1:]
-                          if legal(combined := _combine(design, first[2], second[2]))]
-        else:
-            candidates = [candidate for candidate in moves(design, levers)
-                          if all(candidate != result[2] for result in tried)]
-            if again is not None and legal(again) and all(again != result[2] for result in tried):
-                candidates = [again] + [candidate for candidate in candidates if candidate != again]
-                again = None
-        # the candidates go in chunks, in the order of the levers, and the first chunk that raises the least
-        # margin ends the step
-        for start in range(0, len(candidates), chunk):
-            results = list(pool.map(_evaluate, [(candidate, select, voltages)
-                                                 for candidate in candidates[start:start + chunk]]))
-            tried += results
-            best = max(tried, key=lambda result: result[0])
-            if best[0] >= score + PROGRESS:
-                return best
-    return best
+    budget = FIRST_PASS
+    for widening in range(WIDENINGS + 1):
+        current, spent = search(spec, context, current, select, budget, trail, progress)
+        full = evaluate(spec, context, [current["design"]], None)[0]
+        judged = [m for m in amplifier.margins(spec, full["predicted"]) if not m["low_supply"]]
+        worst = min(judged, key=lambda m: m["margin"])
+        if widening == WIDENINGS or worst["case"] in select or worst["margin"] >= current["score"]:
+            break
+        # a case outside the deciding ones is now the least: it joins them, and a later round starts
+        select[worst["case"]] = list(spec["vcm_v"])
+        current = evaluate(spec, context, [current["design"]], select)[0]
+        trail.append({"round": len(trail), "margin": round(current["score"], 4), "least": _where(current["least"]),
+                      "move": f"{worst['case']} joins the deciding cases"})
+        if progress:
+            progress(trail[-1])
+        budget = LATER_ROUND
+    return current["design"], trail, full["predicted"]
 
 
 def _repeat(before, after):

@@ -2,215 +2,408 @@ import math
 
 import numpy as np
 
-from .. import small_signal
-from ..operating_point import Point, PointError, bisect
+from .. import dc_solver, small_signal
+from ..layout.devices import device_diffusion
+
 
 class SizingError(Exception):
     pass
 
 
+N, P = dc_solver.N, dc_solver.P
 # nets that carry the signal; every other net is a bias line or a rail, and AC ground
 SIGNAL = ["ptail", "ntail", "nmir", "pmir", "fl1", "fl2", "fu1", "fu2", "mirror", "float", "gp", "gn", "OUT"]
+DRIVEN = "INP"
 FOLDING = {"fu1": "MPC1", "fu2": "MPC2", "fl1": "MNC1", "fl2": "MNC2"}
 FREQUENCIES = np.logspace(-1, 9, 401)
-SETTLED = 1e-4
 BIAS = "XBIAS"
-
-
-def reference(point, vdd, resistance):
-    """beta_bias's running point: the current of its resistor branch, with ISNK and ISRC from their mirrors.
-
-    The wide device MN2 carries the branch current I over R and the PMOS diode MP1; MP2 feeds the diode MN1
-    at the drain voltage that MN1 sets, and the loop runs where both sides of MN1 agree.
-    """
-    v = point.voltages
-    name = {key: f"{BIAS}.{key}" for key in ("MN1", "MN2", "MN3", "MP1", "MP2", "MP3")}
-    ng, pg, nr = (f"{BIAS}.{net}" for net in ("ng", "pg", "nr"))
-
-    def excess(logarithm):
-        current = math.exp(logarithm)
-        v[pg] = point.diode(name["MP1"], current, vdd)
-        v[nr] = current * resistance
-        v[ng] = v[nr] + point.vgs(name["MN2"], current, v[pg] - v[nr], v[nr])
-        return point.current(name["MN1"]) - point.current(name["MP2"])
-
-    # the loop also rests at zero current; the running point is the crossing that the start-up reaches
-    bisect(excess, math.log(0.02e-6), math.log(10e-6), "beta_bias running point")
-    return math.exp(math.log(point.current(name["MN2"])))
-
-
-def bias_lines(point, vdd, resistance):
-    """beta_bias's running point and the lines pb and nb that its ISNK and ISRC set through their diodes."""
-    reference(point, vdd, resistance)
-    point.voltages["pb"] = point.diode("MPB", point.current(f"{BIAS}.MN3"), vdd)
-    point.voltages["nb"] = point.diode("MNB", point.current(f"{BIAS}.MP3"), 0.0)
-
-
-def solve(devices, tables, vdd, vcm, resistances, rounds=80, start=None):
-    """The DC point of the amplifier and its beta_bias with OUT held at Vcm, as in the ac bench, from the tables.
-
-    resistances holds the bias resistor of beta_bias ("reference") and the drop resistors of the cascode and
-    gm-control lines ("drop") at the corner. Each mirror's output current follows from its own VDS, the
-    tails share their current between the pair and the gm-control switch, the left summing branch sets
-    the gate line of the upper sources, and the class-AB control and the output pair take the right
-    branch's current with equal currents in both output devices. The input difference is moved until
-    both summing branches carry the same current, as the bench's feedback does. start may hold the node
-    voltages of a near design, from which the rounds begin.
-    """
-    v = {net: 0.0 for device in devices for net in device["nets"].values()}
-    v.update({"VDD": vdd, "VSS": 0.0, "PD": 0.0, "INP": vcm, "INN": vcm, "OUT": vcm, "pdb": vdd,
-              "pb": vdd - 0.4, "nb": 0.4, "pcas": vdd - 0.6, "ncas": 0.6, "vcp": vdd - 0.6, "vcn": 0.6,
-              "ptail": min(vcm + 0.4, vdd), "ntail": max(vcm - 0.4, 0.0), "pmir": vdd, "nmir": 0.0,
-              "fl1": 0.2, "fl2": 0.2,
-              "fu1": vdd - 0.2, "fu2": vdd - 0.2, "mirror": vdd - 0.3, "float": vdd - 0.3, "gp": vdd - 0.4,
-              "gn": 0.4, f"{BIAS}.pdb": vdd})
-    # beta_bias's start-up branch rests while the reference runs: its gate line low, its pull-up stack at VDD
-    v.update({f"{BIAS}.{net}": vdd for net in ("pu0", "pu1", "pu2")})
-    v[f"{BIAS}.st"] = 0.0
-    v.update({net: value for net, value in (start or {}).items() if net in v and net not in ("INP", "INN")})
-    point = Point(devices, tables, v)
-    v = point.voltages
-    line_drop = resistances["drop"]
-    difference = 0.0
-    earlier = None
-    for _ in range(rounds):
-        before = dict(v)
-
-        # beta_bias and the bias lines
-        bias_lines(point, vdd, resistances["reference"])
-        for source, diode_name, top, line, sign in (("MNPCB", "MPCB", "pcasdiode", "pcas", -1),
-                                                    ("MPNCB", "MNCB", "ncasdiode", "ncas", 1),
-                                                    ("MNRPS", "MPRD", "prefdiode", "vrefp", -1),
-                                                    ("MPRNS", "MNRD", "nrefdiode", "vrefn", 1)):
-            current = point.current(source)
-            v[top] = point.diode(diode_name, current, vdd if sign < 0 else 0.0)
-            v[line] = v[top] + sign * current * line_drop
-        current = point.current("MNRB")
-        v["preplica"] = point.diode("MPR1", current, vdd)
-        v["vcp"] = point.diode("MPR2", current, v["preplica"], vdd - v["preplica"])
-        current = point.current("MPRB")
-        v["nreplica"] = point.diode("MNR1", current, 0.0)
-        v["vcn"] = point.diode("MNR2", current, v["nreplica"], v["nreplica"])
-
-        # input pairs at the input difference that balances the summing branches
-        v["INP"], v["INN"] = vcm + difference / 2, vcm - difference / 2
-
-        # tails, the current switches and their mirrors
-        def p_tail(voltage):
-            v["ptail"] = voltage
-            return (point.current("MPI1") + point.current("MPI2") + point.current("MPSW")
-                    - point.current("MPT") - point.current("MPM2"))
-        bisect(p_tail, 0.0, vdd, "PMOS tail")
-
-        def n_tail(voltage):
-            v["ntail"] = voltage
-            return (point.current("MNT") + point.current("MNM2")
-                    - point.current("MNI1") - point.current("MNI2") - point.current("MNSW"))
-        bisect(n_tail, 0.0, vdd, "NMOS tail")
-        v["nmir"] = point.diode("MNM1", point.current("MPSW"), 0.0)
-        v["pmir"] = point.diode("MPM1", point.current("MNSW"), vdd)
-
-        # left summing branch: the lower cascode, then the upper source and cascode, whose drain is their gate line
-        left = point.current("MNS1") - point.current("MPI1")
-        v["fl1"] = v["ncas"] - point.vgs("MNC1", left, v["float"] - v["fl1"], v["fl1"])
-        source = left + point.current("MNI1")
-
-        def upper_left(mirror):
-            v["mirror"] = mirror
-            drop = point.vds("MPS1", source, vdd - mirror)
-            if drop is None:
-                # MPS1 cannot carry the branch even with MPC1 shorted, so the gate line must fall
-                v["fu1"] = mirror
-                return -left
-            v["fu1"] = vdd - drop
-            return point.current("MPC1") - left
-        bisect(lambda mirror: -upper_left(mirror), v["pcas"], vdd, "gate line of the upper summing sources")
-
-        def floating(voltage):
-            v["float"] = voltage
-            return left - point.current("MPF") - point.current("MNF")
-        bisect(floating, v["fl1"], v["mirror"], "floating current source")
-
-        # right summing branch
-        upper = point.current("MPS2") - point.current("MNI2")
-        lower = point.current("MNS2") - point.current("MPI2")
-        v["fu2"] = v["pcas"] + point.vgs("MPC2", upper, v["fu2"] - v["gp"], vdd - v["fu2"])
-        v["fl2"] = v["ncas"] - point.vgs("MNC2", lower, v["gn"] - v["fl2"], v["fl2"])
-        difference += 0.5 * (upper - lower) / _pair_gm(point)
-
-        # class-AB control and output pair: equal output currents, the control taking the right branch
-        right = (upper + lower) / 2
-
-        def output_gate(gp):
-            v["gp"] = gp
-            # an output NMOS that cannot match the PMOS leaves its gate at the rail, where the search goes on
-            v["gn"] = min(point.vgs("MNO", point.current("MPO"), vcm), vdd)
-            return point.current("MPCTL") + point.current("MNCTL") - right
-        bisect(output_gate, v["vcp"], vdd, "output PMOS gate")
-
-        # the rounded curves can leave a cycle of two rounds, whose spread bounds the error
-        if max(abs(v[net] - before[net]) for net in v) < SETTLED or (
-                earlier and max(abs(v[net] - earlier[net]) for net in v) < SETTLED / 10):
-            break
-        earlier = before
-    else:
-        raise PointError(f"the operating point at Vcm {vcm} V did not settle in {rounds} rounds")
-    return point
-
-
-def _pair_gm(point):
-    """The weak-inversion gm of one device of each pair, only a step size: the balance does not depend on it."""
-    return sum(point.current(name) for name in ("MNI2", "MPI2")) / 0.04
-
-
-def network(facts, devices, capacitors, load, diffusion=False):
-    """The small-signal network of the amplifier, driven at INP with INN at AC ground.
-
-    facts holds the small-signal facts of every device with a terminal on the signal path; capacitors lists
-    (net, net, farads); load is the capacitance on OUT. With diffusion, each finger's drawn drain and
-    source junctions are added, as a netlist with ad, as, pd and ps carries them.
-    """
-    found = small_signal.Network(SIGNAL, "INP")
-    for name, values in facts.items():
-        if diffusion:
-            values = {**values, "cdb": values["cdb"] + values["cdb_diffusion"],
-                      "csb": values["csb"] + values["csb_diffusion"]}
-        found.mos(devices[name]["nets"], values)
-    for first, second, value in capacitors:
-        found.admittance(first, second, capacitance=value)
-    found.admittance("OUT", "VSS", capacitance=load)
-    return found
-
-
-def signal_facts(point):
-    touched = set(SIGNAL) | {"INP"}
-    return {name: point.facts(name) for name, device in point.devices.items() if touched & set(device["nets"].values())}
-
-
-def figures(point, capacitors, load, diffusion=True):
-    """Loop figures and poles at one DC point and the facts of every device of the signal path; with diffusion
-    each finger carries the junctions of its drawn drain and source, as the netlist gives them."""
-    facts = signal_facts(point)
-    circuit = network(facts, point.devices, capacitors, load, diffusion)
-    found = small_signal.loop_figures(FREQUENCIES, circuit.voltage(FREQUENCIES, "OUT"))
-    found["mirror_pole_mhz"] = facts["MPS1"]["gm"] / (2 * math.pi * circuit.node_capacitance("mirror")) / 1e6
-    cc = {node: sum(value for first, second, value in capacitors if node in (first, second)) for node in FOLDING}
-    found["cascode_pole_mhz"] = {node: facts[name]["gm"] / (2 * math.pi * (circuit.node_capacitance(node) - cc[node]))
-                                 / 1e6 for node, name in FOLDING.items()}
-    return found, facts
-
-
 # beta_bias's start-up branch, which draws under 0.1 uA while the reference runs and whose 20 um devices lie
 # past the tables' L; the DC point leaves it at rest and the supply current leaves it out
 STARTUP = {f"{BIAS}.{name}" for name in ("MPEN", "MPU1", "MPU2", "MPU3", "MNS", "MNSENSE")}
+# nets that the DC point does not solve: the rails, the inputs and OUT, which the bench's feedback holds at
+# Vcm, and beta_bias, whose running point is solved on its own
+RAILS = ("VDD", "VSS", "PD", "pdb", "INP", "INN", "OUT")
+REFERENCE_RANGE = (0.02e-6, 10e-6)
+# steps of the root searches of beta_bias's loop, and their tolerances in V and in the log of the current
+ROOT_STEPS = 100
+VOLTAGE_TOLERANCE = 1e-9
+CURRENT_TOLERANCE = 1e-9
+# first guesses of the solved nets, in V from their rail
+START = {"pb": ("VDD", -0.4), "nb": ("VSS", 0.4), "pcas": ("VDD", -0.6), "pcasdiode": ("VDD", -0.5),
+         "ncas": ("VSS", 0.6), "ncasdiode": ("VSS", 0.5), "vcp": ("VDD", -0.6), "vcn": ("VSS", 0.6),
+         "preplica": ("VDD", -0.4), "nreplica": ("VSS", 0.4), "prefdiode": ("VDD", -0.4), "vrefp": ("VDD", -0.6),
+         "nrefdiode": ("VSS", 0.4), "vrefn": ("VSS", 0.6), "pmir": ("VDD", -0.4), "nmir": ("VSS", 0.4),
+         "fl1": ("VSS", 0.2), "fl2": ("VSS", 0.2), "fu1": ("VDD", -0.2), "fu2": ("VDD", -0.2),
+         "mirror": ("VDD", -0.3), "float": ("VDD", -0.3), "gp": ("VDD", -0.4), "gn": ("VSS", 0.4)}
+# the largest step of the input difference, a fraction of the thermal voltage, over which the pairs' currents
+# move by about a third
+DIFFERENCE_STEP = 0.01
+RAIL_MARGIN = 0.3
+DIFFERENCE_SPAN = 0.5
+CONDUCTANCES = ("gm", "gmb", "gds")
+CAPACITANCES = (("g", "s", "cgs"), ("g", "d", "cgd"), ("g", "b", "cgb"), ("d", "b", "cdb"), ("s", "b", "csb"))
 
 
-def supply_current(point):
-    """The current drawn from VDD: every channel with its source or drain there, but the start-up branch's."""
-    total = 0.0
-    for name, device in point.devices.items():
-        if name in STARTUP:
-            continue
-        if "VDD" in (device["nets"]["s"], device["nets"]["d"]) and device["nets"]["s"] != device["nets"]["d"]:
-            total += point.current(name)
-    return total
+def _root(function, low, high, tolerance, steps=ROOT_STEPS):
+    """The roots of an increasing function of arrays between low and high, by regula falsi with the Illinois
+    step; returns the roots and a mark of each element whose bracket holds no root."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
+    at_low, at_high = function(low), function(high)
+    outside = (at_low > 0) | (at_high < 0)
+    side = np.zeros(low.shape)
+    for _ in range(steps):
+        open_ = (high - low >= tolerance) & (at_low != at_high) & ~outside
+        if not open_.any():
+            break
+        with np.errstate(divide="ignore", invalid="ignore"):
+            middle = (low * at_high - high * at_low) / (at_high - at_low)
+        middle = np.clip(np.where(np.isfinite(middle), middle, (low + high) / 2), low + tolerance / 4,
+                         high - tolerance / 4)
+        middle = np.where(open_, middle, low)
+        value = function(middle)
+        below = open_ & (value < 0)
+        above = open_ & ~(value < 0)
+        at_high = np.where(below & (side == -1), at_high / 2, at_high)
+        at_low = np.where(above & (side == 1), at_low / 2, at_low)
+        low, at_low = np.where(below, middle, low), np.where(below, value, at_low)
+        high, at_high = np.where(above, middle, high), np.where(above, value, at_high)
+        side = np.where(below, -1, np.where(above, 1, side))
+    root = np.where(high - low < tolerance, (low + high) / 2, np.where(-at_low < at_high, low, high))
+    return root, outside
+
+
+class Devices:
+    """The flat devices of one topology for a set of designs: names, nets and, per design, W, L and diffusion."""
+
+    def __init__(self, flats, stack):
+        first = flats[0]
+        self.names = [device["name"] for device in first]
+        self.list = first
+        for flat in flats[1:]:
+            if [(d["name"], d["type"], d["nets"]) for d in flat] != [(d["name"], d["type"], d["nets"]) for d in first]:
+                raise SizingError("the designs of one call differ in topology")
+        self.index = {name: k for k, name in enumerate(self.names)}
+        self.kind = np.array([0 if device["type"] == N else 1 for device in first])
+        self.width = np.array([[device["w"] for device in flat] for flat in flats])
+        lengths = {}
+        self.length = np.array([[lengths.setdefault(device["l"], stack.length_index(device["l"])) if
+                                 device["name"] not in STARTUP else 0 for device in flat] for flat in flats])
+        self.flats = flats
+
+    def diffusion(self, names):
+        """Drain area, source area, drain perimeter and source perimeter of each named device in each design."""
+        found = np.zeros((len(self.flats), len(names), 4))
+        for k, flat in enumerate(self.flats):
+            for m, name in enumerate(names):
+                device = flat[self.index[name]]
+                found[k, m] = [sum(values) for values in zip(*device_diffusion(device, device.get("grouped", False)))]
+        return found
+
+
+class Model:
+    """Each device's current at its terminals for every case of a call, from the stacked tables."""
+
+    def __init__(self, stack, table, length, width):
+        self.stack, self.table, self.length, self.width = stack, table, length, width
+
+    def __call__(self, vgs, vds, vsb, active=None):
+        if active is None:
+            table, length, width = self.table, self.length, self.width
+        else:
+            table, length, width = self.table[active], self.length[active], self.width[active]
+        shape = np.broadcast_shapes(vgs.shape, table.shape)
+        return self.stack.current(np.broadcast_to(table, shape), np.broadcast_to(length, shape),
+                                  width, vgs, vds, vsb)
+
+
+def reference(stack, devices, table, design, vdd, resistance):
+    """beta_bias's running point in every case: the branch current I over R, the PMOS diode MP1 and MN2, with
+    MN1 fed by MP2 at the drain voltage that it sets; the loop runs where both sides of MN1 agree.
+
+    table gives each case's table position of each device, design the design of each case. Returns the nets
+    ng, pg and nr, and a mark of the cases whose loop has no running point in the searched range.
+    """
+    def part(name):
+        k = devices.index[f"{BIAS}.{name}"]
+        return table[:, k], devices.length[design, k], devices.width[design, k]
+
+    mn1, mn2, mp1, mp2 = part("MN1"), part("MN2"), part("MP1"), part("MP2")
+    cases = len(vdd)
+
+    def log_current(device, vgs, vds, vsb):
+        least = stack.vds.points[0]
+        return stack.log_current(device[0], device[1], vgs, np.maximum(vds, least), vsb) + np.log(device[2])
+
+    def diode(device, current):
+        target = np.log(current)
+        root, _ = _root(lambda x: log_current(device, x, x, np.zeros(cases)) - target, np.zeros(cases),
+                        np.full(cases, 1.5), VOLTAGE_TOLERANCE)
+        return np.where(log_current(device, np.zeros(cases), np.zeros(cases), np.zeros(cases)) >= target, 0.0, root)
+
+    def gate(device, current, vds, vsb):
+        target = np.log(current)
+        root, _ = _root(lambda x: log_current(device, x, vds, vsb) - target, np.full(cases, -1.0),
+                        np.full(cases, 1.5), VOLTAGE_TOLERANCE)
+        return root
+
+    def nets(logarithm):
+        current = np.exp(logarithm)
+        pg = vdd - diode(mp1, current)
+        nr = current * resistance
+        ng = nr + gate(mn2, current, pg - nr, nr)
+        return ng, pg, nr
+
+    def excess(logarithm):
+        ng, pg, _ = nets(logarithm)
+        zero = np.zeros(cases)
+        return (np.exp(log_current(mn1, ng, ng, zero)) - np.exp(log_current(mp2, vdd - pg, vdd - ng, zero)))
+
+    # the loop also rests at zero current; the running point is the crossing that the start-up reaches
+    logarithm, outside = _root(excess, np.full(cases, math.log(REFERENCE_RANGE[0])),
+                               np.full(cases, math.log(REFERENCE_RANGE[1])), CURRENT_TOLERANCE)
+    ng, pg, nr = nets(logarithm)
+    return {f"{BIAS}.ng": ng, f"{BIAS}.pg": pg, f"{BIAS}.nr": nr}, outside
+
+
+def circuit(devices, resistors):
+    """The amplifier's DC equations: the current balance at every net but the rails, the inputs, OUT and
+    beta_bias, and at OUT, which the input difference balances as the bench's feedback does."""
+    nets = {net for device in devices for net in device["nets"].values()}
+    solved = sorted(net for net in nets if net not in RAILS and not net.startswith(f"{BIAS}."))
+    return dc_solver.Circuit(devices, resistors, solved, extra=["difference"],
+                             coupled={"INP": {"difference": 0.5}, "INN": {"difference": -0.5}}, balanced=["OUT"],
+                             extra_step=DIFFERENCE_STEP)
+
+
+def references(stack, devices, table, design, vdd, resistance, cache):
+    """reference() for the distinct biases of a call only, each kept in cache for later calls."""
+    columns = [devices.index[f"{BIAS}.{name}"] for name in ("MN1", "MN2", "MP1", "MP2")]
+    keys = [tuple(table[c, columns]) + tuple(devices.length[design[c], columns]) + tuple(devices.width[design[c], columns])
+            + (float(vdd[c]), float(resistance[c])) for c in range(len(vdd))]
+    missing = sorted({key for key in keys if key not in cache})
+    if missing:
+        rows = [keys.index(key) for key in missing]
+        found, outside = reference(stack, devices, table[rows], design[rows], vdd[rows], resistance[rows])
+        for m, key in enumerate(missing):
+            cache[key] = ({net: float(value[m]) for net, value in found.items()}, bool(outside[m]))
+    nets = {net: np.array([cache[key][0][net] for key in keys]) for net in cache[keys[0]][0]}
+    return nets, np.array([cache[key][1] for key in keys])
+
+
+def solve(stack, devices, resistors, cases, start=None, cache=None):
+    """The DC point of every case: design index, corner's table positions, VDD, Vcm and resistances.
+
+    cases is a dict of arrays: "design", "tables" (position of the NMOS and the PMOS table), "vdd", "vcm",
+    "reference" (beta_bias's resistor) and "drop" (the drop resistors). start may hold first unknowns for
+    each case (a row of NaN for none), and cache keeps beta_bias's running points between calls. Returns the circuit, the net voltages, every device's current and each case's fault, or None.
+    """
+    design, vdd, vcm = cases["design"], cases["vdd"], cases["vcm"]
+    count = len(vdd)
+    table = cases["tables"][:, devices.kind]
+    bias, unbiased = references(stack, devices, table, design, vdd, cases["reference"], {} if cache is None else cache)
+    equations = circuit(devices.list, resistors)
+    fixed = _fixed(equations, vdd, vcm, bias)
+    first = np.zeros((count, len(equations.unknowns)))
+    for k, net in enumerate(equations.solved):
+        origin, offset = START.get(net, ("VDD", -0.5))
+        first[:, k] = (vdd if origin == "VDD" else 0.0) + offset
+    # the tails a threshold away from the inputs
+    for net, offset in (("ptail", 0.4), ("ntail", -0.4)):
+        first[:, equations.solved.index(net)] = np.clip(vcm + offset, 0.0, vdd)
+    if start is not None:
+        # a case whose near design had no DC point begins from the first guesses
+        start = np.where(np.all(np.isfinite(start), axis=1)[:, None], start, first)
+    else:
+        start = first
+    conductances = 1.0 / cases["drop"][:, None] * np.ones((1, len(resistors)))
+    model = Model(stack, table, devices.length[design], devices.width[design])
+    # every solved net within a diode drop of its rails, and the input difference within the span that turns
+    # a pair fully
+    margin = np.array([RAIL_MARGIN] * len(equations.solved) + [DIFFERENCE_SPAN])
+    low = np.concatenate([np.zeros((count, len(equations.solved))), np.zeros((count, 1))], axis=1) - margin
+    high = np.concatenate([np.repeat(vdd[:, None], len(equations.solved), axis=1), np.zeros((count, 1))],
+                          axis=1) + margin
+    unknowns, current, voltages, settled = equations.solve(model, fixed, start, conductances, (low, high))
+    faults = [None] * count
+    vgs, vds, vsb = equations.terminals(voltages)
+    conducting = np.abs(current) > dc_solver.OFF_CURRENT
+    off_grid = conducting & ((vds > stack.vds.points[-1] + 1e-9) | (vds < -1e-9)
+                             | (vsb < stack.vsb.points[0] - 1e-9) | (vsb > stack.vsb.points[-1] + 1e-9))
+    off_grid[:, [devices.index[name] for name in STARTUP if name in devices.index]] = False
+    for c in range(count):
+        if unbiased[c]:
+            faults[c] = (f"beta_bias has no running point between {REFERENCE_RANGE[0] * 1e6:g} and "
+                         f"{REFERENCE_RANGE[1] * 1e6:g} uA")
+        elif not settled[c]:
+            faults[c] = f"the DC point did not settle in {dc_solver.ITERATIONS} Newton steps"
+        elif off_grid[c].any():
+            k = int(np.flatnonzero(off_grid[c])[0])
+            faults[c] = (f"{devices.names[k]} carries {current[c, k] * 1e6:.3g} uA at |VDS| {vds[c, k]:.3f} V and VSB "
+                         f"{vsb[c, k]:.3f} V, outside the tables")
+    return {"circuit": equations, "voltages": voltages, "current": current, "unknowns": unknowns,
+            "terminals": (vgs, vds, vsb), "faults": faults, "table": table}
+
+
+def _fixed(equations, vdd, vcm, bias):
+    """Every fixed net's voltage in each case: the rails, the inputs and OUT at Vcm, and beta_bias."""
+    fixed = np.zeros((len(vdd), len(equations.nets)))
+    rail = {"VDD": vdd, "VSS": 0.0, "PD": 0.0, "pdb": vdd, "INP": vcm, "INN": vcm, "OUT": vcm}
+    for net, k in equations.index.items():
+        if net in rail:
+            fixed[:, k] = rail[net]
+        elif net in bias:
+            fixed[:, k] = bias[net]
+        elif net.startswith(f"{BIAS}."):
+            # the start-up branch at rest: its gate line low, its pull-up stack and power-down line at VDD
+            fixed[:, k] = 0.0 if net == f"{BIAS}.st" else vdd
+    return fixed
+
+
+def bias_point(stack, devices, positions, vdd, resistance, cache):
+    """The currents of beta_bias and of the bias diodes MPB and MNB that its outputs feed, at one corner."""
+    table = np.array([positions])[:, devices.kind]
+    vdd = np.array([float(vdd)])
+    bias, unbiased = references(stack, devices, table, np.array([0]), vdd, np.array([float(resistance)]), cache)
+    if unbiased[0]:
+        raise SizingError(f"beta_bias has no running point between {REFERENCE_RANGE[0] * 1e6:g} and "
+                          f"{REFERENCE_RANGE[1] * 1e6:g} uA")
+    equations = dc_solver.Circuit(devices.list, [], ["pb", "nb"])
+    fixed = _fixed(equations, vdd, np.zeros(1), bias)
+    start = np.array([[vdd[0] - 0.4, 0.4]])
+    bounds = (np.full((1, 2), -RAIL_MARGIN), np.full((1, 2), vdd[0] + RAIL_MARGIN))
+    model = Model(stack, table, devices.length[[0]], devices.width[[0]])
+    _, current, _, settled = equations.solve(model, fixed, start, np.zeros((1, 0)), bounds)
+    if not settled[0]:
+        raise SizingError(f"the bias lines did not settle in {dc_solver.ITERATIONS} Newton steps")
+    return {name: float(abs(current[0, k])) for k, name in enumerate(devices.names)}
+
+
+class Network:
+    """The small-signal network of every case, driven at INP with INN at AC ground, as stamp patterns: each
+    device's gm, gmb, gds and capacitances stamped with a value of one by small_signal.Network, then scaled by
+    every case's facts at once."""
+
+    def __init__(self, devices):
+        self.nodes = SIGNAL + [DRIVEN]
+        self.index = {net: k for k, net in enumerate(self.nodes)}
+        self.names = [device["name"] for device in devices.list
+                      if (set(SIGNAL) | {DRIVEN}) & set(device["nets"].values())]
+        self.rows = [devices.index[name] for name in self.names]
+        nets = [devices.list[k]["nets"] for k in self.rows]
+
+        def stamped(stamp):
+            network = small_signal.Network(SIGNAL, DRIVEN)
+            stamp(network)
+            return network.conductance + network.capacitance
+
+        self.patterns = {
+            "gm": np.array([stamped(lambda n, x=x: n.transconductance(x["d"], x["s"], x["g"], x["s"], 1.0))
+                            for x in nets]),
+            "gmb": np.array([stamped(lambda n, x=x: n.transconductance(x["d"], x["s"], x["b"], x["s"], 1.0))
+                             for x in nets]),
+            "gds": np.array([stamped(lambda n, x=x: n.admittance(x["d"], x["s"], conductance=1.0)) for x in nets]),
+        }
+        for first, second, name in CAPACITANCES:
+            self.patterns[name] = np.array([stamped(lambda n, x=x: n.admittance(x[first], x[second], capacitance=1.0))
+                                            for x in nets])
+        self.pair = lambda first, second: stamped(lambda n: n.admittance(first, second, capacitance=1.0))
+
+    def matrices(self, facts, capacitors, load):
+        """Conductance and capacitance matrices of every case; capacitors lists (net, net, farads per case)."""
+        conductance = sum(np.einsum("cd,dij->cij", facts[name], self.patterns[name]) for name in CONDUCTANCES)
+        capacitance = sum(np.einsum("cd,dij->cij", facts[name], self.patterns[name]) for _, _, name in CAPACITANCES)
+        for first, second, value in capacitors:
+            capacitance = capacitance + np.asarray(value)[:, None, None] * self.pair(first, second)[None]
+        capacitance = capacitance + np.asarray(load)[:, None, None] * self.pair("OUT", "VSS")[None]
+        return conductance, capacitance
+
+    def output(self, conductance, capacitance, frequencies=FREQUENCIES):
+        """OUT for the 1 V drive at each frequency, cases by frequencies.
+
+        Each case's network is diagonalised once, C^-1 G = V diag(lambda) V^-1, so that OUT at every frequency
+        is a sum over its poles; a case whose sum departs from a direct solve at the sweep's ends and middle is
+        solved directly at every frequency.
+        """
+        size = len(SIGNAL)
+        out = self.index["OUT"]
+        g, c = conductance[:, :size, :size], capacitance[:, :size, :size]
+        drive_g, drive_c = conductance[:, :size, size], capacitance[:, :size, size]
+        found = np.zeros((len(g), len(frequencies)), dtype=complex)
+        direct = np.ones(len(g), dtype=bool)
+        with np.errstate(all="ignore"):
+            try:
+                poles, vectors = np.linalg.eig(np.linalg.solve(c, g))
+                inverse = np.linalg.inv(vectors)
+                scaled_g = np.linalg.solve(c, drive_g[..., None])[..., 0]
+                scaled_c = np.linalg.solve(c, drive_c[..., None])[..., 0]
+                row = vectors[:, out, :]
+                u = np.einsum("ckm,cm->ck", inverse, scaled_g)
+                w = np.einsum("ckm,cm->ck", inverse, scaled_c)
+                s = 2j * math.pi * frequencies[None, :, None]
+                found = -np.sum(row[:, None, :] * (u[:, None, :] + s * w[:, None, :]) / (poles[:, None, :] + s),
+                                axis=2)
+                checks = [0, len(frequencies) // 2, len(frequencies) - 1]
+                exact = self._direct(conductance, capacitance, frequencies[checks])
+                error = np.max(np.abs(found[:, checks] / exact - 1), axis=1)
+                direct = ~(np.isfinite(error) & (error < 1e-6))
+            except np.linalg.LinAlgError:
+                pass
+        if direct.any():
+            found[direct] = self._direct(conductance[direct], capacitance[direct], frequencies)
+        return found
+
+    def _direct(self, conductance, capacitance, frequencies):
+        size = len(SIGNAL)
+        s = 2j * math.pi * frequencies[None, :, None, None]
+        matrices = conductance[:, None] + s * capacitance[:, None]
+        try:
+            found = np.linalg.solve(matrices[:, :, :size, :size], -matrices[:, :, :size, size:size + 1])
+        except np.linalg.LinAlgError:
+            raise small_signal.NetworkError("the network is singular in the sweep") from None
+        return found[:, :, self.index["OUT"], 0]
+
+
+def signal_facts(stack, devices, network, point, design, diffusion):
+    """Small-signal facts in S and F of every device of the signal path in every case (cases by devices).
+
+    In deep triode, under the tables' least VDS, the channel is a conductance of ID over VDS and gm falls with
+    the current; below the tables' VGS the conductances follow the current. With diffusion, each finger's
+    drawn drain and source junctions are added to cdb and csb, as a netlist with ad, as, pd and ps has them.
+    """
+    rows = network.rows
+    vgs, vds, vsb = (value[:, rows] for value in point["terminals"])
+    table = point["table"][:, rows]
+    length = devices.length[design][:, rows]
+    width = devices.width[design][:, rows]
+    current = point["current"][:, rows]
+    found = stack.facts(table, length, vgs, vds, vsb)
+    tabled = found["current"] * width
+    with np.errstate(divide="ignore", invalid="ignore"):
+        follow = np.where(tabled > 0, current / tabled, 0.0)
+    triode = vds < stack.vds.points[0]
+    below = ~triode & (vgs < stack.vgs[0])
+    gm = np.where(triode | below, found["gm"] * follow, found["gm"])
+    gds = np.where(triode, current / np.maximum(vds, 1e-6) / width,
+                   np.where(below, found["gds"] * follow, found["gds"]))
+    facts = {"current": current, "vgs": vgs, "vds": vds, "vsb": vsb, "gm": gm * width, "gds": gds * width,
+             "gmb": found["gmb_gm"] * gm * width, "vdsat": found["vdsat"]}
+    for name in ("cgg", "cgs", "cgd", "cgb", "cdb", "csb"):
+        facts[name] = found[name] * width
+    junction = stack.junction(table, vds, vsb)
+    areas = devices.diffusion(network.names)[design]
+    facts["cdb_diffusion"] = (junction["junction_area_drain"] * areas[..., 0]
+                              + junction["junction_perimeter_drain"] * (areas[..., 2] - width))
+    facts["csb_diffusion"] = (junction["junction_area_source"] * areas[..., 1]
+                              + junction["junction_perimeter_source"] * (areas[..., 3] - width))
+    if diffusion:
+        facts["cdb"] = facts["cdb"] + facts["cdb_diffusion"]
+        facts["csb"] = facts["csb"] + facts["csb_diffusion"]
+    return facts
+
+
+def supply_current(devices, point):
+    """The current drawn from VDD in every case: every channel with its source or drain there, but the
+    start-up branch's."""
+    columns = [k for k, device in enumerate(devices.list) if device["name"] not in STARTUP
+               and "VDD" in (device["nets"]["s"], device["nets"]["d"]) and device["nets"]["s"] != device["nets"]["d"]]
+    return np.abs(point["current"][:, columns]).sum(axis=1)

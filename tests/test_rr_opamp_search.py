@@ -1,0 +1,104 @@
+import copy
+import json
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+from gleansize import spec
+from gleansize.sizing import rr_opamp, rr_opamp_design
+
+SPEC = spec.load(ROOT / "specs/rr_opamp.toml")
+
+
+@pytest.fixture(scope="module")
+def context():
+    done = subprocess.run(["make", "build/tables/complete", "build/sizing/beta_bias.json"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return rr_opamp.load_context(ROOT)
+
+
+def standin_step(vcm, design):
+    """Figures that meet every aim but the GBW ratio, which the NMOS pair's fingers set at the top of the range."""
+    gbw = {0.2: 1.5, 0.75: 2.0, 1.3: 1.0 + 0.05 * design["pair_n"]["fingers"]}[vcm]
+    return {"dc_gain_db": 90.0, "gbw_mhz": gbw, "pm_deg": 65.0, "supply_ua": 30.0,
+            "devices": {"MPO": {"vds": 0.3, "vdsat": 0.1}, "MNO": {"vds": 0.3, "vdsat": 0.1}}}
+
+
+@pytest.fixture
+def standin(monkeypatch):
+    """The search with a stand-in for the prediction; returns the list of designs that it was asked for."""
+    asked = []
+
+    def predict_many(loaded, designs, context, select=None, starts=None, keeps=None, diffusion=True):
+        found = []
+        for design in designs:
+            asked.append(design)
+            predicted = {}
+            for name, corner, vdd in rr_opamp.cases(loaded, context["corners"]):
+                if select is not None and name not in select:
+                    continue
+                steps = {f"{vcm:g}": standin_step(vcm, design) for vcm in (select or {}).get(name, loaded["vcm_v"])}
+                gbw = [step["gbw_mhz"] for step in steps.values()]
+                predicted[name] = {"corner": corner, "vdd": vdd, "low_supply": vdd != loaded["vdd_v"],
+                                   "vcm": steps, "gbw_ratio": max(gbw) / min(gbw)}
+            found.append(predicted)
+        if keeps is not None:
+            for keep in keeps:
+                keep.clear()
+        return found
+    monkeypatch.setattr(rr_opamp, "predict_many", predict_many)
+    monkeypatch.setattr(rr_opamp_design.amplifier, "stack_results_of", lambda *arguments: [])
+    return asked
+
+
+def test_the_search_forms_the_gbw_ratio_at_its_deciding_cases(context, standin):
+    """Design review E1: the ratio can bind only where all three Vcm of a corner are predicted together."""
+    design = json.loads((ROOT / "tests/cases/rr_opamp_design.json").read_text())
+    design["pair_n"]["fingers"] = 4
+    select = rr_opamp_design.deciding_cases(SPEC, context)
+    for name in rr_opamp_design.DECIDING:
+        assert select[name] == SPEC["vcm_v"]
+    start = rr_opamp_design.evaluate(SPEC, context, [design], select)[0]
+    assert start["least"]["check"] == "GBW ratio" and start["score"] < 0
+    found, trail, predicted = rr_opamp_design.improve(SPEC, context, design)
+    assert found["pair_n"]["fingers"] > 4
+    assert max(case["gbw_ratio"] for case in predicted.values()) <= SPEC["gbw_ratio_max"]
+    assert any("pair_n fingers" in row["move"] for row in trail)
+
+
+def test_the_search_spends_no_more_than_its_budget(context, standin):
+    design = json.loads((ROOT / "tests/cases/rr_opamp_design.json").read_text())
+    design["pair_n"]["fingers"] = 1
+    current = rr_opamp_design.evaluate(SPEC, context, [design], rr_opamp_design.deciding_cases(SPEC, context))[0]
+    standin.clear()
+    _, spent = rr_opamp_design.search(SPEC, context, current, rr_opamp_design.deciding_cases(SPEC, context), 7, [])
+    assert spent <= 7 and len(standin) == spent
+
+
+def result(score, crossing, name):
+    return {"score": score, "crossing": crossing, "design": name}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_candidates_within_the_tie_are_told_apart_by_the_crossings(order):
+    """Design review E2: of two candidates 0.05 apart, the one with the better crossing margin is taken."""
+    results = [result(0.50, -2.0, "best at the deciding cases"), result(0.45, -1.0, "best at the crossings")]
+    chosen = rr_opamp_design.choose(results[::-1] if order else results)
+    assert chosen["design"] == "best at the crossings"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_candidate_past_the_tie_is_not_taken_for_its_crossings(order):
+    results = [result(0.50, -2.0, "best at the deciding cases"),
+               result(0.50 - rr_opamp_design.TIE - 0.001, 5.0, "best at the crossings")]
+    chosen = rr_opamp_design.choose(results[::-1] if order else results)
+    assert chosen["design"] == "best at the deciding cases"
+
+
+def test_a_deciding_corner_that_the_specification_lacks_is_refused(context):
+    lacking = copy.deepcopy(context)
+    del lacking["corners"]["tt"]
+    with pytest.raises(rr_opamp_design.DesignError, match="needs the corners \\['tt'\\]"):
+        rr_opamp_design.deciding_cases(SPEC, lacking)

@@ -10,8 +10,11 @@ On a fresh machine two commands do everything:
 |---|---|
 | `make` | creates `.venv` with the pinned packages of `requirements.txt`, builds the device tables, every circuit description, netlist and layout from source under `build/`, and runs `signoff run` on `signoff/bias.toml` and `signoff/opamp.toml` |
 | `make test` | the tests (pytest); a run that collects no test fails |
+| `make bench` | a benchmark on one core, not a test: the prediction against the ngspice `ac` bench on the schematic, written to `doc/reports/prediction_speed.md` |
 
 Each stage depends on its own sources, so `make` reruns only the stages that a change touches: a sizing module reruns its cell's sizing, netlist and layout, a netlist template every netlist, a layout module every layout, and the characterisation deck the tables and their report.
+
+`.ci/run` builds the tables first (`make tables`), then runs `make test` and `make`, which both find them built, and prints the time of each step. `doc/reports/prediction_speed.md` holds the last `make bench`.
 
 `make views-commit` copies the built netlists to `views/`. The committed copies there are compared with fresh builds by sign-off, and `make` never writes them.
 
@@ -19,7 +22,7 @@ The packages come from PyPI at the versions in `requirements.txt` (numpy, scipy,
 
 | Stage | Command | Reads | Writes |
 |---|---|---|---|
-| characterise | `python -m gleansize characterise` | the corners of `signoff/opamp.limits.toml` | `build/tables/CORNER/DEVICE.csv.gz` |
+| characterise | `python -m gleansize characterise` | the corners of `signoff/opamp.limits.toml` | `build/tables/CORNER/DEVICE.csv.gz` and its binary copy `DEVICE.npz` |
 | table report | `python -m gleansize tables-report` | tables | `build/reports/device_tables.md` |
 | size | `python -m gleansize size specs/beta_bias.toml` | specification | `build/sizing/beta_bias.json` |
 | size | `python -m gleansize size specs/rr_opamp.toml` | specification, tables, `build/sizing/beta_bias.json` | `build/sizing/rr_opamp.json`, `build/reports/rr_opamp_sizing.md` |
@@ -28,7 +31,7 @@ The packages come from PyPI at the versions in `requirements.txt` (numpy, scipy,
 
 ## Device tables
 
-`gleansize characterise` runs ngspice once for each device type (`nfet_01v8_lvt`, `pfet_01v8_lvt`) at each of the seven corners, in a process pool with one run folder each under `build/tables/runs/` and one thread for each run. Each run holds one device for each L of 0.35, 0.5, 0.75, 1, 1.5, 2, 3 and 4 um and sweeps VGS from 0 to 1.5 V in 10 mV steps at VDS of 0.005, 0.01, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 1 and 1.4 V and VSB of 0 to 1.2 V in 0.2 V steps. The VDS points lie 25 mV apart up to 0.2 V, because the output devices sit at 0.125 to 0.2 V, and reach down to 5 mV, because rr_opamp's floating current source and its mirror-side upper cascode run in triode with 10 to 90 mV across them. VSB reaches past the 0.9 V of the input pairs' sources at the edges of the common-mode range. An ngspice error, a missing vector or a sweep with a gap stops the stage with the corner, the device and, where it is known, the L.
+`gleansize characterise` runs ngspice once for each device type (`nfet_01v8_lvt`, `pfet_01v8_lvt`) at each of the seven corners, in a process pool with one run folder each under `build/tables/runs/` and one thread for each run. Each run holds one device for each L of 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6 and 8 um and sweeps VGS from 0 to 1.5 V in 10 mV steps at VDS of 0.005, 0.01, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 1 and 1.4 V and VSB of 0 to 1.2 V in 0.2 V steps. The VDS points lie 25 mV apart up to 0.2 V, because the output devices sit at 0.125 to 0.2 V, and reach down to 5 mV, because rr_opamp's floating current source and its mirror-side upper cascode run in triode with 10 to 90 mV across them. VSB reaches past the 0.9 V of the input pairs' sources at the edges of the common-mode range. An ngspice error, a missing vector or a sweep with a gap stops the stage with the corner, the device and, where it is known, the L.
 
 Every quantity is a magnitude, so one table serves both device types:
 
@@ -45,6 +48,8 @@ Every quantity is a magnitude, so one table serves both device types:
 The junction coefficients come from two more 5 um fingers beside the L = 1 um device, on its drain, gate and bulk. One has ad and as of 10 um2 and pd and ps of 0, the other ad and as of 0 and pd and ps of W plus 10 um, because BSIM4 counts the gate edge in pd. Their capbd and capbs less those of the plain finger, divided by 10 um2 or 10 um, are the coefficients, which repeat over L and VGS. A finger with drawn diffusion then has a drain capacitance of `cdb` W + ad `junction_area_drain` + (pd - W) `junction_perimeter_drain`, and the same holds for the source. The tests hold this to 2 % against an ngspice operating point of a finger with ad of 1.45 um2 and pd of 10.58 um at tt, where both devices agree within 0.05 %.
 
 Each device of the tables is W = 10 um drawn as two 5 um fingers, not one 10 um finger. The kit bins its models on the width of each instance, and the layout draws fingers of at most 5 um, which the extractor lists one by one. A single 10 um PMOS runs about 20 % weaker at the same bias than two 5 um fingers. For the same reason the netlist writes one instance for each finger.
+
+The CSV files are the tables of record. In the same job, the stage reads each one back, refuses it if it is damaged, and writes its binary copy (numpy `.npz`) beside it with the grid axes and three digests: of the CSV file, of the model library's section for the corner's process with every file it includes, and of the deck that the present code writes for the table. A job deletes both copies before its run, so a run that fails leaves no table. `lookup.load` reads the binary copy and refuses, each by name, a missing CSV or binary, a binary it cannot read, an axis that is not the characterisation's grid, and a digest that does not match; the sizing and the tests then read the same tables, which CI builds once.
 
 `gleansize.lookup` gives, for a device, corner, L, VDS and VSB, the density (A per square), VGS, gm/ID, gm/gds and gmb/gm, and gm, gds, Cgg, Cgs, Cgd, Cgb, Cdb and Csb per um of W and the saturation voltage at a requested gm/ID (`at_gm_id`), density (`at_density`) or |VGS| (`at_vgs`). The first two search the sweep from the peak of gm/ID up, and `at_vgs` takes any VGS of the sweep, so it also serves a device that is nearly off. Cgb is Cgg less Cgs and Cgd, held at zero or above. `lookup.junction` gives the four junction coefficients at a VDS and VSB. The look-up interpolates with scipy and refuses a request outside the table's range. It also refuses a table with a column missing, a value that is not a finite number, a gap in its grid, or a junction coefficient that differs between the L and VGS points of one VDS and VSB.
 
@@ -65,9 +70,16 @@ Each device of the tables is W = 10 um drawn as two 5 um fingers, not one 10 um 
 5. The output pair's fingers come from a grid of 2 to 24 NMOS fingers and 1 to 8 times as many PMOS fingers, each pair predicted at every Vcm at ff_hot and at 1.3 V at ff_cold; the pair with the largest least margin of DC gain, phase margin and supply current is taken. The NMOS fingers set Iq together with the PMOS's, and their ratio sets which output device is short of VDS at the edges of the common-mode range.
 6. The references put the upper cascode's source at half the output PMOS's VSG and each gm-control switch where its pair leaves the tail its saturation voltage.
 
-From this first cut, the search (`gleansize/sizing/rr_opamp_design.py`) moves the variables on which the least margin depends, one step of 25 % or one table L at a time (the sinks also by one unit, and with the tail they keep within the cascode rule), then any variable, then pairs of the best steps, for at most 60 rounds. A margin is the distance of a figure from its limit over the distance from the limit to its aim (GBW 1.3 MHz, GBW ratio 1.35, phase margin 62 deg, DC gain 83 dB), so that the search maximises the least margin over every corner and Vcm until every aim holds or no step raises it by 0.01. Each round predicts only the cases where each figure was least, and takes the first of its chunks of four candidates that raises the least margin, the step of the round before being tried first. The search then predicts every case again, and a case that has become the least joins the search, at most three times. Each side of Cc keeps a third of its units at least, because the network and the schematic parted where one side held a single unit, and no group exceeds 200 fingers. The rounds run in a process pool, one worker for each core, and take the same path on any number of cores. Where a circuit description of the same specification lies under `build/`, the search starts from its design, so that a rebuild after a change of code takes only the rounds that the change needs; a clean build starts from the first cut, and the committed views come from a clean build.
+From this first cut, the search (`gleansize/sizing/rr_opamp_design.py`) moves the variables on which the least margin depends, one step of 25 % or one table L at a time (the sinks also by one unit, and with the tail they keep within the cascode rule), then any variable, then pairs of the best steps. A margin is the distance of a figure from its limit over the distance from the limit to its aim (GBW 1.3 MHz, GBW ratio 1.35, phase margin 62 deg, DC gain 83 dB), so that the search maximises the least margin until every aim holds or no step raises it by 0.01. The search follows the architecture's section "Prediction cost":
 
-The output pair that this search finds has many more PMOS than NMOS fingers (30 and 4 in the committed design), so that the output PMOS runs at low density with 0.2 V across it at Vcm = 1.3 V. The two translinear loops then ask for different quiescent currents, and the NMOS half of the class-AB control carries almost nothing (MNCTL 30 nA of the right branch's 2.6 uA at ff_hot and Vcm = 0.2 V, in the prediction and in an ngspice operating point of the schematic alike). The PMOS loop alone sets Iq, and the NMOS output's least current is not held. With one alpha for both outputs, no output pair on the grid reaches the DC gain limit at ff_hot and Vcm = 1.3 V. The design review's findings of the sizing (S1) give the figures; `tests/test_rr_opamp_sizing.py` holds the case as a listed miss.
+- The deciding cases are every Vcm at ss_cold, tt and ff_hot, so that every candidate has its GBW ratio and its largest GBW. The first pass spends at most 200 candidate designs.
+- The whole prediction of the design follows. A case at 1.5 V that it finds below the deciding cases' least margin joins them, and a later round of at most 50 candidates starts from the design, at most twice.
+- The 1.425 V crossings are predicted with every candidate but do not decide. Among the candidates within 0.1 of the best least margin, the one with the best least margin at the crossings is taken.
+- All candidates of a step are predicted in one call, each starting its DC points from those of the design they step from.
+
+Each side of Cc keeps a third of its units at least, because the network and the schematic parted where one side held a single unit, and no group exceeds 200 fingers. Every sizing starts from the first cut, so that a rebuild gives the design of a clean build, which the committed views hold.
+
+The output pair that this search finds has many more PMOS than NMOS fingers (24 and 4 in the committed design), so that the output PMOS runs at low density with 0.2 V across it at Vcm = 1.3 V. The two translinear loops then ask for different quiescent currents, and the NMOS half of the class-AB control carries almost nothing (MNCTL 54 nA of the right branch's 2.56 uA at ff_hot and Vcm = 0.2 V, in the prediction and in an ngspice operating point of the schematic alike). The PMOS loop alone sets Iq, and the NMOS output's least current is not held. With one alpha for both outputs, no output pair on the grid reaches the DC gain limit at ff_hot and Vcm = 1.3 V. The design review's findings of the sizing (S1) give the figures; `tests/test_rr_opamp_sizing.py` holds the case as a listed miss.
 
 `tests/test_rr_opamp_sizing.py` also sizes other specifications from `tests/cases/`: a load of 5 pF, and a supply limit of 40 uA with a least GBW of 0.8 MHz, each of which gives another design whose predictions hold every limit, a least GBW of 1.5 MHz within 60 uA, which the search leaves 20 uA over the supply limit (a listed miss), and a least GBW of 10 MHz, which is refused with the supply current that it needs.
 
@@ -75,12 +87,12 @@ The output pair that this search finds has many more PMOS than NMOS fingers (30 
 
 The sizing predicts every figure at each corner of the specification, at each Vcm of the benches (0.2, 0.75 and 1.3 V) with OUT held at Vcm as in the ac bench, and at ss_cold and ff_hot at the supply's low end of 1.425 V.
 
-1. `gleansize.operating_point` and `rr_opamp_model.solve` find the DC point of the amplifier and its `beta_bias` from the tables. beta_bias runs where both sides of its NMOS diode agree, ISNK and ISRC follow from their mirrors at their own drain voltages, and every bias line, tail, folding node and output gate follows from the currents and the devices' own VDS and VSB. The input difference moves until both summing branches carry the same current, as the bench's feedback does. Under the tables' least VDS of 5 mV a device's current falls in proportion to VDS. A conducting device outside the tables is refused.
-2. `gleansize.small_signal` builds the linear network of every device with a terminal on the signal path (the tails and the gm-control mirrors, fu1, fu2, fl1, fl2, the gate line `mirror` of the upper sources, the floating source, the output gates and OUT), each device with its own gm, gmb, gds and capacitances and the junctions of its fingers' drawn diffusion, Cc and the load, and solves it from 0.1 Hz to 1 GHz for the DC gain, GBW, phase margin and gain margin. The GBW ratio is the largest over the least GBW of the three Vcm, and the supply current is every channel current from VDD.
+1. `rr_opamp_model.solve` finds the DC point of every case of a call at once: every corner, Vcm and, in the search, every candidate. beta_bias runs where both sides of its NMOS diode agree; this loop is solved by regula falsi on its branch current for each distinct corner and supply, once a run. The rest of the amplifier is solved by Newton's method (`gleansize.dc_solver`) on the current balance of every net, with the input difference as one more unknown that balances OUT, as the bench's feedback does. Each Newton step looks up every device of every case in one call of `gleansize.array_model`, which gathers the table points around each query and interpolates as `gleansize.lookup` does (monotone cubic across VSB and VDS, linear in VGS). Each net moves at most 0.1 V a step and the input difference 10 mV. Under the tables' least VDS of 5 mV a device's current falls in proportion to VDS, and under zero VDS it conducts backwards with its drain as the source. A case whose DC point leaves the tables with a conducting device, or does not settle in 200 steps, holds its fault in place of figures; the other cases keep theirs, a fault at 1.5 V is refused and one at 1.425 V is reported.
+2. `gleansize.small_signal` builds the linear network of every device with a terminal on the signal path (the tails and the gm-control mirrors, fu1, fu2, fl1, fl2, the gate line `mirror` of the upper sources, the floating source, the output gates and OUT), each device with its own gm, gmb, gds and capacitances and the junctions of its fingers' drawn diffusion, Cc and the load, and solves it from 0.1 Hz to 1 GHz for the DC gain, GBW, phase margin and gain margin. Each case's network is diagonalised once, so that OUT at the 401 frequencies is a sum over its poles; a case whose sum departs from a direct solve by more than one part in a million at the sweep's ends and middle is solved directly at every frequency. The GBW ratio is the largest over the least GBW of the three Vcm, and the supply current is every channel current from VDD.
 3. The mirror pole (gm of an upper source over the capacitance of `mirror`) and the cascode-node pole (gm of each cascode over the capacitance of its source, without Cc) are compared with five times the largest GBW of the corner, and p2 of the two-stage formula gm_out Cc / (C1 CL + Cc (C1 + CL)) with 2.2 times that GBW. These rules are reported, because the phase margin of the network is what the sizing holds.
 4. The headroom stacks of `gleansize.stacks` hold at every corner and at both supplies, and each output device must stay in saturation at its own VDS at the edge of the range, at 1.5 V.
 
-A figure that misses its limit at 1.5 V (GBW of 1 MHz, a GBW ratio of 1.6, phase margin of 55 deg, DC gain of 80 dB, supply current of 60 uA) is refused with the check, the corner, the Vcm and the shortfall. Every figure at 1.425 V and every missed aim is reported. `doc/reports/rr_opamp_sizing.md` lists the design, the sizing rounds, every figure, every miss, the pole rules, every device of the signal path in triode and every stack.
+A figure that misses its limit at 1.5 V (GBW of 1 MHz, a GBW ratio of 1.6, phase margin of 55 deg, DC gain of 80 dB, supply current of 60 uA) is refused with the check, the corner, the Vcm and the shortfall. Every figure at 1.425 V and every missed aim is reported. `doc/reports/rr_opamp_sizing.md` lists the design, the sizing steps, every figure, every miss, the pole rules, every device of the signal path in triode and every stack.
 
 The netlist gives every finger the drain and source area and perimeter (ad, as, pd and ps) of the diffusion that the layout draws for it: a member of a matched group as a one-finger unit, any other device as one device of all its fingers (`layout.devices.device_diffusion`).
 

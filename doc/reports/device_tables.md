@@ -2,7 +2,7 @@
 
 # Device tables
 
-The tables hold every device type at every corner of the specification, W = 10 um drawn as 2 fingers of 5 um, for L of 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4 um, at |VDS| of 0.005, 0.01, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 1, 1.4 V and VSB of 0, 0.2, 0.4, 0.6, 0.8, 1, 1.2 V. They are built by `python -m gleansize characterise` and looked up with `gleansize.lookup`.
+The tables hold every device type at every corner of the specification, W = 10 um drawn as 2 fingers of 5 um, for L of 0.35, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8 um, at |VDS| of 0.005, 0.01, 0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.175, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 1, 1.4 V and VSB of 0, 0.2, 0.4, 0.6, 0.8, 1, 1.2 V. They are built by `python -m gleansize characterise` and looked up with `gleansize.lookup`.
 
 ## Device facts
 

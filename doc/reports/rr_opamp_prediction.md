@@ -2,36 +2,36 @@
 
 # rr_opamp prediction against the schematic
 
-Each figure of the sizing is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff run signoff/opamp.toml --only spec` and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425 --samples 0` of 2026-12-25 on the schematic of the commit that adds this report. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
+Each figure of the sizing is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff run signoff/opamp.toml --only spec` and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425 --samples 0` of 2026-12-26 on the schematic of the commit that adds this report. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
 
 | Case | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| tt | 0.2 | 95.6 against 95.5 (+0.1) | 2.092 against 2.122 (-1.4%) | 70.4 against 72.3 (-2.0) |
-| tt | 0.75 | 102.5 against 102.5 (+0.0) | 2.055 against 2.114 (-2.8%) | 72.6 against 72.0 (+0.6) |
-| tt | 1.3 | 93.5 against 93.4 (+0.0) | 2.092 against 2.110 (-0.9%) | 70.7 against 69.8 (+0.9) |
-| tt_cold | 0.2 | 97.7 against 97.6 (+0.1) | 1.832 against 1.881 (-2.6%) | 70.3 against 71.3 (-1.1) |
-| tt_cold | 0.75 | 100.9 against 100.9 (+0.1) | 1.870 against 1.939 (-3.6%) | 71.2 against 70.3 (+0.9) |
-| tt_cold | 1.3 | 95.1 against 95.1 (+0.0) | 1.911 against 1.915 (-0.2%) | 68.6 against 68.1 (+0.5) |
-| tt_hot | 0.2 | 89.3 against 89.1 (+0.3) | 2.088 against 2.073 (+0.7%) | 68.0 against 72.4 (-4.4) |
-| tt_hot | 0.75 | 102.2 against 102.2 (+0.0) | 2.133 against 2.162 (-1.4%) | 71.9 against 72.0 (-0.0) |
-| tt_hot | 1.3 | 88.9 against 89.0 (-0.1) | 2.187 against 2.199 (-0.5%) | 70.3 against 68.9 (+1.3) |
-| ss_cold | 0.2 | 97.8 against 97.8 (+0.0) | 1.346 against 1.347 (-0.1%) | 71.2 against 73.0 (-1.9) |
-| ss_cold | 0.75 | 99.8 against 99.8 (+0.0) | 1.352 against 1.350 (+0.1%) | 71.6 against 72.1 (-0.5) |
-| ss_cold | 1.3 | 94.7 against 94.7 (+0.0) | 1.354 against 1.295 (+4.6%) | 67.4 against 69.2 (-1.8) |
-| ss_hot | 0.2 | 92.9 against 92.9 (+0.0) | 1.667 against 1.644 (+1.4%) | 72.3 against 75.0 (-2.7) |
-| ss_hot | 0.75 | 102.5 against 102.5 (-0.0) | 1.611 against 1.606 (+0.3%) | 75.2 against 75.7 (-0.5) |
-| ss_hot | 1.3 | 91.8 against 91.9 (-0.0) | 1.646 against 1.616 (+1.8%) | 73.7 against 73.9 (-0.2) |
-| ff_cold | 0.2 | 96.9 against 96.8 (+0.1) | 2.504 against 2.627 (-4.7%) | 68.8 against 69.1 (-0.3) |
-| ff_cold | 0.75 | 101.7 against 101.6 (+0.1) | 2.616 against 2.798 (-6.5%) outside | 69.5 against 66.9 (+2.6) |
-| ff_cold | 1.3 | 94.7 against 94.7 (+0.1) | 2.687 against 2.792 (-3.8%) | 66.8 against 64.2 (+2.6) |
-| ff_hot | 0.2 | 83.4 against 82.5 (+0.9) | 2.410 against 2.526 (-4.6%) | 63.1 against 70.8 (-7.7) outside |
-| ff_hot | 0.75 | 100.5 against 100.4 (+0.1) | 2.708 against 2.791 (-3.0%) | 65.4 against 67.3 (-2.0) |
-| ff_hot | 1.3 | 83.0 against 83.5 (-0.5) | 2.922 against 2.981 (-2.0%) | 63.8 against 61.2 (+2.6) |
-| ss_cold_1v425 | 0.2 | 97.3 against 97.3 (+0.0) | 1.269 against 1.266 (+0.3%) | 70.3 against 71.9 (-1.6) |
-| ss_cold_1v425 | 0.75 | 98.9 against 98.8 (+0.0) | 1.273 against 1.263 (+0.9%) | 70.3 against 70.3 (-0.1) |
-| ss_cold_1v425 | 1.3 | 87.1 against 87.1 (+0.0) | 1.253 against 1.194 (+4.9%) | 64.4 against 66.2 (-1.8) |
-| ff_hot_1v425 | 0.2 | 84.1 against 83.2 (+0.9) | 2.374 against 2.470 (-3.9%) | 63.3 against 70.5 (-7.2) outside |
-| ff_hot_1v425 | 0.75 | 100.0 against 99.9 (+0.1) | 2.657 against 2.736 (-2.9%) | 65.6 against 67.0 (-1.4) |
-| ff_hot_1v425 | 1.3 | 71.9 against 72.5 (-0.6) | 2.676 against 2.672 (+0.2%) | 63.0 against 60.7 (+2.3) |
+| tt | 0.2 | 96.5 against 96.5 (+0.1) | 1.923 against 1.931 (-0.4%) | 65.0 against 66.5 (-1.5) |
+| tt | 0.75 | 101.9 against 101.8 (+0.0) | 1.970 against 2.000 (-1.5%) | 68.2 against 67.8 (+0.4) |
+| tt | 1.3 | 91.4 against 91.4 (-0.0) | 2.050 against 2.034 (+0.8%) | 66.9 against 66.7 (+0.1) |
+| tt_cold | 0.2 | 97.6 against 97.5 (+0.1) | 1.714 against 1.728 (-0.8%) | 64.9 against 66.4 (-1.5) |
+| tt_cold | 0.75 | 99.5 against 99.5 (+0.0) | 1.795 against 1.820 (-1.4%) | 66.3 against 66.2 (+0.0) |
+| tt_cold | 1.3 | 91.9 against 91.9 (-0.0) | 1.763 against 1.713 (+2.9%) | 63.2 against 65.4 (-2.2) |
+| tt_hot | 0.2 | 91.7 against 91.5 (+0.1) | 2.020 against 2.016 (+0.2%) | 64.5 against 66.1 (-1.6) |
+| tt_hot | 0.75 | 102.2 against 102.2 (+0.0) | 2.063 against 2.086 (-1.1%) | 68.6 against 68.0 (+0.6) |
+| tt_hot | 1.3 | 88.1 against 88.1 (-0.0) | 2.160 against 2.157 (+0.1%) | 68.0 against 67.0 (+1.0) |
+| ss_cold | 0.2 | 97.2 against 97.2 (+0.0) | 1.278 against 1.256 (+1.7%) | 66.0 against 68.3 (-2.3) |
+| ss_cold | 0.75 | 97.8 against 97.7 (+0.0) | 1.279 against 1.245 (+2.7%) | 66.3 against 68.2 (-1.9) |
+| ss_cold | 1.3 | 90.6 against 90.6 (+0.0) | 1.274 against 1.222 (+4.2%) | 64.1 against 65.7 (-1.7) |
+| ss_hot | 0.2 | 94.4 against 94.4 (-0.0) | 1.559 against 1.536 (+1.5%) | 67.1 against 69.0 (-1.9) |
+| ss_hot | 0.75 | 102.0 against 102.0 (-0.0) | 1.560 against 1.548 (+0.8%) | 71.3 against 71.7 (-0.4) |
+| ss_hot | 1.3 | 90.2 against 90.2 (-0.0) | 1.629 against 1.587 (+2.6%) | 70.7 against 71.3 (-0.6) |
+| ff_cold | 0.2 | 97.2 against 97.1 (+0.1) | 2.299 against 2.361 (-2.6%) | 63.4 against 63.9 (-0.6) |
+| ff_cold | 0.75 | 100.8 against 100.8 (+0.1) | 2.492 against 2.599 (-4.1%) | 64.6 against 62.8 (+1.7) |
+| ff_cold | 1.3 | 92.2 against 92.3 (-0.0) | 2.575 against 2.580 (-0.2%) | 61.7 against 61.0 (+0.7) |
+| ff_hot | 0.2 | 86.9 against 86.6 (+0.3) | 2.602 against 2.632 (-1.1%) | 61.8 against 64.7 (-2.9) |
+| ff_hot | 0.75 | 101.8 against 101.7 (+0.1) | 2.768 against 2.838 (-2.5%) | 65.0 against 63.9 (+1.1) |
+| ff_hot | 1.3 | 84.1 against 84.3 (-0.1) | 2.931 against 2.986 (-1.8%) | 64.0 against 61.0 (+3.0) |
+| ss_cold_1v425 | 0.2 | 96.4 against 96.4 (+0.0) | 1.206 against 1.182 (+2.0%) | 65.1 against 67.1 (-2.0) |
+| ss_cold_1v425 | 0.75 | 96.2 against 96.1 (+0.0) | 1.168 against 1.129 (+3.4%) | 64.8 against 66.8 (-1.9) |
+| ss_cold_1v425 | 1.3 | 82.1 against 82.1 (+0.0) | 1.289 against 1.249 (+3.1%) | 63.0 against 63.8 (-0.7) |
+| ff_hot_1v425 | 0.2 | 87.5 against 87.2 (+0.3) | 2.539 against 2.567 (-1.1%) | 61.8 against 64.2 (-2.4) |
+| ff_hot_1v425 | 0.75 | 101.2 against 101.1 (+0.1) | 2.697 against 2.766 (-2.5%) | 65.0 against 63.6 (+1.4) |
+| ff_hot_1v425 | 1.3 | 72.6 against 72.7 (-0.2) | 2.676 against 2.672 (+0.1%) | 62.9 against 60.4 (+2.6) |
 
-3 of 81 figures lie outside their tolerance.
+0 of 81 figures lie outside their tolerance.

@@ -2,7 +2,7 @@
 
 # rr_opamp sizing
 
-The amplifier is sized from its specification and the device tables. A first cut follows the sizing procedure in order, and a search then moves, a step at a time, the variables on which the least margin depends, until no step raises it. A margin is the distance of a figure from its limit over the distance from the limit to its aim, so that the limit is 0 and the aim 1.
+The amplifier is sized from its specification and the device tables. A first cut follows the sizing procedure in order, and a search then moves, a step at a time, the variables on which the least margin depends, until no step raises it. A margin is the distance of a figure from its limit over the distance from the limit to its aim, so that the limit is 0 and the aim 1. The search judges the deciding cases, every Vcm at ss_cold, tt and ff_hot, within 200 candidate designs; the whole prediction then follows, and a case at the specification's supply that is found below the deciding cases' least margin joins them for a later round of 50 candidates, at most twice. Among candidates within 0.1 of the best least margin, the one with the best least margin at the low-supply crossings is taken.
 
 Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the ac bench. The DC point of the amplifier and its beta_bias is solved from the tables, so that every device is looked up at its own VDS and VSB, and the small-signal network of the signal path (the tails and gm-control mirrors, the folding nodes, the gate line of the upper sources, the floating source, the output gates and OUT) is solved over frequency with Cc, the load and each device's capacitances, its fingers' drawn diffusion included. The low-supply crossings are predicted and reported, never refused. The cascode-node pole is the least over the four folding nodes, each without Cc, and p2 is the first-cut formula gm_out Cc / (C1 CL + Cc (C1 + CL)).
 
@@ -14,15 +14,15 @@ Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the
 | Summing sinks (units) | 6 |
 | Class-AB reference (units) | 1 |
 | PMOS pair | l 1, fingers 192 |
-| NMOS pair | l 1.5, fingers 3 |
-| Upper summing sources | l 1, fingers 15 |
-| Upper cascodes | l 3, fingers 34 |
-| Upper cascode diode (fingers) | 4 |
-| Lower cascodes | l 2, fingers 18 |
+| NMOS pair | l 1.5, fingers 4 |
+| Upper summing sources | l 2, fingers 21 |
+| Upper cascodes | l 1.5, fingers 14 |
+| Upper cascode diode (fingers) | 6 |
+| Lower cascodes | l 2, fingers 14 |
 | Lower cascode diode (fingers) | 4 |
 | Class-AB control | fingers 32 |
 | Control replicas (fingers) | 13 |
-| Output PMOS | l 2, fingers 30 |
+| Output PMOS | l 2, fingers 24 |
 | Output NMOS | l 2, fingers 4 |
 | PMOS switch reference diode (fingers) | 100 |
 | NMOS switch reference diode (fingers) | 32 |
@@ -30,74 +30,68 @@ Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the
 | Cc (MIM units) | 11 |
 | Cc on the PMOS side (MIM units) | 5 |
 
-## Sizing rounds
+## Sizing steps
 
-| Round | Least margin | Where | Move |
+| Step | Least margin | Where | Move |
 |---|---|---|---|
-| 0 | 0.738 | GBW at ss_cold, Vcm 1.3 V | first cut, judged at ff_hot (0.2, 0.75, 1.3), ss_cold (1.3) |
-| 1 | 0.789 | DC gain at ff_hot, Vcm 1.3 V | source fingers 22 to 28 |
-| 2 | 0.832 | phase margin at ff_hot, Vcm 0.2 V | pair_n l 1 to 1.5, pair_n fingers 2 to 3 |
-| 3 | 0.880 | phase margin at ff_hot, Vcm 0.2 V | drop_l 58.21 to 46.57 |
-| 4 | 1.003 | GBW at ss_cold, Vcm 1.3 V | output_p fingers 24 to 30 |
-| 5 | 0.652 | GBW at ss_cold, Vcm 0.2 V | cases widened to ff_hot (0.2, 0.75, 1.3), ss_cold (0.2, 1.3), ff_cold (0.2, 0.75, 1.3) |
-| 6 | 0.725 | GBW at ss_cold, Vcm 0.2 V | pair_p fingers 123 to 154 |
-| 7 | 0.789 | GBW at ss_cold, Vcm 0.2 V | pair_p fingers 154 to 192 |
-| 8 | 0.804 | GBW at ss_cold, Vcm 1.3 V | source fingers 28 to 21 |
-| 9 | 0.873 | GBW at ss_cold, Vcm 0.2 V | source fingers 21 to 14 |
-| 10 | 0.888 | GBW at ss_cold, Vcm 0.2 V | source fingers 14 to 18 |
-| 11 | 0.976 | GBW at ss_cold, Vcm 0.2 V | source l 2 to 1.5, source fingers 18 to 14 |
-| 12 | 0.990 | GBW at ss_cold, Vcm 0.2 V | source fingers 14 to 18 |
-| 13 | 1.001 | GBW at ss_cold, Vcm 0.2 V | cascode_p l 2 to 3, cascode_p fingers 18 to 27 |
-| 14 | 0.906 | GBW at ss_cold, Vcm 0.75 V | cases widened to ff_hot (0.2, 0.75, 1.3), ss_cold (0.2, 0.75, 1.3), ff_cold (0.2, 0.75, 1.3) |
-| 15 | 0.918 | GBW at ss_cold, Vcm 0.75 V | cascode_p fingers 27 to 34 |
-| 16 | 0.929 | GBW at ss_cold, Vcm 1.3 V | source fingers 18 to 22 |
-| 17 | 1.006 | DC gain at ff_hot, Vcm 1.3 V | source l 1.5 to 1, source fingers 22 to 15 |
+| 0 | 0.737 | GBW at ss_cold, Vcm 1.3 V | first cut; deciding cases ss_cold (0.2, 0.75, 1.3), tt (0.2, 0.75, 1.3), ff_hot (0.2, 0.75, 1.3); crossings, for ties, ss_cold_1v425 (0.2, 0.75, 1.3), ff_hot_1v425 (0.2, 0.75, 1.3) |
+| 1 | 0.750 | GBW at ss_cold, Vcm 1.3 V | pair_p fingers 123 to 154 |
+| 2 | 0.788 | GBW at ss_cold, Vcm 0.2 V | source fingers 22 to 28 |
+| 3 | 0.800 | DC gain at ff_hot, Vcm 1.3 V | pair_p fingers 154 to 192 |
+| 4 | 0.821 | phase margin at ff_hot, Vcm 0.2 V | cascode_p_diode 4 to 5 |
+| 5 | 0.863 | GBW at ss_cold, Vcm 0.2 V | cascode_n fingers 18 to 14 |
+| 6 | 0.874 | GBW at ss_cold, Vcm 0.2 V | cascode_p_diode 5 to 6, pair_n l 1 to 1.5, pair_n fingers 2 to 3 |
+| 7 | 0.906 | GBW at ss_cold, Vcm 0.75 V | source fingers 28 to 21 |
+| 8 | 0.921 | phase margin at ff_hot, Vcm 1.3 V | pair_n fingers 3 to 4 |
+| 9 | 0.941 | phase margin at ff_hot, Vcm 0.2 V | cascode_p l 2 to 1.5, cascode_p fingers 18 to 14 |
+| 10 | 0.874 | phase margin at ff_cold, Vcm 1.3 V | ff_cold joins the deciding cases |
+| 11 | 0.913 | GBW at ss_cold, Vcm 1.3 V | drop_l 58.21 to 46.57 |
 
 ## Figures
 
 | Case | VDD (V) | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) | Gain margin (dB) | Supply (uA) | Mirror pole (MHz) | Cascode-node pole (MHz) | p2, formula (MHz) | C1 (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.5 | 0.2 | 95.6 | 2.092 | 70.4 | 11.9 | 33.1 | 10.25 | 8.7 | 4.77 | 1.16 |
-| tt | 1.5 | 0.75 | 102.5 | 2.055 | 72.6 | 10.2 | 30.3 | 15.45 | 11.1 | 4.28 | 1.12 |
-| tt | 1.5 | 1.3 | 93.5 | 2.092 | 70.7 | 8.8 | 30.1 | 20.68 | 13.5 | 3.71 | 1.10 |
-| tt_cold | 1.5 | 0.2 | 97.7 | 1.832 | 70.3 | 13.1 | 22.9 | 10.07 | 8.1 | 4.08 | 0.99 |
-| tt_cold | 1.5 | 0.75 | 100.9 | 1.870 | 71.2 | 10.3 | 20.9 | 15.64 | 10.3 | 3.49 | 0.96 |
-| tt_cold | 1.5 | 1.3 | 95.1 | 1.911 | 68.6 | 10.1 | 21.2 | 21.47 | 12.2 | 2.95 | 0.95 |
-| tt_hot | 1.5 | 0.2 | 89.3 | 2.088 | 68.0 | 11.1 | 42.9 | 8.46 | 8.2 | 5.09 | 1.30 |
-| tt_hot | 1.5 | 0.75 | 102.2 | 2.133 | 71.9 | 10.5 | 39.3 | 14.50 | 10.7 | 4.72 | 1.25 |
-| tt_hot | 1.5 | 1.3 | 88.9 | 2.187 | 70.3 | 8.8 | 38.6 | 19.78 | 12.7 | 4.11 | 1.23 |
-| ss_cold | 1.5 | 0.2 | 97.8 | 1.346 | 71.2 | 13.2 | 16.9 | 8.57 | 6.9 | 3.04 | 0.91 |
-| ss_cold | 1.5 | 0.75 | 99.8 | 1.352 | 71.6 | 11.6 | 15.6 | 13.27 | 8.6 | 2.55 | 0.89 |
-| ss_cold | 1.5 | 1.3 | 94.7 | 1.354 | 67.4 | 11.6 | 16.1 | 18.01 | 10.1 | 2.14 | 0.88 |
-| ss_hot | 1.5 | 0.2 | 92.9 | 1.667 | 72.3 | 12.1 | 33.3 | 8.98 | 7.6 | 4.45 | 1.19 |
-| ss_hot | 1.5 | 0.75 | 102.5 | 1.611 | 75.2 | 10.6 | 30.5 | 13.49 | 9.8 | 4.03 | 1.15 |
-| ss_hot | 1.5 | 1.3 | 91.8 | 1.646 | 73.7 | 9.3 | 30.3 | 17.91 | 11.8 | 3.49 | 1.13 |
-| ff_cold | 1.5 | 0.2 | 96.9 | 2.504 | 68.8 | 12.2 | 31.6 | 12.02 | 9.7 | 5.15 | 1.11 |
-| ff_cold | 1.5 | 0.75 | 101.7 | 2.616 | 69.5 | 9.2 | 28.7 | 18.67 | 12.5 | 4.52 | 1.07 |
-| ff_cold | 1.5 | 1.3 | 94.7 | 2.687 | 66.8 | 8.6 | 28.6 | 25.60 | 15.1 | 3.87 | 1.05 |
-| ff_hot | 1.5 | 0.2 | 83.4 | 2.410 | 63.1 | 10.4 | 56.5 | 4.79 | 5.4 | 5.66 | 1.42 |
-| ff_hot | 1.5 | 0.75 | 100.5 | 2.708 | 65.4 | 11.3 | 52.0 | 10.27 | 7.3 | 5.42 | 1.37 |
-| ff_hot | 1.5 | 1.3 | 83.0 | 2.922 | 63.8 | 9.0 | 50.6 | 17.32 | 9.1 | 4.73 | 1.35 |
-| ss_cold_1v425 | 1.425 | 0.2 | 97.3 | 1.269 | 70.3 | 14.2 | 15.4 | 8.40 | 6.8 | 2.64 | 0.89 |
-| ss_cold_1v425 | 1.425 | 0.75 | 98.9 | 1.273 | 70.3 | 12.5 | 14.4 | 13.21 | 8.5 | 2.19 | 0.87 |
-| ss_cold_1v425 | 1.425 | 1.3 | 87.1 | 1.253 | 64.4 | 12.7 | 14.8 | 17.43 | 9.8 | 1.79 | 0.86 |
-| ff_hot_1v425 | 1.425 | 0.2 | 84.1 | 2.374 | 63.3 | 11.0 | 53.9 | 5.03 | 5.6 | 5.48 | 1.40 |
-| ff_hot_1v425 | 1.425 | 0.75 | 100.0 | 2.657 | 65.6 | 11.0 | 49.6 | 10.75 | 7.5 | 5.22 | 1.35 |
-| ff_hot_1v425 | 1.425 | 1.3 | 71.9 | 2.676 | 63.0 | 9.8 | 45.9 | 18.12 | 9.4 | 3.95 | 1.34 |
+| tt | 1.5 | 0.2 | 96.5 | 1.923 | 65.0 | 13.5 | 29.9 | 4.47 | 9.8 | 4.30 | 0.98 |
+| tt | 1.5 | 0.75 | 101.9 | 1.970 | 68.2 | 13.0 | 27.5 | 6.51 | 12.7 | 3.84 | 0.94 |
+| tt | 1.5 | 1.3 | 91.4 | 2.050 | 66.9 | 11.4 | 27.9 | 8.42 | 15.4 | 3.32 | 0.92 |
+| tt_cold | 1.5 | 0.2 | 97.6 | 1.714 | 64.9 | 14.1 | 21.0 | 4.54 | 9.2 | 3.63 | 0.84 |
+| tt_cold | 1.5 | 0.75 | 99.5 | 1.795 | 66.3 | 13.3 | 19.4 | 6.85 | 11.7 | 3.09 | 0.81 |
+| tt_cold | 1.5 | 1.3 | 91.9 | 1.763 | 63.2 | 12.9 | 20.0 | 9.01 | 13.9 | 2.62 | 0.80 |
+| tt_hot | 1.5 | 0.2 | 91.7 | 2.020 | 64.5 | 11.9 | 38.4 | 4.44 | 10.2 | 4.65 | 1.08 |
+| tt_hot | 1.5 | 0.75 | 102.2 | 2.063 | 68.6 | 12.5 | 35.4 | 6.40 | 13.3 | 4.27 | 1.04 |
+| tt_hot | 1.5 | 1.3 | 88.1 | 2.160 | 68.0 | 11.0 | 35.4 | 8.16 | 16.1 | 3.71 | 1.02 |
+| ss_cold | 1.5 | 0.2 | 97.2 | 1.278 | 66.0 | 15.3 | 15.7 | 3.97 | 7.8 | 2.69 | 0.77 |
+| ss_cold | 1.5 | 0.75 | 97.8 | 1.279 | 66.3 | 14.4 | 14.7 | 6.01 | 9.8 | 2.25 | 0.75 |
+| ss_cold | 1.5 | 1.3 | 90.6 | 1.274 | 64.1 | 13.9 | 15.3 | 7.89 | 11.5 | 1.90 | 0.74 |
+| ss_hot | 1.5 | 0.2 | 94.4 | 1.559 | 67.1 | 13.6 | 30.0 | 4.03 | 8.7 | 4.01 | 0.99 |
+| ss_hot | 1.5 | 0.75 | 102.0 | 1.560 | 71.3 | 13.1 | 27.7 | 5.82 | 11.1 | 3.61 | 0.96 |
+| ss_hot | 1.5 | 1.3 | 90.2 | 1.629 | 70.7 | 12.4 | 28.0 | 7.51 | 13.5 | 3.11 | 0.94 |
+| ff_cold | 1.5 | 0.2 | 97.2 | 2.299 | 63.4 | 14.0 | 28.6 | 5.25 | 11.1 | 4.63 | 0.94 |
+| ff_cold | 1.5 | 0.75 | 100.8 | 2.492 | 64.6 | 12.3 | 26.2 | 7.81 | 14.3 | 4.05 | 0.90 |
+| ff_cold | 1.5 | 1.3 | 92.2 | 2.575 | 61.7 | 10.7 | 26.6 | 10.17 | 17.3 | 3.47 | 0.88 |
+| ff_hot | 1.5 | 0.2 | 86.9 | 2.602 | 61.8 | 11.2 | 50.4 | 4.82 | 12.4 | 5.27 | 1.18 |
+| ff_hot | 1.5 | 0.75 | 101.8 | 2.768 | 65.0 | 11.7 | 46.5 | 7.02 | 16.2 | 4.98 | 1.14 |
+| ff_hot | 1.5 | 1.3 | 84.1 | 2.931 | 64.0 | 10.2 | 45.9 | 8.78 | 19.6 | 4.32 | 1.12 |
+| ss_cold_1v425 | 1.425 | 0.2 | 96.4 | 1.206 | 65.1 | 16.3 | 14.5 | 3.91 | 7.6 | 2.33 | 0.75 |
+| ss_cold_1v425 | 1.425 | 0.75 | 96.2 | 1.168 | 64.8 | 14.2 | 13.7 | 5.98 | 9.6 | 1.94 | 0.74 |
+| ss_cold_1v425 | 1.425 | 1.3 | 82.1 | 1.289 | 63.0 | 12.6 | 14.2 | 7.63 | 11.1 | 1.60 | 0.73 |
+| ff_hot_1v425 | 1.425 | 0.2 | 87.5 | 2.539 | 61.8 | 11.9 | 48.1 | 4.81 | 12.2 | 5.09 | 1.17 |
+| ff_hot_1v425 | 1.425 | 0.75 | 101.2 | 2.697 | 65.0 | 12.2 | 44.5 | 6.94 | 15.9 | 4.79 | 1.13 |
+| ff_hot_1v425 | 1.425 | 1.3 | 72.6 | 2.676 | 62.9 | 11.2 | 42.1 | 8.75 | 19.4 | 3.61 | 1.12 |
 
 The GBW ratio is the largest over the least GBW of the three Vcm at one case.
 
 | Case | Iref (uA) | Least GBW (MHz) | GBW ratio |
 |---|---|---|---|
-| tt | 1.041 | 2.055 | 1.018 |
-| tt_cold | 0.870 | 1.832 | 1.043 |
-| tt_hot | 1.208 | 2.088 | 1.048 |
-| ss_cold | 0.736 | 1.346 | 1.005 |
-| ss_hot | 1.031 | 1.611 | 1.035 |
-| ff_cold | 1.053 | 2.504 | 1.073 |
-| ff_hot | 1.451 | 2.410 | 1.212 |
-| ss_cold_1v425 | 0.724 | 1.253 | 1.017 |
-| ff_hot_1v425 | 1.438 | 2.374 | 1.128 |
+| tt | 1.041 | 1.923 | 1.066 |
+| tt_cold | 0.870 | 1.714 | 1.047 |
+| tt_hot | 1.208 | 2.020 | 1.069 |
+| ss_cold | 0.735 | 1.274 | 1.004 |
+| ss_hot | 1.031 | 1.559 | 1.044 |
+| ff_cold | 1.053 | 2.299 | 1.120 |
+| ff_hot | 1.451 | 2.602 | 1.126 |
+| ss_cold_1v425 | 0.724 | 1.168 | 1.103 |
+| ff_hot_1v425 | 1.438 | 2.539 | 1.062 |
 
 ## Missed limits and aims
 
@@ -105,10 +99,17 @@ A limit missed at the specification's supply is refused, so every missed limit h
 
 | Check | Missed | Case | Vcm (V) | Figure | Limit | Aim | Shortfall | Unit |
 |---|---|---|---|---|---|---|---|---|
-| GBW | aim | ss_cold_1v425 | 0.2 | 1.269 | 1 | 1.3 | 0.031 | MHz |
-| GBW | aim | ss_cold_1v425 | 0.75 | 1.273 | 1 | 1.3 | 0.0267 | MHz |
-| GBW | aim | ss_cold_1v425 | 1.3 | 1.252 | 1 | 1.3 | 0.0475 | MHz |
-| DC gain | limit | ff_hot_1v425 | 1.3 | 71.92 | 80 | 83 | 8.08 | dB |
+| GBW | aim | ss_cold | 0.2 | 1.278 | 1 | 1.3 | 0.0225 | MHz |
+| GBW | aim | ss_cold | 0.75 | 1.279 | 1 | 1.3 | 0.0211 | MHz |
+| GBW | aim | ss_cold | 1.3 | 1.274 | 1 | 1.3 | 0.026 | MHz |
+| phase margin | aim | ff_cold | 1.3 | 61.67 | 55 | 62 | 0.331 | deg |
+| phase margin | aim | ff_hot | 0.2 | 61.76 | 55 | 62 | 0.242 | deg |
+| GBW | aim | ss_cold_1v425 | 0.2 | 1.206 | 1 | 1.3 | 0.0938 | MHz |
+| GBW | aim | ss_cold_1v425 | 0.75 | 1.168 | 1 | 1.3 | 0.132 | MHz |
+| DC gain | aim | ss_cold_1v425 | 1.3 | 82.12 | 80 | 83 | 0.881 | dB |
+| GBW | aim | ss_cold_1v425 | 1.3 | 1.289 | 1 | 1.3 | 0.0114 | MHz |
+| phase margin | aim | ff_hot_1v425 | 0.2 | 61.83 | 55 | 62 | 0.166 | deg |
+| DC gain | limit | ff_hot_1v425 | 1.3 | 72.57 | 80 | 83 | 7.43 | dB |
 
 ## Pole rules
 
@@ -116,48 +117,60 @@ Each pole against its rule times the largest GBW of its case; only misses are li
 
 | Rule | Case | Vcm (V) | Pole (MHz) | Rule (MHz) |
 |---|---|---|---|---|
-| cascode-node pole | tt | 0.2 | 8.68 | 10.5 |
-| mirror pole | tt | 0.2 | 10.2 | 10.5 |
-| p2 of the first-cut formula | tt | 0.75 | 4.28 | 4.6 |
-| p2 of the first-cut formula | tt | 1.3 | 3.71 | 4.6 |
-| cascode-node pole | tt_cold | 0.2 | 8.1 | 9.55 |
-| p2 of the first-cut formula | tt_cold | 0.2 | 4.08 | 4.2 |
-| p2 of the first-cut formula | tt_cold | 0.75 | 3.49 | 4.2 |
-| p2 of the first-cut formula | tt_cold | 1.3 | 2.95 | 4.2 |
-| cascode-node pole | tt_hot | 0.2 | 8.17 | 10.9 |
-| mirror pole | tt_hot | 0.2 | 8.46 | 10.9 |
-| cascode-node pole | tt_hot | 0.75 | 10.7 | 10.9 |
-| p2 of the first-cut formula | tt_hot | 0.75 | 4.72 | 4.81 |
-| p2 of the first-cut formula | tt_hot | 1.3 | 4.11 | 4.81 |
-| p2 of the first-cut formula | ss_cold | 0.75 | 2.55 | 2.98 |
-| p2 of the first-cut formula | ss_cold | 1.3 | 2.14 | 2.98 |
-| cascode-node pole | ss_hot | 0.2 | 7.64 | 8.33 |
-| p2 of the first-cut formula | ss_hot | 1.3 | 3.49 | 3.67 |
-| cascode-node pole | ff_cold | 0.2 | 9.74 | 13.4 |
-| mirror pole | ff_cold | 0.2 | 12 | 13.4 |
-| p2 of the first-cut formula | ff_cold | 0.2 | 5.15 | 5.91 |
-| cascode-node pole | ff_cold | 0.75 | 12.5 | 13.4 |
-| p2 of the first-cut formula | ff_cold | 0.75 | 4.52 | 5.91 |
-| p2 of the first-cut formula | ff_cold | 1.3 | 3.87 | 5.91 |
-| cascode-node pole | ff_hot | 0.2 | 5.37 | 14.6 |
-| mirror pole | ff_hot | 0.2 | 4.79 | 14.6 |
-| p2 of the first-cut formula | ff_hot | 0.2 | 5.66 | 6.43 |
-| cascode-node pole | ff_hot | 0.75 | 7.31 | 14.6 |
-| mirror pole | ff_hot | 0.75 | 10.3 | 14.6 |
-| p2 of the first-cut formula | ff_hot | 0.75 | 5.42 | 6.43 |
-| cascode-node pole | ff_hot | 1.3 | 9.06 | 14.6 |
-| p2 of the first-cut formula | ff_hot | 1.3 | 4.73 | 6.43 |
-| p2 of the first-cut formula | ss_cold_1v425 | 0.2 | 2.64 | 2.8 |
-| p2 of the first-cut formula | ss_cold_1v425 | 0.75 | 2.19 | 2.8 |
-| p2 of the first-cut formula | ss_cold_1v425 | 1.3 | 1.79 | 2.8 |
-| cascode-node pole | ff_hot_1v425 | 0.2 | 5.59 | 13.4 |
-| mirror pole | ff_hot_1v425 | 0.2 | 5.03 | 13.4 |
-| p2 of the first-cut formula | ff_hot_1v425 | 0.2 | 5.48 | 5.89 |
-| cascode-node pole | ff_hot_1v425 | 0.75 | 7.49 | 13.4 |
-| mirror pole | ff_hot_1v425 | 0.75 | 10.8 | 13.4 |
-| p2 of the first-cut formula | ff_hot_1v425 | 0.75 | 5.22 | 5.89 |
-| cascode-node pole | ff_hot_1v425 | 1.3 | 9.42 | 13.4 |
-| p2 of the first-cut formula | ff_hot_1v425 | 1.3 | 3.95 | 5.89 |
+| cascode-node pole | tt | 0.2 | 9.85 | 10.2 |
+| mirror pole | tt | 0.2 | 4.47 | 10.2 |
+| p2 of the first-cut formula | tt | 0.2 | 4.3 | 4.51 |
+| mirror pole | tt | 0.75 | 6.51 | 10.2 |
+| p2 of the first-cut formula | tt | 0.75 | 3.84 | 4.51 |
+| mirror pole | tt | 1.3 | 8.42 | 10.2 |
+| p2 of the first-cut formula | tt | 1.3 | 3.32 | 4.51 |
+| mirror pole | tt_cold | 0.2 | 4.54 | 8.97 |
+| p2 of the first-cut formula | tt_cold | 0.2 | 3.63 | 3.95 |
+| mirror pole | tt_cold | 0.75 | 6.85 | 8.97 |
+| p2 of the first-cut formula | tt_cold | 0.75 | 3.09 | 3.95 |
+| p2 of the first-cut formula | tt_cold | 1.3 | 2.62 | 3.95 |
+| cascode-node pole | tt_hot | 0.2 | 10.2 | 10.8 |
+| mirror pole | tt_hot | 0.2 | 4.44 | 10.8 |
+| p2 of the first-cut formula | tt_hot | 0.2 | 4.65 | 4.75 |
+| mirror pole | tt_hot | 0.75 | 6.4 | 10.8 |
+| p2 of the first-cut formula | tt_hot | 0.75 | 4.27 | 4.75 |
+| mirror pole | tt_hot | 1.3 | 8.16 | 10.8 |
+| p2 of the first-cut formula | tt_hot | 1.3 | 3.71 | 4.75 |
+| mirror pole | ss_cold | 0.2 | 3.97 | 6.39 |
+| p2 of the first-cut formula | ss_cold | 0.2 | 2.69 | 2.81 |
+| mirror pole | ss_cold | 0.75 | 6.01 | 6.39 |
+| p2 of the first-cut formula | ss_cold | 0.75 | 2.25 | 2.81 |
+| p2 of the first-cut formula | ss_cold | 1.3 | 1.9 | 2.81 |
+| mirror pole | ss_hot | 0.2 | 4.03 | 8.14 |
+| mirror pole | ss_hot | 0.75 | 5.82 | 8.14 |
+| mirror pole | ss_hot | 1.3 | 7.51 | 8.14 |
+| p2 of the first-cut formula | ss_hot | 1.3 | 3.11 | 3.58 |
+| cascode-node pole | ff_cold | 0.2 | 11.1 | 12.9 |
+| mirror pole | ff_cold | 0.2 | 5.25 | 12.9 |
+| p2 of the first-cut formula | ff_cold | 0.2 | 4.63 | 5.67 |
+| mirror pole | ff_cold | 0.75 | 7.81 | 12.9 |
+| p2 of the first-cut formula | ff_cold | 0.75 | 4.05 | 5.67 |
+| mirror pole | ff_cold | 1.3 | 10.2 | 12.9 |
+| p2 of the first-cut formula | ff_cold | 1.3 | 3.47 | 5.67 |
+| cascode-node pole | ff_hot | 0.2 | 12.4 | 14.7 |
+| mirror pole | ff_hot | 0.2 | 4.82 | 14.7 |
+| p2 of the first-cut formula | ff_hot | 0.2 | 5.27 | 6.45 |
+| mirror pole | ff_hot | 0.75 | 7.02 | 14.7 |
+| p2 of the first-cut formula | ff_hot | 0.75 | 4.98 | 6.45 |
+| mirror pole | ff_hot | 1.3 | 8.78 | 14.7 |
+| p2 of the first-cut formula | ff_hot | 1.3 | 4.32 | 6.45 |
+| mirror pole | ss_cold_1v425 | 0.2 | 3.91 | 6.44 |
+| p2 of the first-cut formula | ss_cold_1v425 | 0.2 | 2.33 | 2.83 |
+| mirror pole | ss_cold_1v425 | 0.75 | 5.98 | 6.44 |
+| p2 of the first-cut formula | ss_cold_1v425 | 0.75 | 1.94 | 2.83 |
+| p2 of the first-cut formula | ss_cold_1v425 | 1.3 | 1.6 | 2.83 |
+| cascode-node pole | ff_hot_1v425 | 0.2 | 12.2 | 13.5 |
+| mirror pole | ff_hot_1v425 | 0.2 | 4.81 | 13.5 |
+| p2 of the first-cut formula | ff_hot_1v425 | 0.2 | 5.09 | 5.93 |
+| mirror pole | ff_hot_1v425 | 0.75 | 6.94 | 13.5 |
+| p2 of the first-cut formula | ff_hot_1v425 | 0.75 | 4.79 | 5.93 |
+| mirror pole | ff_hot_1v425 | 1.3 | 8.75 | 13.5 |
+| p2 of the first-cut formula | ff_hot_1v425 | 1.3 | 3.61 | 5.93 |
 
 ## Devices of the signal path in triode
 
@@ -165,38 +178,29 @@ A device is in triode where its VDS is under the saturation voltage of its model
 
 | Case | Vcm (V) | Device | Current (uA) | VDS (V) | VDSsat (V) |
 |---|---|---|---|---|---|
-| tt | 0.2 | MPF | 1.789 | 0.004 | 0.076 |
-| tt | 0.75 | MPF | 2.392 | 0.011 | 0.065 |
-| tt | 1.3 | MPF | 3.011 | 0.022 | 0.058 |
-| tt_cold | 0.2 | MPF | 1.421 | 0.008 | 0.047 |
-| tt_cold | 0.75 | MPF | 1.888 | 0.021 | 0.042 |
-| tt_hot | 0.2 | MPC1 | 2.131 | 0.044 | 0.075 |
-| tt_hot | 0.2 | MPF | 2.131 | 0.004 | 0.107 |
-| tt_hot | 0.75 | MPC1 | 2.879 | 0.076 | 0.076 |
-| tt_hot | 0.75 | MPF | 2.879 | 0.008 | 0.090 |
-| tt_hot | 1.3 | MPF | 3.592 | 0.015 | 0.079 |
-| ss_cold | 0.2 | MPF | 1.213 | 0.013 | 0.041 |
-| ss_cold | 0.75 | MPF | 1.588 | 0.036 | 0.038 |
-| ss_hot | 0.2 | MPF | 1.843 | 0.005 | 0.088 |
-| ss_hot | 0.75 | MPF | 2.456 | 0.011 | 0.076 |
-| ss_hot | 1.3 | MPF | 3.059 | 0.021 | 0.068 |
-| ff_cold | 0.2 | MPF | 1.707 | 0.005 | 0.057 |
-| ff_cold | 0.75 | MPF | 2.307 | 0.014 | 0.049 |
-| ff_cold | 1.3 | MPF | 2.892 | 0.031 | 0.044 |
-| ff_hot | 0.2 | MPC1 | 2.488 | 0.017 | 0.119 |
-| ff_hot | 0.2 | MPF | 2.489 | 0.003 | 0.133 |
-| ff_hot | 0.75 | MPC1 | 3.442 | 0.031 | 0.107 |
-| ff_hot | 0.75 | MPF | 3.442 | 0.006 | 0.111 |
-| ff_hot | 1.3 | MPC1 | 4.342 | 0.047 | 0.103 |
-| ff_hot | 1.3 | MPF | 4.333 | 0.011 | 0.097 |
-| ss_cold_1v425 | 0.2 | MPF | 1.191 | 0.015 | 0.040 |
-| ff_hot_1v425 | 0.2 | MPC1 | 2.480 | 0.018 | 0.115 |
-| ff_hot_1v425 | 0.2 | MPF | 2.478 | 0.003 | 0.130 |
-| ff_hot_1v425 | 0.75 | MPC1 | 3.405 | 0.033 | 0.104 |
-| ff_hot_1v425 | 0.75 | MPF | 3.404 | 0.007 | 0.109 |
-| ff_hot_1v425 | 1.3 | MPC1 | 4.336 | 0.051 | 0.100 |
-| ff_hot_1v425 | 1.3 | MPF | 4.342 | 0.012 | 0.094 |
-| ff_hot_1v425 | 1.3 | MPO | 20.325 | 0.125 | 0.144 |
+| tt | 0.2 | MPF | 1.774 | 0.007 | 0.065 |
+| tt | 0.75 | MPF | 2.388 | 0.019 | 0.057 |
+| tt | 1.3 | MPF | 2.989 | 0.051 | 0.052 |
+| tt_cold | 0.2 | MPF | 1.409 | 0.013 | 0.042 |
+| tt_hot | 0.2 | MPF | 2.125 | 0.006 | 0.090 |
+| tt_hot | 0.75 | MPF | 2.871 | 0.014 | 0.075 |
+| tt_hot | 1.3 | MPF | 3.598 | 0.033 | 0.067 |
+| ss_cold | 0.2 | MPF | 1.202 | 0.020 | 0.039 |
+| ss_hot | 0.2 | MPF | 1.827 | 0.007 | 0.076 |
+| ss_hot | 0.75 | MPF | 2.438 | 0.019 | 0.067 |
+| ss_hot | 1.3 | MPF | 3.036 | 0.046 | 0.061 |
+| ff_cold | 0.2 | MPF | 1.693 | 0.009 | 0.049 |
+| ff_cold | 0.75 | MPF | 2.295 | 0.026 | 0.043 |
+| ff_hot | 0.2 | MPC1 | 2.526 | 0.054 | 0.088 |
+| ff_hot | 0.2 | MPF | 2.526 | 0.005 | 0.110 |
+| ff_hot | 0.75 | MPF | 3.460 | 0.011 | 0.090 |
+| ff_hot | 1.3 | MPF | 4.330 | 0.022 | 0.078 |
+| ss_cold_1v425 | 0.2 | MPF | 1.186 | 0.023 | 0.038 |
+| ff_hot_1v425 | 0.2 | MPC1 | 2.512 | 0.058 | 0.086 |
+| ff_hot_1v425 | 0.2 | MPF | 2.512 | 0.005 | 0.108 |
+| ff_hot_1v425 | 0.75 | MPF | 3.420 | 0.011 | 0.088 |
+| ff_hot_1v425 | 1.3 | MPF | 4.317 | 0.024 | 0.076 |
+| ff_hot_1v425 | 1.3 | MPO | 16.530 | 0.125 | 0.145 |
 
 ## Headroom stacks
 
@@ -208,8 +212,8 @@ The worst case of each stack. A stack at the low supply that is only predicted i
 | summing branch under the output gate | PMOS side | lower | ff_hot | 1.5 | 0.371 | 0.247 | 124 |
 | class-AB reference | NMOS side | upper | ss_cold | 1.425 | 1.031 | 1.425 | 394 |
 | summing branch under the output gate | NMOS side | lower | ff_hot | 1.5 | 0.407 | 0.247 | 160 |
-| input common-mode overlap | both pairs | overlap | ss_cold | 1.425 | 0.567 | 0.882 | 315 |
-| output device at the edge of the range | PMOS side | lower | ff_hot | 1.5 | 0.200 | 0.148 | 52 |
-| output device at the edge of the range | NMOS side | lower | ff_hot | 1.5 | 0.200 | 0.169 | 31 |
-| output device at the edge of the range | PMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.125 | 0.144 | -19 |
-| output device at the edge of the range | NMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.200 | 0.165 | 35 |
+| input common-mode overlap | both pairs | overlap | ss_cold | 1.425 | 0.557 | 0.882 | 325 |
+| output device at the edge of the range | PMOS side | lower | ff_hot | 1.5 | 0.200 | 0.149 | 51 |
+| output device at the edge of the range | NMOS side | lower | ff_hot | 1.5 | 0.200 | 0.156 | 44 |
+| output device at the edge of the range | PMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.125 | 0.145 | -20 |
+| output device at the edge of the range | NMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.200 | 0.151 | 49 |
