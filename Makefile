@@ -45,11 +45,14 @@ tables: build/tables/complete
 
 reports: build/reports/device_tables.md
 
-# rr_opamp is sized from the tables and the running point of its beta_bias, and its netlist holds beta_bias
-build/sizing/rr_opamp.json: build/tables/complete build/sizing/beta_bias.json \
-		$(addprefix gleansize/,lookup.py stacks.py equations.py characterise.py operating_point.py small_signal.py \
-		array_model.py dc_solver.py sizing/beta_bias.py sizing/rr_opamp_model.py sizing/rr_opamp_design.py \
-		layout/devices.py layout/rules.py)
+# both blocks are sized from the tables; rr_opamp also from the running point of its beta_bias, and its netlist
+# holds beta_bias
+PREDICTION := $(addprefix gleansize/,lookup.py characterise.py array_model.py dc_solver.py device_arrays.py \
+	sizing/beta_bias_model.py layout/devices.py layout/rules.py)
+build/sizing/beta_bias.json: build/tables/complete $(PREDICTION)
+build/sizing/rr_opamp.json: build/tables/complete build/sizing/beta_bias.json $(PREDICTION) \
+		$(addprefix gleansize/,stacks.py equations.py operating_point.py small_signal.py sizing/beta_bias.py \
+		sizing/rr_opamp_model.py sizing/rr_opamp_design.py)
 build/netlists/rr_opamp.spice: build/sizing/beta_bias.json
 
 # listed as targets, so make keeps them instead of deleting them as intermediates

@@ -39,7 +39,7 @@ The findings R1 to R11 come from the design review of the architecture. Each row
      - Not built yet: the layout check and its tests come with the layout of rr_opamp.
    * - R10
      - The halved_cc fault could not be planted in the sizing.
-     - The fault ``halved_cc`` in ``signoff/opamp.toml`` halves the MIM units of Cc in the circuit description after the sizing's checks have passed, so the rule Cc >= 0.22 CL does not stop it and the netlist carries 5 units instead of the sized 11. It is run on the schematic and caught by the phase_margin row at all seven corners and three Vcm (15.9 to 44.1 deg, ``signoff run signoff/opamp.toml --only faults``).
+     - The fault ``halved_cc`` in ``signoff/opamp.toml`` halves the MIM units of Cc in the circuit description after the sizing's checks have passed, so the rule Cc >= 0.22 CL does not stop it and the netlist carries 5 units instead of the sized 11. It is run on the schematic and caught by the phase_margin row at all seven corners and three Vcm (10.2 to 31.1 deg, ``signoff run signoff/opamp.toml --only faults``).
    * - R11
      - A weak start-up device could stay stuck on inside the supply-current row, and the bias budget left out ISRC.
      - The op bench draws ISRC from VDD, so the supply_current row holds about 3 Iref. The start-up device MNS is 2 um by 0.5 um. The fault ``startup_stuck`` in ``signoff/bias.toml`` ties its gate to VDD in the circuit description and is caught by the supply_current row at all seven corners after extraction (22.4 to 46.6 uA). The strength run, with the start-up branch held on at the seven corners and the four crossings, is in ``doc/reports/beta_bias_startup.md``.
@@ -81,32 +81,32 @@ The second round followed the amplifier's first schematic, which missed the dc_g
      - The amplifier was sized at 1.5 V only. At 1.425 V and Vcm = 1.3 V the output PMOS has 0.125 V across it, under its saturation voltage at ff, 85 C. The schematic gives 60.8 dB and 53.7 deg there, and 75.7 dB at ss, -40 C.
      - high
      - The sizing predicts every figure at ss_cold and ff_hot at 1.425 V and reports it. Each output device's own VDS at OUT = Vcm at the edge of the range is a headroom stack against its model's saturation voltage, refused at 1.5 V and reported at 1.425 V. ``signoff/opamp.crossings.toml`` runs the ac bench at both crossings on the schematic.
-     - ``tests/test_rr_opamp.py`` (a device 1 mV out of saturation refused at 1.5 V and reported at 1.425 V, in both orders of two corners; every figure at the low supply reported). ``doc/reports/rr_opamp_prediction.md`` compares the crossings with ``signoff sim signoff/opamp.crossings.toml ac``: on the sized schematic it gives 72.7 dB at ff_hot_1v425 and 82.1 dB at ss_cold_1v425, both at Vcm = 1.3 V, against 72.6 and 82.1 dB predicted. ss_cold_1v425 meets every row of the ac bench there; ff_hot_1v425 stands in ``signoff/pending`` with its figure.
+     - ``tests/test_rr_opamp.py`` (a device 1 mV out of saturation refused at 1.5 V and reported at 1.425 V, in both orders of two corners; every figure at the low supply reported). ``doc/reports/rr_opamp_prediction.md`` compares the crossings with ``signoff sim signoff/opamp.crossings.toml ac``: on the sized schematic it gives 72.4 dB at ff_hot_1v425 and 84.3 dB at ss_cold_1v425, both at Vcm = 1.3 V, against 72.1 and 84.3 dB predicted. ``doc/reports/rr_opamp_crossings.md`` runs ac, follower and wake at both crossings and at the crossings of the passives: ss_cold_1v425 meets every row there; ff_hot_1v425 stands in ``signoff/pending`` with its figure.
    * - D2
      - The macromodel left out the gate line ``mirror`` of the upper summing sources, where the trial lost its GBW, and put the phase margin 20 to 28 % above the schematic's.
      - high
      - The small-signal network holds every device with a terminal on the signal path at its own DC point: the tails, the gm-control mirrors, fu1, fu2, fl1, fl2, ``mirror``, the floating source, the output gates and OUT. The mirror pole and the cascode-node pole are reported against the largest GBW of each corner.
-     - ``tests/test_operating_point.py::test_the_mirror_pole_against_a_hand_calculation``, ``tests/test_small_signal.py``, and ``doc/reports/rr_opamp_prediction.md``: on the sized schematic, DC gain within -0.2 to +0.3 dB, GBW within -4.1 to +4.2 % and phase margin within -2.9 to +3.0 deg at 7 corners, 3 Vcm and 2 crossings, with no figure outside the tolerances. The mirror pole lies at 1.6 to 6.2 times the largest GBW of its corner (``doc/reports/rr_opamp_sizing.md``).
+     - ``tests/test_operating_point.py::test_the_mirror_pole_against_a_hand_calculation``, ``tests/test_small_signal.py``, and ``doc/reports/rr_opamp_prediction.md``: on the sized schematic, DC gain within -0.3 to +0.6 dB, GBW within -10.1 to +4.3 % and phase margin within -9.8 to +0.1 deg at 7 corners, 3 Vcm and 2 crossings; 14 figures lie outside the tolerances, every one on the safe side, and are listed in ``tests/misses.md``. The design sized for the first-cut reference, with its output pair at L 2 um, had none outside. The mirror pole lies at 4.3 to 19.0 times the largest GBW of its corner (``doc/reports/rr_opamp_sizing.md``).
    * - D3
      - A GBW target of 1.2 MHz with a 10 % error allowance did not cover the measured errors. The old prediction ran 18 % high at ss, -40 C, and the schematic gives 0.957 MHz at ss_cold and 1.425 V.
      - medium
      - The prediction follows beta_bias's ISNK and ISRC through their own mirrors and every mirror at its own VDS, which removed most of the error. The sizing maximises the least margin against the aim of 1.3 MHz predicted, and reports the aim where it is missed.
-     - ``doc/reports/rr_opamp_sizing.md``: the least GBW predicted is 1.274 MHz at ss_cold and Vcm = 1.3 V, 0.026 MHz under the aim. On the sized schematic the least is 1.222 MHz at the same case, where the prediction runs 4.2 % high. The ``gbw`` rows at 7 corners and 40 samples.
+     - ``doc/reports/rr_opamp_sizing.md``: the least GBW predicted is 1.209 MHz at ss_cold and Vcm = 0.2 V, 0.091 MHz under the aim. On the sized schematic the least is 1.173 MHz at ss_cold and Vcm = 1.3 V, where the prediction runs 3.9 % high. The ``gbw`` rows at 7 corners and 40 samples.
    * - D4
      - A 60 deg target with a 5 deg tolerance left nothing for extraction, and the netlist had no junction areas. Adding the fingers' diffusion at ff, 85 C lowered the phase margin from 56.0 to 53.3 deg at 1.3 V.
      - medium
      - The netlist gives every finger the ad, as, pd and ps of the diffusion that ``layout.devices.device_diffusion`` gives for it, and the network predicts with the same junctions, from coefficients per um2 and per um in the device tables. The sizing maximises the least margin against the 62 deg aim.
-     - ``tests/test_tables.py::test_junction_coefficients_predict_a_drawn_diffusion``. ``signoff run signoff/bias.toml --only lvs`` passes with the new beta_bias netlist. On the sized schematic with junctions the least phase margin is 61.0 deg at ff_cold, Vcm = 1.3 V, against 61.7 deg predicted.
+     - ``tests/test_tables.py::test_junction_coefficients_predict_a_drawn_diffusion``. ``signoff run signoff/bias.toml --only lvs`` passes with the new beta_bias netlist. On the sized schematic with junctions the least phase margin is 62.4 deg at ff_cold, Vcm = 1.3 V, against 61.8 deg predicted.
    * - D5
      - A floorplan-only layout step would end the schematic items of every row and leave the halved_cc fault nothing to measure.
      - high
      - rr_opamp keeps ``layout = ""`` until the step that takes its layout to a clean LVS. The fault ``halved_cc`` is planted on the schematic now.
-     - ``signoff run signoff/opamp.toml``: halved_cc is caught by ``spec:phase_margin/schematic`` at 15.9 deg (R10).
+     - ``signoff run signoff/opamp.toml``: halved_cc is caught by ``spec:phase_margin/schematic`` at 10.2 deg (R10).
 
 Findings of the amplifier's sizing
 ----------------------------------
 
-The sizing from the specification raised two findings of its own. Neither misses a row of the specification on the schematic; both bear on the next sizing (the issue that sizes beta_bias from the tables and the amplifier again for it).
+The sizing from the specification raised two findings of its own. Neither misses a row of the specification on the schematic. The amplifier has since been sized again for the beta_bias that the tables size, and the figures below are those of that design.
 
 .. list-table::
    :header-rows: 1
@@ -118,14 +118,14 @@ The sizing from the specification raised two findings of its own. Neither misses
      - What was done
      - Covered by
    * - S1
-     - The class-AB control runs on one side. The search gives the output PMOS far more fingers than the output NMOS (24 and 4), so that the PMOS keeps a low density with 0.2 V across it at Vcm = 1.3 V. The two translinear loops then ask for different quiescent currents: MNCTL carries 0.054 uA of the right branch's 2.56 uA at ff_hot and Vcm = 0.2 V, MNF carries none, and the PMOS loop alone sets Iq. The NMOS output's least current is not held, and alpha is not one ratio.
+     - The class-AB control runs on one side. The search gives the output PMOS far more fingers than the output NMOS (36 and 6), so that the PMOS keeps a low density with 0.2 V across it at Vcm = 1.3 V. The two translinear loops then ask for different quiescent currents: MNCTL carries 0.040 uA of the right branch's 2.20 uA at ff_hot and Vcm = 0.2 V, MNF carries none, and the PMOS loop alone sets Iq. The NMOS output's least current is not held, and alpha is not one ratio.
      - medium
      - Kept, because no balanced design was found. With one ratio for both output devices, a grid of output pairs on the first cut predicted 71.9 dB at ff_hot and Vcm = 1.3 V for every NMOS count from 6 to 24 (with fewer, the phase margin fell short first), and a trial of output L up to 4 um reached 76.8 dB, against the 80 dB limit. Output replicas of several fingers, which would lower the output PMOS's density at one ratio, left the DC solve without a point (the floating source could not carry the left branch). Both were runs of the sizing's own prediction on 2026-12-25. The next sizing is to balance the loops with output replicas of several fingers and the upper summing sources at the output PMOS's VSG, so that the floating source stays matched to the control.
-     - ``tests/test_rr_opamp_sizing.py::test_both_halves_of_the_class_ab_control_conduct_at_every_case``, a listed miss. An ngspice operating point of the schematic at ff_hot and Vcm = 0.2 V gives MNCTL 0.054 uA and MPCTL 2.50 uA, against 0.054 and 2.51 uA predicted.
+     - ``tests/test_rr_opamp_sizing.py::test_both_halves_of_the_class_ab_control_conduct_at_every_case``, a listed miss. An ngspice operating point of the schematic at ff_hot and Vcm = 0.2 V gives MNCTL 0.040 uA and MPCTL 2.15 uA, against 0.041 and 2.16 uA predicted.
    * - S2
-     - The supply current has no aim in the specification, so the search spends it: 50.3 uA at ff_hot and Vcm = 0.2 V on the schematic, 9.7 uA under the limit. Over 40 samples at tt the supply current reaches 36.6 uA against 29.9 uA without mismatch, 22 % more; the specification runs no samples at ff_hot.
+     - The supply current has no aim in the specification, so the search spends it: 53.3 uA at ff_hot and Vcm = 0.2 V on the schematic, 6.7 uA under the limit. Over 40 samples at tt the supply current reaches 38.2 uA against 31.2 uA without mismatch, 22 % more; the specification runs no samples at ff_hot.
      - medium
-     - Reported here. The next sizing lowers Iref by about 14 % at every corner, and every current of the amplifier with it.
+     - Reported here. beta_bias is now sized from the tables for 1.00 uA at tt (its first cut ran at 1.16 uA after extraction), and the amplifier was sized again for it; the search spent the lower bias current on a larger output pair (36 and 6 fingers at L 3 um, against 24 and 4 at L 2 um).
      - The supply_current and supply_current_mc rows (``signoff run signoff/opamp.toml --only spec``).
 
 Third round: the cost of the prediction and the search
@@ -148,7 +148,7 @@ The third round found that one case of the prediction cost more than the ngspice
      - Built in the search of the issue that sized rr_opamp from its specification, and set to the architecture's counts here: the deciding cases are every Vcm at ss_cold, tt and ff_hot, the first pass spends at most 200 candidate designs, and each later round at most 50, starting from the finished design.
      - ``rr_opamp_design.deciding_cases`` and ``search``; the sizing steps of ``doc/reports/rr_opamp_sizing.md``; the gbw_ratio and gbw_ratio_mc rows on the schematic (``signoff run signoff/opamp.toml --only spec``).
    * - E2
-     - The crossing at ff_hot_1v425 and Vcm = 1.3 V, which misses the gain (72.7 dB on the sized schematic), was a deciding case; its margin of (72.7 - 80) / 3 = -2.4 is the least of every candidate, so a maximin would spend its whole budget on it.
+     - The crossing at ff_hot_1v425 and Vcm = 1.3 V, which misses the gain (72.4 dB on the sized schematic), was a deciding case; its margin of (72.4 - 80) / 3 = -2.5 is the least of every candidate, so a maximin would spend its whole budget on it.
      - high
      - The crossings are not deciding cases. Among candidates within 0.1 of the best least margin at the deciding cases, the one with the best least margin at the crossings is taken, and the sizing report lists every crossing figure with its shortfall.
      - ``rr_opamp_design.choose``; the missed limits and aims of ``doc/reports/rr_opamp_sizing.md``; the ``ac`` crossings on the schematic (``signoff sim signoff/opamp.crossings.toml ac --schematic``).

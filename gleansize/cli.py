@@ -55,6 +55,16 @@ def prediction_report(arguments):
     print(f"wrote {path}")
 
 
+def bias_prediction_report(arguments):
+    import json
+    predicted = json.loads(circuit.sizing_path("beta_bias").read_text())["predicted"]["cases"]
+    path = Path(arguments.out)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(report.render_bias_prediction(predicted, report.extracted_values(arguments.values),
+                                                  arguments.source))
+    print(f"wrote {path}")
+
+
 def bench(arguments):
     from . import bench as benchmark
     print(f"wrote {benchmark.write(arguments.out)}")
@@ -75,6 +85,12 @@ def main(argv=None):
     command.add_argument("--source", required=True, help="the runs that made the values, in words")
     command.add_argument("--out", default="build/reports/rr_opamp_prediction.md")
     command.set_defaults(run=prediction_report)
+    command = commands.add_parser("bias-prediction-report",
+                                  help="compare the beta_bias sizing with the extracted netlist's op bench")
+    command.add_argument("--values", required=True, help="the values table of signoff run signoff/bias.toml")
+    command.add_argument("--source", required=True, help="the run that made the values, in words")
+    command.add_argument("--out", default="build/reports/beta_bias_prediction.md")
+    command.set_defaults(run=bias_prediction_report)
     command = commands.add_parser("bench", help="time the prediction against the ngspice ac bench")
     command.add_argument("--out", default="build/reports/prediction_speed.md")
     command.set_defaults(run=bench)
@@ -91,7 +107,7 @@ def main(argv=None):
     try:
         arguments.run(arguments)
     except (spec.SpecError, circuit.CircuitError, characterise.CharacteriseError, lookup.TableError,
-            rr_opamp.SizingError, report.ValuesError, ValueError, OSError) as error:
+            rr_opamp.SizingError, beta_bias.BiasError, report.ValuesError, ValueError, OSError) as error:
         print(f"gleansize: {error}", file=sys.stderr)
         return 1
     return 0

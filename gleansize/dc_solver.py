@@ -11,6 +11,8 @@ GMIN = 1e-12
 LARGEST_STEP = 0.1
 SETTLED = 1e-9
 ITERATIONS = 200
+# steps of a bracketed root search
+ROOT_STEPS = 100
 DIAGONAL = 0
 
 
@@ -159,3 +161,31 @@ def _solve_one(jacobian, value):
         return -np.linalg.solve(jacobian, value)
     except np.linalg.LinAlgError:
         return np.full(len(value), np.nan)
+
+
+def roots(function, low, high, tolerance, steps=ROOT_STEPS):
+    """The roots of an increasing function of arrays between low and high, by regula falsi with the Illinois
+    step; returns the roots and a mark of each element whose bracket holds no root."""
+    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
+    at_low, at_high = function(low), function(high)
+    outside = (at_low > 0) | (at_high < 0)
+    side = np.zeros(low.shape)
+    for _ in range(steps):
+        open_ = (high - low >= tolerance) & (at_low != at_high) & ~outside
+        if not open_.any():
+            break
+        with np.errstate(divide="ignore", invalid="ignore"):
+            middle = (low * at_high - high * at_low) / (at_high - at_low)
+        middle = np.clip(np.where(np.isfinite(middle), middle, (low + high) / 2), low + tolerance / 4,
+                         high - tolerance / 4)
+        middle = np.where(open_, middle, low)
+        value = function(middle)
+        below = open_ & (value < 0)
+        above = open_ & ~(value < 0)
+        at_high = np.where(below & (side == -1), at_high / 2, at_high)
+        at_low = np.where(above & (side == 1), at_low / 2, at_low)
+        low, at_low = np.where(below, middle, low), np.where(below, value, at_low)
+        high, at_high = np.where(above, middle, high), np.where(above, value, at_high)
+        side = np.where(below, -1, np.where(above, 1, side))
+    root = np.where(high - low < tolerance, (low + high) / 2, np.where(-at_low < at_high, low, high))
+    return root, outside

@@ -7,7 +7,8 @@ class SpecError(Exception):
 
 
 KEYS = {
-    "beta_bias": {"cell": str, "iref_ua": float, "temperature_c": float, "k_ratio": int, "slope_factor": float},
+    "beta_bias": {"cell": str, "iref_ua": float, "k_ratio": int, "vdd_v": float, "low_supply_v": float,
+                  "low_supply_corners": (list, str), "startup_held_min_ua": float},
     "devtest": {"cell": str},
     "rr_opamp": {"cell": str, "vdd_v": float, "low_supply_v": float, "low_supply_corners": (list, str),
                  "vcm_v": (list, float), "load_pf": float, "gbw_min_mhz": float, "gbw_ratio_max": float,

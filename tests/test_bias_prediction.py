@@ -1,20 +1,23 @@
 import json
 import re
 import subprocess
-import sys
+
+import pytest
+
+from conftest import ROOT
+from gleansize import report
 
 
-def test_first_cut_iref_against_the_op_bench():
-    for stage in (["size", "specs/beta_bias.toml"], ["netlist", "beta_bias"]):
-        subprocess.run([sys.executable, "-m", "gleansize", *stage], check=True)
-    predicted = json.load(open("build/sizing/beta_bias.json"))["predicted"]["iref_ua"]
-
-    done = subprocess.run(["signoff", "sim", "signoff/bias.toml", "op", "--schematic", "--corner", "tt", "--samples", "0"],
-                          capture_output=True, text=True, timeout=600)
+def test_the_sizing_against_the_op_bench_at_tt():
+    done = subprocess.run(["make", "build/sizing/beta_bias.json", "build/netlists/beta_bias.spice"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=1800)
     assert done.returncode == 0, done.stdout + done.stderr
-    found = re.search(r"^op tt:.*\biref_ua=([-+0-9.e]+)", done.stdout, re.M)
+    predicted = json.loads((ROOT / "build/sizing/beta_bias.json").read_text())["predicted"]["cases"]["tt"]
+    done = subprocess.run(["signoff", "sim", "signoff/bias.toml", "op", "--schematic", "--corner", "tt", "--samples", "0"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = re.search(r"^op tt:.*\biref_ua=([-+0-9.e]+).*\bidd_ua=([-+0-9.e]+)", done.stdout, re.M)
     assert found, done.stdout
-    simulated = float(found[1])
-
-    # the weak-inversion equation leaves out the output mirror's drain voltage and moderate inversion
-    assert 0.75 < simulated / predicted < 1.33, (simulated, predicted)
+    # the prediction report's tolerance
+    assert predicted["iref_ua"] == pytest.approx(float(found[1]), rel=report.BIAS_TOLERANCE)
+    assert predicted["supply_ua"] == pytest.approx(float(found[2]), rel=report.BIAS_TOLERANCE)

@@ -1,24 +1,30 @@
 import copy
 import re
+import subprocess
 
 import pytest
 
-from gleansize import circuit, equations, netlist, spec
+from conftest import ROOT
+from gleansize import characterise, device_arrays, equations, netlist, spec
 from gleansize.sizing import beta_bias
 
+SPEC = spec.load(ROOT / "specs/beta_bias.toml")
 
-@pytest.fixture
-def sized():
-    return beta_bias.size(spec.load("specs/beta_bias.toml"))
+
+@pytest.fixture(scope="module")
+def context():
+    done = subprocess.run(["make", "build/tables/complete"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return device_arrays.context(ROOT)
+
+
+@pytest.fixture(scope="module")
+def sized(context):
+    return beta_bias.size(SPEC, ROOT, context)
 
 
 def test_thermal_voltage_at_27_c():
     assert equations.thermal_voltage(27) == pytest.approx(0.025865, abs=2e-6)
-
-
-def test_resistance_from_the_reference_equation():
-    # 1.35 x 25.865 mV x ln 8 over 1 uA
-    assert beta_bias.reference_current(1.35, 0.025865, 8, 72.61e3) == pytest.approx(1.0e-6, rel=1e-3)
 
 
 def test_resistor_length_inverts_the_kit_equation():
@@ -28,9 +34,47 @@ def test_resistor_length_inverts_the_kit_equation():
     assert 9.5 < length < 10.2
 
 
-def test_first_cut_predicts_the_target(sized):
-    assert sized["predicted"]["iref_ua"] == pytest.approx(1.0, abs=0.005)
-    assert sized["assumptions"]["slope_factor"] == 1.35
+def test_the_drawn_resistor_gives_the_specified_iref_at_tt(sized):
+    assert sized["predicted"]["iref_ua"] == pytest.approx(SPEC["iref_ua"], rel=0.005)
+    (resistor,) = sized["resistors"]
+    assert sized["predicted"]["resistance_ohm"] == pytest.approx(
+        beta_bias.xhigh_po_resistance(resistor["w"], resistor["l"]), abs=0.1)
+
+
+@pytest.mark.parametrize("factor, sense", [(0.99, 1), (1.01, -1)])
+def test_iref_falls_as_the_resistor_grows(sized, context, factor, sense):
+    ohms = sized["predicted"]["resistance_ohm"]
+    found = beta_bias.predict(SPEC, sized, context, ohms * factor, held_on=False, select=["tt"])["tt"]["iref_ua"]
+    assert sense * (found - sized["predicted"]["iref_ua"]) > 0
+
+
+def held_on_least(sized, context, length):
+    trial = copy.deepcopy(sized)
+    next(device for device in trial["devices"] if device["name"] == "MNS")["l"] = length
+    return min(case["held_on_supply_ua"] for case in beta_bias.predict(SPEC, trial, context).values())
+
+
+def test_the_start_up_device_is_the_longest_that_keeps_its_bound(sized, context):
+    device = next(device for device in sized["devices"] if device["name"] == "MNS")
+    assert device["w"] == characterise.FINGER and device["fingers"] == 1
+    bound = SPEC["startup_held_min_ua"] / (1 - beta_bias.PREDICTION_TOLERANCE)
+    assert held_on_least(sized, context, device["l"]) >= bound
+    longer = characterise.LENGTHS[characterise.LENGTHS.index(device["l"]) + 1]
+    assert held_on_least(sized, context, longer) < bound
+    # every corner and both crossings are judged, and the least lies at the low supply
+    cases = sized["predicted"]["cases"]
+    assert len(cases) == 9
+    assert min(cases, key=lambda name: cases[name]["held_on_supply_ua"]) == "ss_cold_1v425"
+
+
+def test_a_start_up_bound_that_no_length_meets_is_refused(sized, context):
+    with pytest.raises(beta_bias.BiasError, match="held on draws under"):
+        beta_bias.startup_length({**SPEC, "startup_held_min_ua": 1000.0}, sized, context)
+
+
+def test_an_iref_that_no_resistor_gives_is_refused(sized, context):
+    with pytest.raises(beta_bias.BiasError, match="no resistor between"):
+        beta_bias.resistance_for({**SPEC, "iref_ua": 20.0}, sized, context)
 
 
 def test_k_ratio_sets_the_pair(sized):
@@ -58,22 +102,3 @@ def test_netlist_port_order(sized):
     assert text.splitlines()[0].startswith("* written by gleansize netlist beta_bias")
     assert ".subckt beta_bias VDD VSS PD ISNK ISRC" in text
     assert not re.search(r"\bm=", text)
-
-
-@pytest.mark.parametrize("change, words", [
-    (lambda c: c["devices"][0].update(w=0.83, fingers=2), "finger width 0.415 um is under 0.42 um"),
-    (lambda c: c["devices"][0].update(l=0.345), "L 0.345 um is under 0.35 um"),
-    (lambda c: c["devices"][0].update(type="nokit_fet"), "unknown type 'nokit_fet'"),
-    (lambda c: c["devices"][1].update(fingers=15, w=75.0), "MN2 has 15 fingers but 16 places"),
-])
-def test_bad_description_is_refused(sized, change, words):
-    broken = copy.deepcopy(sized)
-    change(broken)
-    with pytest.raises(circuit.CircuitError, match=words):
-        circuit.check(broken)
-
-
-def test_just_legal_device_is_accepted(sized):
-    legal = copy.deepcopy(sized)
-    legal["devices"][0].update(w=0.84, fingers=2, l=0.35)
-    circuit.check(legal)

@@ -1,9 +1,12 @@
+import subprocess
+
 import klayout.db as db
 import pytest
 
+from conftest import ROOT
 from gleansize import circuit, spec
 from gleansize.layout import blocks, rules
-from gleansize.sizing import beta_bias, devtest
+from gleansize.sizing import devtest
 
 from layout_support import new_layout
 
@@ -31,9 +34,17 @@ def test_metal_that_joins_two_nets_is_refused(first, second):
         blocks._obstacles(layout, top, pins)
 
 
-@pytest.mark.parametrize("cell, sizer", [("beta_bias", beta_bias.size), ("devtest", devtest.size)])
-def test_ports_are_labelled_on_met2_at_the_edge(cell, sizer):
-    described = circuit.check(sizer(spec.load(f"specs/{cell}.toml")))
+def built(cell):
+    """A cell's circuit description as make builds it; beta_bias is sized from the tables."""
+    done = subprocess.run(["make", f"build/sizing/{cell}.json"], cwd=ROOT, capture_output=True, text=True,
+                          timeout=1800)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return circuit.check(circuit.load(cell, ROOT))
+
+
+@pytest.mark.parametrize("cell", ["beta_bias", "devtest"])
+def test_ports_are_labelled_on_met2_at_the_edge(cell):
+    described = built(cell)
     layout = blocks.draw(described)
     top = layout.top_cell()
     labels = {shape.text.string: shape.text for shape in top.shapes(layout.layer(*rules.MET2_LABEL)).each()}
@@ -45,7 +56,7 @@ def test_ports_are_labelled_on_met2_at_the_edge(cell, sizer):
 
 
 def test_floorplan_that_leaves_out_a_device_is_refused(monkeypatch):
-    described = circuit.check(beta_bias.size(spec.load("specs/beta_bias.toml")))
+    described = built("beta_bias")
     plan = {"rows": [["pair", "R1"]], "ports": {}}
     monkeypatch.setitem(blocks.FLOORPLANS, "beta_bias", plan)
     with pytest.raises(ValueError, match="floorplan leaves out MNINV"):

@@ -47,19 +47,23 @@ def commands(project, touched):
     return {" ".join(line.split()[3:5]) for line in done.stdout.splitlines() if "-m gleansize" in line}
 
 
+BIAS = {"size specs/beta_bias.toml", "netlist beta_bias", "layout beta_bias"}
+
+
 @pytest.mark.parametrize("touched, expected", [
     ("gleansize/sizing/beta_bias.py", {"size specs/beta_bias.toml", "netlist beta_bias", "layout beta_bias",
                                        "size specs/rr_opamp.toml", "netlist rr_opamp"}),
     ("gleansize/templates/flat.spice.j2", {"netlist beta_bias", "netlist devtest", "netlist rr_opamp"}),
     ("gleansize/layout/route.py", {"layout beta_bias", "layout devtest"}),
     ("specs/devtest.toml", {"size specs/devtest.toml", "netlist devtest", "layout devtest"}),
-    ("gleansize/templates/characterise.spice.j2", {"characterise", "tables-report --out",
+    ("gleansize/templates/characterise.spice.j2", {"characterise", "tables-report --out", *BIAS,
                                                    "size specs/rr_opamp.toml", "netlist rr_opamp"}),
-    ("gleansize/lookup.py", {"tables-report --out", "size specs/rr_opamp.toml", "netlist rr_opamp"}),
+    ("gleansize/lookup.py", {"tables-report --out", *BIAS, "size specs/rr_opamp.toml", "netlist rr_opamp"}),
     ("gleansize/small_signal.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
     ("gleansize/sizing/rr_opamp_model.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
-    ("gleansize/array_model.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
-    ("gleansize/dc_solver.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
+    ("gleansize/array_model.py", {*BIAS, "size specs/rr_opamp.toml", "netlist rr_opamp"}),
+    ("gleansize/dc_solver.py", {*BIAS, "size specs/rr_opamp.toml", "netlist rr_opamp"}),
+    ("gleansize/sizing/beta_bias_model.py", {*BIAS, "size specs/rr_opamp.toml", "netlist rr_opamp"}),
     ("gleansize/sizing/rr_opamp_design.py", {"size specs/rr_opamp.toml", "netlist rr_opamp"}),
 ])
 def test_a_change_reruns_only_the_stages_it_touches(built, touched, expected):

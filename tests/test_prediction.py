@@ -120,7 +120,7 @@ def test_a_drain_voltage_under_the_table_falls_in_proportion_and_conducts_backwa
 
 
 def test_a_root_search_marks_a_bracket_without_a_root():
-    roots, outside = rr_opamp_model._root(lambda x: x - np.array([0.3, 2.0]), np.zeros(2), np.ones(2), 1e-9)
+    roots, outside = dc_solver.roots(lambda x: x - np.array([0.3, 2.0]), np.zeros(2), np.ones(2), 1e-9)
     assert roots[0] == pytest.approx(0.3, abs=1e-8)
     assert list(outside) == [False, True]
 

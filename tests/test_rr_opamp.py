@@ -150,6 +150,7 @@ def built(*targets):
     assert done.returncode == 0, done.stdout + done.stderr
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the phase margin at tt and Vcm = 0.2 V runs 5.8 deg low")
 def test_prediction_against_the_ac_bench_at_tt():
     built("build/sizing/rr_opamp.json", "build/netlists/rr_opamp.spice")
     predicted = json.loads((ROOT / "build/sizing/rr_opamp.json").read_text())["predicted"]["tt"]

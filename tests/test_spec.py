@@ -11,7 +11,7 @@ def test_embedded_specification_loads():
 
 
 @pytest.mark.parametrize("name, words", [
-    ("spec_missing_key.toml", "missing key 'slope_factor'"),
+    ("spec_missing_key.toml", "missing key 'startup_held_min_ua'"),
     ("spec_unknown_key.toml", "unknown key 'trim_code'"),
     ("spec_garbled.toml", "not TOML"),
     ("spec_wrong_type.toml", "'iref_ua' must be float"),

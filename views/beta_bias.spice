@@ -26,7 +26,7 @@ XMP2_0 ng pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2.0 ad=1.725 as=1.725 pd=
 XMP2_1 ng pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2.0 ad=1.725 as=1.725 pd=10.69 ps=10.69
 XMP3_0 ISRC pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2.0 ad=1.725 as=1.725 pd=10.69 ps=10.69
 XMP3_1 ISRC pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2.0 ad=1.725 as=1.725 pd=10.69 ps=10.69
-XMNS VDD st ng VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.75 as=0.75 pd=4.75 ps=4.75
+XMNS VDD st ng VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=6.0 ad=2.525 as=2.525 pd=11.01 ps=11.01
 XMNSENSE st ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=2.0 ad=1.725 as=1.725 pd=10.69 ps=10.69
 XMPEN pu0 PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.0 ad=0.1533 as=0.1533 pd=1.57 ps=1.57
 XMPU1 pu1 ng pu0 VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20.0 ad=0.1953 as=0.1953 pd=1.77 ps=1.77
@@ -37,5 +37,5 @@ XMNPDS st PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.375 as=0.375 pd=
 XMPPDG pg pdb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1.0 ad=0.1533 as=0.1533 pd=1.57 ps=1.57
 XMPINV pdb PD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.0 ad=0.1449 as=0.1449 pd=1.53 ps=1.53
 XMNINV pdb PD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.0 ad=0.1533 as=0.1533 pd=1.57 ps=1.57
-XR1 nr VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=9.875
+XR1 nr VSS VSS sky130_fd_pr__res_xhigh_po_0p35 l=11.505
 .ends beta_bias

@@ -1,22 +1,25 @@
-import math
+import numpy as np
 
-from .. import grid
-from ..equations import thermal_voltage
+from .. import characterise, dc_solver, device_arrays, grid
+from . import beta_bias_model
 
-# res_xhigh_po of the kit's model, 0.35 um wide
+# res_xhigh_po of the kit's model, 0.35 um wide, and its sheet resistance at each corner of the passives
 SHEET_OHM = 2000.0
+SHEET = {"low": 1700.0, "typical": 2000.0, "high": 2300.0}
 RESISTOR_WIDTH = 0.35
+# the resistances that the search for the reference's resistor spans
+RESISTANCE_RANGE = (20e3, 2e6)
+# the start-up device is one finger as wide as the tables' own, because the kit bins its models on the finger's
+# width and a narrow finger runs weaker than the tables say; its L is one of the tables'
+STARTUP_WIDTH = characterise.FINGER
+# the prediction report's tolerance, which the start-up device's current keeps beyond its bound
+PREDICTION_TOLERANCE = 0.1
 
 # unit devices of the matched groups
 PAIR_UNIT = {"w": 5.0, "l": 2.0}
 MIRROR_UNIT = {"w": 5.0, "l": 2.0}
 
 PORTS = ["VDD", "VSS", "PD", "ISNK", "ISRC"]
-
-
-def reference_current(slope, ut, k_ratio, resistance):
-    """Iref = n UT ln(K) / R of a beta multiplier in weak inversion."""
-    return slope * ut * math.log(k_ratio) / resistance
 
 
 def _effective_width(w):
@@ -45,14 +48,101 @@ def _mos(name, kind, unit, units, d, g, s, group=None):
     return device
 
 
-def size(spec):
-    ut = thermal_voltage(spec["temperature_c"])
-    k_ratio = spec["k_ratio"]
-    iref = spec["iref_ua"] * 1e-6
-    resistance = spec["slope_factor"] * ut * math.log(k_ratio) / iref
-    length = grid.snap(xhigh_po_length(RESISTOR_WIDTH, resistance))
-    drawn = xhigh_po_resistance(RESISTOR_WIDTH, length)
+class BiasError(Exception):
+    pass
 
+
+def cases(spec, corners):
+    """Every corner at the specification's supply and the low-supply crossings: name, corner and VDD."""
+    found = [(name, name, spec["vdd_v"]) for name in corners]
+    low = spec["low_supply_v"]
+    return found + [(f"{name}_{low:g}".replace(".", "v"), name, low) for name in spec["low_supply_corners"]]
+
+
+def predict(spec, described, context, resistance=None, held_on=True, select=None):
+    """ISNK and the current from VDD of the op bench at every case, and with held_on the current from VDD with the
+    start-up device held on, from the tables; resistance replaces the drawn resistor's value at tt, and select
+    may name the cases."""
+    grid_ = device_arrays.stack(context)
+    flat = described["devices"]
+    outside = set(beta_bias_model.PULL_UP)
+    devices = device_arrays.Devices([flat], grid_, outside)
+    rows = [row for row in cases(spec, context["corners"]) if select is None or row[0] in select]
+    ohms = resistance if resistance is not None else xhigh_po_resistance(described["resistors"][0]["w"],
+                                                                         described["resistors"][0]["l"])
+    scale = np.array([SHEET[context["corners"][corner][2]] / SHEET["typical"] for _, corner, _ in rows])
+    positions = np.array([context["positions"][corner] for _, corner, _ in rows])
+    vdd = np.array([value for _, _, value in rows], dtype=float)
+    isnk, supply, unbiased = beta_bias_model.op(grid_, devices, positions[:, devices.kind], np.zeros(len(rows), int),
+                                                vdd, ohms * scale, context.setdefault("references", {}))
+    if held_on:
+        held, settled = beta_bias_model.stuck(grid_, flat, lambda changed: device_arrays.Devices([changed], grid_, outside),
+                                              positions, vdd, ohms * scale)
+    else:
+        held, settled = np.full(len(rows), np.nan), np.ones(len(rows), dtype=bool)
+    found = {}
+    for k, (name, corner, value) in enumerate(rows):
+        if unbiased[k] or not settled[k]:
+            raise BiasError(f"beta_bias at {name}: " + ("no running point" if unbiased[k] else
+                                                        "the start-up device held on leaves no settled DC point"))
+        found[name] = {"corner": corner, "vdd": value, "iref_ua": float(isnk[k] * 1e6),
+                       "supply_ua": float(supply[k] * 1e6)}
+        if held_on:
+            found[name]["held_on_supply_ua"] = float(held[k] * 1e6)
+    return found
+
+
+def resistance_for(spec, described, context):
+    """The resistor value that gives the specification's Iref at tt, from the tables."""
+    target = np.log(spec["iref_ua"])
+
+    def excess(logarithm):
+        return np.array([target - np.log(predict(spec, described, context, float(np.exp(x)), held_on=False,
+                                                 select=["tt"])["tt"]["iref_ua"]) for x in np.atleast_1d(logarithm)])
+    found, outside = dc_solver.roots(excess, np.log([RESISTANCE_RANGE[0]]), np.log([RESISTANCE_RANGE[1]]), 1e-6)
+    if outside[0]:
+        raise BiasError(f"no resistor between {RESISTANCE_RANGE[0]:g} and {RESISTANCE_RANGE[1]:g} ohm gives "
+                        f"{spec['iref_ua']:g} uA at tt")
+    return float(np.exp(found[0]))
+
+
+def startup_length(spec, described, context):
+    """The longest start-up L of the tables whose current from VDD, with the device held on, keeps the
+    specification's bound beyond the prediction's tolerance at every corner and crossing."""
+    bound = spec["startup_held_min_ua"] / (1 - PREDICTION_TOLERANCE)
+
+    def least(length):
+        trial = {**described, "devices": [{**d, "l": float(length)} if d["name"] == "MNS" else d
+                                          for d in described["devices"]]}
+        return min(case["held_on_supply_ua"] for case in predict(spec, trial, context).values())
+    for length in sorted(characterise.LENGTHS, reverse=True):
+        if least(length) >= bound:
+            return float(length)
+    raise BiasError(f"a start-up device of {STARTUP_WIDTH:g} um by {min(characterise.LENGTHS):g} um held on draws "
+                    f"under {bound:.3g} uA")
+
+
+def size(spec, root=".", context=None):
+    """beta_bias from its specification and the tables: the resistor for Iref at tt, and the start-up device
+    whose held-on current keeps the startup_stuck fault visible at every corner and crossing."""
+    context = context or device_arrays.context(root)
+    device_arrays.stack(context)
+    k_ratio = spec["k_ratio"]
+    # the resistor's length and the start-up device's do not matter here: the searches replace them
+    described = _described(k_ratio, 10.0, max(characterise.LENGTHS))
+    resistance = resistance_for(spec, described, context)
+    length = grid.snap(xhigh_po_length(RESISTOR_WIDTH, resistance))
+    described = _described(k_ratio, length, max(characterise.LENGTHS))
+    described = _described(k_ratio, length, startup_length(spec, described, context))
+    predicted = predict(spec, described, context)
+    described["predicted"] = {"iref_ua": round(predicted["tt"]["iref_ua"], 4),
+                              "resistance_ohm": round(xhigh_po_resistance(RESISTOR_WIDTH, length), 1),
+                              "cases": {name: {key: (round(value, 4) if isinstance(value, float) else value)
+                                               for key, value in case.items()} for name, case in predicted.items()}}
+    return described
+
+
+def _described(k_ratio, length, startup_length):
     n, p = "nfet_01v8_lvt", "pfet_01v8_lvt"
     weak = {"w": 0.42, "l": 20.0}
     switch = {"w": 1.0, "l": 0.5}
@@ -69,7 +159,7 @@ def size(spec):
         _mos("MP3", p, MIRROR_UNIT, 2, "ISRC", "pg", "VDD", "mirror"),
 
         # start-up and its sense branch
-        _mos("MNS", n, {"w": 2.0, "l": 0.5}, 1, "VDD", "st", "ng"),
+        _mos("MNS", n, {"w": STARTUP_WIDTH, "l": startup_length}, 1, "VDD", "st", "ng"),
         _mos("MNSENSE", n, PAIR_UNIT, 1, "st", "ng", "VSS"),
         _mos("MPEN", p, {"w": 0.42, "l": 1.0}, 1, "pu0", "PD", "VDD"),
         _mos("MPU1", p, weak, 1, "pu1", "ng", "pu0"),
@@ -95,10 +185,6 @@ def size(spec):
     return {
         "cell": "beta_bias",
         "ports": PORTS,
-        "assumptions": {"slope_factor": spec["slope_factor"], "thermal_voltage_v": round(ut, 6), "k_ratio": k_ratio,
-                        "temperature_c": spec["temperature_c"]},
-        "predicted": {"iref_ua": round(reference_current(spec["slope_factor"], ut, k_ratio, drawn) * 1e6, 4),
-                      "resistance_ohm": round(drawn, 1)},
         "devices": devices,
         "resistors": resistors,
         "groups": groups,

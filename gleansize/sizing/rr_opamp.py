@@ -1,12 +1,12 @@
 import math
-from pathlib import Path
 
 import numpy as np
 
-from .. import array_model, characterise, circuit, equations, lookup, operating_point, small_signal, stacks
+from .. import circuit, device_arrays, equations, operating_point, small_signal, stacks
+from ..device_arrays import Devices
 from . import rr_opamp_design, rr_opamp_model
 from .rr_opamp_model import SizingError
-from .beta_bias import xhigh_po_resistance
+from .beta_bias import SHEET, xhigh_po_resistance
 
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "PD"]
@@ -34,7 +34,6 @@ OFF_SHORT = {"w": 0.42, "l": 1.0}
 OFF_LONG = {"w": 0.42, "l": 2.0}
 
 # corner factors of the kit's passives (architecture, Device facts)
-SHEET = {"low": 1700.0, "typical": 2000.0, "high": 2300.0}
 MIM = {"low": 1.78, "typical": 2.0, "high": 2.23}
 
 
@@ -175,23 +174,11 @@ def flat_devices(design, bias):
 
 def load_context(root="."):
     """What every prediction reads: the corners, the built beta_bias and, once asked for, the tables."""
-    return {"root": root, "corners": corners(root), "bias": circuit.load("beta_bias", root), "tables": {}}
+    return {**device_arrays.context(root), "bias": circuit.load("beta_bias", root)}
 
 
-def tables(context, corner):
-    """The NMOS and PMOS tables of a corner, loaded once into the context."""
-    if corner not in context["tables"]:
-        context["tables"][corner] = {device: lookup.load(device, corner, context["root"]) for device in (N, P)}
-    return context["tables"][corner]
-
-
-def stack(context):
-    """Every corner's tables stacked for the array look-up, with each corner's positions of NMOS and PMOS."""
-    if "stack" not in context:
-        loaded = [tables(context, corner)[device] for corner in context["corners"] for device in (N, P)]
-        context["stack"] = array_model.Stack(loaded).prepare()
-        context["positions"] = {corner: (2 * k, 2 * k + 1) for k, corner in enumerate(context["corners"])}
-    return context["stack"]
+tables = device_arrays.tables
+stack = device_arrays.stack
 
 
 def predict(spec, design, context, select=None, start=None, keep=None, diffusion=True):
@@ -229,7 +216,7 @@ def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=No
     bias = context["bias"]
     flats = [entry["flat"] for entry in circuits]
     capacitor_lists = [entry["capacitors"] for entry in circuits]
-    table_devices = rr_opamp_model.Devices(flats, grid)
+    table_devices = Devices(flats, grid, rr_opamp_model.STARTUP)
     rows = []
     for k in range(len(flats)):
         for name, corner, vdd in cases(spec, context["corners"]):
@@ -451,10 +438,7 @@ def stack_design(design, iref=1e-6):
                        "length": pair_p["l"]}}
 
 
-def corners(root="."):
-    """Process, temperature and passives of each corner of the specification."""
-    return {c["name"]: (c["process"], c["temp"], c.get("res", "typical"))
-            for c in characterise.read_corners(Path(root, characterise.CORNERS_FROM))}
+corners = device_arrays.corners
 
 
 def size(spec, root=".", progress=None):

@@ -2,6 +2,7 @@ import copy
 import math
 
 from .. import characterise, equations, lookup
+from ..device_arrays import Devices
 from ..operating_point import flatten
 from . import rr_opamp as amplifier
 from . import rr_opamp_model
@@ -52,7 +53,7 @@ def unit_current(context, corner, vdd):
                                                        "nets": ["VDD", "VSS", "PD", "pb", "nb"]}]},
                    {"beta_bias": context["bias"]})
     grid = amplifier.stack(context)
-    found = rr_opamp_model.bias_point(grid, rr_opamp_model.Devices([flat], grid), context["positions"][corner], vdd,
+    found = rr_opamp_model.bias_point(grid, Devices([flat], grid, rr_opamp_model.STARTUP), context["positions"][corner], vdd,
                                       amplifier.resistances(context["bias"], context["corners"][corner][2])["reference"],
                                       context.setdefault("references", {}))
     return found["MPB"] / amplifier.REFERENCE_UNITS

@@ -3,7 +3,9 @@ import math
 import numpy as np
 
 from .. import dc_solver, small_signal
-from ..layout.devices import device_diffusion
+from ..device_arrays import Model
+from . import beta_bias_model
+from .beta_bias_model import REFERENCE_RANGE, references
 
 
 class SizingError(Exception):
@@ -19,15 +21,10 @@ FREQUENCIES = np.logspace(-1, 9, 401)
 BIAS = "XBIAS"
 # beta_bias's start-up branch, which draws under 0.1 uA while the reference runs and whose 20 um devices lie
 # past the tables' L; the DC point leaves it at rest and the supply current leaves it out
-STARTUP = {f"{BIAS}.{name}" for name in ("MPEN", "MPU1", "MPU2", "MPU3", "MNS", "MNSENSE")}
+STARTUP = {f"{BIAS}.{name}" for name in beta_bias_model.STARTUP}
 # nets that the DC point does not solve: the rails, the inputs and OUT, which the bench's feedback holds at
 # Vcm, and beta_bias, whose running point is solved on its own
 RAILS = ("VDD", "VSS", "PD", "pdb", "INP", "INN", "OUT")
-REFERENCE_RANGE = (0.02e-6, 10e-6)
-# steps of the root searches of beta_bias's loop, and their tolerances in V and in the log of the current
-ROOT_STEPS = 100
-VOLTAGE_TOLERANCE = 1e-9
-CURRENT_TOLERANCE = 1e-9
 # first guesses of the solved nets, in V from their rail
 START = {"pb": ("VDD", -0.4), "nb": ("VSS", 0.4), "pcas": ("VDD", -0.6), "pcasdiode": ("VDD", -0.5),
          "ncas": ("VSS", 0.6), "ncasdiode": ("VSS", 0.5), "vcp": ("VDD", -0.6), "vcn": ("VSS", 0.6),
@@ -44,127 +41,6 @@ CONDUCTANCES = ("gm", "gmb", "gds")
 CAPACITANCES = (("g", "s", "cgs"), ("g", "d", "cgd"), ("g", "b", "cgb"), ("d", "b", "cdb"), ("s", "b", "csb"))
 
 
-def _root(function, low, high, tolerance, steps=ROOT_STEPS):
-    """The roots of an increasing function of arrays between low and high, by regula falsi with the Illinois
-    step; returns the roots and a mark of each element whose bracket holds no root."""
-    low, high = np.array(low, dtype=float), np.array(high, dtype=float)
-    at_low, at_high = function(low), function(high)
-    outside = (at_low > 0) | (at_high < 0)
-    side = np.zeros(low.shape)
-    for _ in range(steps):
-        open_ = (high - low >= tolerance) & (at_low != at_high) & ~outside
-        if not open_.any():
-            break
-        with np.errstate(divide="ignore", invalid="ignore"):
-            middle = (low * at_high - high * at_low) / (at_high - at_low)
-        middle = np.clip(np.where(np.isfinite(middle), middle, (low + high) / 2), low + tolerance / 4,
-                         high - tolerance / 4)
-        middle = np.where(open_, middle, low)
-        value = function(middle)
-        below = open_ & (value < 0)
-        above = open_ & ~(value < 0)
-        at_high = np.where(below & (side == -1), at_high / 2, at_high)
-        at_low = np.where(above & (side == 1), at_low / 2, at_low)
-        low, at_low = np.where(below, middle, low), np.where(below, value, at_low)
-        high, at_high = np.where(above, middle, high), np.where(above, value, at_high)
-        side = np.where(below, -1, np.where(above, 1, side))
-    root = np.where(high - low < tolerance, (low + high) / 2, np.where(-at_low < at_high, low, high))
-    return root, outside
-
-
-class Devices:
-    """The flat devices of one topology for a set of designs: names, nets and, per design, W, L and diffusion."""
-
-    def __init__(self, flats, stack):
-        first = flats[0]
-        self.names = [device["name"] for device in first]
-        self.list = first
-        for flat in flats[1:]:
-            if [(d["name"], d["type"], d["nets"]) for d in flat] != [(d["name"], d["type"], d["nets"]) for d in first]:
-                raise SizingError("the designs of one call differ in topology")
-        self.index = {name: k for k, name in enumerate(self.names)}
-        self.kind = np.array([0 if device["type"] == N else 1 for device in first])
-        self.width = np.array([[device["w"] for device in flat] for flat in flats])
-        lengths = {}
-        self.length = np.array([[lengths.setdefault(device["l"], stack.length_index(device["l"])) if
-                                 device["name"] not in STARTUP else 0 for device in flat] for flat in flats])
-        self.flats = flats
-
-    def diffusion(self, names):
-        """Drain area, source area, drain perimeter and source perimeter of each named device in each design."""
-        found = np.zeros((len(self.flats), len(names), 4))
-        for k, flat in enumerate(self.flats):
-            for m, name in enumerate(names):
-                device = flat[self.index[name]]
-                found[k, m] = [sum(values) for values in zip(*device_diffusion(device, device.get("grouped", False)))]
-        return found
-
-
-class Model:
-    """Each device's current at its terminals for every case of a call, from the stacked tables."""
-
-    def __init__(self, stack, table, length, width):
-        self.stack, self.table, self.length, self.width = stack, table, length, width
-
-    def __call__(self, vgs, vds, vsb, active=None):
-        if active is None:
-            table, length, width = self.table, self.length, self.width
-        else:
-            table, length, width = self.table[active], self.length[active], self.width[active]
-        shape = np.broadcast_shapes(vgs.shape, table.shape)
-        return self.stack.current(np.broadcast_to(table, shape), np.broadcast_to(length, shape),
-                                  width, vgs, vds, vsb)
-
-
-def reference(stack, devices, table, design, vdd, resistance):
-    """beta_bias's running point in every case: the branch current I over R, the PMOS diode MP1 and MN2, with
-    MN1 fed by MP2 at the drain voltage that it sets; the loop runs where both sides of MN1 agree.
-
-    table gives each case's table position of each device, design the design of each case. Returns the nets
-    ng, pg and nr, and a mark of the cases whose loop has no running point in the searched range.
-    """
-    def part(name):
-        k = devices.index[f"{BIAS}.{name}"]
-        return table[:, k], devices.length[design, k], devices.width[design, k]
-
-    mn1, mn2, mp1, mp2 = part("MN1"), part("MN2"), part("MP1"), part("MP2")
-    cases = len(vdd)
-
-    def log_current(device, vgs, vds, vsb):
-        least = stack.vds.points[0]
-        return stack.log_current(device[0], device[1], vgs, np.maximum(vds, least), vsb) + np.log(device[2])
-
-    def diode(device, current):
-        target = np.log(current)
-        root, _ = _root(lambda x: log_current(device, x, x, np.zeros(cases)) - target, np.zeros(cases),
-                        np.full(cases, 1.5), VOLTAGE_TOLERANCE)
-        return np.where(log_current(device, np.zeros(cases), np.zeros(cases), np.zeros(cases)) >= target, 0.0, root)
-
-    def gate(device, current, vds, vsb):
-        target = np.log(current)
-        root, _ = _root(lambda x: log_current(device, x, vds, vsb) - target, np.full(cases, -1.0),
-                        np.full(cases, 1.5), VOLTAGE_TOLERANCE)
-        return root
-
-    def nets(logarithm):
-        current = np.exp(logarithm)
-        pg = vdd - diode(mp1, current)
-        nr = current * resistance
-        ng = nr + gate(mn2, current, pg - nr, nr)
-        return ng, pg, nr
-
-    def excess(logarithm):
-        ng, pg, _ = nets(logarithm)
-        zero = np.zeros(cases)
-        return (np.exp(log_current(mn1, ng, ng, zero)) - np.exp(log_current(mp2, vdd - pg, vdd - ng, zero)))
-
-    # the loop also rests at zero current; the running point is the crossing that the start-up reaches
-    logarithm, outside = _root(excess, np.full(cases, math.log(REFERENCE_RANGE[0])),
-                               np.full(cases, math.log(REFERENCE_RANGE[1])), CURRENT_TOLERANCE)
-    ng, pg, nr = nets(logarithm)
-    return {f"{BIAS}.ng": ng, f"{BIAS}.pg": pg, f"{BIAS}.nr": nr}, outside
-
-
 def circuit(devices, resistors):
     """The amplifier's DC equations: the current balance at every net but the rails, the inputs, OUT and
     beta_bias, and at OUT, which the input difference balances as the bench's feedback does."""
@@ -173,21 +49,6 @@ def circuit(devices, resistors):
     return dc_solver.Circuit(devices, resistors, solved, extra=["difference"],
                              coupled={"INP": {"difference": 0.5}, "INN": {"difference": -0.5}}, balanced=["OUT"],
                              extra_step=DIFFERENCE_STEP)
-
-
-def references(stack, devices, table, design, vdd, resistance, cache):
-    """reference() for the distinct biases of a call only, each kept in cache for later calls."""
-    columns = [devices.index[f"{BIAS}.{name}"] for name in ("MN1", "MN2", "MP1", "MP2")]
-    keys = [tuple(table[c, columns]) + tuple(devices.length[design[c], columns]) + tuple(devices.width[design[c], columns])
-            + (float(vdd[c]), float(resistance[c])) for c in range(len(vdd))]
-    missing = sorted({key for key in keys if key not in cache})
-    if missing:
-        rows = [keys.index(key) for key in missing]
-        found, outside = reference(stack, devices, table[rows], design[rows], vdd[rows], resistance[rows])
-        for m, key in enumerate(missing):
-            cache[key] = ({net: float(value[m]) for net, value in found.items()}, bool(outside[m]))
-    nets = {net: np.array([cache[key][0][net] for key in keys]) for net in cache[keys[0]][0]}
-    return nets, np.array([cache[key][1] for key in keys])
 
 
 def solve(stack, devices, resistors, cases, start=None, cache=None):
@@ -200,7 +61,8 @@ def solve(stack, devices, resistors, cases, start=None, cache=None):
     design, vdd, vcm = cases["design"], cases["vdd"], cases["vcm"]
     count = len(vdd)
     table = cases["tables"][:, devices.kind]
-    bias, unbiased = references(stack, devices, table, design, vdd, cases["reference"], {} if cache is None else cache)
+    bias, unbiased = references(stack, devices, table, design, vdd, cases["reference"], {} if cache is None else cache,
+                                f"{BIAS}.")
     equations = circuit(devices.list, resistors)
     fixed = _fixed(equations, vdd, vcm, bias)
     first = np.zeros((count, len(equations.unknowns)))
@@ -263,7 +125,8 @@ def bias_point(stack, devices, positions, vdd, resistance, cache):
     """The currents of beta_bias and of the bias diodes MPB and MNB that its outputs feed, at one corner."""
     table = np.array([positions])[:, devices.kind]
     vdd = np.array([float(vdd)])
-    bias, unbiased = references(stack, devices, table, np.array([0]), vdd, np.array([float(resistance)]), cache)
+    bias, unbiased = references(stack, devices, table, np.array([0]), vdd, np.array([float(resistance)]), cache,
+                                f"{BIAS}.")
     if unbiased[0]:
         raise SizingError(f"beta_bias has no running point between {REFERENCE_RANGE[0] * 1e6:g} and "
                           f"{REFERENCE_RANGE[1] * 1e6:g} uA")

@@ -1,6 +1,8 @@
 cell = "beta_bias"
 iref_ua = 1.0
-temperature_c = 27
 k_ratio = 8
-slope_factor = 1.35
+vdd_v = 1.5
+low_supply_v = 1.425
+low_supply_corners = ["ss_cold", "ff_hot"]
+startup_held_min_ua = 9.0
 trim_code = 3

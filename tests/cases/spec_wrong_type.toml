@@ -1,5 +1,7 @@
 cell = "beta_bias"
 iref_ua = "one"
-temperature_c = 27
 k_ratio = 8
-slope_factor = 1.35
+vdd_v = 1.5
+low_supply_v = 1.425
+low_supply_corners = ["ss_cold", "ff_hot"]
+startup_held_min_ua = 9.0

@@ -24,7 +24,7 @@ The packages come from PyPI at the versions in `requirements.txt` (numpy, scipy,
 |---|---|---|---|
 | characterise | `python -m gleansize characterise` | the corners of `signoff/opamp.limits.toml` | `build/tables/CORNER/DEVICE.csv.gz` and its binary copy `DEVICE.npz` |
 | table report | `python -m gleansize tables-report` | tables | `build/reports/device_tables.md` |
-| size | `python -m gleansize size specs/beta_bias.toml` | specification | `build/sizing/beta_bias.json` |
+| size | `python -m gleansize size specs/beta_bias.toml` | specification, tables | `build/sizing/beta_bias.json` |
 | size | `python -m gleansize size specs/rr_opamp.toml` | specification, tables, `build/sizing/beta_bias.json` | `build/sizing/rr_opamp.json`, `build/reports/rr_opamp_sizing.md` |
 | netlist | `python -m gleansize netlist beta_bias` | sizing | `build/netlists/beta_bias.spice` |
 | layout | `python -m gleansize layout beta_bias` | sizing | `build/gds/beta_bias.gds` |
@@ -55,6 +55,17 @@ The CSV files are the tables of record. In the same job, the stage reads each on
 
 `gleansize.stacks` checks each headroom stack of the class-AB output and the input pairs at every corner and at VDD of 1.5 and 1.425 V, and `gleansize.equations` holds the sizing equations of the reference thesis. `doc/reports/device_tables.md` is written by `python -m gleansize tables-report --out doc/reports/device_tables.md`, and CI fails when the committed copy differs from a fresh one.
 
+## beta_bias
+
+`beta_bias` is a beta multiplier: the NMOS diode MN1 and the K-times wider MN2 over the resistor R1, the PMOS mirror MP1 to MP3, outputs ISNK (MN3) and ISRC (MP3), a start-up device MNS gated by a sense branch, and power-down switches. `python -m gleansize size specs/beta_bias.toml` sizes it from the tables (`gleansize/sizing/beta_bias.py`, with `beta_bias_model.py`):
+
+1. The loop is solved from the tables at every corner (`beta_bias_model.reference`): for a branch current I, MP1's diode sets the PMOS gate line, R carries I, MN2 takes I at its own VDS and VSB, and the running point is where MN1's current, at the gate that MN2 sets, equals what MP2 gives it at MN1's drain voltage. The loop's other rest, at zero current, lies outside the searched range of 0.02 to 10 uA. The amplifier's prediction calls the same solver for its beta_bias instance.
+2. The resistor is the value that gives the specification's Iref at tt, found by regula falsi on its logarithm, drawn to the 5 nm grid.
+3. The start-up device is one 5 um finger, as wide as the tables' own, and the longest L of the tables at which it draws the specification's current from VDD while it is held on (9 uA, design review R11) over 0.9 at every corner and at ss_cold and ff_hot at 1.425 V, so that the prediction report's 10 % tolerance cannot hide the startup_stuck fault. The held-on state is solved by Newton's method with MNS's gate at VDD, as the fault ties it. The committed device is 5 um by 6 um; the startup_stuck fault of `signoff run signoff/bias.toml` of 2026-12-26 put its held-on current at 15.2 to 24.5 uA over the seven corners, within 1.3 % of the prediction. A narrower finger is binned apart by the kit: a 0.66 um by 0.5 um device, sized from the tables in an earlier trial of the same day, drew 12.5 uA at ss_cold held on in the extracted op bench, against 14.5 uA predicted.
+4. K stays the specification's. Over K of 4 to 16 the tables give the same spread of Iref over the corners (2.01 to 2.02 from ss_cold to ff_hot) and the same held-on current within 7 %, so nothing in the tables decides it; the offset of the pair, which a larger K lowers, is not in them.
+
+The sizing predicts ISNK and the current from VDD of the op bench (ISNK and ISRC held at 0.75 V) at every corner and both crossings, and the current from VDD with the start-up device held on. The pull-up stack of the sense branch (three 20 um devices, past the tables' L) is left out of the current from VDD, which the extracted op bench puts 1.1 to 2.3 % above the prediction. `doc/reports/beta_bias_prediction.md` compares the prediction with the extracted netlist's op bench at every corner, with a tolerance of 10 %, written by `python -m gleansize bias-prediction-report --values build/signoff/bias/spec/values.csv --source "..." --out doc/reports/beta_bias_prediction.md` after `signoff run signoff/bias.toml`.
+
 ## rr_opamp
 
 `rr_opamp` is the whole amplifier of the architecture: complementary input pairs (the PMOS pair in deep weak inversion, its well at VDD, the NMOS pair at the PMOS pair's gm/ID), a current switch on each tail whose 1:1 mirror hands the tail to the other pair, a folded-cascode summing circuit, a floating current source and a floating class-AB control with their replica stacks, the output pair, Cc of `cap_mim_m3_1` split over the two cascode sources, the bias network fed by one `beta_bias` instance, and power-down switches on every gate line. The cascode gates and the gm-control references are each a diode and a `res_xhigh_po` drop, so the sources keep IB R of headroom, which is PTAT and follows beta_bias's R. The amplifier has no layout yet, so `signoff/opamp.toml` holds the schematic to every row.
@@ -79,9 +90,9 @@ From this first cut, the search (`gleansize/sizing/rr_opamp_design.py`) moves th
 
 Each side of Cc keeps a third of its units at least, because the network and the schematic parted where one side held a single unit, and no group exceeds 200 fingers. Every sizing starts from the first cut, so that a rebuild gives the design of a clean build, which the committed views hold.
 
-The output pair that this search finds has many more PMOS than NMOS fingers (24 and 4 in the committed design), so that the output PMOS runs at low density with 0.2 V across it at Vcm = 1.3 V. The two translinear loops then ask for different quiescent currents, and the NMOS half of the class-AB control carries almost nothing (MNCTL 54 nA of the right branch's 2.56 uA at ff_hot and Vcm = 0.2 V, in the prediction and in an ngspice operating point of the schematic alike). The PMOS loop alone sets Iq, and the NMOS output's least current is not held. With one alpha for both outputs, no output pair on the grid reaches the DC gain limit at ff_hot and Vcm = 1.3 V. The design review's findings of the sizing (S1) give the figures; `tests/test_rr_opamp_sizing.py` holds the case as a listed miss.
+The output pair that this search finds has many more PMOS than NMOS fingers (36 and 6 in the committed design), so that the output PMOS runs at low density with 0.2 V across it at Vcm = 1.3 V. The two translinear loops then ask for different quiescent currents, and the NMOS half of the class-AB control carries almost nothing (MNCTL 40 nA of the right branch's 2.20 uA at ff_hot and Vcm = 0.2 V, in the prediction and in an ngspice operating point of the schematic alike). The PMOS loop alone sets Iq, and the NMOS output's least current is not held. With one alpha for both outputs, no output pair on the grid reaches the DC gain limit at ff_hot and Vcm = 1.3 V. The design review's findings of the sizing (S1) give the figures; `tests/test_rr_opamp_sizing.py` holds the case as a listed miss.
 
-`tests/test_rr_opamp_sizing.py` also sizes other specifications from `tests/cases/`: a load of 5 pF, and a supply limit of 40 uA with a least GBW of 0.8 MHz, each of which gives another design whose predictions hold every limit, a least GBW of 1.5 MHz within 60 uA, which the search leaves 20 uA over the supply limit (a listed miss), and a least GBW of 10 MHz, which is refused with the supply current that it needs.
+`tests/test_rr_opamp_sizing.py` also sizes other specifications from `tests/cases/`: a load of 5 pF, which gives another design whose predictions hold every limit; a supply limit of 40 uA with a least GBW of 0.8 MHz, which the search leaves 1.2 uA over the supply limit, and a least GBW of 1.5 MHz within 60 uA, which it leaves 2.8 deg under the phase margin (both listed misses); and a least GBW of 10 MHz, which is refused with the supply current that it needs.
 
 ### Prediction
 

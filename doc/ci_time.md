@@ -4,6 +4,9 @@
 
 | Commit | Content | Wall time on 2 cores | Largest steps |
 |---|---|---|---|
+| 4991a3c | as 0e000a2, with the prediction solved for every case at once, binary tables with L to 8 um, the search at the architecture's budgets and the tables built once before the tests | 42 min 30 s, while signoff runs of the next issue used the other six cores | opamp spec check 1545 s, bias spec check 481 s, make test 165 s, tables 156 s, bias faults 123 s, opamp faults 67 s |
+| 0e000a2 | as 7f3e09b, with one bias-line solve and one table loader for the model and the search | 50 min 51 s | opamp spec check 1653 s, tests 742 s, bias spec check 438 s, bias faults 113 s, opamp faults 71 s |
+| 7f3e09b | as 76a944b, with rr_opamp sized from its specification | 52 min 7 s; a sizing trial ran on the other cores for the last four minutes | |
 | 76a944b | as 1660a28, with the rr_opamp prediction at every corner, Vcm and low-supply crossing, device tables of 18 VDS and 7 VSB points, and the halved_cc fault | 58 min 40 s, slowed by other work | bias spec check 2238 s, opamp spec check 556 s, tests 477 s, opamp faults 94 s |
 | e1e9afa | as ebb2ad1, with rr_opamp sized, netlisted and held to every row on the schematic (ac, follower and wake at 7 corners and 40 samples, rej, slew and swing at 7 corners) | 24 min 35 s | opamp spec check 628 s, bias spec check 489 s, tests 184 s (they build the tables), bias faults 142 s |
 | ebb2ad1 | as 137e108, with the device tables built from source and their tests | 13 min 57 s | bias spec check 510 s, bias faults 133 s, tests 114 s, characterisation 41 s |

@@ -2,36 +2,36 @@
 
 # rr_opamp prediction against the schematic
 
-Each figure of the sizing is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff run signoff/opamp.toml --only spec` and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425 --samples 0` of 2026-12-26 on the schematic of the commit that adds this report. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
+Each figure of the sizing is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff run signoff/opamp.toml --only spec` and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425,ss_cold_low_passives,ss_hot_low_passives,ff_cold_high_passives,ff_hot_high_passives --samples 0` of 2026-12-26 on the schematic of the commit that adds this report. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
 
 | Case | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| tt | 0.2 | 96.5 against 96.5 (+0.1) | 1.923 against 1.931 (-0.4%) | 65.0 against 66.5 (-1.5) |
-| tt | 0.75 | 101.9 against 101.8 (+0.0) | 1.970 against 2.000 (-1.5%) | 68.2 against 67.8 (+0.4) |
-| tt | 1.3 | 91.4 against 91.4 (-0.0) | 2.050 against 2.034 (+0.8%) | 66.9 against 66.7 (+0.1) |
-| tt_cold | 0.2 | 97.6 against 97.5 (+0.1) | 1.714 against 1.728 (-0.8%) | 64.9 against 66.4 (-1.5) |
-| tt_cold | 0.75 | 99.5 against 99.5 (+0.0) | 1.795 against 1.820 (-1.4%) | 66.3 against 66.2 (+0.0) |
-| tt_cold | 1.3 | 91.9 against 91.9 (-0.0) | 1.763 against 1.713 (+2.9%) | 63.2 against 65.4 (-2.2) |
-| tt_hot | 0.2 | 91.7 against 91.5 (+0.1) | 2.020 against 2.016 (+0.2%) | 64.5 against 66.1 (-1.6) |
-| tt_hot | 0.75 | 102.2 against 102.2 (+0.0) | 2.063 against 2.086 (-1.1%) | 68.6 against 68.0 (+0.6) |
-| tt_hot | 1.3 | 88.1 against 88.1 (-0.0) | 2.160 against 2.157 (+0.1%) | 68.0 against 67.0 (+1.0) |
-| ss_cold | 0.2 | 97.2 against 97.2 (+0.0) | 1.278 against 1.256 (+1.7%) | 66.0 against 68.3 (-2.3) |
-| ss_cold | 0.75 | 97.8 against 97.7 (+0.0) | 1.279 against 1.245 (+2.7%) | 66.3 against 68.2 (-1.9) |
-| ss_cold | 1.3 | 90.6 against 90.6 (+0.0) | 1.274 against 1.222 (+4.2%) | 64.1 against 65.7 (-1.7) |
-| ss_hot | 0.2 | 94.4 against 94.4 (-0.0) | 1.559 against 1.536 (+1.5%) | 67.1 against 69.0 (-1.9) |
-| ss_hot | 0.75 | 102.0 against 102.0 (-0.0) | 1.560 against 1.548 (+0.8%) | 71.3 against 71.7 (-0.4) |
-| ss_hot | 1.3 | 90.2 against 90.2 (-0.0) | 1.629 against 1.587 (+2.6%) | 70.7 against 71.3 (-0.6) |
-| ff_cold | 0.2 | 97.2 against 97.1 (+0.1) | 2.299 against 2.361 (-2.6%) | 63.4 against 63.9 (-0.6) |
-| ff_cold | 0.75 | 100.8 against 100.8 (+0.1) | 2.492 against 2.599 (-4.1%) | 64.6 against 62.8 (+1.7) |
-| ff_cold | 1.3 | 92.2 against 92.3 (-0.0) | 2.575 against 2.580 (-0.2%) | 61.7 against 61.0 (+0.7) |
-| ff_hot | 0.2 | 86.9 against 86.6 (+0.3) | 2.602 against 2.632 (-1.1%) | 61.8 against 64.7 (-2.9) |
-| ff_hot | 0.75 | 101.8 against 101.7 (+0.1) | 2.768 against 2.838 (-2.5%) | 65.0 against 63.9 (+1.1) |
-| ff_hot | 1.3 | 84.1 against 84.3 (-0.1) | 2.931 against 2.986 (-1.8%) | 64.0 against 61.0 (+3.0) |
-| ss_cold_1v425 | 0.2 | 96.4 against 96.4 (+0.0) | 1.206 against 1.182 (+2.0%) | 65.1 against 67.1 (-2.0) |
-| ss_cold_1v425 | 0.75 | 96.2 against 96.1 (+0.0) | 1.168 against 1.129 (+3.4%) | 64.8 against 66.8 (-1.9) |
-| ss_cold_1v425 | 1.3 | 82.1 against 82.1 (+0.0) | 1.289 against 1.249 (+3.1%) | 63.0 against 63.8 (-0.7) |
-| ff_hot_1v425 | 0.2 | 87.5 against 87.2 (+0.3) | 2.539 against 2.567 (-1.1%) | 61.8 against 64.2 (-2.4) |
-| ff_hot_1v425 | 0.75 | 101.2 against 101.1 (+0.1) | 2.697 against 2.766 (-2.5%) | 65.0 against 63.6 (+1.4) |
-| ff_hot_1v425 | 1.3 | 72.6 against 72.7 (-0.2) | 2.676 against 2.672 (+0.1%) | 62.9 against 60.4 (+2.6) |
+| tt | 0.2 | 97.2 against 97.2 (+0.1) | 1.845 against 1.918 (-3.8%) | 66.2 against 72.0 (-5.8) outside |
+| tt | 0.75 | 104.2 against 104.2 (+0.0) | 1.818 against 1.910 (-4.8%) | 69.2 against 71.8 (-2.6) |
+| tt | 1.3 | 92.7 against 92.8 (-0.0) | 1.869 against 1.905 (-1.9%) | 67.7 against 70.3 (-2.6) |
+| tt_cold | 0.2 | 99.5 against 99.5 (+0.1) | 1.642 against 1.725 (-4.8%) | 66.5 against 70.6 (-4.1) |
+| tt_cold | 0.75 | 102.0 against 102.0 (+0.0) | 1.675 against 1.784 (-6.1%) outside | 67.5 against 69.3 (-1.8) |
+| tt_cold | 1.3 | 94.3 against 94.3 (-0.0) | 1.724 against 1.758 (-1.9%) | 65.0 against 67.8 (-2.8) |
+| tt_hot | 0.2 | 90.2 against 90.0 (+0.2) | 1.914 against 1.964 (-2.6%) | 65.4 against 72.7 (-7.3) outside |
+| tt_hot | 0.75 | 104.4 against 104.4 (+0.0) | 1.899 against 1.973 (-3.7%) | 69.4 against 72.6 (-3.2) |
+| tt_hot | 1.3 | 88.5 against 88.5 (-0.0) | 1.940 against 1.961 (-1.1%) | 68.1 against 70.6 (-2.5) |
+| ss_cold | 0.2 | 99.2 against 99.2 (+0.0) | 1.209 against 1.223 (-1.2%) | 68.0 against 72.9 (-4.8) |
+| ss_cold | 0.75 | 100.2 against 100.2 (+0.1) | 1.212 against 1.228 (-1.3%) | 68.8 against 72.2 (-3.4) |
+| ss_cold | 1.3 | 93.3 against 93.3 (+0.0) | 1.219 against 1.173 (+3.9%) | 64.7 against 69.9 (-5.2) outside |
+| ss_hot | 0.2 | 94.0 against 93.9 (+0.1) | 1.468 against 1.467 (+0.1%) | 69.1 against 75.3 (-6.2) outside |
+| ss_hot | 0.75 | 104.2 against 104.2 (+0.0) | 1.425 against 1.437 (-0.8%) | 73.0 against 76.6 (-3.6) |
+| ss_hot | 1.3 | 91.1 against 91.2 (-0.0) | 1.470 against 1.448 (+1.5%) | 72.2 against 75.8 (-3.6) |
+| ff_cold | 0.2 | 98.9 against 98.8 (+0.1) | 2.221 against 2.417 (-8.1%) outside | 64.1 against 67.9 (-3.8) |
+| ff_cold | 0.75 | 103.3 against 103.3 (+0.0) | 2.321 against 2.580 (-10.1%) outside | 64.5 against 64.3 (+0.1) |
+| ff_cold | 1.3 | 94.2 against 94.2 (-0.0) | 2.393 against 2.540 (-5.8%) outside | 61.8 against 62.4 (-0.6) |
+| ff_hot | 0.2 | 84.2 against 83.6 (+0.6) | 2.435 against 2.630 (-7.4%) outside | 60.3 against 70.1 (-9.8) outside |
+| ff_hot | 0.75 | 103.9 against 103.9 (+0.0) | 2.559 against 2.751 (-7.0%) outside | 64.1 against 67.9 (-3.7) |
+| ff_hot | 1.3 | 84.0 against 84.3 (-0.3) | 2.602 against 2.678 (-2.8%) | 62.4 against 63.6 (-1.2) |
+| ss_cold_1v425 | 0.2 | 98.5 against 98.4 (+0.1) | 1.138 against 1.145 (-0.6%) | 66.9 against 71.3 (-4.4) |
+| ss_cold_1v425 | 0.75 | 98.8 against 98.7 (+0.1) | 1.136 against 1.137 (-0.2%) | 67.2 against 70.2 (-2.9) |
+| ss_cold_1v425 | 1.3 | 84.3 against 84.3 (+0.0) | 1.104 against 1.059 (+4.3%) | 61.7 against 66.7 (-5.0) |
+| ff_hot_1v425 | 0.2 | 85.0 against 84.4 (+0.6) | 2.379 against 2.548 (-6.6%) outside | 60.7 against 69.8 (-9.1) outside |
+| ff_hot_1v425 | 0.75 | 103.4 against 103.3 (+0.0) | 2.490 against 2.669 (-6.7%) outside | 64.2 against 67.5 (-3.2) |
+| ff_hot_1v425 | 1.3 | 72.1 against 72.4 (-0.3) | 2.247 against 2.236 (+0.5%) | 63.1 against 64.4 (-1.4) |
 
-0 of 81 figures lie outside their tolerance.
+14 of 81 figures lie outside their tolerance.

@@ -13,85 +13,86 @@ Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the
 | Tail, each pair (units) | 2 |
 | Summing sinks (units) | 6 |
 | Class-AB reference (units) | 1 |
-| PMOS pair | l 1, fingers 192 |
-| NMOS pair | l 1.5, fingers 4 |
-| Upper summing sources | l 2, fingers 21 |
-| Upper cascodes | l 1.5, fingers 14 |
-| Upper cascode diode (fingers) | 6 |
-| Lower cascodes | l 2, fingers 14 |
+| PMOS pair | l 1, fingers 198 |
+| NMOS pair | l 1, fingers 4 |
+| Upper summing sources | l 1, fingers 9 |
+| Upper cascodes | l 1.5, fingers 15 |
+| Upper cascode diode (fingers) | 4 |
+| Lower cascodes | l 2, fingers 12 |
 | Lower cascode diode (fingers) | 4 |
-| Class-AB control | fingers 32 |
-| Control replicas (fingers) | 13 |
-| Output PMOS | l 2, fingers 24 |
-| Output NMOS | l 2, fingers 4 |
+| Class-AB control | fingers 28 |
+| Control replicas (fingers) | 11 |
+| Output PMOS | l 3, fingers 36 |
+| Output NMOS | l 3, fingers 6 |
 | PMOS switch reference diode (fingers) | 100 |
-| NMOS switch reference diode (fingers) | 32 |
-| Drop resistors, L (um) | 46.57 |
+| NMOS switch reference diode (fingers) | 41 |
+| Drop resistors, L (um) | 56.51 |
 | Cc (MIM units) | 11 |
-| Cc on the PMOS side (MIM units) | 5 |
+| Cc on the PMOS side (MIM units) | 4 |
 
 ## Sizing steps
 
 | Step | Least margin | Where | Move |
 |---|---|---|---|
-| 0 | 0.737 | GBW at ss_cold, Vcm 1.3 V | first cut; deciding cases ss_cold (0.2, 0.75, 1.3), tt (0.2, 0.75, 1.3), ff_hot (0.2, 0.75, 1.3); crossings, for ties, ss_cold_1v425 (0.2, 0.75, 1.3), ff_hot_1v425 (0.2, 0.75, 1.3) |
-| 1 | 0.750 | GBW at ss_cold, Vcm 1.3 V | pair_p fingers 123 to 154 |
-| 2 | 0.788 | GBW at ss_cold, Vcm 0.2 V | source fingers 22 to 28 |
-| 3 | 0.800 | DC gain at ff_hot, Vcm 1.3 V | pair_p fingers 154 to 192 |
-| 4 | 0.821 | phase margin at ff_hot, Vcm 0.2 V | cascode_p_diode 4 to 5 |
-| 5 | 0.863 | GBW at ss_cold, Vcm 0.2 V | cascode_n fingers 18 to 14 |
-| 6 | 0.874 | GBW at ss_cold, Vcm 0.2 V | cascode_p_diode 5 to 6, pair_n l 1 to 1.5, pair_n fingers 2 to 3 |
-| 7 | 0.906 | GBW at ss_cold, Vcm 0.75 V | source fingers 28 to 21 |
-| 8 | 0.921 | phase margin at ff_hot, Vcm 1.3 V | pair_n fingers 3 to 4 |
-| 9 | 0.941 | phase margin at ff_hot, Vcm 0.2 V | cascode_p l 2 to 1.5, cascode_p fingers 18 to 14 |
-| 10 | 0.874 | phase margin at ff_cold, Vcm 1.3 V | ff_cold joins the deciding cases |
-| 11 | 0.913 | GBW at ss_cold, Vcm 1.3 V | drop_l 58.21 to 46.57 |
+| 0 | 0.090 | phase margin at ff_hot, Vcm 1.3 V | first cut; deciding cases ss_cold (0.2, 0.75, 1.3), tt (0.2, 0.75, 1.3), ff_hot (0.2, 0.75, 1.3); crossings, for ties, ss_cold_1v425 (0.2, 0.75, 1.3), ff_hot_1v425 (0.2, 0.75, 1.3) |
+| 1 | 0.220 | GBW at ss_cold, Vcm 0.2 V | cascode_p l 2 to 1.5, cascode_p fingers 16 to 12 |
+| 2 | 0.292 | GBW at ss_cold, Vcm 0.2 V | pair_p fingers 106 to 132 |
+| 3 | 0.317 | phase margin at ff_hot, Vcm 1.3 V | pair_p fingers 132 to 158 |
+| 4 | 0.332 | DC gain at ff_hot, Vcm 0.2 V | cc_p_units 5 to 4 |
+| 5 | 0.358 | GBW at ss_cold, Vcm 0.2 V | drop_l 70.64 to 56.51 |
+| 6 | 0.424 | GBW at ss_cold, Vcm 0.2 V | pair_p fingers 158 to 198 |
+| 7 | 0.441 | GBW at ss_cold, Vcm 0.2 V | pair_n fingers 2 to 3 |
+| 8 | 0.452 | GBW at ss_cold, Vcm 0.2 V | pair_n fingers 3 to 4 |
+| 9 | 0.556 | phase margin at ff_hot, Vcm 0.2 V | source l 2 to 1.5, source fingers 19 to 14 |
+| 10 | 0.584 | GBW at ss_cold, Vcm 0.2 V | cascode_n fingers 16 to 12 |
+| 11 | 0.671 | GBW at ss_cold, Vcm 1.3 V | source l 1.5 to 1, source fingers 14 to 9 |
+| 12 | 0.696 | GBW at ss_cold, Vcm 0.2 V | cascode_p fingers 12 to 15 |
 
 ## Figures
 
 | Case | VDD (V) | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) | Gain margin (dB) | Supply (uA) | Mirror pole (MHz) | Cascode-node pole (MHz) | p2, formula (MHz) | C1 (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.5 | 0.2 | 96.5 | 1.923 | 65.0 | 13.5 | 29.9 | 4.47 | 9.8 | 4.30 | 0.98 |
-| tt | 1.5 | 0.75 | 101.9 | 1.970 | 68.2 | 13.0 | 27.5 | 6.51 | 12.7 | 3.84 | 0.94 |
-| tt | 1.5 | 1.3 | 91.4 | 2.050 | 66.9 | 11.4 | 27.9 | 8.42 | 15.4 | 3.32 | 0.92 |
-| tt_cold | 1.5 | 0.2 | 97.6 | 1.714 | 64.9 | 14.1 | 21.0 | 4.54 | 9.2 | 3.63 | 0.84 |
-| tt_cold | 1.5 | 0.75 | 99.5 | 1.795 | 66.3 | 13.3 | 19.4 | 6.85 | 11.7 | 3.09 | 0.81 |
-| tt_cold | 1.5 | 1.3 | 91.9 | 1.763 | 63.2 | 12.9 | 20.0 | 9.01 | 13.9 | 2.62 | 0.80 |
-| tt_hot | 1.5 | 0.2 | 91.7 | 2.020 | 64.5 | 11.9 | 38.4 | 4.44 | 10.2 | 4.65 | 1.08 |
-| tt_hot | 1.5 | 0.75 | 102.2 | 2.063 | 68.6 | 12.5 | 35.4 | 6.40 | 13.3 | 4.27 | 1.04 |
-| tt_hot | 1.5 | 1.3 | 88.1 | 2.160 | 68.0 | 11.0 | 35.4 | 8.16 | 16.1 | 3.71 | 1.02 |
-| ss_cold | 1.5 | 0.2 | 97.2 | 1.278 | 66.0 | 15.3 | 15.7 | 3.97 | 7.8 | 2.69 | 0.77 |
-| ss_cold | 1.5 | 0.75 | 97.8 | 1.279 | 66.3 | 14.4 | 14.7 | 6.01 | 9.8 | 2.25 | 0.75 |
-| ss_cold | 1.5 | 1.3 | 90.6 | 1.274 | 64.1 | 13.9 | 15.3 | 7.89 | 11.5 | 1.90 | 0.74 |
-| ss_hot | 1.5 | 0.2 | 94.4 | 1.559 | 67.1 | 13.6 | 30.0 | 4.03 | 8.7 | 4.01 | 0.99 |
-| ss_hot | 1.5 | 0.75 | 102.0 | 1.560 | 71.3 | 13.1 | 27.7 | 5.82 | 11.1 | 3.61 | 0.96 |
-| ss_hot | 1.5 | 1.3 | 90.2 | 1.629 | 70.7 | 12.4 | 28.0 | 7.51 | 13.5 | 3.11 | 0.94 |
-| ff_cold | 1.5 | 0.2 | 97.2 | 2.299 | 63.4 | 14.0 | 28.6 | 5.25 | 11.1 | 4.63 | 0.94 |
-| ff_cold | 1.5 | 0.75 | 100.8 | 2.492 | 64.6 | 12.3 | 26.2 | 7.81 | 14.3 | 4.05 | 0.90 |
-| ff_cold | 1.5 | 1.3 | 92.2 | 2.575 | 61.7 | 10.7 | 26.6 | 10.17 | 17.3 | 3.47 | 0.88 |
-| ff_hot | 1.5 | 0.2 | 86.9 | 2.602 | 61.8 | 11.2 | 50.4 | 4.82 | 12.4 | 5.27 | 1.18 |
-| ff_hot | 1.5 | 0.75 | 101.8 | 2.768 | 65.0 | 11.7 | 46.5 | 7.02 | 16.2 | 4.98 | 1.14 |
-| ff_hot | 1.5 | 1.3 | 84.1 | 2.931 | 64.0 | 10.2 | 45.9 | 8.78 | 19.6 | 4.32 | 1.12 |
-| ss_cold_1v425 | 1.425 | 0.2 | 96.4 | 1.206 | 65.1 | 16.3 | 14.5 | 3.91 | 7.6 | 2.33 | 0.75 |
-| ss_cold_1v425 | 1.425 | 0.75 | 96.2 | 1.168 | 64.8 | 14.2 | 13.7 | 5.98 | 9.6 | 1.94 | 0.74 |
-| ss_cold_1v425 | 1.425 | 1.3 | 82.1 | 1.289 | 63.0 | 12.6 | 14.2 | 7.63 | 11.1 | 1.60 | 0.73 |
-| ff_hot_1v425 | 1.425 | 0.2 | 87.5 | 2.539 | 61.8 | 11.9 | 48.1 | 4.81 | 12.2 | 5.09 | 1.17 |
-| ff_hot_1v425 | 1.425 | 0.75 | 101.2 | 2.697 | 65.0 | 12.2 | 44.5 | 6.94 | 15.9 | 4.79 | 1.13 |
-| ff_hot_1v425 | 1.425 | 1.3 | 72.6 | 2.676 | 62.9 | 11.2 | 42.1 | 8.75 | 19.4 | 3.61 | 1.12 |
+| tt | 1.5 | 0.2 | 97.2 | 1.845 | 66.2 | 10.8 | 31.2 | 12.59 | 9.1 | 3.38 | 2.31 |
+| tt | 1.5 | 0.75 | 104.2 | 1.818 | 69.2 | 10.6 | 28.6 | 18.92 | 11.9 | 3.11 | 2.22 |
+| tt | 1.5 | 1.3 | 92.7 | 1.869 | 67.7 | 10.1 | 28.4 | 24.95 | 14.4 | 2.77 | 2.18 |
+| tt_cold | 1.5 | 0.2 | 99.5 | 1.642 | 66.5 | 11.3 | 21.3 | 12.63 | 8.5 | 3.03 | 1.97 |
+| tt_cold | 1.5 | 0.75 | 102.0 | 1.675 | 67.5 | 10.4 | 19.5 | 19.53 | 10.9 | 2.67 | 1.90 |
+| tt_cold | 1.5 | 1.3 | 94.3 | 1.724 | 65.0 | 10.1 | 19.8 | 26.54 | 13.1 | 2.34 | 1.87 |
+| tt_hot | 1.5 | 0.2 | 90.2 | 1.914 | 65.4 | 11.1 | 40.5 | 12.02 | 9.5 | 3.53 | 2.54 |
+| tt_hot | 1.5 | 0.75 | 104.4 | 1.899 | 69.4 | 10.5 | 37.3 | 18.54 | 12.4 | 3.34 | 2.45 |
+| tt_hot | 1.5 | 1.3 | 88.5 | 1.940 | 68.1 | 10.0 | 36.6 | 24.21 | 15.1 | 2.97 | 2.41 |
+| ss_cold | 1.5 | 0.2 | 99.2 | 1.209 | 68.0 | 11.3 | 15.6 | 10.70 | 7.2 | 2.36 | 1.79 |
+| ss_cold | 1.5 | 0.75 | 100.2 | 1.212 | 68.8 | 11.6 | 14.4 | 16.61 | 9.1 | 2.04 | 1.74 |
+| ss_cold | 1.5 | 1.3 | 93.3 | 1.219 | 64.7 | 12.1 | 14.8 | 22.43 | 10.7 | 1.78 | 1.72 |
+| ss_hot | 1.5 | 0.2 | 94.0 | 1.468 | 69.1 | 11.2 | 31.4 | 11.08 | 8.0 | 3.21 | 2.34 |
+| ss_hot | 1.5 | 0.75 | 104.2 | 1.425 | 73.0 | 10.7 | 28.9 | 16.51 | 10.4 | 2.97 | 2.25 |
+| ss_hot | 1.5 | 1.3 | 91.1 | 1.470 | 72.2 | 10.9 | 28.7 | 21.62 | 12.6 | 2.64 | 2.22 |
+| ff_cold | 1.5 | 0.2 | 98.9 | 2.221 | 64.1 | 9.9 | 29.6 | 15.01 | 10.3 | 3.62 | 2.23 |
+| ff_cold | 1.5 | 0.75 | 103.3 | 2.321 | 64.5 | 9.8 | 26.9 | 23.10 | 13.4 | 3.27 | 2.14 |
+| ff_cold | 1.5 | 1.3 | 94.2 | 2.393 | 61.8 | 9.3 | 26.9 | 31.15 | 16.2 | 2.89 | 2.09 |
+| ff_hot | 1.5 | 0.2 | 84.2 | 2.435 | 60.3 | 11.3 | 53.4 | 11.29 | 11.4 | 3.77 | 2.78 |
+| ff_hot | 1.5 | 0.75 | 103.9 | 2.559 | 64.1 | 10.4 | 49.3 | 19.62 | 15.1 | 3.67 | 2.68 |
+| ff_hot | 1.5 | 1.3 | 84.0 | 2.602 | 62.4 | 9.2 | 47.9 | 26.48 | 18.5 | 3.24 | 2.64 |
+| ss_cold_1v425 | 1.425 | 0.2 | 98.5 | 1.138 | 66.9 | 12.0 | 14.1 | 10.43 | 7.1 | 2.06 | 1.75 |
+| ss_cold_1v425 | 1.425 | 0.75 | 98.8 | 1.136 | 67.2 | 12.4 | 13.2 | 16.49 | 9.0 | 1.77 | 1.70 |
+| ss_cold_1v425 | 1.425 | 1.3 | 84.3 | 1.104 | 61.7 | 13.5 | 13.6 | 21.65 | 10.3 | 1.51 | 1.69 |
+| ff_hot_1v425 | 1.425 | 0.2 | 85.0 | 2.379 | 60.7 | 11.7 | 50.9 | 11.56 | 11.2 | 3.66 | 2.75 |
+| ff_hot_1v425 | 1.425 | 0.75 | 103.4 | 2.490 | 64.2 | 10.0 | 47.0 | 19.58 | 14.9 | 3.55 | 2.64 |
+| ff_hot_1v425 | 1.425 | 1.3 | 72.1 | 2.247 | 63.1 | 10.6 | 43.0 | 26.39 | 18.3 | 2.69 | 2.64 |
 
 The GBW ratio is the largest over the least GBW of the three Vcm at one case.
 
 | Case | Iref (uA) | Least GBW (MHz) | GBW ratio |
 |---|---|---|---|
-| tt | 1.041 | 1.923 | 1.066 |
-| tt_cold | 0.870 | 1.714 | 1.047 |
-| tt_hot | 1.208 | 2.020 | 1.069 |
-| ss_cold | 0.735 | 1.274 | 1.004 |
-| ss_hot | 1.031 | 1.559 | 1.044 |
-| ff_cold | 1.053 | 2.299 | 1.120 |
-| ff_hot | 1.451 | 2.602 | 1.126 |
-| ss_cold_1v425 | 0.724 | 1.168 | 1.103 |
-| ff_hot_1v425 | 1.438 | 2.539 | 1.062 |
+| tt | 0.886 | 1.818 | 1.028 |
+| tt_cold | 0.739 | 1.642 | 1.050 |
+| tt_hot | 1.030 | 1.899 | 1.022 |
+| ss_cold | 0.625 | 1.209 | 1.008 |
+| ss_hot | 0.879 | 1.425 | 1.031 |
+| ff_cold | 0.894 | 2.221 | 1.078 |
+| ff_hot | 1.237 | 2.435 | 1.069 |
+| ss_cold_1v425 | 0.615 | 1.104 | 1.030 |
+| ff_hot_1v425 | 1.226 | 2.247 | 1.108 |
 
 ## Missed limits and aims
 
@@ -99,17 +100,17 @@ A limit missed at the specification's supply is refused, so every missed limit h
 
 | Check | Missed | Case | Vcm (V) | Figure | Limit | Aim | Shortfall | Unit |
 |---|---|---|---|---|---|---|---|---|
-| GBW | aim | ss_cold | 0.2 | 1.278 | 1 | 1.3 | 0.0225 | MHz |
-| GBW | aim | ss_cold | 0.75 | 1.279 | 1 | 1.3 | 0.0211 | MHz |
-| GBW | aim | ss_cold | 1.3 | 1.274 | 1 | 1.3 | 0.026 | MHz |
-| phase margin | aim | ff_cold | 1.3 | 61.67 | 55 | 62 | 0.331 | deg |
-| phase margin | aim | ff_hot | 0.2 | 61.76 | 55 | 62 | 0.242 | deg |
-| GBW | aim | ss_cold_1v425 | 0.2 | 1.206 | 1 | 1.3 | 0.0938 | MHz |
-| GBW | aim | ss_cold_1v425 | 0.75 | 1.168 | 1 | 1.3 | 0.132 | MHz |
-| DC gain | aim | ss_cold_1v425 | 1.3 | 82.12 | 80 | 83 | 0.881 | dB |
-| GBW | aim | ss_cold_1v425 | 1.3 | 1.289 | 1 | 1.3 | 0.0114 | MHz |
-| phase margin | aim | ff_hot_1v425 | 0.2 | 61.83 | 55 | 62 | 0.166 | deg |
-| DC gain | limit | ff_hot_1v425 | 1.3 | 72.57 | 80 | 83 | 7.43 | dB |
+| GBW | aim | ss_cold | 0.2 | 1.209 | 1 | 1.3 | 0.0911 | MHz |
+| GBW | aim | ss_cold | 0.75 | 1.212 | 1 | 1.3 | 0.0881 | MHz |
+| GBW | aim | ss_cold | 1.3 | 1.219 | 1 | 1.3 | 0.0811 | MHz |
+| phase margin | aim | ff_cold | 1.3 | 61.75 | 55 | 62 | 0.246 | deg |
+| phase margin | aim | ff_hot | 0.2 | 60.35 | 55 | 62 | 1.65 | deg |
+| GBW | aim | ss_cold_1v425 | 0.2 | 1.138 | 1 | 1.3 | 0.162 | MHz |
+| GBW | aim | ss_cold_1v425 | 0.75 | 1.136 | 1 | 1.3 | 0.164 | MHz |
+| GBW | aim | ss_cold_1v425 | 1.3 | 1.104 | 1 | 1.3 | 0.196 | MHz |
+| phase margin | aim | ss_cold_1v425 | 1.3 | 61.72 | 55 | 62 | 0.279 | deg |
+| phase margin | aim | ff_hot_1v425 | 0.2 | 60.67 | 55 | 62 | 1.33 | deg |
+| DC gain | limit | ff_hot_1v425 | 1.3 | 72.08 | 80 | 83 | 7.92 | dB |
 
 ## Pole rules
 
@@ -117,60 +118,41 @@ Each pole against its rule times the largest GBW of its case; only misses are li
 
 | Rule | Case | Vcm (V) | Pole (MHz) | Rule (MHz) |
 |---|---|---|---|---|
-| cascode-node pole | tt | 0.2 | 9.85 | 10.2 |
-| mirror pole | tt | 0.2 | 4.47 | 10.2 |
-| p2 of the first-cut formula | tt | 0.2 | 4.3 | 4.51 |
-| mirror pole | tt | 0.75 | 6.51 | 10.2 |
-| p2 of the first-cut formula | tt | 0.75 | 3.84 | 4.51 |
-| mirror pole | tt | 1.3 | 8.42 | 10.2 |
-| p2 of the first-cut formula | tt | 1.3 | 3.32 | 4.51 |
-| mirror pole | tt_cold | 0.2 | 4.54 | 8.97 |
-| p2 of the first-cut formula | tt_cold | 0.2 | 3.63 | 3.95 |
-| mirror pole | tt_cold | 0.75 | 6.85 | 8.97 |
-| p2 of the first-cut formula | tt_cold | 0.75 | 3.09 | 3.95 |
-| p2 of the first-cut formula | tt_cold | 1.3 | 2.62 | 3.95 |
-| cascode-node pole | tt_hot | 0.2 | 10.2 | 10.8 |
-| mirror pole | tt_hot | 0.2 | 4.44 | 10.8 |
-| p2 of the first-cut formula | tt_hot | 0.2 | 4.65 | 4.75 |
-| mirror pole | tt_hot | 0.75 | 6.4 | 10.8 |
-| p2 of the first-cut formula | tt_hot | 0.75 | 4.27 | 4.75 |
-| mirror pole | tt_hot | 1.3 | 8.16 | 10.8 |
-| p2 of the first-cut formula | tt_hot | 1.3 | 3.71 | 4.75 |
-| mirror pole | ss_cold | 0.2 | 3.97 | 6.39 |
-| p2 of the first-cut formula | ss_cold | 0.2 | 2.69 | 2.81 |
-| mirror pole | ss_cold | 0.75 | 6.01 | 6.39 |
-| p2 of the first-cut formula | ss_cold | 0.75 | 2.25 | 2.81 |
-| p2 of the first-cut formula | ss_cold | 1.3 | 1.9 | 2.81 |
-| mirror pole | ss_hot | 0.2 | 4.03 | 8.14 |
-| mirror pole | ss_hot | 0.75 | 5.82 | 8.14 |
-| mirror pole | ss_hot | 1.3 | 7.51 | 8.14 |
-| p2 of the first-cut formula | ss_hot | 1.3 | 3.11 | 3.58 |
-| cascode-node pole | ff_cold | 0.2 | 11.1 | 12.9 |
-| mirror pole | ff_cold | 0.2 | 5.25 | 12.9 |
-| p2 of the first-cut formula | ff_cold | 0.2 | 4.63 | 5.67 |
-| mirror pole | ff_cold | 0.75 | 7.81 | 12.9 |
-| p2 of the first-cut formula | ff_cold | 0.75 | 4.05 | 5.67 |
-| mirror pole | ff_cold | 1.3 | 10.2 | 12.9 |
-| p2 of the first-cut formula | ff_cold | 1.3 | 3.47 | 5.67 |
-| cascode-node pole | ff_hot | 0.2 | 12.4 | 14.7 |
-| mirror pole | ff_hot | 0.2 | 4.82 | 14.7 |
-| p2 of the first-cut formula | ff_hot | 0.2 | 5.27 | 6.45 |
-| mirror pole | ff_hot | 0.75 | 7.02 | 14.7 |
-| p2 of the first-cut formula | ff_hot | 0.75 | 4.98 | 6.45 |
-| mirror pole | ff_hot | 1.3 | 8.78 | 14.7 |
-| p2 of the first-cut formula | ff_hot | 1.3 | 4.32 | 6.45 |
-| mirror pole | ss_cold_1v425 | 0.2 | 3.91 | 6.44 |
-| p2 of the first-cut formula | ss_cold_1v425 | 0.2 | 2.33 | 2.83 |
-| mirror pole | ss_cold_1v425 | 0.75 | 5.98 | 6.44 |
-| p2 of the first-cut formula | ss_cold_1v425 | 0.75 | 1.94 | 2.83 |
-| p2 of the first-cut formula | ss_cold_1v425 | 1.3 | 1.6 | 2.83 |
-| cascode-node pole | ff_hot_1v425 | 0.2 | 12.2 | 13.5 |
-| mirror pole | ff_hot_1v425 | 0.2 | 4.81 | 13.5 |
-| p2 of the first-cut formula | ff_hot_1v425 | 0.2 | 5.09 | 5.93 |
-| mirror pole | ff_hot_1v425 | 0.75 | 6.94 | 13.5 |
-| p2 of the first-cut formula | ff_hot_1v425 | 0.75 | 4.79 | 5.93 |
-| mirror pole | ff_hot_1v425 | 1.3 | 8.75 | 13.5 |
-| p2 of the first-cut formula | ff_hot_1v425 | 1.3 | 3.61 | 5.93 |
+| cascode-node pole | tt | 0.2 | 9.14 | 9.35 |
+| p2 of the first-cut formula | tt | 0.2 | 3.38 | 4.11 |
+| p2 of the first-cut formula | tt | 0.75 | 3.11 | 4.11 |
+| p2 of the first-cut formula | tt | 1.3 | 2.77 | 4.11 |
+| cascode-node pole | tt_cold | 0.2 | 8.51 | 8.62 |
+| p2 of the first-cut formula | tt_cold | 0.2 | 3.03 | 3.79 |
+| p2 of the first-cut formula | tt_cold | 0.75 | 2.67 | 3.79 |
+| p2 of the first-cut formula | tt_cold | 1.3 | 2.34 | 3.79 |
+| cascode-node pole | tt_hot | 0.2 | 9.49 | 9.7 |
+| p2 of the first-cut formula | tt_hot | 0.2 | 3.53 | 4.27 |
+| p2 of the first-cut formula | tt_hot | 0.75 | 3.34 | 4.27 |
+| p2 of the first-cut formula | tt_hot | 1.3 | 2.97 | 4.27 |
+| p2 of the first-cut formula | ss_cold | 0.2 | 2.36 | 2.68 |
+| p2 of the first-cut formula | ss_cold | 0.75 | 2.04 | 2.68 |
+| p2 of the first-cut formula | ss_cold | 1.3 | 1.78 | 2.68 |
+| p2 of the first-cut formula | ss_hot | 0.2 | 3.21 | 3.23 |
+| p2 of the first-cut formula | ss_hot | 0.75 | 2.97 | 3.23 |
+| p2 of the first-cut formula | ss_hot | 1.3 | 2.64 | 3.23 |
+| cascode-node pole | ff_cold | 0.2 | 10.3 | 12 |
+| p2 of the first-cut formula | ff_cold | 0.2 | 3.62 | 5.26 |
+| p2 of the first-cut formula | ff_cold | 0.75 | 3.27 | 5.26 |
+| p2 of the first-cut formula | ff_cold | 1.3 | 2.89 | 5.26 |
+| cascode-node pole | ff_hot | 0.2 | 11.4 | 13 |
+| mirror pole | ff_hot | 0.2 | 11.3 | 13 |
+| p2 of the first-cut formula | ff_hot | 0.2 | 3.77 | 5.72 |
+| p2 of the first-cut formula | ff_hot | 0.75 | 3.67 | 5.72 |
+| p2 of the first-cut formula | ff_hot | 1.3 | 3.24 | 5.72 |
+| p2 of the first-cut formula | ss_cold_1v425 | 0.2 | 2.06 | 2.5 |
+| p2 of the first-cut formula | ss_cold_1v425 | 0.75 | 1.77 | 2.5 |
+| p2 of the first-cut formula | ss_cold_1v425 | 1.3 | 1.51 | 2.5 |
+| cascode-node pole | ff_hot_1v425 | 0.2 | 11.2 | 12.5 |
+| mirror pole | ff_hot_1v425 | 0.2 | 11.6 | 12.5 |
+| p2 of the first-cut formula | ff_hot_1v425 | 0.2 | 3.66 | 5.48 |
+| p2 of the first-cut formula | ff_hot_1v425 | 0.75 | 3.55 | 5.48 |
+| p2 of the first-cut formula | ff_hot_1v425 | 1.3 | 2.69 | 5.48 |
 
 ## Devices of the signal path in triode
 
@@ -178,29 +160,35 @@ A device is in triode where its VDS is under the saturation voltage of its model
 
 | Case | Vcm (V) | Device | Current (uA) | VDS (V) | VDSsat (V) |
 |---|---|---|---|---|---|
-| tt | 0.2 | MPF | 1.774 | 0.007 | 0.065 |
-| tt | 0.75 | MPF | 2.388 | 0.019 | 0.057 |
-| tt | 1.3 | MPF | 2.989 | 0.051 | 0.052 |
-| tt_cold | 0.2 | MPF | 1.409 | 0.013 | 0.042 |
-| tt_hot | 0.2 | MPF | 2.125 | 0.006 | 0.090 |
-| tt_hot | 0.75 | MPF | 2.871 | 0.014 | 0.075 |
-| tt_hot | 1.3 | MPF | 3.598 | 0.033 | 0.067 |
-| ss_cold | 0.2 | MPF | 1.202 | 0.020 | 0.039 |
-| ss_hot | 0.2 | MPF | 1.827 | 0.007 | 0.076 |
-| ss_hot | 0.75 | MPF | 2.438 | 0.019 | 0.067 |
-| ss_hot | 1.3 | MPF | 3.036 | 0.046 | 0.061 |
-| ff_cold | 0.2 | MPF | 1.693 | 0.009 | 0.049 |
-| ff_cold | 0.75 | MPF | 2.295 | 0.026 | 0.043 |
-| ff_hot | 0.2 | MPC1 | 2.526 | 0.054 | 0.088 |
-| ff_hot | 0.2 | MPF | 2.526 | 0.005 | 0.110 |
-| ff_hot | 0.75 | MPF | 3.460 | 0.011 | 0.090 |
-| ff_hot | 1.3 | MPF | 4.330 | 0.022 | 0.078 |
-| ss_cold_1v425 | 0.2 | MPF | 1.186 | 0.023 | 0.038 |
-| ff_hot_1v425 | 0.2 | MPC1 | 2.512 | 0.058 | 0.086 |
-| ff_hot_1v425 | 0.2 | MPF | 2.512 | 0.005 | 0.108 |
-| ff_hot_1v425 | 0.75 | MPF | 3.420 | 0.011 | 0.088 |
-| ff_hot_1v425 | 1.3 | MPF | 4.317 | 0.024 | 0.076 |
-| ff_hot_1v425 | 1.3 | MPO | 16.530 | 0.125 | 0.145 |
+| tt | 0.2 | MPF | 1.508 | 0.004 | 0.077 |
+| tt | 0.75 | MPF | 2.044 | 0.010 | 0.065 |
+| tt | 1.3 | MPF | 2.564 | 0.021 | 0.058 |
+| tt_cold | 0.2 | MPF | 1.195 | 0.008 | 0.047 |
+| tt_cold | 0.75 | MPF | 1.608 | 0.021 | 0.042 |
+| tt_hot | 0.2 | MPF | 1.805 | 0.003 | 0.110 |
+| tt_hot | 0.75 | MPF | 2.462 | 0.008 | 0.091 |
+| tt_hot | 1.3 | MPF | 3.098 | 0.015 | 0.079 |
+| ss_cold | 0.2 | MPF | 1.020 | 0.012 | 0.041 |
+| ss_cold | 0.75 | MPF | 1.350 | 0.037 | 0.038 |
+| ss_hot | 0.2 | MPF | 1.557 | 0.004 | 0.089 |
+| ss_hot | 0.75 | MPF | 2.092 | 0.010 | 0.076 |
+| ss_hot | 1.3 | MPF | 2.612 | 0.021 | 0.068 |
+| ff_cold | 0.2 | MPF | 1.432 | 0.005 | 0.059 |
+| ff_cold | 0.75 | MPF | 1.957 | 0.013 | 0.049 |
+| ff_cold | 1.3 | MPF | 2.466 | 0.030 | 0.044 |
+| ff_hot | 0.2 | MPC1 | 2.124 | 0.031 | 0.093 |
+| ff_hot | 0.2 | MPF | 2.124 | 0.003 | 0.139 |
+| ff_hot | 0.75 | MPC1 | 2.956 | 0.058 | 0.089 |
+| ff_hot | 0.75 | MPF | 2.956 | 0.006 | 0.114 |
+| ff_hot | 1.3 | MPC1 | 3.736 | 0.087 | 0.090 |
+| ff_hot | 1.3 | MPF | 3.736 | 0.011 | 0.098 |
+| ss_cold_1v425 | 0.2 | MPF | 1.007 | 0.014 | 0.040 |
+| ff_hot_1v425 | 0.2 | MPC1 | 2.114 | 0.034 | 0.090 |
+| ff_hot_1v425 | 0.2 | MPF | 2.114 | 0.003 | 0.135 |
+| ff_hot_1v425 | 0.75 | MPC1 | 2.921 | 0.063 | 0.087 |
+| ff_hot_1v425 | 0.75 | MPF | 2.922 | 0.006 | 0.111 |
+| ff_hot_1v425 | 1.3 | MPF | 3.716 | 0.011 | 0.095 |
+| ff_hot_1v425 | 1.3 | MPO | 20.939 | 0.125 | 0.160 |
 
 ## Headroom stacks
 
@@ -208,12 +196,12 @@ The worst case of each stack. A stack at the low supply that is only predicted i
 
 | Stack | Side | Bound | Worst case | VDD (V) | Stack (V) | Limit (V) | Margin (mV) |
 |---|---|---|---|---|---|---|---|
-| class-AB reference | PMOS side | upper | ss_cold | 1.425 | 1.268 | 1.425 | 157 |
-| summing branch under the output gate | PMOS side | lower | ff_hot | 1.5 | 0.371 | 0.247 | 124 |
-| class-AB reference | NMOS side | upper | ss_cold | 1.425 | 1.031 | 1.425 | 394 |
-| summing branch under the output gate | NMOS side | lower | ff_hot | 1.5 | 0.407 | 0.247 | 160 |
-| input common-mode overlap | both pairs | overlap | ss_cold | 1.425 | 0.557 | 0.882 | 325 |
-| output device at the edge of the range | PMOS side | lower | ff_hot | 1.5 | 0.200 | 0.149 | 51 |
-| output device at the edge of the range | NMOS side | lower | ff_hot | 1.5 | 0.200 | 0.156 | 44 |
-| output device at the edge of the range | PMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.125 | 0.145 | -20 |
-| output device at the edge of the range | NMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.200 | 0.151 | 49 |
+| class-AB reference | PMOS side | upper | ss_cold | 1.425 | 1.303 | 1.425 | 122 |
+| summing branch under the output gate | PMOS side | lower | ff_hot | 1.5 | 0.415 | 0.247 | 168 |
+| class-AB reference | NMOS side | upper | ss_cold | 1.425 | 1.040 | 1.425 | 385 |
+| summing branch under the output gate | NMOS side | lower | ff_hot | 1.5 | 0.416 | 0.247 | 169 |
+| input common-mode overlap | both pairs | overlap | ss_cold | 1.425 | 0.556 | 0.883 | 327 |
+| output device at the edge of the range | PMOS side | lower | ff_hot | 1.5 | 0.200 | 0.163 | 37 |
+| output device at the edge of the range | NMOS side | lower | ff_hot | 1.5 | 0.200 | 0.179 | 21 |
+| output device at the edge of the range | PMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.125 | 0.160 | -35 |
+| output device at the edge of the range | NMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.200 | 0.174 | 26 |
