@@ -258,7 +258,8 @@ def library_digest(process):
             try:
                 digest.update(included.read_bytes())
             except OSError:
-                raise CharacteriseError(f"{path}: the section {process} includes {included}, which is missing") from None
+                raise CharacteriseError(f"{path}: the section {process} includes {included}, which is missing") \
+                    from None
     return digest.hexdigest()
 
 

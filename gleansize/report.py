@@ -205,9 +205,9 @@ PREDICTION_TOLERANCE = {"dc_gain": ("dB", 3.0), "gbw": ("relative", 0.05), "phas
 FIGURES = {"dc_gain": "dc_gain_db", "gbw": "gbw_mhz", "phase_margin": "pm_deg"}
 
 
-def schematic_values(path, steps=3):
-    """The schematic's printed values of the ac rows, in printed order, for each corner of a values table."""
-    found = {}
+def _values(path, rows, netlist):
+    """(row, corner, value) of every named row of one netlist at the corners of a values table; a sample's
+    or a step's values, whose place holds a space, are left out."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -218,11 +218,18 @@ def schematic_values(path, steps=3):
         if len(fields) != 5:
             raise ValuesError(f"{path}:{number}: cannot read {lines[number - 1]!r}")
         row, where, value = fields[:3]
-        if row in ROWS and fields[4] == "schematic" and " " not in where:
+        if row in rows and fields[4] == netlist and " " not in where:
             try:
-                found.setdefault(where, {}).setdefault(row, []).append(float(value))
+                yield number, row, where, float(value)
             except ValueError:
                 raise ValuesError(f"{path}:{number}: {value!r} is not a number") from None
+
+
+def schematic_values(path, steps=3):
+    """The schematic's printed values of the ac rows, in printed order, for each corner of a values table."""
+    found = {}
+    for _, row, where, value in _values(path, ROWS, "schematic"):
+        found.setdefault(where, {}).setdefault(row, []).append(value)
     for corner, rows in found.items():
         for row, values in rows.items():
             if len(values) != steps:
@@ -284,23 +291,10 @@ def extracted_values(path, rows=tuple(BIAS_ROWS)):
     """The extracted netlist's one value of each named row at each corner of a values table, where sign-off
     marks the extracted netlist "layout"."""
     found = {}
-    try:
-        lines = Path(path).read_text().splitlines()
-    except OSError as error:
-        raise ValuesError(f"{path}: cannot read ({error.strerror})") from None
-    if not lines or lines[0] != "row,where,value,unit,netlist":
-        raise ValuesError(f"{path}: not sign-off's values table")
-    for number, fields in enumerate(csv.reader(lines[1:]), 2):
-        if len(fields) != 5:
-            raise ValuesError(f"{path}:{number}: cannot read {lines[number - 1]!r}")
-        row, where, value = fields[:3]
-        if row in rows and fields[4] == "layout" and " " not in where:
-            if row in found.get(where, {}):
-                raise ValuesError(f"{path}:{number}: a second value of {row} at {where}")
-            try:
-                found.setdefault(where, {})[row] = float(value)
-            except ValueError:
-                raise ValuesError(f"{path}:{number}: {value!r} is not a number") from None
+    for number, row, where, value in _values(path, rows, "layout"):
+        if row in found.get(where, {}):
+            raise ValuesError(f"{path}:{number}: a second value of {row} at {where}")
+        found.setdefault(where, {})[row] = value
     return found
 
 

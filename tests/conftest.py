@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -30,3 +31,13 @@ def stand_in_deck(bench, folder, standin, params, cell=True):
     deck = folder / f"{bench}.sp"
     deck.write_text("\n".join(lines + [body]))
     return deck
+
+
+@pytest.fixture(scope="session")
+def amplifier_context():
+    """What the amplifier's prediction reads: the project's tables and its built beta_bias."""
+    from gleansize.sizing import rr_opamp
+    done = subprocess.run(["make", "build/tables/complete", "build/sizing/beta_bias.json"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=1800)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return rr_opamp.load_context(ROOT)

@@ -11,12 +11,8 @@ SPEC = spec.load(ROOT / "specs/rr_opamp.toml")
 
 
 @pytest.fixture(scope="module")
-def context():
-    import subprocess
-    done = subprocess.run(["make", "build/tables/complete", "build/sizing/beta_bias.json"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=1800)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return rr_opamp.load_context(ROOT)
+def context(amplifier_context):
+    return amplifier_context
 
 
 def test_an_instance_s_devices_take_its_nets():

@@ -1,6 +1,5 @@
 import json
 import re
-import subprocess
 
 import numpy as np
 import pytest
@@ -20,11 +19,8 @@ MOVED = {("ff_hot_1v425", "1.3", "gbw_mhz"), ("ff_hot_1v425", "1.3", "dc_gain_db
 
 
 @pytest.fixture(scope="module")
-def context():
-    done = subprocess.run(["make", "build/tables/complete", "build/sizing/beta_bias.json"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=1800)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return rr_opamp.load_context(ROOT)
+def context(amplifier_context):
+    return amplifier_context
 
 
 def report_figures():

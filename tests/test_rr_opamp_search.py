@@ -1,6 +1,5 @@
 import copy
 import json
-import subprocess
 
 import pytest
 
@@ -12,11 +11,8 @@ SPEC = spec.load(ROOT / "specs/rr_opamp.toml")
 
 
 @pytest.fixture(scope="module")
-def context():
-    done = subprocess.run(["make", "build/tables/complete", "build/sizing/beta_bias.json"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=1800)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return rr_opamp.load_context(ROOT)
+def context(amplifier_context):
+    return amplifier_context
 
 
 def standin_step(vcm, design):

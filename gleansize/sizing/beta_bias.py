@@ -63,20 +63,21 @@ def predict(spec, described, context, resistance=None, held_on=True, select=None
     """ISNK and the current from VDD of the op bench at every case, and with held_on the current from VDD with the
     start-up device held on, from the tables; resistance replaces the drawn resistor's value at tt, and select
     may name the cases."""
-    grid_ = device_arrays.stack(context)
+    stacked = device_arrays.stack(context)
     flat = described["devices"]
     outside = set(beta_bias_model.PULL_UP)
-    devices = device_arrays.Devices([flat], grid_, outside)
+    devices = device_arrays.Devices([flat], stacked, outside)
     rows = [row for row in cases(spec, context["corners"]) if select is None or row[0] in select]
     ohms = resistance if resistance is not None else xhigh_po_resistance(described["resistors"][0]["w"],
                                                                          described["resistors"][0]["l"])
     scale = np.array([SHEET[context["corners"][corner][2]] / SHEET["typical"] for _, corner, _ in rows])
     positions = np.array([context["positions"][corner] for _, corner, _ in rows])
     vdd = np.array([value for _, _, value in rows], dtype=float)
-    isnk, supply, unbiased = beta_bias_model.op(grid_, devices, positions[:, devices.kind], np.zeros(len(rows), int),
+    isnk, supply, unbiased = beta_bias_model.op(stacked, devices, positions[:, devices.kind], np.zeros(len(rows), int),
                                                 vdd, ohms * scale, context.setdefault("references", {}))
     if held_on:
-        held, settled = beta_bias_model.stuck(grid_, flat, lambda changed: device_arrays.Devices([changed], grid_, outside),
+        held, settled = beta_bias_model.stuck(stacked, flat,
+                                              lambda changed: device_arrays.Devices([changed], stacked, outside),
                                               positions, vdd, ohms * scale)
     else:
         held, settled = np.full(len(rows), np.nan), np.ones(len(rows), dtype=bool)

@@ -242,7 +242,8 @@ def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=No
         except KeyError:
             begin = None
     resistor_list = [{"name": r["name"], "nets": r["nets"]} for r in resistors({"drop_l": 1.0})]
-    point = rr_opamp_model.solve(grid, table_devices, resistor_list, arrays, begin, context.setdefault("references", {}))
+    point = rr_opamp_model.solve(grid, table_devices, resistor_list, arrays, begin,
+                                 context.setdefault("references", {}))
     network = rr_opamp_model.Network(table_devices)
     design_of = arrays["design"]
     found_facts = rr_opamp_model.signal_facts(grid, table_devices, network, point, design_of, diffusion)

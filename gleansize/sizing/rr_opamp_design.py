@@ -53,9 +53,9 @@ def unit_current(context, corner, vdd):
                                                        "nets": ["VDD", "VSS", "PD", "pb", "nb"]}]},
                    {"beta_bias": context["bias"]})
     grid = amplifier.stack(context)
-    found = rr_opamp_model.bias_point(grid, Devices([flat], grid, rr_opamp_model.STARTUP), context["positions"][corner], vdd,
-                                      amplifier.resistances(context["bias"], context["corners"][corner][2])["reference"],
-                                      context.setdefault("references", {}))
+    resistance = amplifier.resistances(context["bias"], context["corners"][corner][2])["reference"]
+    found = rr_opamp_model.bias_point(grid, Devices([flat], grid, rr_opamp_model.STARTUP), context["positions"][corner],
+                                      vdd, resistance, context.setdefault("references", {}))
     return found["MPB"] / amplifier.REFERENCE_UNITS
 
 
@@ -205,7 +205,8 @@ def output_pair(spec, context, design):
     """
     select = {name: vcm for name, vcm in (("ff_hot", spec["vcm_v"]), ("ff_cold", [max(spec["vcm_v"])]))
               if name in context["corners"]}
-    judged = ("DC gain", "phase margin", "supply current")
+    # a case without a DC point is judged as the least margin there
+    judged = ("DC gain", "phase margin", "supply current", "operating point")
 
     pairs = [(n * split, n) for n in OUTPUT_N for split in OUTPUT_SPLIT if n * split <= MOST_FINGERS]
     trials = []
@@ -214,7 +215,7 @@ def output_pair(spec, context, design):
         trial["output_p"]["fingers"], trial["output_n"]["fingers"] = pair
         trials.append(trial)
     predictions = amplifier.predict_many(spec, trials, context, select)
-    least = [min((m["margin"] for m in amplifier.margins(spec, predicted) if m["check"] in judged + ("operating point",)),
+    least = [min((m["margin"] for m in amplifier.margins(spec, predicted) if m["check"] in judged),
                  default=-math.inf) for predicted in predictions]
     # the fewest fingers where margins tie
     ranked = sorted(((margin, -sum(pair), pair) for margin, pair in zip(least, pairs)), reverse=True)

@@ -12,7 +12,6 @@ class SizingError(Exception):
     pass
 
 
-N, P = dc_solver.N, dc_solver.P
 # nets that carry the signal; every other net is a bias line or a rail, and AC ground
 SIGNAL = ["ptail", "ntail", "nmir", "pmir", "fl1", "fl2", "fu1", "fu2", "mirror", "float", "gp", "gn", "OUT"]
 DRIVEN = "INP"
@@ -56,7 +55,8 @@ def solve(stack, devices, resistors, cases, start=None, cache=None):
 
     cases is a dict of arrays: "design", "tables" (position of the NMOS and the PMOS table), "vdd", "vcm",
     "reference" (beta_bias's resistor) and "drop" (the drop resistors). start may hold first unknowns for
-    each case (a row of NaN for none), and cache keeps beta_bias's running points between calls. Returns the circuit, the net voltages, every device's current and each case's fault, or None.
+    each case (a row of NaN for none), and cache keeps beta_bias's running points between calls. Returns the
+    circuit, the net voltages, every device's current and each case's fault, or None.
     """
     design, vdd, vcm = cases["design"], cases["vdd"], cases["vcm"]
     count = len(vdd)
