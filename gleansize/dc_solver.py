@@ -13,7 +13,6 @@ SETTLED = 1e-9
 ITERATIONS = 200
 # steps of a bracketed root search
 ROOT_STEPS = 100
-DIAGONAL = 0
 
 
 class SolveError(Exception):
@@ -107,9 +106,8 @@ class Circuit:
         x = np.array(start, dtype=float)
         cases = len(x)
         settled = np.zeros(cases, dtype=bool)
-        self.steps = np.zeros(cases, dtype=int)
         steps = STEP * np.eye(3)
-        for iteration in range(iterations):
+        for _ in range(iterations):
             active = ~settled
             if not active.any():
                 break
@@ -132,21 +130,14 @@ class Circuit:
                                       ends[:, 0] - ends[:, 1])
             jacobian[:, :len(self.solved)] += GMIN * self.mapping[self.grounded][None]
             value = self.residual(self.sign * current, v, conductances[active])
-            if iteration < DIAGONAL:
-                # each net on its own first, which brings every node near its own balance from a rough start
-                diagonal = np.diagonal(jacobian, axis1=1, axis2=2)
-                with np.errstate(divide="ignore", invalid="ignore"):
-                    step = np.where(diagonal != 0, -value / diagonal, 0.0)
-            else:
-                try:
-                    step = -np.linalg.solve(jacobian, value[..., None])[..., 0]
-                except np.linalg.LinAlgError:
-                    step = np.stack([_solve_one(j, r) for j, r in zip(jacobian, value)])
+            try:
+                step = -np.linalg.solve(jacobian, value[..., None])[..., 0]
+            except np.linalg.LinAlgError:
+                step = np.stack([_solve_one(j, r) for j, r in zip(jacobian, value)])
             largest = np.max(np.abs(step), axis=1)
             step = np.where(np.isfinite(step), step, 0.0)
             # each unknown's step is held on its own, as a circuit simulator limits each node
             step = np.clip(step, -self.largest_step, self.largest_step)
-            self.steps[active] += 1
             x[active] = np.clip(x[active] + step, bounds[0][active], bounds[1][active])
             done = np.flatnonzero(active)[largest < SETTLED]
             settled[done] = True

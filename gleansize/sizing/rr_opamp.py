@@ -6,7 +6,7 @@ from .. import circuit, device_arrays, equations, operating_point, small_signal,
 from ..device_arrays import Devices
 from . import rr_opamp_design, rr_opamp_model
 from .rr_opamp_model import SizingError
-from .beta_bias import SHEET, xhigh_po_resistance
+from .beta_bias import SHEET, cases, xhigh_po_resistance
 
 N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "PD"]
@@ -149,23 +149,10 @@ def capacitors(design):
 
 # predictions from the tables at every corner and Vcm
 
-def resistances(bias, passives, design=None):
-    """beta_bias's resistor and the drop resistors at a corner's passives (the kit's res_xhigh_po shows no
-    temperature coefficient in ngspice)."""
-    scale = SHEET[passives] / SHEET["typical"]
-    found = {"reference": bias["predicted"]["resistance_ohm"] * scale}
-    if design:
-        found["drop"] = xhigh_po_resistance(DROP_WIDTH, design["drop_l"]) * scale
-    return found
-
-
-def cases(spec, corners):
-    """Every corner at the specification's supply, and the low-supply crossings, each with its name and VDD."""
-    found = [(name, name, spec["vdd_v"]) for name in corners]
-    low = spec["low_supply_v"]
-    found += [(f"{name}_{low:g}".replace(".", "v"), name, low)
-              for name in spec["low_supply_corners"]]
-    return found
+def reference_resistance(bias, passives):
+    """beta_bias's resistor at a corner's passives (the kit's res_xhigh_po shows no temperature coefficient in
+    ngspice)."""
+    return bias["predicted"]["resistance_ohm"] * SHEET[passives] / SHEET["typical"]
 
 
 def flat_devices(design, bias):

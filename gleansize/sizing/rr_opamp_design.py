@@ -53,7 +53,7 @@ def unit_current(context, corner, vdd):
                                                        "nets": ["VDD", "VSS", "PD", "pb", "nb"]}]},
                    {"beta_bias": context["bias"]})
     grid = amplifier.stack(context)
-    resistance = amplifier.resistances(context["bias"], context["corners"][corner][2])["reference"]
+    resistance = amplifier.reference_resistance(context["bias"], context["corners"][corner][2])
     found = rr_opamp_model.bias_point(grid, Devices([flat], grid, rr_opamp_model.STARTUP), context["positions"][corner],
                                       vdd, resistance, context.setdefault("references", {}))
     return found["MPB"] / amplifier.REFERENCE_UNITS
