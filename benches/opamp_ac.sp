@@ -1,15 +1,15 @@
-* rr_opamp open-loop gain, GBW and phase margin at Vcm of 0.2, 0.75 and 1.3 V
+* rr_opamp loop gain of the unity-gain follower, GBW and phase margin at Vcm of 0.2, 0.75 and 1.3 V
 .param vcm=0.75
 xdut vdd 0 inp inn out pd rr_opamp
 vsup vdd 0 {vdd}
 vpd pd 0 0
-vinp inp 0 dc {vcm} ac 1
-vref ref 0 {vcm}
+vinp inp 0 {vcm}
 cl out 0 10p
 
-* the inductor closes the follower at DC only, and the capacitor grounds INN for AC
-lfb out inn 1g
-cin inn ref 1
+* the follower's feedback wire with the two injections of Tian's method: a series voltage source between
+* OUT and INN and a current source into OUT; each AC run switches on one of them
+vinject inn out dc 0 ac 1
+iinject 0 out dc 0 ac 0
 
 .control
 set num_threads=1
@@ -22,14 +22,27 @@ let gbw_count = 0
 foreach level 0.2 0.75 1.3
   alterparam vcm=$level
   reset
+
+  alter @vinject[acmag] = 1
+  alter @iinject[acmag] = 0
+  ac dec 40 0.1 1g
+  set voltage_run = $curplot
+
+  alter @vinject[acmag] = 0
+  alter @iinject[acmag] = 1
   ac dec 40 0.1 1g
 
-  * the gain is read at 0.1 Hz, below the dominant pole of a 120 dB design and where the inductor's
-  * 630 Mohm does not yet load OUT. It is divided by the input difference because the feedback path
-  * still leaks to INN there.
-  let loop = v(out) / (v(inp) - v(inn))
+  * tv = -v(out) / v(inn) with the voltage injected, ti = i(out side) / i(inn side) with the current
+  * injected, and loop = (tv ti - 1) / (tv + ti + 2), multiplied out so that no current is a divisor
+  let v_out = {$voltage_run}.v(out)
+  let v_inn = {$voltage_run}.v(inn)
+  let i_inn = -i(vinject)
+  let i_out = 1 - i_inn
+  let loop = (v_out * i_out + v_inn * i_inn) / (v_out * i_inn - v_inn * i_out - 2 * v_inn * i_inn)
   let loop_db = db(loop)
   let loop_phase = 180 / pi * cph(loop)
+
+  * the DC gain is the loop gain at 0.1 Hz, below the dominant pole of a 120 dB design
   let gain_db = loop_db[0]
   print gain_db
 

@@ -167,3 +167,23 @@ The third round found that one case of the prediction cost more than the ngspice
      - high
      - A case whose DC point puts a conducting device outside the tables' VDS or VSB, or does not settle, holds its fault instead of figures, and the other cases of the call keep theirs. A fault at the specification's supply is refused by name; at the low supply it is reported.
      - ``tests/test_prediction.py::test_one_case_off_the_grid_leaves_the_other_cases_their_figures``: at 2.5 V one case of five carries a device past the tables' VDS, and the other four keep the figures that they have alone.
+
+Fourth round: the wiring, the two-stage search and the time of CI
+-----------------------------------------------------------------
+
+The fourth round followed the amplifier's layout, which missed the phase-margin row by 0.4 deg after extraction on the ac bench of that time. Its finding F6 is entered here with the work that answers it; F1 to F5 are entered with the work that answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - ID
+     - Finding and failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F6
+     - The ac bench broke the loop with a 1 GH inductor from OUT to INN and grounded INN through 1 F, so OUT carried CL alone and not the gates of the inverting input's devices, which the unity-gain follower puts on it (the PMOS pair there is 165 fingers of 5 um by 1 um). The prediction's network left that load off as well. On the extracted amplifier of 71cc47d the bench gave 62.2 to 63.9 deg at tt, 54.6 to 59.5 deg at ff_cold and 55.6 to 61.2 deg at ff_hot, where double injection at INN gives 53.0 to 58.8, 48.1 to 50.6 and 50.1 to 52.6 deg, under 55 deg at five of seven corners. On the schematic at tt the bench gave 68.4, 68.6 and 66.1 deg at Vcm = 0.2, 0.75 and 1.3 V, where double injection gives 61.7, 62.8 and 63.1 deg.
+     - high
+     - ``benches/opamp_ac.sp`` closes the follower, with CL on OUT and OUT wired to INN, and finds the loop gain by Tian's form of Middlebrook's double injection at INN: at each Vcm one AC run injects a voltage in the feedback wire and a second injects a current into OUT. The prediction's network has two ports, INN and OUT, so that OUT carries the gates of INN's devices at each device's own DC point, and it breaks the loop by the same formula (``small_signal.broken_loop``). The sizing's search still judges the open loop; the amplifier is not sized again here. ``signoff run signoff/opamp.toml`` of 2026-12-26 on the extracted amplifier with the new bench gives 48.1 deg at worst, at ff_cold and Vcm = 0.75 V, and 55.1 deg at worst on the schematic (``signoff sim signoff/opamp.toml ac --schematic --samples 0``).
+     - ``tests/test_opamp_benches.py``: on a linear two-stage stand-in with 10 pF on its inverting input (``tests/cases/rr_opamp_two_stage.sp``) the bench's phase margin lies within 1 deg of the hand calculation of the stand-in's loop with the 10 pF on OUT (65.16 against 65.17 deg), the bench of 71cc47d applied as a deliberate test bug (``tests/faults/grounded_inn.patch``) fails that test, and without the 10 pF the two benches agree within 0.5 deg. ``tests/test_rr_opamp.py`` compares the bench's phase margin on the extracted amplifier at tt and Vcm = 0.75 V with the margin that the follower's overshoot on a 20 mV step implies for a two-pole loop; it misses (55.9 against 49.7 deg) and is a listed miss. The report "rr_opamp prediction against the schematic" compares the prediction with the new bench on the schematic and on the extracted netlist.

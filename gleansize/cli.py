@@ -68,7 +68,9 @@ def tables_report(arguments):
 
 def prediction_report(arguments):
     import json
-    predicted = json.loads(circuit.sizing_path("rr_opamp").read_text())["predicted"]
+    described = json.loads(circuit.sizing_path("rr_opamp").read_text())
+    # the follower's loop, which the ac bench measures, where the sizing judged the open loop
+    predicted = rr_opamp.predict(described["specification"], described["design"], rr_opamp.load_context())
     simulated = {}
     for values in arguments.values:
         simulated.update(report.schematic_values(values))
@@ -77,7 +79,6 @@ def prediction_report(arguments):
         if not arguments.extracted_source:
             raise report.ValuesError("--extracted needs --extracted-source, the run that made the values")
         extracted = report.schematic_values(arguments.extracted, netlist="layout")
-        described = json.loads(circuit.sizing_path("rr_opamp").read_text())
         context = rr_opamp.load_context(wired=True)
         wired = rr_opamp.predict(described["specification"], described["design"], context)
     path = Path(arguments.out)

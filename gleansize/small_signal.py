@@ -9,14 +9,17 @@ class NetworkError(Exception):
 
 
 class Network:
-    """A linear small-signal network over named nodes, one of them driven with 1 V; every other net is AC ground."""
+    """A linear small-signal network over named nodes and one driven node, or several ports after them; every
+    other net is AC ground. solve() drives a single driven node with 1 V."""
 
     def __init__(self, nodes, driven):
-        if driven in nodes:
-            raise NetworkError(f"{driven} cannot be both solved for and driven")
+        self.ports = [driven] if isinstance(driven, str) else list(driven)
+        for port in self.ports:
+            if port in nodes:
+                raise NetworkError(f"{port} cannot be both solved for and driven")
         self.nodes = list(nodes)
-        self.driven = driven
-        self.index = {name: k for k, name in enumerate(self.nodes + [driven])}
+        self.driven = self.ports[0]
+        self.index = {name: k for k, name in enumerate(self.nodes + self.ports)}
         size = len(self.index)
         self.conductance = np.zeros((size, size))
         self.capacitance = np.zeros((size, size))
@@ -52,6 +55,8 @@ class Network:
 
     def solve(self, frequencies):
         """Node voltages for the 1 V drive at each frequency (Hz), one row per frequency, columns as nodes."""
+        if len(self.ports) > 1:
+            raise NetworkError(f"a network of the ports {', '.join(self.ports)} has no single drive")
         size = len(self.nodes)
         s = 2j * math.pi * np.atleast_1d(frequencies)[:, None, None]
         matrices = self.conductance[None] + s * self.capacitance[None]
@@ -73,6 +78,59 @@ class Network:
     def node_capacitance(self, node):
         """Every capacitance from node to any other net, the driven node and AC ground included."""
         return float(self.capacitance[self.index[node], self.index[node]])
+
+
+def port_admittance(conductance, capacitance, frequencies, inner):
+    """The admittance matrix of the ports of each case's network (cases, frequencies, ports, ports), its first
+    inner nodes eliminated: Y = Mpp - Mpi Mii^-1 Mip with M = G + sC.
+
+    Each case's inner network is diagonalised once, Cii^-1 Gii = V diag(lambda) V^-1, so that Y at every
+    frequency is a sum over its poles. numpy's LinAlgError stands for a case that cannot be diagonalised.
+    """
+    block = np.s_[:, :inner, :inner]
+    poles, vectors = np.linalg.eig(np.linalg.solve(capacitance[block], conductance[block]))
+    inverse = np.linalg.inv(vectors)
+    right_g = inverse @ np.linalg.solve(capacitance[block], conductance[:, :inner, inner:])
+    right_c = inverse @ np.linalg.solve(capacitance[block], capacitance[:, :inner, inner:])
+    left_g = conductance[:, inner:, :inner] @ vectors
+    left_c = capacitance[:, inner:, :inner] @ vectors
+    # the numerator of each pole in powers of s, cases by poles by ports by ports
+    terms = [np.einsum("cak,ckb->ckab", left_g, right_g),
+             np.einsum("cak,ckb->ckab", left_g, right_c) + np.einsum("cak,ckb->ckab", left_c, right_g),
+             np.einsum("cak,ckb->ckab", left_c, right_c)]
+    s = 2j * math.pi * np.asarray(frequencies)[None, :, None]
+    weight = 1 / (poles[:, None, :] + s)
+    reduced = sum(np.einsum("cfk,ckab->cfab", weight * s ** power, term) for power, term in enumerate(terms))
+    ports = conductance[:, None, inner:, inner:] + s[..., None] * capacitance[:, None, inner:, inner:]
+    return ports - reduced
+
+
+def solved_port_admittance(conductance, capacitance, frequencies, inner):
+    """port_admittance() by a solve at every frequency."""
+    s = 2j * math.pi * np.asarray(frequencies)[None, :, None, None]
+    matrices = conductance[:, None] + s * capacitance[:, None]
+    try:
+        eliminated = np.linalg.solve(matrices[:, :, :inner, :inner], matrices[:, :, :inner, inner:])
+    except np.linalg.LinAlgError:
+        raise NetworkError("the network is singular in the sweep") from None
+    return matrices[:, :, inner:, inner:] - matrices[:, :, inner:, :inner] @ eliminated
+
+
+def broken_loop(admittance):
+    """The loop gain at a wire broken between two ports, from the admittance matrix of the rest of the
+    circuit at those ports (..., 2, 2), port 0 the side that the loop enters and port 1 the side that
+    drives it.
+
+    Tian's double injection: a voltage source in the wire gives Tv = -v1 / v0 and a current into the
+    wire Ti = i1 / i0, each current flowing into the network, and T = (Tv Ti - 1) / (Tv + Ti + 2),
+    here multiplied out so that no admittance is a divisor.
+    """
+    y = np.asarray(admittance)
+    a = y[..., 0, 0] + y[..., 1, 0]
+    b = y[..., 0, 1] + y[..., 1, 1]
+    c = y[..., 1, 0] + y[..., 1, 1]
+    d = y[..., 0, 0] + y[..., 0, 1]
+    return (a * c - b * d) / (a * d + b * c + 2 * b * d)
 
 
 def loop_figures(frequencies, gain):

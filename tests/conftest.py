@@ -22,9 +22,9 @@ def project(tmp_path):
     return copy_project(tmp_path)
 
 
-def stand_in_deck(bench, folder, standin, params, cell=True):
+def stand_in_deck(bench, folder, standin, params, cell=True, benches=ROOT / "benches"):
     """A bench with its parameters and, unless cell is false, a stand-in cell after its title line."""
-    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
+    title, body = (benches / f"{bench}.sp").read_text().split("\n", 1)
     lines = [title] + [f".param {key}={value}" for key, value in params.items()]
     if cell:
         lines.append(f".include {standin}")

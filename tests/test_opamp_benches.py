@@ -28,11 +28,11 @@ BAND = 1.5e-3
 PD_EDGE_US = 1.005
 
 
-def run(bench, folder, cell=True, **params):
+def run(bench, folder, cell=True, standin=STANDIN, benches=ROOT / "benches", **params):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     params = {name: repr(value) for name, value in {**DEFAULTS, **params}.items()}
-    deck = stand_in_deck(f"opamp_{bench}", folder, STANDIN, params, cell)
+    deck = stand_in_deck(f"opamp_{bench}", folder, standin, params, cell, benches)
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=120,
                           env={**os.environ, "SPICE_USERINIT_DIR": str(folder)})
@@ -117,19 +117,93 @@ def test_ac_gbw_ratio_is_largest_over_least_in_either_order(tmp_path, tilt, larg
     assert max(gbw) / min(gbw) > 1.4
 
 
+def follower_loop_db(params, vin):
+    """The stand-in's loop gain at DC, from INN round to OUT at the follower's operating point."""
+    out = follower_out(params, vin)
+    # INN moves the common mode by half its step, and the stand-in's gm follows the common mode
+    slope = params["tilt"] / 0.55 / 2
+    loop = 10 ** (params["gain_db"] / 20) * (scale(params, (vin + out) / 2) - slope * (vin - out))
+    return 20 * math.log10(loop)
+
+
 def test_ac_needs_a_unity_crossing_at_every_vcm_for_the_ratio(tmp_path):
     # At 5 dB the follower's operating point sits well below Vcm, and a high slew limit keeps the first stage
-    # linear there. The gain from INP still follows gm at Vcm, because the slope of gm with the common mode adds to it.
+    # linear there.
     changes = {"gain_db": 5, "tilt": 0.5, "sr_rise": 1e8, "sr_fall": 1e8}
     params = {**DEFAULTS, **changes}
     done = clean(run("ac", tmp_path, **changes))
-    gain = [5 + 20 * math.log10(scale(params, vcm)) for vcm in VCM]
+    gain = [follower_loop_db(params, vcm) for vcm in VCM]
     assert figures(done, "gain_db") == pytest.approx(gain, abs=0.05)
     assert gain[0] < 0 < gain[1]
     assert len(figures(done, "gbw_mhz")) == 2
     assert len(figures(done, "pm_deg")) == 2
     assert figures(done, "gbw_ratio") == []
     assert "no GBW or phase margin at Vcm 0.2 V" in done.stdout
+
+
+# ac: the follower's loop with the load of its inverting input
+
+TWO_STAGE = ROOT / "tests/cases/rr_opamp_two_stage.sp"
+STAGES = {"gm1": 30e-6, "r1": 1e9, "c1": 1e-12, "gm2": 600e-6, "r2": 1e5, "cc": 3e-12}
+LOAD = 10e-12
+INPUT_LOAD = 10e-12
+
+
+def two_stage_loop(frequency, cin):
+    """The two-stage stand-in's loop gain with cin on OUT beside the load, from the nodal equations of its
+    two nodes driven at INN."""
+    s = 2j * math.pi * frequency
+    p = STAGES
+    a = [[1 / p["r1"] + s * (p["c1"] + p["cc"]), -s * p["cc"]],
+         [p["gm2"] - s * p["cc"], 1 / p["r2"] + s * (LOAD + cin + p["cc"])]]
+    determinant = a[0][0] * a[1][1] - a[0][1] * a[1][0]
+    out = -a[1][0] * p["gm1"] / determinant
+    return -out
+
+
+def two_stage_margin(cin):
+    low, high = 1.0, 1e10
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(two_stage_loop(middle, cin)) > 1 else (low, middle)
+    return 180 + math.degrees(cmath.phase(two_stage_loop(low, cin)))
+
+
+def broken_loop_benches(folder):
+    """A copy of the benches with the deliberate test bug of grounded_inn.patch applied."""
+    copy = folder / "patched"
+    shutil.copytree(ROOT / "benches", copy / "benches")
+    patch = ROOT / "tests/faults/grounded_inn.patch"
+    done = subprocess.run(["patch", "-p1", "-d", str(copy), "-i", str(patch)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    return copy / "benches"
+
+
+def two_stage_margins(folder, cin, benches=ROOT / "benches"):
+    done = clean(run("ac", folder, standin=TWO_STAGE, benches=benches, **STAGES, cin=cin))
+    assert len(figures(done, "pm_deg")) == 3
+    return figures(done, "pm_deg")
+
+
+def test_ac_reads_the_follower_loop_with_the_gate_load_of_inn_on_out(tmp_path):
+    expected = two_stage_margin(INPUT_LOAD)
+    # the input load moves the margin by several degrees, so a bench without it cannot pass
+    assert two_stage_margin(0) - expected > 5
+    assert two_stage_margins(tmp_path, INPUT_LOAD) == pytest.approx([expected] * 3, abs=1)
+
+
+def test_ac_of_a_loop_without_input_load_agrees_with_the_broken_loop_bench(tmp_path):
+    (tmp_path / "new").mkdir()
+    (tmp_path / "old").mkdir()
+    new = two_stage_margins(tmp_path / "new", 0)
+    old = two_stage_margins(tmp_path / "old", 0, broken_loop_benches(tmp_path))
+    assert new == pytest.approx(old, abs=0.5)
+    assert new == pytest.approx([two_stage_margin(0)] * 3, abs=1)
+
+
+def test_a_bench_that_grounds_inn_misses_the_input_load(tmp_path):
+    margins = two_stage_margins(tmp_path, INPUT_LOAD, broken_loop_benches(tmp_path))
+    assert all(abs(margin - two_stage_margin(INPUT_LOAD)) > 1 for margin in margins)
 
 
 # rej

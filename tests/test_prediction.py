@@ -47,7 +47,8 @@ def prediction_76a944b(context):
     (drop,) = {resistor["l"] for resistor in amplifier["resistors"]}
     circuit = {"flat": flat, "capacitors": amplifier["capacitors"],
                "drop": xhigh_po_resistance(amplifier["resistors"][0]["w"], drop)}
-    return rr_opamp.predict_circuits(SPEC, [circuit], old, diffusion=False)[0]
+    # the report of 76a944b read the open loop, before the ac bench closed the follower
+    return rr_opamp.predict_circuits(SPEC, [circuit], old, diffusion=False, loop="open")[0]
 
 
 @pytest.mark.parametrize("case, vcm, key", [

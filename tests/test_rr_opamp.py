@@ -1,6 +1,8 @@
 import json
+import math
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
@@ -150,10 +152,12 @@ def built(*targets):
     assert done.returncode == 0, done.stdout + done.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the phase margin at tt and Vcm = 0.2 V runs 5.8 deg low")
-def test_prediction_against_the_ac_bench_at_tt():
+@pytest.mark.xfail(strict=True, reason="listed miss: at tt and Vcm = 0.2 V the GBW runs 6.4 % high and the phase "
+                                       "margin 7.8 deg low")
+def test_prediction_against_the_ac_bench_at_tt(amplifier_context):
     built("build/sizing/rr_opamp.json", "build/netlists/rr_opamp.spice")
-    predicted = json.loads((ROOT / "build/sizing/rr_opamp.json").read_text())["predicted"]["tt"]
+    design = json.loads((ROOT / "build/sizing/rr_opamp.json").read_text())["design"]
+    predicted = rr_opamp.predict(SPEC, design, amplifier_context, {"tt": SPEC["vcm_v"]})["tt"]
     done = subprocess.run(["signoff", "sim", "signoff/opamp.toml", "ac", "--schematic", "--corner", "tt",
                            "--samples", "0"], cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -171,6 +175,52 @@ def test_prediction_against_the_ac_bench_at_tt():
         assert figures["gbw_mhz"] == pytest.approx(printed["gbw_mhz"][k], rel=0.05), vcm
         assert figures["pm_deg"] == pytest.approx(printed["pm_deg"][k], abs=5), vcm
     assert predicted["gbw_ratio"] == pytest.approx(printed["gbw_ratio"][0], rel=0.05)
+
+
+def simulated(configuration, bench, *options):
+    """What one bench prints at tt through signoff sim, each name with its values in printed order."""
+    done = subprocess.run(["signoff", "sim", configuration, bench, "--corner", "tt", "--samples", "0", *options],
+                          cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    # signoff sim exits 1 where a row misses too, so the run must have ended and printed its figures
+    assert done.returncode in (0, 1) and "Not a sign-off." in done.stdout, done.stdout + done.stderr
+    name = Path(configuration).stem
+    run = next(ROOT.glob(f"build/signoff/{name}.sim.{bench}/spec/{bench}/tt*/run.log")).read_text()
+    found = {}
+    for key, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", run):
+        found.setdefault(key, []).append(float(value))
+    return found
+
+
+def implied_margin(overshoot):
+    """The phase margin of the two-pole loop whose unity-gain follower overshoots a step by this fraction."""
+    if not 0 < overshoot < 1:
+        raise ValueError(f"an overshoot of {overshoot!r} implies no second-order loop")
+    logarithm = math.log(overshoot)
+    damping = -logarithm / math.sqrt(math.pi ** 2 + logarithm ** 2)
+    return math.degrees(math.atan(2 * damping / math.sqrt(math.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2)))
+
+
+# damping of 1/sqrt(2) and of 0.5
+@pytest.mark.parametrize("overshoot, margin", [(math.exp(-math.pi), 65.53), (0.1630, 51.83)])
+def test_an_overshoot_gives_the_margin_of_a_two_pole_loop(overshoot, margin):
+    assert implied_margin(overshoot) == pytest.approx(margin, abs=0.02)
+
+
+@pytest.mark.parametrize("overshoot", [0.0, -0.05, 1.0, float("nan")])
+def test_an_overshoot_outside_zero_to_one_gives_no_margin(overshoot):
+    with pytest.raises(ValueError, match="implies no second-order loop"):
+        implied_margin(overshoot)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the follower's step overshoots as a loop of 49.7 deg would, "
+                                       "the ac bench reads 55.9 deg")
+def test_the_ac_bench_agrees_with_the_follower_step_on_the_extracted_amplifier():
+    built("build/netlists/rr_opamp.spice", "build/gds/rr_opamp.gds")
+    margins = simulated("signoff/opamp.toml", "ac")["pm_deg"]
+    (overshoot,) = simulated("tests/cases/opamp_step.toml", "step")["overshoot_pct"]
+    assert len(margins) == 3
+    # the step is taken at Vcm = 0.75 V, the ac bench's second step
+    assert margins[1] == pytest.approx(implied_margin(overshoot / 100), abs=3)
 
 
 def report_case(gain, gbw, pm):

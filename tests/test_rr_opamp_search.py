@@ -27,7 +27,7 @@ def standin(monkeypatch):
     """The search with a stand-in for the prediction; returns the list of designs that it was asked for."""
     asked = []
 
-    def predict_many(loaded, designs, context, select=None, starts=None, keeps=None, diffusion=True):
+    def predict_many(loaded, designs, context, select=None, starts=None, keeps=None, diffusion=True, loop="follower"):
         found = []
         for design in designs:
             asked.append(design)

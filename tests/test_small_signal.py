@@ -76,6 +76,43 @@ def test_a_floating_node_is_refused():
         network.solve([1.0])
 
 
+def test_the_broken_loop_of_a_one_way_amplifier_is_its_return_ratio():
+    # an input admittance at the port that the loop enters, and a gain of -A from it through an output impedance
+    gain, impedance, admittance = 100.0, 2e3 + 500j, 1e-4j
+    y = np.array([[admittance, 0], [gain / impedance, 1 / impedance]])
+    expected = gain / (1 + impedance * admittance)
+    assert small_signal.broken_loop(y) == pytest.approx(expected, rel=1e-12)
+    # a port of infinite input impedance leaves the voltage injection's figure
+    y[0, 0] = 0
+    assert small_signal.broken_loop(y) == pytest.approx(gain, rel=1e-12)
+
+
+def two_stage_ports(stages, load, cin):
+    """The bench tests' two-stage stand-in with its inner node first and the ports INN and OUT, INP at AC ground."""
+    network = small_signal.Network(["first"], ["INN", "OUT"])
+    network.transconductance("first", "0", "0", "INN", stages["gm1"])
+    network.admittance("first", "0", conductance=1 / stages["r1"], capacitance=stages["c1"])
+    network.transconductance("OUT", "0", "first", "0", stages["gm2"])
+    network.admittance("OUT", "0", conductance=1 / stages["r2"], capacitance=load)
+    network.admittance("OUT", "first", capacitance=stages["cc"])
+    network.admittance("INN", "0", capacitance=cin)
+    return network.conductance[None], network.capacitance[None]
+
+
+@pytest.mark.parametrize("solve", [small_signal.port_admittance, small_signal.solved_port_admittance])
+def test_the_loop_through_the_ports_is_the_nodal_one(solve):
+    from test_opamp_benches import INPUT_LOAD, LOAD, STAGES, two_stage_loop
+    frequencies = np.array([0.1, 1e5, 1.5e6, 3e7])
+    conductance, capacitance = two_stage_ports(STAGES, LOAD, INPUT_LOAD)
+    found = small_signal.broken_loop(solve(conductance, capacitance, frequencies, 1))[0]
+    assert found == pytest.approx([two_stage_loop(f, INPUT_LOAD) for f in frequencies], rel=1e-9)
+
+
+def test_a_network_of_two_ports_has_no_single_drive():
+    with pytest.raises(small_signal.NetworkError, match="has no single drive"):
+        small_signal.Network(["a"], ["INN", "OUT"]).solve([1.0])
+
+
 def common_source_stage(folder, frequencies, resistance=100e3):
     """One finger with its drain into a resistor, from the network and from an ngspice AC run at the same bias."""
     from gleansize import array_model, characterise, lookup

@@ -68,6 +68,8 @@ WIRING = "gleansize/floorplans/rr_opamp_wiring.csv"
 # widest row of an array, in um
 ARRAY_WIDTH = 90.0
 
+GATE = ("cgs", "cgd", "cgb")
+
 # corner factors of the kit's passives (architecture, Device facts)
 MIM = {"low": 1.78, "typical": 2.0, "high": 2.23}
 
@@ -266,22 +268,23 @@ tables = device_arrays.tables
 stack = device_arrays.stack
 
 
-def predict(spec, design, context, select=None, start=None, keep=None, diffusion=True):
+def predict(spec, design, context, select=None, start=None, keep=None, diffusion=True, loop="follower"):
     """DC gain, GBW, phase and gain margin, the poles and the supply current at every case and Vcm.
 
     Each case solves the DC point with OUT at Vcm from the tables and builds the small-signal network of
     every device of the signal path at its own bias, with its fingers' drawn diffusion, Cc and the load.
     select may name the cases and Vcm to predict ({case: [Vcm, ...]}); start may hold the unknowns of a
-    near design for each case and Vcm, from which the DC point begins, and keep receives this design's.
+    near design for each case and Vcm, from which the DC point begins, and keep receives this design's. loop
+    names the loop gain of rr_opamp_model.INPUT, by default the follower's, which the ac bench measures.
     """
     return predict_many(spec, [design], context, select, [start] if start else None,
-                        [keep] if keep is not None else None, diffusion)[0]
+                        [keep] if keep is not None else None, diffusion, loop)[0]
 
 
-def predict_many(spec, designs, context, select=None, starts=None, keeps=None, diffusion=True):
+def predict_many(spec, designs, context, select=None, starts=None, keeps=None, diffusion=True, loop="follower"):
     """predict() for several designs of one topology at once."""
     return predict_circuits(spec, [described(design, context["bias"]) for design in designs], context, select,
-                            starts, keeps, diffusion)
+                            starts, keeps, diffusion, loop=loop)
 
 
 def described(design, bias):
@@ -290,7 +293,8 @@ def described(design, bias):
             "drop": xhigh_po_resistance(DROP_WIDTH, design["drop_l"])}
 
 
-def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=None, diffusion=True, facts=False):
+def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=None, diffusion=True, facts=False,
+                     loop="follower"):
     """The prediction of several circuits of one topology, every case of every circuit in one DC solve.
 
     A case and Vcm whose DC point leaves the tables or does not settle holds its fault instead of figures,
@@ -329,7 +333,7 @@ def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=No
     resistor_list = [{"name": r["name"], "nets": r["nets"]} for r in resistors({"drop_l": 1.0})]
     point = rr_opamp_model.solve(grid, table_devices, resistor_list, arrays, begin,
                                  context.setdefault("references", {}))
-    network = rr_opamp_model.Network(table_devices)
+    network = rr_opamp_model.Network(table_devices, loop)
     design_of = arrays["design"]
     found_facts = rr_opamp_model.signal_facts(grid, table_devices, network, point, design_of, diffusion)
     load = np.full(len(rows), spec["load_pf"] * 1e-12)
@@ -341,11 +345,13 @@ def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=No
         capacitances.append((first, second, np.full(len(rows), value)))
     conductance, capacitance = network.matrices(found_facts, capacitances, load)
     usable = np.array([fault is None for fault in point["faults"]])
-    output = np.zeros((len(rows), len(rr_opamp_model.FREQUENCIES)), dtype=complex)
+    gain = np.zeros((len(rows), len(rr_opamp_model.FREQUENCIES)), dtype=complex)
     if usable.any():
-        output[usable] = network.output(conductance[usable], capacitance[usable])
+        gain[usable] = network.loop(conductance[usable], capacitance[usable])
     supply = rr_opamp_model.supply_current(table_devices, point)
     column = {name: network.names.index(name) for name in network.names}
+    inverting_input = [name for name, k in zip(network.names, network.rows)
+                       if table_devices.list[k]["nets"]["g"] == "INN"]
     reference_column = table_devices.index[f"{rr_opamp_model.BIAS}.MN2"]
     signal_nets = [point["circuit"].index[net] for net in rr_opamp_model.SIGNAL]
     found = [{} for _ in flats]
@@ -359,7 +365,7 @@ def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=No
             case["vcm"][f"{vcm:g}"] = {"fault": point["faults"][c]}
             continue
         try:
-            figures = small_signal.loop_figures(rr_opamp_model.FREQUENCIES, output[c])
+            figures = small_signal.loop_figures(rr_opamp_model.FREQUENCIES, gain[c])
         except small_signal.NetworkError as error:
             case["vcm"][f"{vcm:g}"] = {"fault": str(error)}
             continue
@@ -373,9 +379,12 @@ def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=No
             capacitance[c][network.index[node], network.index[node]] - cc[node])) / 1e6)
             for node, device in rr_opamp_model.FOLDING.items()}
         gm_out = gm[column["MPO"]] + gm[column["MNO"]]
-        c1 = sum(one[part][column[device]] for device in ("MPO", "MNO") for part in ("cgs", "cgd", "cgb"))
+        c1 = sum(one[part][column[device]] for device in ("MPO", "MNO") for part in GATE)
+        # the follower's OUT carries the gates of INN's devices beside the load
+        inverting = (sum(one[part][column[device]] for device in inverting_input for part in GATE)
+                     if loop == "follower" else 0.0)
         cc_total = sum(value[c] for _, _, value in capacitances)
-        figures["p2_formula_mhz"] = (equations.second_pole_rad_s(gm_out, cc_total, c1, load[c])
+        figures["p2_formula_mhz"] = (equations.second_pole_rad_s(gm_out, cc_total, c1, load[c] + inverting)
                                      / (2 * math.pi) / 1e6)
         figures["c1_pf"] = float(c1 * 1e12)
         figures["gm_out_us"] = float(gm_out * 1e6)

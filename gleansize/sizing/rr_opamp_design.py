@@ -17,6 +17,10 @@ DECIDING = ("ss_cold", "tt", "ff_hot")
 FIRST_PASS = 200
 LATER_ROUND = 50
 WIDENINGS = 2
+# the loop that the search and its refusal judge: still the open loop, driven at INP with INN held, which reads
+# the phase margin high. On the follower's own loop, which the ac bench measures, the committed design is
+# predicted 2 to 11.5 deg lower, and from the first cut this search is refused after one step.
+LOOP = "open"
 # candidates within this of the best least margin are told apart by their least margin at the crossings
 TIE = 0.1
 # an improvement smaller than this, in margin, ends a step
@@ -214,7 +218,7 @@ def output_pair(spec, context, design):
         trial = copy.deepcopy(design)
         trial["output_p"]["fingers"], trial["output_n"]["fingers"] = pair
         trials.append(trial)
-    predictions = amplifier.predict_many(spec, trials, context, select)
+    predictions = amplifier.predict_many(spec, trials, context, select, loop=LOOP)
     least = [min((m["margin"] for m in amplifier.margins(spec, predicted) if m["check"] in judged),
                  default=-math.inf) for predicted in predictions]
     # the fewest fingers where margins tie
@@ -333,7 +337,7 @@ def evaluate(spec, context, designs, select, starts=None):
     """Each design's least margin at the selected cases, its least and its crossing margin, with the design, its
     prediction and the unknowns of its DC points, all designs solved together."""
     keeps = [{} for _ in designs]
-    predictions = amplifier.predict_many(spec, designs, context, select, starts, keeps)
+    predictions = amplifier.predict_many(spec, designs, context, select, starts, keeps, loop=LOOP)
     found = []
     for design, predicted, keep in zip(designs, predictions, keeps):
         try:

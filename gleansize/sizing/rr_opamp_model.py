@@ -14,7 +14,10 @@ class SizingError(Exception):
 
 # nets that carry the signal; every other net is a bias line or a rail, and AC ground
 SIGNAL = ["ptail", "ntail", "nmir", "pmir", "fl1", "fl2", "fu1", "fu2", "mirror", "float", "gp", "gn", "OUT"]
-DRIVEN = "INP"
+INTERNAL = [net for net in SIGNAL if net != "OUT"]
+# the input port of each loop, the other input being AC ground: the follower's feedback wire broken at INN, or
+# the open loop driven at INP with INN held, as the ac bench measured it before it closed the follower
+INPUT = {"follower": "INN", "open": "INP"}
 FOLDING = {"fu1": "MPC1", "fu2": "MPC2", "fl1": "MNC1", "fl2": "MNC2"}
 FREQUENCIES = np.logspace(-1, 9, 401)
 BIAS = "XBIAS"
@@ -142,20 +145,28 @@ def bias_point(stack, devices, positions, vdd, resistance, cache):
 
 
 class Network:
-    """The small-signal network of every case, driven at INP with INN at AC ground, as stamp patterns: each
-    device's gm, gmb, gds and capacitances stamped with a value of one by small_signal.Network, then scaled by
-    every case's facts at once."""
+    """The small-signal network of every case as stamp patterns: each device's gm, gmb, gds and capacitances
+    stamped with a value of one by small_signal.Network, then scaled by every case's facts at once.
 
-    def __init__(self, devices):
-        self.nodes = SIGNAL + [DRIVEN]
+    Its ports are the loop's input and OUT. In the follower's loop INP is AC ground and the feedback wire is
+    broken between INN and OUT, so that the gates of INN's devices load OUT as in the follower, and the loop
+    gain is the one of Tian's double injection there. The open loop is driven at INP with INN at AC ground.
+    """
+
+    def __init__(self, devices, loop="follower"):
+        if loop not in INPUT:
+            raise small_signal.NetworkError(f"no loop named {loop}: {', '.join(INPUT)}")
+        self.kind = loop
+        self.ports = [INPUT[loop], "OUT"]
+        self.nodes = INTERNAL + self.ports
         self.index = {net: k for k, net in enumerate(self.nodes)}
         self.names = [device["name"] for device in devices.list
-                      if (set(SIGNAL) | {DRIVEN}) & set(device["nets"].values())]
+                      if (set(SIGNAL) | set(INPUT.values())) & set(device["nets"].values())]
         self.rows = [devices.index[name] for name in self.names]
         nets = [devices.list[k]["nets"] for k in self.rows]
 
         def stamped(stamp):
-            network = small_signal.Network(SIGNAL, DRIVEN)
+            network = small_signal.Network(INTERNAL, self.ports)
             stamp(network)
             return network.conductance + network.capacitance
 
@@ -180,50 +191,36 @@ class Network:
         capacitance = capacitance + np.asarray(load)[:, None, None] * self.pair("OUT", "VSS")[None]
         return conductance, capacitance
 
-    def output(self, conductance, capacitance, frequencies=FREQUENCIES):
-        """OUT for the 1 V drive at each frequency, cases by frequencies.
+    def loop(self, conductance, capacitance, frequencies=FREQUENCIES):
+        """The loop gain at each frequency, cases by frequencies.
 
-        Each case's network is diagonalised once, C^-1 G = V diag(lambda) V^-1, so that OUT at every frequency
-        is a sum over its poles; a case whose sum departs from a direct solve at the sweep's ends and middle is
-        solved directly at every frequency.
+        The inner nodes are eliminated into the admittance matrix of the two ports, over each case's poles; a
+        case whose loop gain departs from a direct solve at the sweep's ends and middle is solved directly at
+        every frequency.
         """
-        size = len(SIGNAL)
-        out = self.index["OUT"]
-        g, c = conductance[:, :size, :size], capacitance[:, :size, :size]
-        drive_g, drive_c = conductance[:, :size, size], capacitance[:, :size, size]
-        found = np.zeros((len(g), len(frequencies)), dtype=complex)
-        direct = np.ones(len(g), dtype=bool)
+        size = len(INTERNAL)
+        found = np.zeros((len(conductance), len(frequencies)), dtype=complex)
+        direct = np.ones(len(conductance), dtype=bool)
         with np.errstate(all="ignore"):
             try:
-                poles, vectors = np.linalg.eig(np.linalg.solve(c, g))
-                inverse = np.linalg.inv(vectors)
-                scaled_g = np.linalg.solve(c, drive_g[..., None])[..., 0]
-                scaled_c = np.linalg.solve(c, drive_c[..., None])[..., 0]
-                row = vectors[:, out, :]
-                u = np.einsum("ckm,cm->ck", inverse, scaled_g)
-                w = np.einsum("ckm,cm->ck", inverse, scaled_c)
-                s = 2j * math.pi * frequencies[None, :, None]
-                found = -np.sum(row[:, None, :] * (u[:, None, :] + s * w[:, None, :]) / (poles[:, None, :] + s),
-                                axis=2)
+                found = self._gain(small_signal.port_admittance(conductance, capacitance, frequencies, size))
                 checks = [0, len(frequencies) // 2, len(frequencies) - 1]
-                exact = self._direct(conductance, capacitance, frequencies[checks])
+                exact = self._gain(small_signal.solved_port_admittance(conductance, capacitance, frequencies[checks],
+                                                                       size))
                 error = np.max(np.abs(found[:, checks] / exact - 1), axis=1)
                 direct = ~(np.isfinite(error) & (error < 1e-6))
             except np.linalg.LinAlgError:
                 pass
         if direct.any():
-            found[direct] = self._direct(conductance[direct], capacitance[direct], frequencies)
+            found[direct] = self._gain(small_signal.solved_port_admittance(conductance[direct], capacitance[direct],
+                                                                           frequencies, size))
         return found
 
-    def _direct(self, conductance, capacitance, frequencies):
-        size = len(SIGNAL)
-        s = 2j * math.pi * frequencies[None, :, None, None]
-        matrices = conductance[:, None] + s * capacitance[:, None]
-        try:
-            found = np.linalg.solve(matrices[:, :, :size, :size], -matrices[:, :, :size, size:size + 1])
-        except np.linalg.LinAlgError:
-            raise small_signal.NetworkError("the network is singular in the sweep") from None
-        return found[:, :, self.index["OUT"], 0]
+    def _gain(self, admittance):
+        if self.kind == "follower":
+            return small_signal.broken_loop(admittance)
+        # OUT unloaded but for what the network holds, driven from INP
+        return -admittance[..., 1, 0] / admittance[..., 1, 1]
 
 
 def signal_facts(stack, devices, network, point, design, diffusion):

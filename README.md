@@ -100,9 +100,11 @@ The output pair that this search finds has many more PMOS than NMOS fingers (36 
 The sizing predicts every figure at each corner of the specification, at each Vcm of the benches (0.2, 0.75 and 1.3 V) with OUT held at Vcm as in the ac bench, and at ss_cold and ff_hot at the supply's low end of 1.425 V.
 
 1. `rr_opamp_model.solve` finds the DC point of every case of a call at once: every corner, Vcm and, in the search, every candidate. beta_bias runs where both sides of its NMOS diode agree; this loop is solved by regula falsi on its branch current for each distinct corner and supply, once a run. The rest of the amplifier is solved by Newton's method (`gleansize.dc_solver`) on the current balance of every net, with the input difference as one more unknown that balances OUT, as the bench's feedback does. Each Newton step looks up every device of every case in one call of `gleansize.array_model`, which gathers the table points around each query and interpolates as `gleansize.lookup` does (monotone cubic across VSB and VDS, linear in VGS). Each net moves at most 0.1 V a step and the input difference 10 mV. Under the tables' least VDS of 5 mV a device's current falls in proportion to VDS, and under zero VDS it conducts backwards with its drain as the source. A case whose DC point leaves the tables with a conducting device, or does not settle in 200 steps, holds its fault in place of figures; the other cases keep theirs, a fault at 1.5 V is refused and one at 1.425 V is reported.
-2. `gleansize.small_signal` builds the linear network of every device with a terminal on the signal path (the tails and the gm-control mirrors, fu1, fu2, fl1, fl2, the gate line `mirror` of the upper sources, the floating source, the output gates and OUT), each device with its own gm, gmb, gds and capacitances and the junctions of its fingers' drawn diffusion, Cc and the load, and solves it from 0.1 Hz to 1 GHz for the DC gain, GBW, phase margin and gain margin. Each case's network is diagonalised once, so that OUT at the 401 frequencies is a sum over its poles; a case whose sum departs from a direct solve by more than one part in a million at the sweep's ends and middle is solved directly at every frequency. The GBW ratio is the largest over the least GBW of the three Vcm, and the supply current is every channel current from VDD.
-3. The mirror pole (gm of an upper source over the capacitance of `mirror`) and the cascode-node pole (gm of each cascode over the capacitance of its source, without Cc) are compared with five times the largest GBW of the corner, and p2 of the two-stage formula gm_out Cc / (C1 CL + Cc (C1 + CL)) with 2.2 times that GBW. These rules are reported, because the phase margin of the network is what the sizing holds.
+2. `gleansize.small_signal` builds the linear network of every device with a terminal on the signal path (the tails and the gm-control mirrors, fu1, fu2, fl1, fl2, the gate line `mirror` of the upper sources, the floating source, the output gates and OUT), each device with its own gm, gmb, gds and capacitances and the junctions of its fingers' drawn diffusion, Cc and the load, and solves it from 0.1 Hz to 1 GHz for the DC gain, GBW, phase margin and gain margin of a loop gain. The network has two ports, the loop's input and OUT, and its inner nodes are eliminated into the ports' admittance matrix. In the follower's loop, which the ac bench measures, INP is AC ground and the feedback wire is broken between INN and OUT, so that OUT carries the gates of INN's devices, and the loop gain follows from the admittance matrix by Tian's formula, as in the bench (`small_signal.broken_loop`). The open loop is driven at INP with INN at AC ground, as the ac bench measured it before it closed the follower. Each case's inner network is diagonalised once, so that the admittance at the 401 frequencies is a sum over its poles; a case whose loop gain departs from a direct solve by more than one part in a million at the sweep's ends and middle is solved directly at every frequency. The GBW ratio is the largest over the least GBW of the three Vcm, and the supply current is every channel current from VDD.
+3. The mirror pole (gm of an upper source over the capacitance of `mirror`) and the cascode-node pole (gm of each cascode over the capacitance of its source, without Cc) are compared with five times the largest GBW of the corner, and p2 of the two-stage formula gm_out Cc / (C1 CL + Cc (C1 + CL)) with 2.2 times that GBW, where CL holds the gates of INN's devices in the follower's loop. These rules are reported, because the phase margin of the network is what the sizing holds.
 4. The headroom stacks of `gleansize.stacks` hold at every corner and at both supplies, and each output device must stay in saturation at its own VDS at the edge of the range, at 1.5 V.
+
+The search and its refusal still judge the open loop (`rr_opamp_design.LOOP`), which reads the phase margin higher than the follower's loop. From the first cut, the search on the follower's loop is refused after one step, at 68.4 uA at ff_hot and Vcm = 0.2 V, because the follower's loop of the first cut is predicted 2 to 11.5 deg under its open loop and no single step or pair of steps then holds the phase margin and the supply current together. The committed design is therefore still the one sized on the open loop, and the report "rr_opamp prediction against the schematic" gives its follower's loop against the ac bench.
 
 A figure that misses its limit at 1.5 V (GBW of 1 MHz, a GBW ratio of 1.6, phase margin of 55 deg, DC gain of 80 dB, supply current of 60 uA) is refused with the check, the corner, the Vcm and the shortfall. Every figure at 1.425 V and every missed aim is reported. `doc/reports/rr_opamp_sizing.md` lists the design, the sizing steps, every figure, every miss, the pole rules, every device of the signal path in triode and every stack.
 
@@ -111,13 +113,16 @@ The netlist gives every finger the drain and source area and perimeter (ad, as, 
 `doc/reports/rr_opamp_prediction.md` compares gain, GBW and phase margin at every corner, Vcm and crossing with the ac bench on the schematic. The tolerances are 3 dB, 5 % and 5 deg. It is written by
 
     signoff sim signoff/opamp.toml ac --schematic --samples 0
-    signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425 --samples 0
+    signoff sim signoff/opamp.crossings.toml ac --schematic --samples 0 \
+        --corner ss_cold_1v425,ff_hot_1v425,ss_cold_low_passives,ss_hot_low_passives,ff_cold_high_passives,ff_hot_high_passives
     python -m gleansize prediction-report --values build/signoff/opamp.sim.ac/spec/values.csv \
         --values build/signoff/opamp.crossings.sim.ac/spec/values.csv --source "..." --out doc/reports/rr_opamp_prediction.md
 
 With `--extracted build/signoff/opamp/spec/values.csv --extracted-source "..."` after `signoff run signoff/opamp.toml`, the report also compares the prediction with the extracted netlist's ac bench at the seven corners, once as the sizing made it and once with the wiring capacitance of every signal net of that extraction added to the network. `python -m gleansize wiring rr_opamp` writes these capacitances from sign-off's extracted netlist to `gleansize/floorplans/rr_opamp_wiring.csv`, pair by pair, with every net off the signal path standing for AC ground. The sizing itself predicts without them. `doc/reports/rr_opamp_extraction.md` gives the extracted figures against the schematic's and where the phase margin goes.
 
-`signoff/opamp.crossings.toml` adds the crossings that CI does not run as corners, for `signoff sim` only. The fault `halved_cc` of `signoff/opamp.toml` halves Cc in the circuit description after the sizing's checks, so the netlist and the layout both carry it, and must fail the phase_margin_mc row of the extracted amplifier (the phase_margin row misses after extraction without it). The fault `open_gm_switch` leaves out the via1 cuts on the drain of the NMOS gm-control switch in the layout alone and must fail the gbw_ratio row; `signoff sim` of the ac bench on its extracted layout gave 1.68 to 1.84 at the seven corners.
+`signoff/opamp.crossings.toml` adds the crossings that CI does not run as corners, for `signoff sim` only. The fault `halved_cc` of `signoff/opamp.toml` halves Cc in the circuit description after the sizing's checks, so the netlist and the layout both carry it, and must fail the phase_margin_mc row of the extracted amplifier. On the follower's loop both phase-margin rows miss after extraction without the fault, so sign-off counts it as caught by nothing, and it stands in `signoff/pending` with its figures until one of them passes. The fault `open_gm_switch` leaves out the via1 cuts on the drain of the NMOS gm-control switch in the layout alone and must fail the gbw_ratio row; `signoff sim` of the ac bench on its extracted layout gave 1.68 to 1.84 at the seven corners.
+
+The ac bench measures the loop gain of the unity-gain follower as it is used, with CL on OUT and OUT wired to INN, so that OUT carries the gates of the inverting input's devices. The feedback wire holds a voltage source and, on its OUT side, a current source, and at each Vcm one AC run injects the voltage and a second the current (Tian's form of Middlebrook's double injection). With Tv = -v(OUT) / v(INN) from the first and Ti = i(OUT side) / i(INN side) from the second, the loop gain is (Tv Ti - 1) / (Tv + Ti + 2). The DC gain is the loop gain at 0.1 Hz, GBW its unity-gain frequency and the phase margin 180 deg plus its phase there. Until 71cc47d the bench broke the loop with a 1 GH inductor and grounded INN through 1 F, so that OUT carried CL alone and the phase margin read high: 62.2 to 63.9 deg at tt after extraction, where the follower's loop has 53.0 to 58.8 deg (design review, fourth round, F6).
 
 | Bench | Deck | Prints |
 |---|---|---|
@@ -128,7 +133,7 @@ With `--extracted build/signoff/opamp/spec/values.csv --extracted-source "..."` 
 | slew | `benches/opamp_slew.sp` | `sr_vus` rising and falling |
 | swing | `benches/opamp_swing.sp` | `rail_gap_mv` to VDD and to VSS |
 
-The tests run every amplifier bench on a behavioural stand-in (`tests/cases/rr_opamp_macromodel.sp`) with known figures.
+The tests run every amplifier bench on a behavioural stand-in (`tests/cases/rr_opamp_macromodel.sp`) with known figures. The ac bench also runs on a linear two-stage stand-in whose inverting input carries 10 pF (`tests/cases/rr_opamp_two_stage.sp`). Its phase margin lies within 0.01 deg of the stand-in's loop computed from its two nodes with the 10 pF on OUT, while a copy of the bench with the open loop of 71cc47d (`tests/faults/grounded_inn.patch`, a deliberate test bug) reads 9.5 deg more; without the 10 pF the two benches agree within 0.01 deg. On the extracted amplifier at tt and Vcm = 0.75 V, a test holds the bench's phase margin within 3 deg of the margin that the follower's overshoot on a 20 mV step implies for a two-pole loop (`tests/cases/opamp_step.toml` and its deck, for `signoff sim` only); it misses and is listed in `tests/misses.md`.
 
 The device test cell `devtest` is built the same way from `specs/devtest.toml`. It holds the primitive variants that no block uses yet (both MOS types from the least legal size up to 20 um long, 5 um fingers and five fingers, two resistors, a matched row of each type in its guard ring, a matched array of each type whose three members have odd unit counts, in two rows for the NMOS and three for the PMOS, and four 10 um by 10 um MIM units in two halves of two), each device on nets of its own but for the halves' shared bottom plate and the shared source of each array's members. It also holds one `beta_bias` instance (XBIAS) on VDD, VSS and the nets `bias_pd`, `bias_isnk` and `bias_isrc`, which are not ports of devtest, so that sign-off judges a cell that holds another block before the amplifier's layout exists. Its netlist therefore holds the `beta_bias` subcircuit ahead of its own, and its sizing, netlist and layout are rebuilt whenever those of `beta_bias` are. Sign-off's LVS extracts the flattened layout, so the instance is compared device by device inside devtest, with its subcircuit taken from the netlist. The MIM units are drawn in the form planned for the amplifier's Cc: one array of two rows on one met3 bottom plate, the halves in a checkerboard, each top plate taken through via3 and via2 down to a met2 pin outside the array, where the router lands in met2. The bottom plate is a capacitor's net p and the top plate its net n, and the netlist writes n first, because Magic's extraction, and so LVS, takes the top plate as the first terminal (c0 of the kit's model). A chip puts p on the net of lower impedance (OUT for Cc), because the bottom plate carries the larger parasitic to the substrate. It is the second cell of `signoff/bias.toml`, so its DRC and LVS come from `signoff run`, and no bench measures it. It is not a view.
 

@@ -1,7 +1,5 @@
 # Listed misses
-
 A test case that fails is kept and listed here, with its reason. Each is marked as an expected failure in its test file, so it does not fail CI, and an unexpected pass does. A figure of the rr_opamp prediction report that lies outside its tolerance is listed here too; the report is written by `python -m gleansize prediction-report` from a sign-off run outside CI, so no test marks it.
-
 | Test | What misses | Figures |
 |---|---|---|
 | `tests/test_second_pole.py::test_second_pole_against_the_macromodel` | The second-pole formula of the architecture's Bandwidth and stability section is the pole of plain Miller compensation. With Cc on the cascode source the two high-frequency poles form a complex pair well above it, so the formula and an ngspice AC run of the two-stage macromodel differ by more than 10 %. The sizing of rr_opamp therefore takes its phase and gain margin from the small-signal network of the signal path and only reports the formula's p2. | formula 34.5 Mrad/s (5.49 MHz), macromodel 75.0 Mrad/s (11.94 MHz), 117 % higher |
@@ -11,6 +9,8 @@ A test case that fails is kept and listed here, with its reason. Each is marked 
 | `tests/test_rr_opamp_sizing.py::test_both_halves_of_the_class_ab_control_conduct_at_every_case` | The sized output pair has 36 PMOS and 6 NMOS fingers, so the two translinear loops ask for different quiescent currents and the NMOS half of the class-AB control (MNCTL) is nearly off at every case; the PMOS loop alone sets Iq. With one ratio for both output devices no output pair reaches the DC gain limit at ff_hot and Vcm = 1.3 V (design review, findings of the sizing, S1). | MNCTL 0.042 uA against MPCTL 2.22 uA at ff_hot, Vcm 0.2 V, predicted for the design sized with its arrays' diffusion; 0.040 and 2.15 uA in an ngspice operating point of the schematic of the design before it |
 | `tests/test_prediction.py::test_the_prediction_of_76a944b_stands[ff_hot_1v425-1.3-gbw_mhz]` and `[ff_hot_1v425-1.3-dc_gain_db]` | The amplifier of 76a944b, predicted now, against the report of 76a944b, at 81 figures with bounds of 0.1 dB, 0.5 % and 0.2 deg; 79 stand. These two moved with the rule that 7f3e09b gave a device below the tables' first VGS point: its gm and gds follow its current. At ff_hot, 1.425 V and Vcm = 1.3 V the PMOS pair sits at a VGS of -0.02 V, so its gm fell from 1.66 to 1.08 uS in each device. The scalar prediction of 0e000a2 and the array prediction give the same figures here (2.198 and 2.198 MHz, 60.46 and 60.47 dB). | GBW 2.198 MHz now, 2.241 at 76a944b, 2.203 on the schematic; DC gain 60.47 dB now, 60.6 at 76a944b, 60.8 on the schematic |
 | Finding of a probe, no test: the prediction of a design that the search found when, before this commit's sizing always began at the first cut, it began again at the committed design | The design differs from the committed one in its lower cascodes (3 fingers of L 3 um against 14 of L 2 um), the upper cascode diode (10 fingers against 6), the output NMOS (3 fingers against 4), the NMOS pair (5 fingers against 4) and the drop resistors (58.21 um against 46.57 um). `tests/test_rr_opamp.py::test_prediction_against_the_ac_bench_at_tt` failed on it: its GBW at tt ran 4.0 to 6.7 % above the ac bench on its schematic, against -1.5 to +0.8 % for the committed design, and its phase margin 1.3 to 3.5 deg low. The likely cause, not yet shown, is the pole at the lower folding nodes, where three long fingers drive the drains of the 192-finger PMOS pair. | GBW at tt 1.956, 2.012 and 2.183 MHz predicted against 1.832, 1.934 and 2.074 MHz at Vcm 0.2, 0.75 and 1.3 V |
-| `doc/reports/rr_opamp_prediction.md`, GBW at tt_cold (0.75 V), ff_cold (0.2 and 0.75 V), ff_hot and ff_hot_1v425 (0.2 and 0.75 V) | The amplifier sized with its arrays' one-finger diffusion has its output pair at L 3 um (36 and 6 fingers), and the prediction runs low at the fast corners, on the safe side. The network leaves out the charge model's transcapacitances (the listed miss of the common-source stage above), whose share grows with the output devices' gate area; this is the likely cause, not yet shown. The other GBW figures lie within -4.7 to +2.8 %. | -5.6 to -8.6 %, the largest at ff_cold, Vcm 0.75 V: 2.094 MHz predicted against 2.290 MHz |
-| `doc/reports/rr_opamp_prediction.md`, phase margin at tt, tt_hot, ss_cold, ss_hot, ff_hot and ff_hot_1v425 (0.2 V) and ss_cold and ss_cold_1v425 (1.3 V) | As for GBW: the prediction runs low, on the safe side, most at Vcm 0.2 V where the PMOS pair works alone. The search takes ff_hot at 0.2 V as its least phase margin. | -5.1 to -9.8 deg, the largest at ff_hot, Vcm 0.2 V: 58.6 deg predicted against 68.4 deg |
-| `tests/test_rr_opamp.py::test_prediction_against_the_ac_bench_at_tt` | The committed design's prediction against the ac bench at tt with the report's tolerances. It fails at Vcm = 0.2 V on the phase margin, one of the report's listed figures above; the gain and GBW at all three Vcm lie within their tolerances in the report. | phase margin 62.6 deg predicted against 68.4 deg at Vcm 0.2 V, -5.8 deg |
+| The report "rr_opamp prediction against the schematic", GBW at tt, tt_cold, tt_hot, ff_hot, ss_cold_1v425 and ff_hot_1v425 (0.2 V), ss_cold and ss_hot (0.2 and 0.75 V) and ff_cold (1.3 V) | The follower's loop, predicted with the gates of INN's devices on OUT, against the ac bench with double injection on the schematic. The prediction runs high, most at Vcm = 0.2 V, where the PMOS pair of 165 fingers on INN conducts; against the ac bench of 71cc47d (open loop, INN grounded) the same design's open loop ran 0.7 to 6.7 % low at 0.2 V. The likely cause, not yet shown, is the path from OUT through the gate capacitance of INN's PMOS devices into the tail and folding nodes, which the network takes from the tables' reciprocal capacitances (the listed miss of the common-source stage above). The other GBW figures lie within -2.2 to +4.5 %. | +5.2 to +8.4 % at Vcm 0.2 and 0.75 V, the largest at ss_hot, 0.2 V: 1.478 MHz predicted against 1.364 MHz; -5.0 % at ff_cold, 1.3 V |
+| The report "rr_opamp prediction against the schematic", phase margin at every corner and both low-supply crossings at Vcm 0.2 V, at tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_hot, ss_cold_1v425 and ff_hot_1v425 at 0.75 V | As for GBW, and on the safe side: the prediction of the follower's loop runs low, most at Vcm 0.2 V. At 1.3 V it lies within -4.8 to -0.4 deg. On the extracted netlist the prediction without wiring lies within -3.2 to +4.1 deg of the bench at every corner and Vcm, because the layout's wiring costs about what the prediction's error gives. | -5.0 to -12.0 deg, the largest at ff_hot, Vcm 0.2 V: 48.7 deg predicted against 60.7 deg |
+| `tests/test_rr_opamp.py::test_prediction_against_the_ac_bench_at_tt` | The committed design's prediction of the follower's loop against the ac bench at tt with the report's tolerances. It fails at Vcm = 0.2 V on GBW and phase margin and at 0.75 V on the phase margin, figures of the report's listed misses above; the gain at all three Vcm and the rest lie within their tolerances. | GBW 1.853 MHz predicted against 1.742 MHz (+6.4 %) and phase margin 53.9 deg against 61.7 deg (-7.8) at Vcm 0.2 V; phase margin 57.6 against 62.8 deg (-5.2) at 0.75 V |
+| `tests/test_rr_opamp.py::test_the_ac_bench_agrees_with_the_follower_step_on_the_extracted_amplifier` | The ac bench's phase margin on the extracted amplifier at tt and Vcm = 0.75 V against the margin that the follower's overshoot on a 20 mV step implies for a two-pole loop, within 3 deg. The overshoot is that of a loop of more than two poles near its crossing, so the two-pole relation reads the margin low. The step is small-signal: a 2 mV step of the same follower overshoots 20.1 % (`signoff sim` of a copy of the step bench with a 2 mV step, 2026-12-26). The issue's own runs of 71cc47d agree with the bench: the loop recovered from the closed follower's response gave 54.7 to 58.6 deg at tt. | ac bench 55.92 deg; overshoot 18.42 %, implied 49.70 deg |
+| Finding of a probe, no test: the search of the sizing on the follower's loop (`rr_opamp_design.LOOP` set to "follower") | From the first cut the search is refused after one step, because the follower's loop of the first cut is predicted 2 to 11.5 deg under its open loop and no single step or pair of steps then holds the phase margin and the supply current together. The search therefore still judges the open loop, and a later issue sizes the amplifier for the follower's loop. | supply current 68.4 uA at ff_hot, Vcm 0.2 V, against 60 uA |

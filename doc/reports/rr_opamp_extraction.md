@@ -19,6 +19,24 @@ The figures below come from two layouts of the same design. `signoff run signoff
 
 Every mismatch row is the worst of 40 samples at tt. On the layout of 331b90b the phase margin misses at ff_cold (57.0, 55.1 and 51.6 deg at Vcm = 0.2, 0.75 and 1.3 V) and at ff_hot (53.0 deg at 1.3 V). With the arrays in blocks it misses at ff_cold and Vcm = 1.3 V alone (54.6 deg), and ff_hot gives 55.6 deg there.
 
+## On the follower's loop
+
+From the commit that closes the follower in the ac bench, the bench measures the loop gain of the unity-gain follower by double injection at INN, so that OUT carries the gates of the inverting input's devices; before it, the bench broke the loop with an inductor and grounded INN, and every figure above is of that open loop. The layout in blocks is unchanged. `signoff sim signoff/opamp.toml ac --schematic --samples 0` and `signoff run signoff/opamp.toml` of 2026-12-26 gave, at Vcm = 0.2, 0.75 and 1.3 V:
+
+| Corner | Phase margin, schematic (deg) | Phase margin, extracted (deg) | GBW, schematic (MHz) | GBW, extracted (MHz) |
+|---|---|---|---|---|
+| tt | 61.7, 62.8, 63.1 | 53.0, 55.9, 58.8 | 1.742, 1.779, 1.826 | 1.626, 1.671, 1.709 |
+| tt_cold | 61.5, 61.6, 61.1 | 52.6, 54.3, 56.6 | 1.565, 1.629, 1.654 | 1.455, 1.519, 1.530 |
+| tt_hot | 62.4, 62.9, 63.3 | 54.0, 56.4, 59.5 | 1.764, 1.845, 1.881 | 1.653, 1.739, 1.764 |
+| ss_cold | 64.5, 65.3, 64.3 | 56.0, 58.5, 60.6 | 1.130, 1.135, 1.142 | 1.066, 1.069, 1.059 |
+| ss_hot | 65.8, 68.6, 69.3 | 57.9, 62.5, 65.5 | 1.364, 1.362, 1.412 | 1.292, 1.299, 1.337 |
+| ff_cold | 57.6, 55.4, 55.1 | 48.7, 48.1, 50.6 | 2.147, 2.326, 2.359 | 1.969, 2.136, 2.170 |
+| ff_hot | 60.7, 57.1, 56.1 | 51.9, 50.1, 52.6 | 2.234, 2.488, 2.484 | 2.067, 2.318, 2.305 |
+
+The schematic meets the phase_margin row at 55.1 deg (ff_cold, 1.3 V). After extraction it misses at 10 of 21 points, at worst 48.1 deg at ff_cold and 0.75 V, and the phase_margin_mc row misses at 48.2 deg (tt, sample 18, 0.2 V), 49 of 120 values. The other rows of the ac bench are met after extraction: dc_gain 81.28 dB (ff_hot), gbw 1.059 MHz (ss_cold), gbw_ratio 1.122 (ff_hot), and over 40 samples dc_gain_mc 91.73 dB, gbw_mc 1.338 MHz and gbw_ratio_mc 1.129. On this loop the wiring costs 3.5 to 8.9 deg, 7.9 to 8.9 deg at Vcm = 0.2 V and 3.5 to 4.5 deg at 1.3 V.
+
+With the fault `halved_cc` the extracted amplifier's phase_margin_mc gave -13.3 to 16.4 deg over 40 samples and three Vcm, against 48.2 to 64.1 deg without it (the same run). Because the row misses without the fault, sign-off counts the fault as caught by nothing, and it stands in the pending list with these figures.
+
 ## Where the phase margin goes
 
 The extracted netlist of the layout of 331b90b, in the ac bench at ff_cold, was run again in ngspice with the wiring capacitances of some nets taken out, one set at a time. Each entry is the phase margin at Vcm = 0.2, 0.75 and 1.3 V.

@@ -2,69 +2,69 @@
 
 # rr_opamp prediction against the schematic
 
-Each figure of the sizing is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff run signoff/opamp.toml --only spec` (with the cell's layout not yet named, so that it ran on the schematic) and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425,ss_cold_low_passives,ss_hot_low_passives,ff_cold_high_passives,ff_hot_high_passives --samples 0` of 2026-12-26 on the schematic of the commit that adds this report. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
+The sized design's loop gain as the unity-gain follower has it, predicted with the gates of INN's devices on OUT and the loop broken at INN as the ac bench breaks it, is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff sim signoff/opamp.toml ac --schematic --samples 0` and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425,ss_cold_low_passives,ss_hot_low_passives,ff_cold_high_passives,ff_hot_high_passives --samples 0` of 2026-12-26 on the schematic of the commit that adds this report. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
 
 | Case | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| tt | 0.2 | 97.6 against 97.5 (+0.1) | 1.636 against 1.692 (-3.3%) | 62.6 against 68.4 (-5.8) outside |
-| tt | 0.75 | 105.2 against 105.2 (+0.0) | 1.671 against 1.754 (-4.7%) | 65.8 against 68.6 (-2.8) |
-| tt | 1.3 | 94.8 against 94.8 (+0.0) | 1.785 against 1.821 (-1.9%) | 63.2 against 66.1 (-2.9) |
-| tt_cold | 0.2 | 100.2 against 100.2 (+0.0) | 1.466 against 1.527 (-4.0%) | 62.8 against 67.4 (-4.7) |
-| tt_cold | 0.75 | 103.6 against 103.5 (+0.0) | 1.533 against 1.624 (-5.6%) outside | 64.6 against 66.8 (-2.3) |
-| tt_cold | 1.3 | 97.0 against 97.0 (+0.0) | 1.629 against 1.659 (-1.8%) | 61.3 against 64.6 (-3.2) |
-| tt_hot | 0.2 | 89.6 against 89.5 (+0.2) | 1.688 against 1.733 (-2.6%) | 61.9 against 69.1 (-7.2) outside |
-| tt_hot | 0.75 | 104.8 against 104.8 (+0.0) | 1.748 against 1.821 (-4.0%) | 65.8 against 69.0 (-3.2) |
-| tt_hot | 1.3 | 89.7 against 89.7 (-0.0) | 1.854 against 1.878 (-1.3%) | 63.4 against 65.9 (-2.5) |
-| ss_cold | 0.2 | 100.3 against 100.3 (+0.0) | 1.099 against 1.114 (-1.4%) | 64.1 against 69.2 (-5.1) outside |
-| ss_cold | 0.75 | 102.3 against 102.2 (+0.0) | 1.124 against 1.145 (-1.8%) | 66.1 against 69.6 (-3.4) |
-| ss_cold | 1.3 | 96.6 against 96.5 (+0.0) | 1.171 against 1.145 (+2.2%) | 62.3 against 67.4 (-5.1) outside |
-| ss_hot | 0.2 | 94.1 against 94.0 (+0.1) | 1.329 against 1.337 (-0.7%) | 64.9 against 70.9 (-6.0) outside |
-| ss_hot | 0.75 | 105.0 against 105.0 (+0.0) | 1.331 against 1.353 (-1.6%) | 69.4 against 72.9 (-3.5) |
-| ss_hot | 1.3 | 92.9 against 92.9 (+0.0) | 1.418 against 1.406 (+0.9%) | 67.9 against 71.6 (-3.7) |
-| ff_cold | 0.2 | 99.3 against 99.2 (+0.1) | 1.944 against 2.073 (-6.2%) outside | 61.1 against 65.7 (-4.6) |
-| ff_cold | 0.75 | 104.4 against 104.4 (+0.0) | 2.094 against 2.290 (-8.6%) outside | 61.7 against 62.7 (-1.0) |
-| ff_cold | 1.3 | 96.4 against 96.4 (+0.0) | 2.251 against 2.370 (-5.0%) | 57.6 against 58.9 (-1.3) |
-| ff_hot | 0.2 | 81.8 against 81.3 (+0.5) | 2.097 against 2.247 (-6.7%) outside | 58.6 against 68.4 (-9.8) outside |
-| ff_hot | 0.75 | 103.9 against 103.9 (+0.1) | 2.308 against 2.477 (-6.8%) outside | 61.1 against 65.1 (-4.0) |
-| ff_hot | 1.3 | 84.4 against 84.6 (-0.2) | 2.444 against 2.502 (-2.3%) | 57.4 against 59.1 (-1.7) |
-| ss_cold_1v425 | 0.2 | 99.9 against 99.8 (+0.0) | 1.037 against 1.048 (-1.0%) | 63.1 against 67.9 (-4.7) |
-| ss_cold_1v425 | 0.75 | 101.0 against 101.0 (+0.1) | 1.062 against 1.068 (-0.5%) | 65.2 against 67.9 (-2.7) |
-| ss_cold_1v425 | 1.3 | 87.9 against 87.9 (+0.0) | 1.080 against 1.051 (+2.8%) | 59.6 against 64.7 (-5.1) outside |
-| ff_hot_1v425 | 0.2 | 82.9 against 82.4 (+0.5) | 2.053 against 2.187 (-6.1%) outside | 58.7 against 68.0 (-9.3) outside |
-| ff_hot_1v425 | 0.75 | 103.6 against 103.5 (+0.1) | 2.248 against 2.407 (-6.6%) outside | 61.1 against 64.8 (-3.7) |
-| ff_hot_1v425 | 1.3 | 72.7 against 73.0 (-0.3) | 2.131 against 2.117 (+0.6%) | 58.5 against 60.0 (-1.5) |
+| tt | 0.2 | 97.6 against 97.5 (+0.1) | 1.853 against 1.742 (+6.4%) outside | 53.9 against 61.7 (-7.8) outside |
+| tt | 0.75 | 105.2 against 105.2 (+0.0) | 1.842 against 1.779 (+3.5%) | 57.6 against 62.8 (-5.2) outside |
+| tt | 1.3 | 94.8 against 94.8 (+0.0) | 1.785 against 1.826 (-2.2%) | 60.8 against 63.1 (-2.3) |
+| tt_cold | 0.2 | 100.2 against 100.2 (+0.0) | 1.646 against 1.565 (+5.2%) outside | 54.8 against 61.5 (-6.7) outside |
+| tt_cold | 0.75 | 103.6 against 103.5 (+0.0) | 1.671 against 1.629 (+2.5%) | 56.6 against 61.6 (-5.0) outside |
+| tt_cold | 1.3 | 97.0 against 97.0 (+0.0) | 1.621 against 1.654 (-2.0%) | 58.5 against 61.1 (-2.6) |
+| tt_hot | 0.2 | 89.6 against 89.5 (+0.2) | 1.899 against 1.764 (+7.7%) outside | 53.2 against 62.4 (-9.2) outside |
+| tt_hot | 0.75 | 104.8 against 104.8 (+0.0) | 1.929 against 1.845 (+4.5%) | 57.3 against 62.9 (-5.6) outside |
+| tt_hot | 1.3 | 89.7 against 89.7 (-0.0) | 1.858 against 1.881 (-1.2%) | 61.0 against 63.3 (-2.3) |
+| ss_cold | 0.2 | 100.3 against 100.3 (+0.0) | 1.212 against 1.130 (+7.3%) outside | 57.7 against 64.5 (-6.9) outside |
+| ss_cold | 0.75 | 102.3 against 102.2 (+0.0) | 1.201 against 1.135 (+5.8%) outside | 59.2 against 65.3 (-6.0) outside |
+| ss_cold | 1.3 | 96.6 against 96.5 (+0.0) | 1.164 against 1.142 (+2.0%) | 59.5 against 64.3 (-4.8) |
+| ss_hot | 0.2 | 94.1 against 94.0 (+0.1) | 1.478 against 1.364 (+8.4%) outside | 58.0 against 65.8 (-7.8) outside |
+| ss_hot | 0.75 | 105.0 against 105.0 (+0.0) | 1.444 against 1.362 (+6.0%) outside | 63.0 against 68.6 (-5.6) outside |
+| ss_hot | 1.3 | 92.9 against 92.9 (+0.0) | 1.421 against 1.412 (+0.6%) | 65.9 against 69.3 (-3.4) |
+| ff_cold | 0.2 | 99.3 against 99.2 (+0.1) | 2.222 against 2.147 (+3.5%) | 51.0 against 57.6 (-6.6) outside |
+| ff_cold | 0.75 | 104.4 against 104.4 (+0.0) | 2.326 against 2.326 (-0.0%) | 51.6 against 55.4 (-3.8) |
+| ff_cold | 1.3 | 96.4 against 96.4 (+0.0) | 2.240 against 2.359 (-5.0%) outside | 54.7 against 55.1 (-0.4) |
+| ff_hot | 0.2 | 81.8 against 81.3 (+0.5) | 2.353 against 2.234 (+5.3%) outside | 48.7 against 60.7 (-12.0) outside |
+| ff_hot | 0.75 | 103.9 against 103.9 (+0.1) | 2.589 against 2.488 (+4.1%) | 49.6 against 57.1 (-7.5) outside |
+| ff_hot | 1.3 | 84.4 against 84.6 (-0.2) | 2.445 against 2.484 (-1.6%) | 54.1 against 56.1 (-2.0) |
+| ss_cold_1v425 | 0.2 | 99.9 against 99.8 (+0.0) | 1.141 against 1.064 (+7.3%) outside | 56.5 against 62.9 (-6.4) outside |
+| ss_cold_1v425 | 0.75 | 101.0 against 101.0 (+0.1) | 1.082 against 1.023 (+5.7%) outside | 58.0 against 63.9 (-5.9) outside |
+| ss_cold_1v425 | 1.3 | 87.9 against 87.9 (+0.0) | 1.071 against 1.043 (+2.6%) | 56.7 against 61.3 (-4.7) |
+| ff_hot_1v425 | 0.2 | 82.8 against 82.3 (+0.5) | 2.308 against 2.184 (+5.7%) outside | 48.7 against 60.1 (-11.4) outside |
+| ff_hot_1v425 | 0.75 | 103.6 against 103.5 (+0.1) | 2.525 against 2.426 (+4.1%) | 49.7 against 56.6 (-6.9) outside |
+| ff_hot_1v425 | 1.3 | 72.7 against 73.0 (-0.3) | 2.134 against 2.109 (+1.2%) | 55.9 against 57.5 (-1.6) |
 
-15 of 81 figures lie outside their tolerance.
+29 of 81 figures lie outside their tolerance.
 
 ## Against the extracted netlist
 
-The same figures against the ac bench on the extracted netlist, from `signoff sim signoff/opamp.toml ac --samples 0` of 2026-12-26 on the layout of the commit that adds this report, at the corners that sign-off runs, so that the prediction's error is known with the layout's parasitics as well as without them.
+The same figures against the ac bench on the extracted netlist, from `signoff run signoff/opamp.toml` of 2026-12-26 on the layout of the commit that adds this report, at the corners that sign-off runs, so that the prediction's error is known with the layout's parasitics as well as without them.
 
 | Case | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| tt | 0.2 | 97.6 against 97.5 (+0.1) | 1.636 against 1.551 (+5.5%) outside | 62.6 against 62.2 (+0.4) |
-| tt | 0.75 | 105.2 against 105.2 (+0.0) | 1.671 against 1.631 (+2.5%) | 65.8 against 63.9 (+1.9) |
-| tt | 1.3 | 94.8 against 94.8 (+0.0) | 1.785 against 1.720 (+3.8%) | 63.2 against 62.2 (+1.0) |
-| tt_cold | 0.2 | 100.2 against 100.2 (+0.0) | 1.466 against 1.389 (+5.5%) outside | 62.8 against 61.3 (+1.5) |
-| tt_cold | 0.75 | 103.6 against 103.5 (+0.0) | 1.533 against 1.497 (+2.4%) | 64.6 against 62.1 (+2.5) |
-| tt_cold | 1.3 | 97.0 against 97.0 (+0.0) | 1.629 against 1.552 (+5.0%) | 61.3 against 60.4 (+0.9) |
-| tt_hot | 0.2 | 89.6 against 89.5 (+0.2) | 1.688 against 1.593 (+5.9%) outside | 61.9 against 62.7 (-0.8) |
-| tt_hot | 0.75 | 104.8 against 104.8 (+0.0) | 1.748 against 1.699 (+2.9%) | 65.8 against 64.5 (+1.4) |
-| tt_hot | 1.3 | 89.7 against 89.7 (-0.0) | 1.854 against 1.777 (+4.4%) | 63.4 against 62.6 (+0.8) |
-| ss_cold | 0.2 | 100.3 against 100.3 (+0.0) | 1.099 against 1.027 (+7.0%) outside | 64.1 against 63.1 (+1.0) |
-| ss_cold | 0.75 | 102.3 against 102.2 (+0.0) | 1.124 against 1.066 (+5.4%) outside | 66.1 against 64.9 (+1.3) |
-| ss_cold | 1.3 | 96.6 against 96.5 (+0.0) | 1.171 against 1.074 (+9.0%) outside | 62.3 against 64.0 (-1.7) |
-| ss_hot | 0.2 | 94.1 against 94.0 (+0.1) | 1.329 against 1.241 (+7.1%) outside | 64.9 against 64.9 (-0.0) |
-| ss_hot | 0.75 | 105.0 against 105.0 (+0.0) | 1.331 against 1.271 (+4.8%) | 69.4 against 68.6 (+0.8) |
-| ss_hot | 1.3 | 92.9 against 92.9 (+0.0) | 1.418 against 1.338 (+6.0%) outside | 67.9 against 68.2 (-0.3) |
-| ff_cold | 0.2 | 99.3 against 99.2 (+0.1) | 1.944 against 1.872 (+3.9%) | 61.1 against 59.5 (+1.5) |
-| ff_cold | 0.75 | 104.4 against 104.4 (+0.0) | 2.094 against 2.099 (-0.3%) | 61.7 against 57.9 (+3.8) |
-| ff_cold | 1.3 | 96.4 against 96.4 (+0.0) | 2.251 against 2.213 (+1.7%) | 57.6 against 54.6 (+3.0) |
-| ff_hot | 0.2 | 81.8 against 81.3 (+0.5) | 2.097 against 2.039 (+2.8%) | 58.6 against 61.2 (-2.6) |
-| ff_hot | 0.75 | 103.9 against 103.9 (+0.1) | 2.308 against 2.299 (+0.4%) | 61.1 against 60.0 (+1.1) |
-| ff_hot | 1.3 | 84.4 against 84.6 (-0.2) | 2.444 against 2.358 (+3.6%) | 57.4 against 55.6 (+1.8) |
+| tt | 0.2 | 97.6 against 97.5 (+0.1) | 1.853 against 1.626 (+13.9%) outside | 53.9 against 53.0 (+0.8) |
+| tt | 0.75 | 105.2 against 105.2 (+0.0) | 1.842 against 1.671 (+10.2%) outside | 57.6 against 55.9 (+1.6) |
+| tt | 1.3 | 94.8 against 94.8 (+0.0) | 1.785 against 1.709 (+4.5%) | 60.8 against 58.8 (+2.0) |
+| tt_cold | 0.2 | 100.2 against 100.2 (+0.0) | 1.646 against 1.455 (+13.1%) outside | 54.8 against 52.6 (+2.2) |
+| tt_cold | 0.75 | 103.6 against 103.5 (+0.0) | 1.671 against 1.519 (+10.0%) outside | 56.6 against 54.3 (+2.3) |
+| tt_cold | 1.3 | 97.0 against 97.0 (+0.0) | 1.621 against 1.530 (+5.9%) outside | 58.5 against 56.6 (+1.9) |
+| tt_hot | 0.2 | 89.6 against 89.5 (+0.2) | 1.899 against 1.653 (+14.9%) outside | 53.2 against 54.0 (-0.8) |
+| tt_hot | 0.75 | 104.8 against 104.8 (+0.0) | 1.929 against 1.739 (+10.9%) outside | 57.3 against 56.4 (+0.9) |
+| tt_hot | 1.3 | 89.7 against 89.7 (-0.0) | 1.858 against 1.764 (+5.3%) outside | 61.0 against 59.5 (+1.5) |
+| ss_cold | 0.2 | 100.3 against 100.3 (+0.0) | 1.212 against 1.066 (+13.7%) outside | 57.7 against 56.0 (+1.6) |
+| ss_cold | 0.75 | 102.3 against 102.2 (+0.0) | 1.201 against 1.069 (+12.3%) outside | 59.2 against 58.5 (+0.7) |
+| ss_cold | 1.3 | 96.6 against 96.5 (+0.0) | 1.164 against 1.059 (+9.9%) outside | 59.5 against 60.6 (-1.1) |
+| ss_hot | 0.2 | 94.1 against 94.0 (+0.1) | 1.478 against 1.292 (+14.4%) outside | 58.0 against 57.9 (+0.2) |
+| ss_hot | 0.75 | 105.0 against 105.0 (+0.0) | 1.444 against 1.299 (+11.1%) outside | 63.0 against 62.5 (+0.5) |
+| ss_hot | 1.3 | 92.9 against 92.9 (+0.0) | 1.421 against 1.337 (+6.2%) outside | 65.9 against 65.5 (+0.4) |
+| ff_cold | 0.2 | 99.3 against 99.2 (+0.1) | 2.222 against 1.969 (+12.9%) outside | 51.0 against 48.7 (+2.4) |
+| ff_cold | 0.75 | 104.4 against 104.4 (+0.0) | 2.326 against 2.136 (+8.9%) outside | 51.6 against 48.1 (+3.5) |
+| ff_cold | 1.3 | 96.4 against 96.4 (+0.0) | 2.240 against 2.170 (+3.2%) | 54.7 against 50.6 (+4.1) |
+| ff_hot | 0.2 | 81.8 against 81.3 (+0.5) | 2.353 against 2.067 (+13.9%) outside | 48.7 against 51.9 (-3.2) |
+| ff_hot | 0.75 | 103.9 against 103.9 (+0.1) | 2.589 against 2.318 (+11.7%) outside | 49.6 against 50.1 (-0.5) |
+| ff_hot | 1.3 | 84.4 against 84.6 (-0.2) | 2.445 against 2.305 (+6.1%) outside | 54.1 against 52.6 (+1.6) |
 
-8 of 63 figures lie outside their tolerance.
+19 of 63 figures lie outside their tolerance.
 
 ## With the extracted wiring
 
@@ -72,26 +72,26 @@ The design predicted again with the wiring capacitance of every signal net from 
 
 | Case | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| tt | 0.2 | 97.6 against 97.5 (+0.1) | 1.502 against 1.551 (-3.1%) | 58.0 against 62.2 (-4.2) |
-| tt | 0.75 | 105.2 against 105.2 (+0.0) | 1.568 against 1.631 (-3.8%) | 62.6 against 63.9 (-1.3) |
-| tt | 1.3 | 94.8 against 94.8 (+0.0) | 1.693 against 1.720 (-1.6%) | 60.5 against 62.2 (-1.7) |
-| tt_cold | 0.2 | 100.2 against 100.2 (+0.0) | 1.342 against 1.389 (-3.4%) | 58.0 against 61.3 (-3.3) |
-| tt_cold | 0.75 | 103.6 against 103.5 (+0.0) | 1.432 against 1.497 (-4.3%) | 61.0 against 62.1 (-1.0) |
-| tt_cold | 1.3 | 97.0 against 97.0 (+0.0) | 1.530 against 1.552 (-1.4%) | 58.0 against 60.4 (-2.4) |
-| tt_hot | 0.2 | 89.6 against 89.5 (+0.2) | 1.549 against 1.593 (-2.8%) | 57.5 against 62.7 (-5.2) outside |
-| tt_hot | 0.75 | 104.8 against 104.8 (+0.0) | 1.642 against 1.699 (-3.4%) | 62.9 against 64.5 (-1.6) |
-| tt_hot | 1.3 | 89.7 against 89.7 (-0.0) | 1.759 against 1.777 (-1.0%) | 61.2 against 62.6 (-1.4) |
-| ss_cold | 0.2 | 100.3 against 100.3 (+0.0) | 1.014 against 1.027 (-1.3%) | 59.3 against 63.1 (-3.8) |
-| ss_cold | 0.75 | 102.3 against 102.2 (+0.0) | 1.052 against 1.066 (-1.3%) | 62.5 against 64.9 (-2.4) |
-| ss_cold | 1.3 | 96.6 against 96.5 (+0.0) | 1.086 against 1.074 (+1.2%) | 59.2 against 64.0 (-4.7) |
-| ss_hot | 0.2 | 94.1 against 94.0 (+0.1) | 1.231 against 1.241 (-0.8%) | 60.5 against 64.9 (-4.4) |
-| ss_hot | 0.75 | 105.0 against 105.0 (+0.0) | 1.256 against 1.271 (-1.1%) | 66.6 against 68.6 (-2.0) |
-| ss_hot | 1.3 | 92.9 against 92.9 (+0.0) | 1.350 against 1.338 (+0.9%) | 65.7 against 68.2 (-2.6) |
-| ff_cold | 0.2 | 99.3 against 99.2 (+0.1) | 1.769 against 1.872 (-5.5%) outside | 56.4 against 59.5 (-3.1) |
-| ff_cold | 0.75 | 104.4 against 104.4 (+0.0) | 1.953 against 2.099 (-7.0%) outside | 58.2 against 57.9 (+0.4) |
-| ff_cold | 1.3 | 96.4 against 96.4 (+0.0) | 2.121 against 2.213 (-4.1%) | 54.4 against 54.6 (-0.2) |
-| ff_hot | 0.2 | 81.8 against 81.3 (+0.5) | 1.907 against 2.039 (-6.5%) outside | 54.5 against 61.2 (-6.7) outside |
-| ff_hot | 0.75 | 103.9 against 103.9 (+0.1) | 2.153 against 2.299 (-6.4%) outside | 58.2 against 60.0 (-1.8) |
-| ff_hot | 1.3 | 84.4 against 84.6 (-0.2) | 2.310 against 2.358 (-2.0%) | 55.2 against 55.6 (-0.4) |
+| tt | 0.2 | 97.6 against 97.5 (+0.1) | 1.696 against 1.626 (+4.3%) | 46.9 against 53.0 (-6.2) outside |
+| tt | 0.75 | 105.2 against 105.2 (+0.0) | 1.705 against 1.671 (+2.0%) | 52.2 against 55.9 (-3.7) |
+| tt | 1.3 | 94.8 against 94.8 (+0.0) | 1.665 against 1.709 (-2.6%) | 58.0 against 58.8 (-0.8) |
+| tt_cold | 0.2 | 100.2 against 100.2 (+0.0) | 1.509 against 1.455 (+3.7%) | 47.4 against 52.6 (-5.2) outside |
+| tt_cold | 0.75 | 103.6 against 103.5 (+0.0) | 1.543 against 1.519 (+1.5%) | 50.7 against 54.3 (-3.6) |
+| tt_cold | 1.3 | 97.0 against 97.0 (+0.0) | 1.495 against 1.530 (-2.3%) | 55.2 against 56.6 (-1.4) |
+| tt_hot | 0.2 | 89.6 against 89.5 (+0.2) | 1.733 against 1.653 (+4.9%) | 46.8 against 54.0 (-7.2) outside |
+| tt_hot | 0.75 | 104.8 against 104.8 (+0.0) | 1.785 against 1.739 (+2.7%) | 52.4 against 56.4 (-4.1) |
+| tt_hot | 1.3 | 89.7 against 89.7 (-0.0) | 1.732 against 1.764 (-1.8%) | 58.7 against 59.5 (-0.8) |
+| ss_cold | 0.2 | 100.3 against 100.3 (+0.0) | 1.125 against 1.066 (+5.5%) outside | 50.4 against 56.0 (-5.6) outside |
+| ss_cold | 0.75 | 102.3 against 102.2 (+0.0) | 1.115 against 1.069 (+4.3%) | 53.5 against 58.5 (-5.0) outside |
+| ss_cold | 1.3 | 96.6 against 96.5 (+0.0) | 1.061 against 1.059 (+0.2%) | 56.6 against 60.6 (-4.0) |
+| ss_hot | 0.2 | 94.1 against 94.0 (+0.1) | 1.369 against 1.292 (+6.0%) outside | 51.5 against 57.9 (-6.3) outside |
+| ss_hot | 0.75 | 105.0 against 105.0 (+0.0) | 1.352 against 1.299 (+4.0%) | 58.3 against 62.5 (-4.3) |
+| ss_hot | 1.3 | 92.9 against 92.9 (+0.0) | 1.336 against 1.337 (-0.1%) | 63.5 against 65.5 (-2.0) |
+| ff_cold | 0.2 | 99.3 against 99.2 (+0.1) | 2.010 against 1.969 (+2.1%) | 43.7 against 48.7 (-4.9) |
+| ff_cold | 0.75 | 104.4 against 104.4 (+0.0) | 2.125 against 2.136 (-0.5%) | 45.8 against 48.1 (-2.3) |
+| ff_cold | 1.3 | 96.4 against 96.4 (+0.0) | 2.065 against 2.170 (-4.8%) | 51.6 against 50.6 (+0.9) |
+| ff_hot | 0.2 | 81.8 against 81.3 (+0.5) | 2.115 against 2.067 (+2.3%) | 43.0 against 51.9 (-8.9) outside |
+| ff_hot | 0.75 | 103.9 against 103.9 (+0.1) | 2.358 against 2.318 (+1.7%) | 44.9 against 50.1 (-5.3) outside |
+| ff_hot | 1.3 | 84.4 against 84.6 (-0.2) | 2.252 against 2.305 (-2.3%) | 52.1 against 52.6 (-0.4) |
 
-6 of 63 figures lie outside their tolerance.
+10 of 63 figures lie outside their tolerance.

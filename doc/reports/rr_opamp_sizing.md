@@ -4,7 +4,7 @@
 
 The amplifier is sized from its specification and the device tables. A first cut follows the sizing procedure in order, and a search then moves, a step at a time, the variables on which the least margin depends, until no step raises it. A margin is the distance of a figure from its limit over the distance from the limit to its aim, so that the limit is 0 and the aim 1. The search judges the deciding cases, every Vcm at ss_cold, tt and ff_hot, within 200 candidate designs; the whole prediction then follows, and a case at the specification's supply that is found below the deciding cases' least margin joins them for a later round of 50 candidates, at most twice. Among candidates within 0.1 of the best least margin, the one with the best least margin at the low-supply crossings is taken.
 
-Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the ac bench. The DC point of the amplifier and its beta_bias is solved from the tables, so that every device is looked up at its own VDS and VSB, and the small-signal network of the signal path (the tails and gm-control mirrors, the folding nodes, the gate line of the upper sources, the floating source, the output gates and OUT) is solved over frequency with Cc, the load and each device's capacitances, its fingers' drawn diffusion included. The low-supply crossings are predicted and reported, never refused. The cascode-node pole is the least over the four folding nodes, each without Cc, and p2 is the first-cut formula gm_out Cc / (C1 CL + Cc (C1 + CL)).
+Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the ac bench. The DC point of the amplifier and its beta_bias is solved from the tables, so that every device is looked up at its own VDS and VSB, and the small-signal network of the signal path (the tails and gm-control mirrors, the folding nodes, the gate line of the upper sources, the floating source, the output gates and OUT) is solved over frequency with Cc, the load and each device's capacitances, its fingers' drawn diffusion included. The low-supply crossings are predicted and reported, never refused. The search, its refusal and the figures below judge the open loop, driven at INP with INN held at AC ground. It reads the phase margin higher than the follower's own loop, which the ac bench measures by double injection at INN and which the prediction report compares. The cascode-node pole is the least over the four folding nodes, each without Cc, and p2 is the first-cut formula gm_out Cc / (C1 CL + Cc (C1 + CL)).
 
 ## Design
 
