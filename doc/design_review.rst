@@ -39,7 +39,7 @@ The findings R1 to R11 come from the design review of the architecture. Each row
      - Not built yet: the layout check and its tests come with the layout of rr_opamp.
    * - R10
      - The halved_cc fault could not be planted in the sizing.
-     - The fault ``halved_cc`` in ``signoff/opamp.toml`` halves the MIM units of Cc in the circuit description after the sizing's checks have passed, so the rule Cc >= 0.22 CL does not stop it and the netlist carries 5 units instead of the sized 11. It is run on the schematic and caught by the phase_margin row at all seven corners and three Vcm (10.2 to 31.1 deg, ``signoff run signoff/opamp.toml --only faults``).
+     - The fault ``halved_cc`` in ``signoff/opamp.toml`` halves the MIM units of Cc in the circuit description after the sizing's checks have passed, so the rule Cc >= 0.22 CL does not stop it and the netlist carries 5 units instead of the sized 11. It was first run on the schematic and caught by the phase_margin row at all seven corners and three Vcm (10.2 to 31.1 deg, ``signoff run signoff/opamp.toml --only faults``), then after extraction on the phase_margin_mc row. On the follower's loop both phase-margin rows miss after extraction without the fault, so it is judged on the phase_margin row of the schematic at tt until one of them passes: 3.4 to 15.6 deg with the fault against 61.7 to 63.1 deg without (``signoff run signoff/opamp.toml --only faults`` of 2026-12-26).
    * - R11
      - A weak start-up device could stay stuck on inside the supply-current row, and the bias budget left out ISRC.
      - The op bench draws ISRC from VDD, so the supply_current row holds about 3 Iref. The start-up device MNS is 2 um by 0.5 um. The fault ``startup_stuck`` in ``signoff/bias.toml`` ties its gate to VDD in the circuit description and is caught by the supply_current row at all seven corners after extraction (22.4 to 46.6 uA). The strength run, with the start-up branch held on at the seven corners and the four crossings, is in ``doc/reports/beta_bias_startup.md``.

@@ -120,7 +120,7 @@ The netlist gives every finger the drain and source area and perimeter (ad, as, 
 
 With `--extracted build/signoff/opamp/spec/values.csv --extracted-source "..."` after `signoff run signoff/opamp.toml`, the report also compares the prediction with the extracted netlist's ac bench at the seven corners, once as the sizing made it and once with the wiring capacitance of every signal net of that extraction added to the network. `python -m gleansize wiring rr_opamp` writes these capacitances from sign-off's extracted netlist to `gleansize/floorplans/rr_opamp_wiring.csv`, pair by pair, with every net off the signal path standing for AC ground. The sizing itself predicts without them. `doc/reports/rr_opamp_extraction.md` gives the extracted figures against the schematic's and where the phase margin goes.
 
-`signoff/opamp.crossings.toml` adds the crossings that CI does not run as corners, for `signoff sim` only. The fault `halved_cc` of `signoff/opamp.toml` halves Cc in the circuit description after the sizing's checks, so the netlist and the layout both carry it, and must fail the phase_margin_mc row of the extracted amplifier. On the follower's loop both phase-margin rows miss after extraction without the fault, so sign-off counts it as caught by nothing, and it stands in `signoff/pending` with its figures until one of them passes. The fault `open_gm_switch` leaves out the via1 cuts on the drain of the NMOS gm-control switch in the layout alone and must fail the gbw_ratio row; `signoff sim` of the ac bench on its extracted layout gave 1.68 to 1.84 at the seven corners.
+`signoff/opamp.crossings.toml` adds the crossings that CI does not run as corners, for `signoff sim` only. The fault `halved_cc` of `signoff/opamp.toml` halves Cc in the circuit description after the sizing's checks, so the netlist and the layout both carry it, and must fail a phase-margin row. On the follower's loop both phase-margin rows miss after extraction without the fault, so a fault judged on them would be caught by nothing; until one of them passes, the fault is judged on the phase_margin row of the schematic at tt (`signoff sim signoff/opamp.toml ac --schematic --corner tt --samples 0`), which the design meets at 61.7 deg and the fault's netlist misses at 3.4 to 15.6 deg. The fault `open_gm_switch` leaves out the via1 cuts on the drain of the NMOS gm-control switch in the layout alone and must fail the gbw_ratio row; `signoff sim` of the ac bench on its extracted layout gave 1.68 to 1.84 at the seven corners.
 
 The ac bench measures the loop gain of the unity-gain follower as it is used, with CL on OUT and OUT wired to INN, so that OUT carries the gates of the inverting input's devices. The feedback wire holds a voltage source and, on its OUT side, a current source, and at each Vcm one AC run injects the voltage and a second the current (Tian's form of Middlebrook's double injection). With Tv = -v(OUT) / v(INN) from the first and Ti = i(OUT side) / i(INN side) from the second, the loop gain is (Tv Ti - 1) / (Tv + Ti + 2). The DC gain is the loop gain at 0.1 Hz, GBW its unity-gain frequency and the phase margin 180 deg plus its phase there. Until 71cc47d the bench broke the loop with a 1 GH inductor and grounded INN through 1 F, so that OUT carried CL alone and the phase margin read high: 62.2 to 63.9 deg at tt after extraction, where the follower's loop has 53.0 to 58.8 deg (design review, fourth round, F6).
 

@@ -14,3 +14,4 @@ A test case that fails is kept and listed here, with its reason. Each is marked 
 | `tests/test_rr_opamp.py::test_prediction_against_the_ac_bench_at_tt` | The committed design's prediction of the follower's loop against the ac bench at tt with the report's tolerances. It fails at Vcm = 0.2 V on GBW and phase margin and at 0.75 V on the phase margin, figures of the report's listed misses above; the gain at all three Vcm and the rest lie within their tolerances. | GBW 1.853 MHz predicted against 1.742 MHz (+6.4 %) and phase margin 53.9 deg against 61.7 deg (-7.8) at Vcm 0.2 V; phase margin 57.6 against 62.8 deg (-5.2) at 0.75 V |
 | `tests/test_rr_opamp.py::test_the_ac_bench_agrees_with_the_follower_step_on_the_extracted_amplifier` | The ac bench's phase margin on the extracted amplifier at tt and Vcm = 0.75 V against the margin that the follower's overshoot on a 20 mV step implies for a two-pole loop, within 3 deg. The overshoot is that of a loop of more than two poles near its crossing, so the two-pole relation reads the margin low. The step is small-signal: a 2 mV step of the same follower overshoots 20.1 % (`signoff sim` of a copy of the step bench with a 2 mV step, 2026-12-26). The issue's own runs of 71cc47d agree with the bench: the loop recovered from the closed follower's response gave 54.7 to 58.6 deg at tt. | ac bench 55.92 deg; overshoot 18.42 %, implied 49.70 deg |
 | Finding of a probe, no test: the search of the sizing on the follower's loop (`rr_opamp_design.LOOP` set to "follower") | From the first cut the search is refused after one step, because the follower's loop of the first cut is predicted 2 to 11.5 deg under its open loop and no single step or pair of steps then holds the phase margin and the supply current together. The search therefore still judges the open loop, and a later issue sizes the amplifier for the follower's loop. | supply current 68.4 uA at ff_hot, Vcm 0.2 V, against 60 uA |
+| Finding of a probe, no test: the wake bench on the extracted netlist of the `halved_cc` fault (`signoff sim signoff/opamp.toml wake --samples 0` in a patched copy, 2026-12-26) | The bench prints no figure at a Vcm whose follower ends more than 20 mV from Vcm (second review, case 1), and the row is judged on the figures that the other Vcm print. With Cc halved, 6 of 21 runs of a Vcm printed none, among them ff_cold at 0.2 V, where OUT ended at 137 mV, and `signoff sim` reported wake_settling as met on the other 15. A follower that wakes at some Vcm and not at others therefore passes the row unless every Vcm of some run prints. Making a Vcm without a figure fail its run is left to the rework of the wake bench (design review, fourth round, F5). | 15 of 21 figures printed, 19.93 us at worst (tt) |

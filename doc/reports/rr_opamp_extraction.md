@@ -35,7 +35,7 @@ From the commit that closes the follower in the ac bench, the bench measures the
 
 The schematic meets the phase_margin row at 55.1 deg (ff_cold, 1.3 V). After extraction it misses at 10 of 21 points, at worst 48.1 deg at ff_cold and 0.75 V, and the phase_margin_mc row misses at 48.2 deg (tt, sample 18, 0.2 V), 49 of 120 values. The other rows of the ac bench are met after extraction: dc_gain 81.28 dB (ff_hot), gbw 1.059 MHz (ss_cold), gbw_ratio 1.122 (ff_hot), and over 40 samples dc_gain_mc 91.73 dB, gbw_mc 1.338 MHz and gbw_ratio_mc 1.129. On this loop the wiring costs 3.5 to 8.9 deg, 7.9 to 8.9 deg at Vcm = 0.2 V and 3.5 to 4.5 deg at 1.3 V.
 
-With the fault `halved_cc` the extracted amplifier's phase_margin_mc gave -13.3 to 16.4 deg over 40 samples and three Vcm, against 48.2 to 64.1 deg without it (the same run). Because the row misses without the fault, sign-off counts the fault as caught by nothing, and it stands in the pending list with these figures.
+With the fault `halved_cc` the extracted amplifier's phase_margin_mc gave -13.3 to 16.4 deg over 40 samples and three Vcm, against 48.2 to 64.1 deg without it (the same run). Because the row misses without the fault, sign-off counts a fault judged on it as caught by nothing. The fault is therefore judged on the phase_margin row of the schematic at tt until a phase-margin row passes after extraction: `signoff sim signoff/opamp.toml ac --schematic --corner tt --samples 0` gave 61.7 to 63.1 deg on the design and 3.4 to 15.6 deg with the fault. The wake_settling row does not catch it: on the fault's extracted netlist at the seven corners the wake bench printed 15 of 21 figures, all within 20 us (19.93 us at worst, tt), and no figure where OUT ended away from Vcm.
 
 ## Where the phase margin goes
 
