@@ -13,11 +13,11 @@ NETLIST := $(COMMON) gleansize/netlist.py $(filter-out %/characterise.spice.j2,$
 LAYOUT := $(COMMON) $(filter-out %/check.py,$(wildcard gleansize/layout/*.py)) gleansize/floorplans/__init__.py
 CHARACTERISE := gleansize/characterise.py gleansize/templates/characterise.spice.j2 signoff/opamp.limits.toml
 
-.PHONY: all build tables reports sizings netlists layouts check-layout signoff test bench views-commit clean
+.PHONY: all build tables reports sizings netlists nodesets layouts check-layout signoff test bench views-commit clean
 
 all: build signoff
 
-build: tables reports sizings netlists layouts
+build: tables reports sizings netlists nodesets layouts
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +29,10 @@ build/sizing/%.json: specs/%.toml gleansize/sizing/%.py $(SIZING) $(STAMP)
 
 build/netlists/%.spice: build/sizing/%.json $(NETLIST)
 	$(PY) -m gleansize netlist $*
+
+# the first node voltages that the amplifier's benches include, from the DC point of its sizing
+build/nodesets/%.spice: build/sizing/%.json gleansize/nodeset.py $(COMMON)
+	$(PY) -m gleansize nodeset $*
 
 build/gds/%.gds: build/sizing/%.json gleansize/floorplans/%.py $(LAYOUT)
 	$(PY) -m gleansize layout $*
@@ -70,6 +74,8 @@ build/sizing/devtest.json: gleansize/layout/place.py
 sizings: $(CELLS:%=build/sizing/%.json)
 
 netlists: $(CELLS:%=build/netlists/%.spice)
+
+nodesets: build/nodesets/rr_opamp.spice
 
 layouts: $(DRAWN:%=build/gds/%.gds) $(DRAWN:%=build/reports/layout_check_%.txt)
 

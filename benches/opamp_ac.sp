@@ -1,6 +1,12 @@
 * rr_opamp loop gain of the unity-gain follower, GBW and phase margin at Vcm of 0.2, 0.75 and 1.3 V
 .param vcm=0.75
 xdut vdd 0 inp inn out pd rr_opamp
+* each DC point starts from the sizing's node voltages at tt and the nearest Vcm, and ngspice falls back to
+* gmin stepping only where Newton's method does not settle from them
+.include $ROOT/build/nodesets/rr_opamp.spice
+* a first guess near the solution stops Newton's method within reltol of it: at the default 1e-3 the DC point
+* of tt_hot at Vcm = 0.2 V ended 0.4 mV off on vrefp, 1 % in the PMOS tail's current
+.option reltol=1e-4
 vsup vdd 0 {vdd}
 vpd pd 0 0
 vinp inp 0 {vcm}

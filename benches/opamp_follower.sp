@@ -2,6 +2,12 @@
 .param vcm=0.75
 .param pd_level=0
 xdut vdd 0 inp out out pd rr_opamp
+* each DC point starts from the sizing's node voltages at tt and the nearest Vcm, and ngspice falls back to
+* gmin stepping only where Newton's method does not settle from them
+.include $ROOT/build/nodesets/rr_opamp.spice
+* a first guess near the solution stops Newton's method within reltol of it: at the default 1e-3 the DC point
+* of tt_hot at Vcm = 0.2 V ended 0.4 mV off on vrefp, 1 % in the PMOS tail's current
+.option reltol=1e-4
 vsup vdd 0 {vdd}
 vpd pd 0 {pd_level}
 vinp inp 0 {vcm}

@@ -171,7 +171,7 @@ The third round found that one case of the prediction cost more than the ngspice
 Fourth round: the wiring, the two-stage search and the time of CI
 -----------------------------------------------------------------
 
-The fourth round followed the amplifier's layout, which missed the phase-margin row by 0.4 deg after extraction on the ac bench of that time. Its finding F6 is entered here with the work that answers it; F1 to F5 are entered with the work that answers them.
+The fourth round followed the amplifier's layout, which missed the phase-margin row by 0.4 deg after extraction on the ac bench of that time. Its findings F4 to F6 are entered here with the work that answers them; F1 to F3 are entered with the work that answers them.
 
 .. list-table::
    :header-rows: 1
@@ -182,6 +182,16 @@ The fourth round followed the amplifier's layout, which missed the phase-margin 
      - Severity
      - Fix
      - Covered by
+   * - F4
+     - A 30-minute target on a quiet machine does not hold CI within 60 minutes on a slow day: the same 14 characterisation decks took 115 to 368 s on different days, 1.9 to 3.2 times slower.
+     - high
+     - Not met: CI is still over 25 minutes on two cores. Each bench that steps Vcm includes a ``.nodeset`` of the sizing's DC point at tt for the nearest Vcm (``python -m gleansize nodeset rr_opamp``) with reltol at 1e-4, so that most DC points start near their solution instead of gmin stepping. One run at ff_cold on the extracted netlist, on one core, took 12.5 s for ac against 21.4 s before, 10.2 against 11.8 s for the follower and 14.9 against 18.2 s for rej. beta_bias's inner nets are left out of the nodeset, because the schematic names them inside XBIAS and the extraction flat; with them the ac run took 8.1 s with no gmin stepping. ``.ci/run`` prints the summed ngspice time of each bench (``python -m gleansize run-times``), and ``doc/ci_time.md`` records it beside the wall time.
+     - ``tests/test_nodeset.py``: the ac bench at ss_cold and ff_hot on the extracted netlist with and without the nodeset within 0.01 dB, 0.1 % and 0.05 deg, and with OUT's first guess on the ground rail the same figures or none; the writer's refusals of a missing or garbled prediction. ``tests/test_run_times.py``.
+   * - F5
+     - A shorter wake span weakens the guard against a slow tail: a 2.95 mV tail with a 50 us time constant passed the drift guard of 30 to 40 us, so the bench reported 6.8 us where the follower settles to 1.5 mV only at 34.8 us.
+     - high
+     - The wake bench takes OUT's final value from a DC point of the running follower at the same corner and Vcm, and its span ends at 22 us. A follower still outside the band at the span's end prints the span's settling time, 20.995 us, as a lower bound over the row's limit; one whose OUT ends more than 20 mV from Vcm prints nothing, as before.
+     - ``tests/test_opamp_benches.py``: a stand-in with a tail of 3 mV and 50 us prints over 20 us at every Vcm, of either sign; with 15 us it prints the time at which the tail enters the band; a stand-in that never wakes prints nothing.
    * - F6
      - The ac bench broke the loop with a 1 GH inductor from OUT to INN and grounded INN through 1 F, so OUT carried CL alone and not the gates of the inverting input's devices, which the unity-gain follower puts on it (the PMOS pair there is 165 fingers of 5 um by 1 um). The prediction's network left that load off as well. On the extracted amplifier of 71cc47d the bench gave 62.2 to 63.9 deg at tt, 54.6 to 59.5 deg at ff_cold and 55.6 to 61.2 deg at ff_hot, where double injection at INN gives 53.0 to 58.8, 48.1 to 50.6 and 50.1 to 52.6 deg, under 55 deg at five of seven corners. On the schematic at tt the bench gave 68.4, 68.6 and 66.1 deg at Vcm = 0.2, 0.75 and 1.3 V, where double injection gives 61.7, 62.8 and 63.1 deg.
      - high

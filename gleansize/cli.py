@@ -56,6 +56,16 @@ def write_wiring(arguments):
     print(f"wrote {wiring.write(rows, arguments.out, arguments.netlist)}")
 
 
+def write_nodeset(arguments):
+    from . import nodeset
+    print(f"wrote {nodeset.write(arguments.cell)}")
+
+
+def run_times(arguments):
+    from . import run_times as times
+    print(times.render(times.bench_times(arguments.folder)), end="")
+
+
 def tables(arguments):
     started = time.monotonic()
     written = characterise.characterise(jobs=arguments.jobs)
@@ -144,6 +154,12 @@ def main(argv=None):
     command.add_argument("--netlist", default="build/signoff/opamp/netlists/rr_opamp.spice")
     command.add_argument("--out", default="gleansize/floorplans/rr_opamp_wiring.csv")
     command.set_defaults(run=write_wiring)
+    command = commands.add_parser("nodeset", help="write the first node voltages of a block's benches from its sizing")
+    command.add_argument("cell")
+    command.set_defaults(run=write_nodeset)
+    command = commands.add_parser("run-times", help="sum the ngspice time of each bench of a sign-off run")
+    command.add_argument("folder", help="the spec folder of a sign-off run, build/signoff/NAME/spec")
+    command.set_defaults(run=run_times)
     command = commands.add_parser("layout-check", help="check the guard rings and centroids of a block's groups")
     command.add_argument("cell")
     command.add_argument("--out", help="where the report goes when every group passes")

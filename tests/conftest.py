@@ -25,6 +25,8 @@ def project(tmp_path):
 def stand_in_deck(bench, folder, standin, params, cell=True, benches=ROOT / "benches"):
     """A bench with its parameters and, unless cell is false, a stand-in cell after its title line."""
     title, body = (benches / f"{bench}.sp").read_text().split("\n", 1)
+    # a stand-in has none of the amplifier's inner nets, so the first node voltages of its sizing are left out
+    body = "\n".join(line for line in body.split("\n") if not line.startswith(".include $ROOT/build/nodesets/"))
     lines = [title] + [f".param {key}={value}" for key, value in params.items()]
     if cell:
         lines.append(f".include {standin}")

@@ -50,7 +50,7 @@ def commands(project, touched):
 BIAS = {"size specs/beta_bias.toml", "netlist beta_bias", "layout beta_bias", "layout-check beta_bias"}
 DRAWN = {"layout beta_bias", "layout-check beta_bias", "layout devtest", "layout-check devtest", "layout rr_opamp",
          "layout-check rr_opamp"}
-AMP = {"size specs/rr_opamp.toml", "netlist rr_opamp", "layout rr_opamp", "layout-check rr_opamp"}
+AMP = {"size specs/rr_opamp.toml", "netlist rr_opamp", "nodeset rr_opamp", "layout rr_opamp", "layout-check rr_opamp"}
 # devtest holds a beta_bias, so a new beta_bias description reruns every stage of devtest
 DEVTEST = {"size specs/devtest.toml", "netlist devtest", "layout devtest", "layout-check devtest"}
 AFTER_BIAS = {*BIAS, *DEVTEST, *AMP}
@@ -74,6 +74,7 @@ AFTER_BIAS = {*BIAS, *DEVTEST, *AMP}
     ("gleansize/dc_solver.py", AFTER_BIAS),
     ("gleansize/sizing/beta_bias_model.py", AFTER_BIAS),
     ("gleansize/sizing/rr_opamp_design.py", AMP),
+    ("gleansize/nodeset.py", {"nodeset rr_opamp"}),
 ])
 def test_a_change_reruns_only_the_stages_it_touches(built, touched, expected):
     assert commands(built, touched) == expected

@@ -15,7 +15,7 @@ DEFAULTS = {"vdd": 1.5, "gain_db": 100, "gbw_hz": 1.2e6, "fp2_hz": 2e6, "tilt": 
             "cmrr_db": 120, "psrr_vdd_db": 120, "psrr_vss_db": 120, "vos": 0,
             "sr_rise": 1e6, "sr_fall": 1e6, "gap_vdd": 0.05, "gap_vss": 0.05,
             "iq": 20e-6, "ipd": 30e-9, "tau_wake": 2e-6, "kick": 0,
-            "bump": 0, "t_bump": 1, "w_bump": 1e-6}
+            "bump": 0, "t_bump": 1, "w_bump": 1e-6, "tail": 0, "tau_tail": 50e-6, "asleep": 0}
 # the time-domain cases need a fast loop, so that OUT follows the stand-in's input-referred terms closely
 FAST = {"gbw_hz": 20e6, "fp2_hz": 200e6}
 
@@ -247,41 +247,48 @@ def test_wake_time_from_pd_edge_to_the_band(tmp_path, kick):
     assert figures(done, "t_settle_us") == pytest.approx([2 * math.log(0.1 / BAND)] * 3, rel=0.01)
 
 
-@pytest.mark.parametrize("bump, outside", [(1.4e-3, False), (1.6e-3, True), (-1.4e-3, False), (-1.6e-3, True)])
+# 0.2 mV inside and outside the band: the transient at reltol 1e-4 holds OUT within 0.13 mV at 1.3 V
+@pytest.mark.parametrize("bump, outside", [(1.3e-3, False), (1.7e-3, True), (-1.3e-3, False), (-1.7e-3, True)])
 def test_wake_takes_the_last_time_outside_the_band(tmp_path, bump, outside):
-    done = clean(run("wake", tmp_path, kick=0.1, bump=bump, t_bump=20e-6, w_bump=2e-6, **FAST))
+    done = clean(run("wake", tmp_path, kick=0.1, bump=bump, t_bump=18e-6, w_bump=2e-6, **FAST))
     if outside:
         # tight enough to tell the edge's midpoint from its start
-        assert figures(done, "t_settle_us") == pytest.approx([22 - PD_EDGE_US] * 3, abs=0.003)
+        assert figures(done, "t_settle_us") == pytest.approx([20 - PD_EDGE_US] * 3, abs=0.003)
     else:
         assert figures(done, "t_settle_us") == pytest.approx([2 * math.log(0.1 / BAND)] * 3, rel=0.01)
 
 
-def test_wake_prints_nothing_while_out_still_moves(tmp_path):
-    done = clean(run("wake", tmp_path, kick=0.1, tau_wake=20e-6, **FAST))
-    assert figures(done, "t_settle_us") == []
-    assert done.stdout.count("still moves") == 3
+# design review, fourth round, F5: a tail of a few mV with a time constant of 50 us is still outside the band
+# at the span's end, so the bench prints no settling time under 20 us
+@pytest.mark.parametrize("tail", [3e-3, -3e-3])
+def test_wake_with_a_slow_tail_prints_a_time_over_the_limit(tmp_path, tail):
+    done = clean(run("wake", tmp_path, kick=0.1, tail=tail, **FAST))
+    printed = figures(done, "t_settle_us")
+    assert len(printed) == 3 and all(value > 20 for value in printed)
+    assert done.stdout.count("still outside the band") == 3
 
 
-@pytest.mark.parametrize("step, printed", [(0.25e-3, True), (0.35e-3, False), (-0.35e-3, False)])
-def test_wake_late_step_against_the_drift_limit(tmp_path, step, printed):
-    done = clean(run("wake", tmp_path, kick=0.1, bump=step, t_bump=35e-6, w_bump=10e-6, **FAST))
-    if printed:
-        # the band is centred on OUT at 40 us, after the step
-        assert figures(done, "t_settle_us") == pytest.approx([2 * math.log(0.1 / (BAND + step))] * 3, rel=0.01)
-    else:
-        assert figures(done, "t_settle_us") == []
-        assert done.stdout.count("still moves") == 3
+# 3 mV decays to 1.5 mV 34.7 us after the edge, within the span when tau_tail is 15 us (10.4 us)
+def test_wake_with_a_tail_that_enters_the_band_in_the_span(tmp_path):
+    done = clean(run("wake", tmp_path, tail=3e-3, tau_tail=15e-6, **FAST))
+    assert figures(done, "t_settle_us") == pytest.approx([15e-6 * math.log(3e-3 / BAND) * 1e6] * 3, rel=0.02)
 
 
 @pytest.mark.parametrize("vos, printed", [(19e-3, True), (21e-3, False), (-21e-3, False)])
-def test_wake_needs_out_near_vcm_at_40_us(tmp_path, vos, printed):
+def test_wake_needs_out_near_vcm_at_the_span_end(tmp_path, vos, printed):
     done = clean(run("wake", tmp_path, kick=0.1, vos=vos, **FAST))
     if printed:
+        # the band is centred on the running follower's DC point, which holds the offset
         assert figures(done, "t_settle_us") == pytest.approx([2 * math.log(0.1 / BAND)] * 3, rel=0.01)
     else:
         assert figures(done, "t_settle_us") == []
         assert done.stdout.count("more than 20 mV from Vcm") == 3
+
+
+def test_wake_prints_nothing_for_a_follower_that_never_wakes(tmp_path):
+    done = clean(run("wake", tmp_path, kick=0.1, asleep=1, **FAST))
+    assert figures(done, "t_settle_us") == []
+    assert done.stdout.count("more than 20 mV from Vcm") == 3
 
 
 # slew

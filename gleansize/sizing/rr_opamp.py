@@ -353,7 +353,6 @@ def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=No
     inverting_input = [name for name, k in zip(network.names, network.rows)
                        if table_devices.list[k]["nets"]["g"] == "INN"]
     reference_column = table_devices.index[f"{rr_opamp_model.BIAS}.MN2"]
-    signal_nets = [point["circuit"].index[net] for net in rr_opamp_model.SIGNAL]
     found = [{} for _ in flats]
     for c, (k, name, corner, vdd, vcm) in enumerate(rows):
         case = found[k].setdefault(name, {"corner": corner, "vdd": vdd, "low_supply": vdd != spec["vdd_v"],
@@ -390,8 +389,8 @@ def predict_circuits(spec, circuits, context, select=None, starts=None, keeps=No
         figures["gm_out_us"] = float(gm_out * 1e6)
         figures["iref_ua"] = case["iref_ua"]
         figures["supply_ua"] = float(supply[c] * 1e6)
-        figures["nodes"] = {net: round(float(point["voltages"][c, index]), 4)
-                            for net, index in zip(rr_opamp_model.SIGNAL, signal_nets)}
+        figures["nodes"] = {net: round(float(point["voltages"][c, point["circuit"].index[net]]), 4)
+                            for net in point["circuit"].solved + ["OUT"]}
         figures["devices"] = {device: {"current_ua": round(float(one["current"][m]) * 1e6, 4),
                                        "vds": round(float(one["vds"][m]), 4), "vdsat": round(float(one["vdsat"][m]), 4),
                                        "region": "saturation" if one["vds"][m] >= one["vdsat"][m] else "triode"}

@@ -10,17 +10,20 @@
 .param psrr_vdd_lin={pwr(10, psrr_vdd_db / 20)}
 .param psrr_vss_lin={pwr(10, psrr_vss_db / 20)}
 
-* power-down flag and bias scale
-bdown down 0 v = (v(PD) - v(VSS) > (v(VDD) - v(VSS)) / 2) ? 1 : 0
+* power-down flag, held at 1 for a follower that never wakes, and bias scale
+bdown down 0 v = (asleep > 0.5 || v(PD) - v(VSS) > (v(VDD) - v(VSS)) / 2) ? 1 : 0
 bscale scale 0 v = 1 + tilt * ((v(INP) + v(INN)) / 2 - 0.75) / 0.55
 
 * error referred to the input
 bdiff diff 0 v = v(INP) - v(INN) + vos + ((v(INP) + v(INN)) / 2 - 0.75) / cmrr_lin +
-+ (v(VDD) - vdd) / psrr_vdd_lin + v(VSS) / psrr_vss_lin + kick * v(wake) + v(bump)
++ (v(VDD) - vdd) / psrr_vdd_lin + v(VSS) / psrr_vss_lin + kick * v(wake) + tail * v(slow) + v(bump)
 
 * wake-up kick, held at 1 in power-down and decaying with tau_wake after PD falls
 cwake wake 0 1p
 bwake 0 wake i = 1p / tau_wake * (v(down) - v(wake))
+* a slow tail of the wake-up, decaying with tau_tail
+cslow slow 0 1p
+bslow 0 slow i = 1p / tau_tail * (v(down) - v(slow))
 vbump bump 0 pwl(0 0 {t_bump} 0 {t_bump + 1n} {bump} {t_bump + w_bump} {bump} {t_bump + w_bump + 1n} 0)
 
 * first stage into 1 pF, its current clamped for the slew rates (V/s)

@@ -133,6 +133,10 @@ The ac bench measures the loop gain of the unity-gain follower as it is used, wi
 | slew | `benches/opamp_slew.sp` | `sr_vus` rising and falling |
 | swing | `benches/opamp_swing.sp` | `rail_gap_mv` to VDD and to VSS |
 
+The ac, follower, wake and rej benches include `build/nodesets/rr_opamp.spice`, which `python -m gleansize nodeset rr_opamp` writes from the sizing: a `.nodeset` of every inner net of the amplifier at tt for each Vcm, chosen in the deck by the nearest Vcm, and of OUT at Vcm. ngspice takes it as a first guess and releases it, so each DC point starts near its solution instead of gmin stepping from nothing, and falls back to gmin stepping where Newton's method does not settle from it. A net that the prediction holds at a rail at some Vcm is left out (nmir at 0.2 V, where the NMOS pair is off: a first guess of 0 V there held ngspice to gmin stepping). beta_bias's inner nets are left out too, because the schematic names them inside XBIAS and the extraction flat, and a .nodeset of a net that does not exist is an error. These benches run at reltol 1e-4: from a first guess near the solution Newton's method stops within reltol of it, which at the default 1e-3 left vrefp 0.4 mV off at tt_hot and Vcm = 0.2 V, 1 % in the PMOS tail's current. `tests/test_nodeset.py` runs the ac bench on the extracted netlist at ss_cold and ff_hot with and without the nodeset and holds every figure within 0.01 dB, 0.1 % and 0.05 deg, and with OUT's first guess at the ground rail it must find the same figures or print none.
+
+The wake bench takes OUT's final value from a DC point of the running follower (PD low) at the same corner and Vcm, and its transient ends at 22 us, so that it holds a settling time a little over the row's 20 us. OUT settles at the last time it lies outside 1.5 mV of that value. A follower whose OUT ends more than 20 mV from Vcm prints no figure (second review, case 1); one whose OUT is still outside the band at the span's end prints the span's settling time, 20.995 us, as a lower bound over the limit (design review, fourth round, F5).
+
 The tests run every amplifier bench on a behavioural stand-in (`tests/cases/rr_opamp_macromodel.sp`) with known figures. The ac bench also runs on a linear two-stage stand-in whose inverting input carries 10 pF (`tests/cases/rr_opamp_two_stage.sp`). Its phase margin lies within 0.01 deg of the stand-in's loop computed from its two nodes with the 10 pF on OUT, while a copy of the bench with the open loop of 71cc47d (`tests/faults/grounded_inn.patch`, a deliberate test bug) reads 9.5 deg more; without the 10 pF the two benches agree within 0.01 deg. On the extracted amplifier at tt and Vcm = 0.75 V, a test holds the bench's phase margin within 3 deg of the margin that the follower's overshoot on a 20 mV step implies for a two-pole loop (`tests/cases/opamp_step.toml` and its deck, for `signoff sim` only); it misses and is listed in `tests/misses.md`.
 
 The device test cell `devtest` is built the same way from `specs/devtest.toml`. It holds the primitive variants that no block uses yet (both MOS types from the least legal size up to 20 um long, 5 um fingers and five fingers, two resistors, a matched row of each type in its guard ring, a matched array of each type whose three members have odd unit counts, in two rows for the NMOS and three for the PMOS, and four 10 um by 10 um MIM units in two halves of two), each device on nets of its own but for the halves' shared bottom plate and the shared source of each array's members. It also holds one `beta_bias` instance (XBIAS) on VDD, VSS and the nets `bias_pd`, `bias_isnk` and `bias_isrc`, which are not ports of devtest, so that sign-off judges a cell that holds another block before the amplifier's layout exists. Its netlist therefore holds the `beta_bias` subcircuit ahead of its own, and its sizing, netlist and layout are rebuilt whenever those of `beta_bias` are. Sign-off's LVS extracts the flattened layout, so the instance is compared device by device inside devtest, with its subcircuit taken from the netlist. The MIM units are drawn in the form planned for the amplifier's Cc: one array of two rows on one met3 bottom plate, the halves in a checkerboard, each top plate taken through via3 and via2 down to a met2 pin outside the array, where the router lands in met2. The bottom plate is a capacitor's net p and the top plate its net n, and the netlist writes n first, because Magic's extraction, and so LVS, takes the top plate as the first terminal (c0 of the kit's model). A chip puts p on the net of lower impedance (OUT for Cc), because the bottom plate carries the larger parasitic to the substrate. It is the second cell of `signoff/bias.toml`, so its DRC and LVS come from `signoff run`, and no bench measures it. It is not a view.
