@@ -1,8 +1,10 @@
 * rr_opamp loop gain of the unity-gain follower, GBW and phase margin at Vcm of 0.2, 0.75 and 1.3 V
 .param vcm=0.75
 xdut vdd 0 inp inn out pd rr_opamp
-* each DC point starts from the sizing's node voltages at tt and the nearest Vcm, and ngspice falls back to
-* gmin stepping only where Newton's method does not settle from them
+* each DC point starts from the sizing's node voltages at the typical process, the nearest temperature and the
+* nearest Vcm, and ngspice falls back to gmin stepping only where Newton's method does not settle from them;
+* the control section sets the temperature from .temp
+.param nodeset_temperature=27
 .include $ROOT/build/nodesets/rr_opamp.spice
 * a first guess near the solution stops Newton's method within reltol of it: at the default 1e-3 the DC point
 * of tt_hot at Vcm = 0.2 V ended 0.4 mV off on vrefp, 1 % in the PMOS tail's current
@@ -19,6 +21,10 @@ iinject 0 out dc 0 ac 0
 
 .control
 set num_threads=1
+* without .temp, ngspice's 27 C and the parameter's default agree
+if $?temp
+  alterparam nodeset_temperature=$temp
+end
 * each analysis opens a plot of its own, so the GBW extremes are kept in the const plot
 setplot const
 let gbw_high = 0

@@ -3,8 +3,10 @@
 .param t_release=1u
 .param pd_high={vdd}
 xdut vdd 0 inp out out pd rr_opamp
-* each DC point starts from the sizing's node voltages at tt and the nearest Vcm, and ngspice falls back to
-* gmin stepping only where Newton's method does not settle from them
+* each DC point starts from the sizing's node voltages at the typical process, the nearest temperature and the
+* nearest Vcm, and ngspice falls back to gmin stepping only where Newton's method does not settle from them;
+* the control section sets the temperature from .temp
+.param nodeset_temperature=27
 .include $ROOT/build/nodesets/rr_opamp.spice
 vsup vdd 0 {vdd}
 vpd pd 0 pwl(0 {pd_high} {t_release} {pd_high} {t_release + 10n} 0)
@@ -21,6 +23,10 @@ cl out 0 10p
 
 .control
 set num_threads=1
+* without .temp, ngspice's 27 C and the parameter's default agree
+if $?temp
+  alterparam nodeset_temperature=$temp
+end
 setplot const
 let out_final = 0
 

@@ -133,7 +133,7 @@ The ac bench measures the loop gain of the unity-gain follower as it is used, wi
 | slew | `benches/opamp_slew.sp` | `sr_vus` rising and falling |
 | swing | `benches/opamp_swing.sp` | `rail_gap_mv` to VDD and to VSS |
 
-The ac, follower, wake and rej benches include `build/nodesets/rr_opamp.spice`, which `python -m gleansize nodeset rr_opamp` writes from the sizing: a `.nodeset` of every inner net of the amplifier at tt for each Vcm, chosen in the deck by the nearest Vcm, and of OUT at Vcm. ngspice takes it as a first guess and releases it, so each DC point starts near its solution instead of gmin stepping from nothing, and falls back to gmin stepping where Newton's method does not settle from it. A net that the prediction holds at a rail at some Vcm is left out (nmir at 0.2 V, where the NMOS pair is off: a first guess of 0 V there held ngspice to gmin stepping). beta_bias's inner nets are left out too, because the schematic names them inside XBIAS and the extraction flat, and a .nodeset of a net that does not exist is an error. These benches run at reltol 1e-4: from a first guess near the solution Newton's method stops within reltol of it, which at the default 1e-3 left vrefp 0.4 mV off at tt_hot and Vcm = 0.2 V, 1 % in the PMOS tail's current. `tests/test_nodeset.py` runs the ac bench on the extracted netlist at ss_cold and ff_hot with and without the nodeset and holds every figure within 0.01 dB, 0.1 % and 0.05 deg, and with OUT's first guess at the ground rail it must find the same figures or print none.
+The ac, follower, wake and rej benches include `build/nodesets/rr_opamp.spice`, which `python -m gleansize nodeset rr_opamp` writes from the sizing: a `.nodeset` of every inner net of the amplifier from the prediction at the typical process, at each of its temperatures (tt_cold, tt and tt_hot) and each Vcm, chosen in the deck by the nearest temperature and Vcm, and of OUT at Vcm. A deck knows its temperature and not its process; numparam does not know `temper`, so each deck's control section sets the parameter `nodeset_temperature` from its `.temp` (`$temp`) before its first reset. ngspice takes the nodeset as a first guess and releases it, so each DC point starts near its solution instead of gmin stepping from nothing, and falls back to gmin stepping where Newton's method does not settle from it. A net that the prediction holds at a rail at some case or Vcm is left out (nmir at 0.2 V, where the NMOS pair is off: a first guess of 0 V there held ngspice to gmin stepping), and so are beta_bias's inner nets, because the schematic names them inside XBIAS and the extraction flat, and a .nodeset of a net that does not exist is an error. These benches run at reltol 1e-4: from a first guess near the solution Newton's method stops within reltol of it, which at the default 1e-3 left vrefp 0.4 mV off at tt_hot and Vcm = 0.2 V, 1 % in the PMOS tail's current. `tests/test_nodeset.py` runs the ac bench on the extracted netlist at ss_cold and ff_hot with and without the nodeset and holds every figure within 0.01 dB, 0.1 % and 0.05 deg, and with OUT's first guess at the ground rail it must find the same figures or print none.
 
 The wake bench takes OUT's final value from a DC point of the running follower (PD low) at the same corner and Vcm, and its transient ends at 22 us, so that it holds a settling time a little over the row's 20 us. OUT settles at the last time it lies outside 1.5 mV of that value. A follower whose OUT ends more than 20 mV from Vcm prints no figure (second review, case 1); one whose OUT is still outside the band at the span's end prints the span's settling time, 20.995 us, as a lower bound over the limit (design review, fourth round, F5).
 

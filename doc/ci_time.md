@@ -29,7 +29,7 @@ The run was `HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0
 
 On the extracted rr_opamp of e981481, one run of each bench at ff_cold, timed with ngspice alone on one core while another CI run used two other cores, took: ac 30 s, follower 23 s, wake 123 s, rej 39 s, slew 150 s, swing 13 s. In the ac run, loading the netlist takes about 4 s and each Vcm step about 9 s, of which the DC point, found by gmin stepping, takes 7 s and the sweep of 401 points 1 s. The architecture's first remedy, ac, follower and wake in one deck, would save two loads of 4 s for each of the 47 runs, and would make the `halved_cc` and `open_gm_switch` faults, which simulate only the bench of their row, run the follower and the wake-up as well. It was not done.
 
-On 2026-12-26 the ac bench of db8b24f on the extracted rr_opamp at ff_cold, ngspice alone on one core in the kit's compatibility mode, spent about 2 s loading the netlist, 0.7 s in each `alterparam` and `reset`, 0.6 s in each AC sweep and about 2.2 s in each of its six DC points, which gmin stepping found; without the compatibility mode the load alone took 20 s, because the kit's devices are subcircuits and their expansion grows faster than the count of instances (250, 500 and 1000 of the amplifier's 1112 took 1.4, 2.6 and 11.4 s). With the nodeset of the sizing (README, Benches) and reltol at 1e-4 in the ac, follower and rej benches, one run of each at ff_cold took, on one core beside other work: ac 12.5 s against 21.4 s before, follower 10.2 against 11.8 s, rej 14.9 against 18.2 s, and the wake bench 42.3 against 39.7 s, whose 22 us span saves little because the transient's steps are short only near the release and whose DC point of the running follower adds one. At ff_cold two to three of the DC points of each bench still fell back to gmin stepping, because the nodeset is that of tt and leaves out beta_bias's inner nets; with those nets added under their extracted names the ac run took 8.1 s with none.
+On 2026-12-26 the ac bench of db8b24f on the extracted rr_opamp at ff_cold, ngspice alone on one core in the kit's compatibility mode, spent about 2 s loading the netlist, 0.7 s in each `alterparam` and `reset`, 0.6 s in each AC sweep and about 2.2 s in each of its six DC points, which gmin stepping found; without the compatibility mode the load alone took 20 s, because the kit's devices are subcircuits and their expansion grows faster than the count of instances (250, 500 and 1000 of the amplifier's 1112 took 1.4, 2.6 and 11.4 s). With the nodeset of the sizing at the nearest temperature (README, Benches) and reltol at 1e-4 in the ac, follower and rej benches, one run of each at ff_cold on the extracted netlist, four runs at a time on four idle cores beside two CI runs, took: ac 8.6 s against 21.4 s before, follower 6.8 against 11.8 s, rej 6.8 against 18.2 s, and the wake bench 31.3 against 39.7 s; the ac runs at ff_hot, ss_cold and ss_hot took 7.7, 17.0 and 13.8 s, and none of these runs fell back to gmin stepping. The wake bench's 22 us span saves less than its length suggests, because the transient's steps are short only near the release, and its DC point of the running follower adds one. A first nodeset of tt alone left two to three DC points of each bench at ff_cold to gmin stepping (ac 12.5 s).
 
 The ac bench that closes the follower runs two AC analyses at each Vcm, each with its own DC point, where the bench of 71cc47d ran one. On the extracted rr_opamp at ff_cold, with ngspice alone on one core in the kit's compatibility mode (`ngbehavior=hsa`, as sign-off runs it) and the machine's other cores idle but for a CI run on two, the new bench took 22.5 s and the bench of 71cc47d 14.0 and 17.5 s in two runs, back to back on 2026-12-26: 5 to 8.5 s more a run, or 7 to 12 minutes more of one core over the 47 runs of the ac bench in a sign-off run (7 corners and 40 samples) and the 40 of the `halved_cc` fault.
 
