@@ -185,7 +185,7 @@ The fourth round followed the amplifier's layout, which missed the phase-margin 
    * - F4
      - A 30-minute target on a quiet machine does not hold CI within 60 minutes on a slow day: the same 14 characterisation decks took 115 to 368 s on different days, 1.9 to 3.2 times slower.
      - high
-     - Not met: CI is still over 25 minutes on two cores. Each bench that steps Vcm includes a ``.nodeset`` of the sizing's DC point at the typical process, the nearest temperature and the nearest Vcm (``python -m gleansize nodeset rr_opamp``) with reltol at 1e-4, so that its DC points start near their solution instead of gmin stepping. One run at ff_cold on the extracted netlist took 8.6 s for ac against 21.4 s before, 6.8 against 11.8 s for the follower, 6.8 against 18.2 s for rej and 31.3 against 39.7 s for wake, with no gmin stepping. ``.ci/run`` prints the summed ngspice time of each bench (``python -m gleansize run-times``), and ``doc/ci_time.md`` records it beside the wall time.
+     - Not met: CI is still over 25 minutes on two cores. Each bench that steps Vcm includes a ``.nodeset`` of the sizing's DC point at the typical process, the nearest temperature and the nearest Vcm (``python -m gleansize nodeset rr_opamp``) with reltol at 1e-4, so that its DC points start near their solution instead of gmin stepping. One run at ff_cold on the extracted netlist took 8.6 s for ac against 21.4 s before, 6.8 against 11.8 s for the follower, 6.8 against 18.2 s for rej and 31.3 against 39.7 s for wake, with no gmin stepping. The layout labels every inner net in its top cell, so that the extraction under a layout fault names the nets that the nodeset sets. ``.ci/run`` prints the summed ngspice time of each bench (``python -m gleansize run-times``), and ``doc/ci_time.md`` records it beside the wall time.
      - ``tests/test_nodeset.py``: the ac bench at ss_cold and ff_hot on the extracted netlist with and without the nodeset within 0.01 dB, 0.1 % and 0.05 deg, and with OUT's first guess on the ground rail the same figures or none; the writer's refusals of a missing or garbled prediction. ``tests/test_run_times.py``.
    * - F5
      - A shorter wake span weakens the guard against a slow tail: a 2.95 mV tail with a 50 us time constant passed the drift guard of 30 to 40 us, so the bench reported 6.8 us where the follower settles to 1.5 mV only at 34.8 us.

@@ -238,9 +238,19 @@ def draw_into(layout, described, plan=None, root=".", drawn=None):
             router.block(layer, box, net)
     for net in sorted({net for net, _, _ in pins} | set(plan.ports)):
         router.add_net(net, [(layer, box) for name, layer, box in pins if name == net], port=plan.ports.get(net))
-    router.draw(layout, top, router.route())
-    for net, (layer, box) in sorted(router.ports().items()):
+    routed = router.route()
+    router.draw(layout, top, routed)
+    ports = router.ports()
+    for net, (layer, box) in sorted(ports.items()):
         _label(layout, top, net, layer, box)
+    # every inner net is named in the top cell too, on one of its wires, so that an extraction that cannot be
+    # matched to the schematic (a layout fault) still names the nets that the benches probe
+    for net, shapes in sorted(routed.items()):
+        wires = [(layer, box) for layer, box in shapes if layer in ("met1", "met2")]
+        if net not in ports and wires:
+            layer, box = wires[0]
+            label = rules.MET2_LABEL if layer == "met2" else rules.MET1_LABEL
+            top.shapes(layout.layer(*label)).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
     return Drawn(top, router.ports())
 
 

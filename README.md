@@ -168,6 +168,8 @@ Magic's latch-up rules (LU.2, LU.3) ask every diffusion to lie within 15 um of a
 
 Every net is wired by the project's own router (`gleansize/layout/route.py`), a maze router on a grid of 0.48 um tracks with met1 running horizontally, met2 vertically and via1 at each bend, which rips up and reroutes a net that blocks another. Its parts are the track grid with its obstacles, pin access and costs (`tracks.py`), the path search with the rip-up loop (`search.py`) and the drawn shapes (`shapes.py`). A pin is a met1 box of a device, a met2 box where a MIM plate comes down through its via stack, or the port piece of an instance. Ports leave on met2 at the cell edge that the floorplan names.
 
+Each port is drawn as a pin with its label on the wire that the router runs to the cell's edge, and every inner net gets a label, without a pin, at the middle of its first routed wire, so that an extraction that cannot be matched to the schematic, as under a layout fault, still names the nets that the benches' nodeset and probes use (section Prediction above); before these labels the ac runs of the `open_gm_switch` fault failed on the nodeset.
+
 An entry of a description's `instances` is drawn as a child cell. `blocks.py` draws the named block from its own circuit description and floorplan into the parent's layout, once for each cell, and the floorplan places it like any other item. The child's router runs every port to the child's edge, and these port pieces are the instance's pins, each on the parent net that stands at the port's place in the instance's `nets`. The child keeps its own labels. Every met1 and met2 shape of the child is an obstacle of the parent's router on no net, so the parent never joins the child's inner wiring, but the port pieces carry the instance's nets. A parent net can cross the child where the child has no metal on that layer. The child's tracks lie on whole pitches of its own origin and the floorplan moves every item by whole tracks, so the port pieces lie on the parent's tracks, and a piece that does not is refused. A description whose instance names a cell without a built description, or gives it another number of nets than the cell has ports, is refused.
 
 The layout check (`gleansize/layout/check.py`) runs in `make` after each drawn block and fails the build when a group fails. It takes the groups from the circuit description and finds them in the GDS by geometry alone, never by a label. A gate is poly over diffusion inside the group's implant with the group's unit length and width, and a group's ring is the inside of a tap loop that encloses exactly as many such gates as the group's order has units. The inside of a tap polygon with at least one hole is its outer contour with the holes filled, so a ring and its strips are one loop. A tap shape without a hole encloses nothing, and a gap in a band opens the part of the inside that it faces, up to the strip or band on either side, so the gates there fall outside. The gates are sorted into rows by their height, bottom first, and each row from the left, and a gate belongs to the member whose letter stands at its place in the order, so the check measures where the units are drawn and leaves their wiring to LVS.

@@ -1,9 +1,11 @@
 # CI time
 
-`.ci/run` is timed on a fresh clone of main with an empty HOME, held to two cores with `taskset -c 0,1`, whenever a bench or a block is added. The limit is 60 minutes, and the aim 45.
+`.ci/run` is timed on a fresh clone of main with an empty HOME, held to two cores with `taskset -c 0,1`, whenever a bench or a block is added. The limit is 60 minutes, and the aim 25 on a quiet machine. From 3f3dfb3 on, `.ci/run` prints the summed ngspice time of each bench of both sign-off runs (`python -m gleansize run-times`), which tells a slow day from a slow change; the times below were read the same way from the run's folders.
 
 | Commit | Content | Wall time on 2 cores | Largest steps |
 |---|---|---|---|
+| 3f3dfb3 | as 6e1786c, with the amplifier's benches starting their DC points from the sizing's nodeset at the deck's temperature (reltol 1e-4 in ac, follower and rej) and the wake bench's final value from a DC point of the running follower with a 22 us span; red, because the `open_gm_switch` fault's extraction did not name the inner nets that the nodeset sets, which the next commit labels | 36 min 14 s, with the machine's other cores idle but for a few minutes of light work | opamp spec check 1327 s, make test 374 s, bias spec check 183 s, tables 149 s, opamp faults 91 s (the failing one cut short), bias faults 42 s; summed ngspice time of the opamp spec check: wake 1743 s, ac 412 s, follower 289 s, slew 75 s, rej 64 s, swing 43 s (2627 s against 3475 s at 6e1786c); of the bias spec check: start 199 s, wake 85 s, op 70 s |
+| 6e1786c | as 71cc47d, with the ac bench on the follower's loop by double injection (two AC runs at each Vcm) and halved_cc judged on the schematic's phase_margin row at tt | 44 min 36 s; from its 34th minute a second CI run used two other cores, and single-core bench trials ran on up to four more | opamp spec check 1754 s, make test 319 s, opamp faults 207 s, bias spec check 198 s, tables 154 s, bias faults 40 s; summed ngspice time of the opamp spec check: wake 1612 s, ac 1044 s, follower 568 s, rej 132 s, slew 70 s, swing 49 s; of the bias spec check: start 219 s, wake 92 s, op 74 s |
 | 2ef4238 | as c294233, with the opamp wake bench's step following the truncation error | 85 min 40 s, on the same slower machine as c294233, with its other cores idle | opamp spec check 3028 s, opamp faults 967 s, make test with the build 454 s, bias spec check 326 s, tables 277 s, bias faults 82 s |
 | c294233 | as e981481, with the slew and beta_bias op benches' step following the truncation error, the router's obstacles found by squares, and one build for the tests and CI | 121 min 32 s, on a machine about three times slower than at 331b90b (the tables took 368 s against 115 s), while the run of e981481 below used two other cores from its tenth minute to its end | opamp spec check 4830 s, opamp faults 1141 s, make test with the build 466 s, bias spec check 378 s, tables 368 s, bias faults 101 s |
 | e981481 | as 331b90b, with the class-AB control and cascode arrays in blocks; run on the same day and machine as c294233, beside it but for its last 30 minutes | 141 min 1 s | opamp spec check 4747 s, bias spec check 1182 s, opamp faults 1129 s, make test 637 s, bias faults 302 s, tables 291 s |
@@ -29,7 +31,7 @@ The run was `HOME=$(mktemp -d) CI=true /usr/bin/time -f "wall %e s" taskset -c 0
 
 On the extracted rr_opamp of e981481, one run of each bench at ff_cold, timed with ngspice alone on one core while another CI run used two other cores, took: ac 30 s, follower 23 s, wake 123 s, rej 39 s, slew 150 s, swing 13 s. In the ac run, loading the netlist takes about 4 s and each Vcm step about 9 s, of which the DC point, found by gmin stepping, takes 7 s and the sweep of 401 points 1 s. The architecture's first remedy, ac, follower and wake in one deck, would save two loads of 4 s for each of the 47 runs, and would make the `halved_cc` and `open_gm_switch` faults, which simulate only the bench of their row, run the follower and the wake-up as well. It was not done.
 
-On 2026-12-26 the ac bench of db8b24f on the extracted rr_opamp at ff_cold, ngspice alone on one core in the kit's compatibility mode, spent about 2 s loading the netlist, 0.7 s in each `alterparam` and `reset`, 0.6 s in each AC sweep and about 2.2 s in each of its six DC points, which gmin stepping found; without the compatibility mode the load alone took 20 s, because the kit's devices are subcircuits and their expansion grows faster than the count of instances (250, 500 and 1000 of the amplifier's 1112 took 1.4, 2.6 and 11.4 s). With the nodeset of the sizing at the nearest temperature (README, Benches) and reltol at 1e-4 in the ac, follower and rej benches, one run of each at ff_cold on the extracted netlist, four runs at a time on four idle cores beside two CI runs, took: ac 8.6 s against 21.4 s before, follower 6.8 against 11.8 s, rej 6.8 against 18.2 s, and the wake bench 31.3 against 39.7 s; the ac runs at ff_hot, ss_cold and ss_hot took 7.7, 17.0 and 13.8 s, and none of these runs fell back to gmin stepping. The wake bench's 22 us span saves less than its length suggests, because the transient's steps are short only near the release, and its DC point of the running follower adds one. A first nodeset of tt alone left two to three DC points of each bench at ff_cold to gmin stepping (ac 12.5 s).
+On 2026-12-26 the ac bench of db8b24f on the extracted rr_opamp at ff_cold, ngspice alone on one core in the kit's compatibility mode, spent about 2 s loading the netlist, 0.7 s in each `alterparam` and `reset`, 0.6 s in each AC sweep and about 2.2 s in each of its six DC points, which gmin stepping found; without the compatibility mode the load alone took 20 s, because the kit's devices are subcircuits and their expansion grows faster than the count of instances (250, 500 and 1000 of the amplifier's 1112 took 1.4, 2.6 and 11.4 s). With the nodeset of the sizing at the nearest temperature (README, section Prediction) and reltol at 1e-4 in the ac, follower and rej benches, one run of each at ff_cold on the extracted netlist, four runs at a time on four idle cores beside two CI runs, took: ac 8.6 s against 21.4 s before, follower 6.8 against 11.8 s, rej 6.8 against 18.2 s, and the wake bench 31.3 against 39.7 s; the ac runs at ff_hot, ss_cold and ss_hot took 7.7, 17.0 and 13.8 s, and none of these runs fell back to gmin stepping. The wake bench's 22 us span saves less than its length suggests, because the transient's steps are short only near the release, and its DC point of the running follower adds one. A first nodeset of tt alone left two to three DC points of each bench at ff_cold to gmin stepping (ac 12.5 s).
 
 The ac bench that closes the follower runs two AC analyses at each Vcm, each with its own DC point, where the bench of 71cc47d ran one. On the extracted rr_opamp at ff_cold, with ngspice alone on one core in the kit's compatibility mode (`ngbehavior=hsa`, as sign-off runs it) and the machine's other cores idle but for a CI run on two, the new bench took 22.5 s and the bench of 71cc47d 14.0 and 17.5 s in two runs, back to back on 2026-12-26: 5 to 8.5 s more a run, or 7 to 12 minutes more of one core over the 47 runs of the ac bench in a sign-off run (7 corners and 40 samples) and the 40 of the `halved_cc` fault.
 
