@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,21 @@ def copy_project(folder):
     copy = folder / "project"
     shutil.copytree(ROOT, copy, ignore=shutil.ignore_patterns("build", ".venv", ".git", "__pycache__", ".pytest_cache"))
     return copy
+
+
+def bench_printed(configuration, bench, corners, *options):
+    """What one bench prints at each corner through signoff sim, each name with its values in printed order."""
+    done = subprocess.run(["signoff", "sim", str(configuration), bench, "--corner", ",".join(corners),
+                           "--samples", "0", *options], cwd=ROOT, capture_output=True, text=True, timeout=1800)
+    # signoff sim exits 1 where a row misses too, so the run must have ended and printed its figures
+    assert done.returncode in (0, 1) and "Not a sign-off." in done.stdout, done.stdout + done.stderr
+    found = {}
+    for corner in corners:
+        run = (ROOT / f"build/signoff/{Path(configuration).stem}.sim.{bench}/spec/{bench}/{corner}/run.log").read_text()
+        found[corner] = {}
+        for key, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", run):
+            found[corner].setdefault(key, []).append(float(value))
+    return found
 
 
 @pytest.fixture

@@ -1,9 +1,8 @@
-import re
 import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_printed
 from gleansize import nodeset
 
 INCLUDE = ".include $ROOT/build/nodesets/rr_opamp.spice"
@@ -105,21 +104,6 @@ def variant(name, replacement):
     return configuration.relative_to(ROOT)
 
 
-def printed(configuration, bench, corners):
-    """What one bench prints at each corner on the extracted netlist, through signoff sim."""
-    done = subprocess.run(["signoff", "sim", str(configuration), bench, "--corner", ",".join(corners),
-                           "--samples", "0"], cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    # signoff sim exits 1 where a row misses too, so the run must have ended and printed its figures
-    assert done.returncode in (0, 1) and "Not a sign-off." in done.stdout, done.stdout + done.stderr
-    found = {}
-    for corner in corners:
-        run = (ROOT / f"build/signoff/{configuration.stem}.sim.{bench}/spec/{bench}/{corner}/run.log").read_text()
-        found[corner] = {}
-        for key, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", run):
-            found[corner].setdefault(key, []).append(float(value))
-    return found
-
-
 def agree(first, second):
     assert first.keys() == second.keys()
     for corner in first:
@@ -142,8 +126,8 @@ CORNERS = ("ss_cold", "ff_hot")
 
 
 def test_the_nodeset_leaves_every_ac_figure_as_it_was(extracted_build):
-    with_nodeset = printed(variant("nodeset", INCLUDE), "ac_nodeset", CORNERS)
-    without = printed(variant("plain", "* no first node voltages"), "ac_plain", CORNERS)
+    with_nodeset = bench_printed(variant("nodeset", INCLUDE), "ac_nodeset", CORNERS)
+    without = bench_printed(variant("plain", "* no first node voltages"), "ac_plain", CORNERS)
     assert all(len(with_nodeset[corner]["pm_deg"]) == 3 for corner in CORNERS)
     agree(with_nodeset, without)
 
@@ -153,7 +137,7 @@ def test_a_nodeset_with_out_at_a_rail_finds_the_same_point_or_prints_nothing(ext
     assert ".nodeset v(out)=0" in lines
     TESTS.mkdir(parents=True, exist_ok=True)
     (TESTS / "rr_opamp_railed.spice").write_text(lines)
-    railed = printed(variant("railed", ".include $ROOT/build/tests/rr_opamp_railed.spice"), "ac_railed", ("tt",))
-    right = printed(variant("nodeset", INCLUDE), "ac_nodeset", ("tt",))
+    railed = bench_printed(variant("railed", ".include $ROOT/build/tests/rr_opamp_railed.spice"), "ac_railed", ("tt",))
+    right = bench_printed(variant("nodeset", INCLUDE), "ac_nodeset", ("tt",))
     if railed["tt"]:
         agree(railed, right)

@@ -2,11 +2,10 @@ import json
 import math
 import re
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, bench_printed
 from gleansize import spec, stacks
 from gleansize.sizing import rr_opamp
 
@@ -177,20 +176,6 @@ def test_prediction_against_the_ac_bench_at_tt(amplifier_context):
     assert predicted["gbw_ratio"] == pytest.approx(printed["gbw_ratio"][0], rel=0.05)
 
 
-def simulated(configuration, bench, *options):
-    """What one bench prints at tt through signoff sim, each name with its values in printed order."""
-    done = subprocess.run(["signoff", "sim", configuration, bench, "--corner", "tt", "--samples", "0", *options],
-                          cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    # signoff sim exits 1 where a row misses too, so the run must have ended and printed its figures
-    assert done.returncode in (0, 1) and "Not a sign-off." in done.stdout, done.stdout + done.stderr
-    name = Path(configuration).stem
-    run = next(ROOT.glob(f"build/signoff/{name}.sim.{bench}/spec/{bench}/tt*/run.log")).read_text()
-    found = {}
-    for key, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", run):
-        found.setdefault(key, []).append(float(value))
-    return found
-
-
 def implied_margin(overshoot):
     """The phase margin of the two-pole loop whose unity-gain follower overshoots a step by this fraction."""
     if not 0 < overshoot < 1:
@@ -216,8 +201,8 @@ def test_an_overshoot_outside_zero_to_one_gives_no_margin(overshoot):
                                        "the ac bench reads 55.9 deg")
 def test_the_ac_bench_agrees_with_the_follower_step_on_the_extracted_amplifier():
     built("build/netlists/rr_opamp.spice", "build/gds/rr_opamp.gds")
-    margins = simulated("signoff/opamp.toml", "ac")["pm_deg"]
-    (overshoot,) = simulated("tests/cases/opamp_step.toml", "step")["overshoot_pct"]
+    margins = bench_printed("signoff/opamp.toml", "ac", ["tt"])["tt"]["pm_deg"]
+    (overshoot,) = bench_printed("tests/cases/opamp_step.toml", "step", ["tt"])["tt"]["overshoot_pct"]
     assert len(margins) == 3
     # the step is taken at Vcm = 0.75 V, the ac bench's second step
     assert margins[1] == pytest.approx(implied_margin(overshoot / 100), abs=3)

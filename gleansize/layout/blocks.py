@@ -251,7 +251,7 @@ def draw_into(layout, described, plan=None, root=".", drawn=None):
             layer, box = wires[0]
             label = rules.MET2_LABEL if layer == "met2" else rules.MET1_LABEL
             top.shapes(layout.layer(*label)).insert(db.Text(net, db.Trans(box.center().x, box.center().y)))
-    return Drawn(top, router.ports())
+    return Drawn(top, ports)
 
 
 def draw(described, plan=None, root="."):
