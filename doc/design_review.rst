@@ -197,3 +197,8 @@ The fourth round followed the amplifier's layout, which missed the phase-margin 
      - high
      - ``benches/opamp_ac.sp`` closes the follower, with CL on OUT and OUT wired to INN, and finds the loop gain by Tian's form of Middlebrook's double injection at INN: at each Vcm one AC run injects a voltage in the feedback wire and a second injects a current into OUT. The prediction's network has two ports, INN and OUT, so that OUT carries the gates of INN's devices at each device's own DC point, and it breaks the loop by the same formula (``small_signal.broken_loop``). The sizing's search still judges the open loop; the amplifier is not sized again here. ``signoff run signoff/opamp.toml`` of 2026-12-26 on the extracted amplifier with the new bench gives 48.1 deg at worst, at ff_cold and Vcm = 0.75 V, and 55.1 deg at worst on the schematic (``signoff sim signoff/opamp.toml ac --schematic --samples 0``).
      - ``tests/test_opamp_benches.py``: on a linear two-stage stand-in with 10 pF on its inverting input (``tests/cases/rr_opamp_two_stage.sp``) the bench's phase margin lies within 1 deg of the hand calculation of the stand-in's loop with the 10 pF on OUT (65.16 against 65.17 deg), the bench of 71cc47d applied as a deliberate test bug (``tests/faults/grounded_inn.patch``) fails that test, and without the 10 pF the two benches agree within 0.5 deg. ``tests/test_rr_opamp.py`` compares the bench's phase margin on the extracted amplifier at tt and Vcm = 0.75 V with the margin that the follower's overshoot on a 20 mV step implies for a two-pole loop; it misses (55.9 against 49.7 deg) and is a listed miss. The report "rr_opamp prediction against the schematic" compares the prediction with the new bench on the schematic and on the extracted netlist.
+   * - L1
+     - After extraction GBW missed 1 MHz at ss, -40 C and 1.425 V (0.957 MHz).
+     - low
+     - The searched design is held at the low supply: bias mirrors at the specification's L, replicas at the control's VGS.
+     - The ``gbw_low_supply`` row.

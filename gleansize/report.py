@@ -100,7 +100,7 @@ def _table(header, rows):
 
 
 DESIGN = [("tail_units", "Tail, each pair (units)"), ("sink_units", "Summing sinks (units)"),
-          ("class_ab_units", "Class-AB reference (units)"), ("pair_p", "PMOS pair"), ("pair_n", "NMOS pair"),
+          ("class_ab_units", "Class-AB reference (units)"), ("bias_l", "Bias mirrors, L (um)"), ("pair_p", "PMOS pair"), ("pair_n", "NMOS pair"),
           ("source", "Upper summing sources"), ("cascode_p", "Upper cascodes"),
           ("cascode_p_diode", "Upper cascode diode (fingers)"), ("cascode_n", "Lower cascodes"),
           ("cascode_n_diode", "Lower cascode diode (fingers)"), ("control", "Class-AB control"),
@@ -128,7 +128,12 @@ def render_sizing(circuit):
              "prediction then follows, and a case at the specification's supply that is found below the deciding "
              "cases' least margin joins them for a later round of 50 candidates, at most twice. Among candidates "
              "within 0.1 of the best least margin, the one with the best least margin at the low-supply crossings "
-             "is taken.", "",
+             "is taken. The searched design is then held at the low supply: the bias mirrors, the tails among "
+             "them, take the specification's bias L, and the class-AB control replicas the density at which a "
+             "diode has the VGS of the control with the least gp - gn across it, at the low supply and ss_cold. "
+             "The search sizes the bias mirrors at 1 um and the replicas at the control's density, because it "
+             "judges the open loop, whose phase margin reads high, and spends on GBW the phase margin that a "
+             "change gives.", "",
              "Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the ac bench. The DC "
              "point of the amplifier and its beta_bias is solved from the tables, so that every device is looked "
              "up at its own VDS and VSB, and the small-signal network of the signal path (the tails and "

@@ -16,7 +16,7 @@ KEYS = {
                  "gbw_aim_mhz": float, "gbw_ratio_aim": float, "phase_margin_aim_deg": float, "dc_gain_aim_db": float,
                  "p2_gbw_min": float, "cascode_pole_gbw_min": float, "pair_p_density_ua": float,
                  "output_density_ua": float, "control_density_ua": float, "summing_density_ua": float,
-                 "summing_length_um": float},
+                 "summing_length_um": float, "bias_length_um": float},
 }
 
 

@@ -151,8 +151,8 @@ def built(*targets):
     assert done.returncode == 0, done.stdout + done.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: at tt and Vcm = 0.2 V the GBW runs 6.4 % high and the phase "
-                                       "margin 7.8 deg low")
+@pytest.mark.xfail(strict=True, reason="listed miss: at tt and Vcm = 0.2 V the GBW runs 7.2 % high and the phase "
+                                       "margin 7.1 deg low")
 def test_prediction_against_the_ac_bench_at_tt(amplifier_context):
     built("build/sizing/rr_opamp.json", "build/netlists/rr_opamp.spice")
     design = json.loads((ROOT / "build/sizing/rr_opamp.json").read_text())["design"]
@@ -160,7 +160,8 @@ def test_prediction_against_the_ac_bench_at_tt(amplifier_context):
     done = subprocess.run(["signoff", "sim", "signoff/opamp.toml", "ac", "--schematic", "--corner", "tt",
                            "--samples", "0"], cwd=ROOT, capture_output=True, text=True, timeout=900)
     assert done.returncode == 0, done.stdout + done.stderr
-    run = next(ROOT.glob("build/signoff/opamp.sim.ac/spec/ac/tt*/run.log")).read_text()
+    # the run at tt alone: the row gbw_low_supply adds one at tt with VDD at 1.425 V beside it
+    run = (ROOT / "build/signoff/opamp.sim.ac/spec/ac/tt/run.log").read_text()
     printed = {name: [float(v) for v in re.findall(rf"^{name}\s*=\s*(\S+)", run, re.M)]
                for name in ("gain_db", "gbw_mhz", "pm_deg", "gbw_ratio")}
 
@@ -197,8 +198,8 @@ def test_an_overshoot_outside_zero_to_one_gives_no_margin(overshoot):
         implied_margin(overshoot)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the follower's step overshoots as a loop of 49.7 deg would, "
-                                       "the ac bench reads 55.9 deg")
+@pytest.mark.xfail(strict=True, reason="listed miss: the follower's step overshoots as a loop of 53.9 deg would, "
+                                       "the ac bench reads 58.2 deg")
 def test_the_ac_bench_agrees_with_the_follower_step_on_the_extracted_amplifier():
     built("build/netlists/rr_opamp.spice", "build/gds/rr_opamp.gds")
     margins = bench_printed("signoff/opamp.toml", "ac", ["tt"])["tt"]["pm_deg"]

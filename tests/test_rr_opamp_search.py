@@ -98,3 +98,60 @@ def test_a_deciding_corner_that_the_specification_lacks_is_refused(context):
     del lacking["corners"]["tt"]
     with pytest.raises(rr_opamp_design.DesignError, match="needs the corners \\['tt'\\]"):
         rr_opamp_design.deciding_cases(SPEC, lacking)
+
+
+class FakeLookup:
+    """Table facts for replica_fingers: VGS of the output pair and the control at fixed values, and each kind's
+    diode density."""
+
+    def __init__(self, output_vgs, diode):
+        self.output_vgs, self.diode = output_vgs, diode
+
+    def at_density(self, table, length, vds, vsb, density):
+        return {"vgs": 0.4 if length == rr_opamp.CONTROL_LENGTH else self.output_vgs}
+
+    def at_vgs(self, table, length, vds, vsb, vgs):
+        return {"density": self.diode[table]}
+
+
+TABLES = {rr_opamp_design.P: "pmos", rr_opamp_design.N: "nmos"}
+OUTPUT_L = {rr_opamp_design.P: 3.0, rr_opamp_design.N: 3.0}
+CURRENT = 0.3e-6
+
+
+@pytest.mark.parametrize("losing", ["pmos", "nmos"])
+def test_the_side_that_loses_more_sets_the_replicas(monkeypatch, losing):
+    diode = {"pmos": 1e-9, "nmos": 1e-9, losing: 3e-9}
+    monkeypatch.setattr(rr_opamp_design, "lookup", FakeLookup(0.5, diode))
+    found = rr_opamp_design.replica_fingers(SPEC, TABLES, CURRENT, OUTPUT_L, 11)
+    assert found == round(CURRENT * rr_opamp.CONTROL_LENGTH / (rr_opamp.FINGER * 3e-9))
+
+
+@pytest.mark.parametrize("vgs, refused", [(SPEC["low_supply_v"] / 2 + 0.0005, True),
+                                          (SPEC["low_supply_v"] / 2 - 0.0005, False)])
+def test_an_output_pair_that_leaves_the_control_no_vds_is_refused(monkeypatch, vgs, refused):
+    monkeypatch.setattr(rr_opamp_design, "lookup", FakeLookup(vgs, {"pmos": 1e-9, "nmos": 1e-9}))
+    if refused:
+        with pytest.raises(rr_opamp_design.DesignError, match="leaves the class-AB control"):
+            rr_opamp_design.replica_fingers(SPEC, TABLES, CURRENT, OUTPUT_L, 11)
+    else:
+        assert rr_opamp_design.replica_fingers(SPEC, TABLES, CURRENT, OUTPUT_L, 11) >= 1
+
+
+def test_the_hold_gives_the_bias_mirrors_their_length_and_the_replicas_the_controls_vgs(context):
+    """A replica diode carries more than the control at one VGS, so the hold leaves fewer replicas and changes
+    nothing else."""
+    design = json.loads((ROOT / "tests/cases/rr_opamp_design.json").read_text())
+    held = rr_opamp_design.hold_low_supply(SPEC, context, design)
+    assert design["bias_l"] == 1.0 and held["bias_l"] == SPEC["bias_length_um"]
+    assert held["control_replica"] < design["control_replica"]
+    assert {k: v for k, v in held.items() if k not in ("bias_l", "control_replica")} == \
+        {k: v for k, v in design.items() if k not in ("bias_l", "control_replica")}
+
+
+def test_the_hold_needs_the_slow_corner(context):
+    lacking = copy.deepcopy(context)
+    del lacking["corners"]["ss_cold"]
+    design = json.loads((ROOT / "tests/cases/rr_opamp_design.json").read_text())
+    with pytest.raises(rr_opamp_design.DesignError, match="needs the corner ss_cold"):
+        rr_opamp_design.hold_low_supply(SPEC, lacking, design)

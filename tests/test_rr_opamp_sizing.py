@@ -46,11 +46,11 @@ def largest_supply(described):
     ("rr_opamp_load_5pf.toml", lambda own, other: own["design"]["cc_units"] < other["design"]["cc_units"]),
     pytest.param("rr_opamp_low_power.toml", lambda own, other: largest_supply(own) < 40 < largest_supply(other),
                  marks=pytest.mark.xfail(raises=rr_opamp.SizingError, strict=True,
-                                         reason="listed miss: the search stops 1.2 uA over the supply limit")),
+                                         reason="listed miss: the design is refused 1.8 uA over the supply limit")),
     pytest.param("rr_opamp_gbw_1p5.toml",
                  lambda own, other: own["design"]["tail_units"] > other["design"]["tail_units"],
                  marks=pytest.mark.xfail(raises=rr_opamp.SizingError, strict=True,
-                                         reason="listed miss: the search stops 2.8 deg under the phase margin")),
+                                         reason="listed miss: the held design is refused 0.2 MHz under the GBW limit")),
 ])
 def test_another_specification_gives_another_design_that_holds_its_limits(sized, name, differs):
     loaded = spec.load(CASES / name)

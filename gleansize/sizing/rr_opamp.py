@@ -15,10 +15,11 @@ N, P = "nfet_01v8_lvt", "pfet_01v8_lvt"
 PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "PD"]
 INSTANCES = [{"name": "XBIAS", "cell": "beta_bias", "nets": ["VDD", "VSS", "PD", "pb", "nb"]}]
 
-# bias units: every mirror of the bias lines carries half the reference current in each finger; every finger
-# is as wide as the tables' own, because the kit bins its models on the finger's width
-NMOS_UNIT = {"w": 5.0, "l": 1.0}
-PMOS_UNIT = {"w": 5.0, "l": 1.0}
+# bias units: every mirror of the bias lines carries half the reference current in each finger, at the
+# specification's bias L; every finger is as wide as the tables' own, because the kit bins its models on the
+# finger's width. The gm-control reference diodes are not mirrors, and keep the least L of the gain path
+BIAS_WIDTH = 5.0
+REFERENCE_UNIT = {"w": 5.0, "l": 1.0}
 UNIT_SHARE = 0.5
 REFERENCE_UNITS = 2
 
@@ -82,6 +83,7 @@ def _mos(name, kind, unit, fingers, d, g, s):
 def devices(design):
     """The whole amplifier from a design; every group's fingers and L come from it."""
     tail = design["tail_units"]
+    bias = bias_unit(design["bias_l"])
 
     def unit(group, width=FINGER):
         return {"w": width, "l": design[group]["l"]}
@@ -89,17 +91,16 @@ def devices(design):
     source, cascode_p, cascode_n = unit("source"), unit("cascode_p"), unit("cascode_n")
     output_p, output_n = unit("output_p"), unit("output_n", OUTPUT_N_FINGER)
     control = {"w": FINGER, "l": CONTROL_LENGTH}
-    reference_n = {"w": FINGER, "l": NMOS_UNIT["l"]}
     fingers = {group: design[group]["fingers"] for group in ("pair_p", "pair_n", "source", "cascode_p", "cascode_n",
                                                             "control", "output_p", "output_n")}
     found = [
         # bias lines fed by beta_bias
-        _mos("MPB", P, PMOS_UNIT, REFERENCE_UNITS, "pb", "pb", "VDD"),
-        _mos("MNB", N, NMOS_UNIT, REFERENCE_UNITS, "nb", "nb", "VSS"),
+        _mos("MPB", P, bias, REFERENCE_UNITS, "pb", "pb", "VDD"),
+        _mos("MNB", N, bias, REFERENCE_UNITS, "nb", "nb", "VSS"),
 
         # tails and pairs
-        _mos("MPT", P, PMOS_UNIT, tail, "ptail", "pb", "VDD"),
-        _mos("MNT", N, NMOS_UNIT, tail, "ntail", "nb", "VSS"),
+        _mos("MPT", P, bias, tail, "ptail", "pb", "VDD"),
+        _mos("MNT", N, bias, tail, "ntail", "nb", "VSS"),
         _mos("MPI1", P, pair_p, fingers["pair_p"], "fl1", "INN", "ptail"),
         _mos("MPI2", P, pair_p, fingers["pair_p"], "fl2", "INP", "ptail"),
         _mos("MNI1", N, pair_n, fingers["pair_n"], "fu1", "INN", "ntail"),
@@ -107,19 +108,19 @@ def devices(design):
 
         # gm control: each switch hands its tail to the other pair through a 1:1 mirror
         _mos("MPSW", P, pair_p, fingers["pair_p"], "nmir", "vrefp", "ptail"),
-        _mos("MNM1", N, NMOS_UNIT, tail, "nmir", "nmir", "VSS"),
-        _mos("MNM2", N, NMOS_UNIT, tail, "ntail", "nmir", "VSS"),
+        _mos("MNM1", N, bias, tail, "nmir", "nmir", "VSS"),
+        _mos("MNM2", N, bias, tail, "ntail", "nmir", "VSS"),
         _mos("MNSW", N, pair_n, fingers["pair_n"], "pmir", "vrefn", "ntail"),
-        _mos("MPM1", P, PMOS_UNIT, tail, "pmir", "pmir", "VDD"),
-        _mos("MPM2", P, PMOS_UNIT, tail, "ptail", "pmir", "VDD"),
+        _mos("MPM1", P, bias, tail, "pmir", "pmir", "VDD"),
+        _mos("MPM2", P, bias, tail, "ptail", "pmir", "VDD"),
 
         # summing circuit
         _mos("MPS1", P, source, fingers["source"], "fu1", "mirror", "VDD"),
         _mos("MPS2", P, source, fingers["source"], "fu2", "mirror", "VDD"),
         _mos("MPC1", P, cascode_p, fingers["cascode_p"], "mirror", "pcas", "fu1"),
         _mos("MPC2", P, cascode_p, fingers["cascode_p"], "gp", "pcas", "fu2"),
-        _mos("MNS1", N, NMOS_UNIT, design["sink_units"], "fl1", "nb", "VSS"),
-        _mos("MNS2", N, NMOS_UNIT, design["sink_units"], "fl2", "nb", "VSS"),
+        _mos("MNS1", N, bias, design["sink_units"], "fl1", "nb", "VSS"),
+        _mos("MNS2", N, bias, design["sink_units"], "fl2", "nb", "VSS"),
         _mos("MNC1", N, cascode_n, fingers["cascode_n"], "float", "ncas", "fl1"),
         _mos("MNC2", N, cascode_n, fingers["cascode_n"], "gn", "ncas", "fl2"),
 
@@ -132,10 +133,10 @@ def devices(design):
         # class-AB references: an output replica and a control replica between each rail and its line
         _mos("MPR1", P, output_p, 1, "preplica", "preplica", "VDD"),
         _mos("MPR2", P, control, design["control_replica"], "vcp", "vcp", "preplica"),
-        _mos("MNRB", N, NMOS_UNIT, design["class_ab_units"], "vcp", "nb", "VSS"),
+        _mos("MNRB", N, bias, design["class_ab_units"], "vcp", "nb", "VSS"),
         _mos("MNR1", N, output_n, 1, "nreplica", "nreplica", "VSS"),
         _mos("MNR2", N, control, design["control_replica"], "vcn", "vcn", "nreplica"),
-        _mos("MPRB", P, PMOS_UNIT, design["class_ab_units"], "vcn", "pb", "VDD"),
+        _mos("MPRB", P, bias, design["class_ab_units"], "vcn", "pb", "VDD"),
 
         # output
         _mos("MPO", P, output_p, fingers["output_p"], "OUT", "gp", "VDD"),
@@ -143,13 +144,13 @@ def devices(design):
 
         # cascode biases and gm-control references
         _mos("MPCB", P, cascode_p, design["cascode_p_diode"], "pcasdiode", "pcasdiode", "VDD"),
-        _mos("MNPCB", N, NMOS_UNIT, 1, "pcas", "nb", "VSS"),
+        _mos("MNPCB", N, bias, 1, "pcas", "nb", "VSS"),
         _mos("MNCB", N, cascode_n, design["cascode_n_diode"], "ncasdiode", "ncasdiode", "VSS"),
-        _mos("MPNCB", P, PMOS_UNIT, 1, "ncas", "pb", "VDD"),
-        _mos("MPRD", P, PMOS_UNIT, design["reference_p"], "prefdiode", "prefdiode", "VDD"),
-        _mos("MNRPS", N, NMOS_UNIT, 1, "vrefp", "nb", "VSS"),
-        _mos("MNRD", N, reference_n, design["reference_n"], "nrefdiode", "nrefdiode", "VSS"),
-        _mos("MPRNS", P, PMOS_UNIT, 1, "vrefn", "pb", "VDD"),
+        _mos("MPNCB", P, bias, 1, "ncas", "pb", "VDD"),
+        _mos("MPRD", P, REFERENCE_UNIT, design["reference_p"], "prefdiode", "prefdiode", "VDD"),
+        _mos("MNRPS", N, bias, 1, "vrefp", "nb", "VSS"),
+        _mos("MNRD", N, REFERENCE_UNIT, design["reference_n"], "nrefdiode", "nrefdiode", "VSS"),
+        _mos("MPRNS", P, bias, 1, "vrefn", "pb", "VDD"),
 
         # power-down: every gate line to its off rail, the output gates off
         _mos("MPINV", P, OFF_LONG, 1, "pdb", "PD", "VDD"),
@@ -166,6 +167,10 @@ def devices(design):
         _mos("MNPDR", N, SWITCH, 1, "vrefn", "PD", "VSS"),
     ]
     return found
+
+
+def bias_unit(length):
+    return {"w": BIAS_WIDTH, "l": length}
 
 
 def _unit(device):
@@ -539,10 +544,12 @@ corners = device_arrays.corners
 
 def size(spec, root=".", progress=None):
     """The amplifier sized from its specification: a first cut, the search on its least margin within the
-    architecture's budgets, and the whole prediction, which refuses a design that misses a limit."""
+    architecture's budgets, the hold at the low supply, and the whole prediction, which refuses a design that
+    misses a limit."""
     found = load_context(root)
     design = rr_opamp_design.first_cut(spec, found)
-    design, trail, predicted = rr_opamp_design.improve(spec, found, design, progress=progress)
+    design, trail, _ = rr_opamp_design.improve(spec, found, design, progress=progress)
+    design, predicted = rr_opamp_design.hold(spec, found, design, trail, progress)
     stack_results = stack_results_of(spec, design, found) + output_stacks(predicted, spec)
     misses = check(spec, design, predicted, stack_results)
     return {

@@ -48,11 +48,12 @@ class DesignError(rr_opamp_model.SizingError):
     pass
 
 
-def unit_current(context, corner, vdd):
+def unit_current(context, corner, vdd, length):
     """The current of one mirror finger of the bias lines at a corner: beta_bias's ISNK over the two fingers
-    of its diode, solved with the bias diodes at their own voltages."""
-    devices = [amplifier._mos("MPB", P, amplifier.PMOS_UNIT, amplifier.REFERENCE_UNITS, "pb", "pb", "VDD"),
-               amplifier._mos("MNB", N, amplifier.NMOS_UNIT, amplifier.REFERENCE_UNITS, "nb", "nb", "VSS")]
+    of its diode, solved with the bias diodes of L length at their own voltages."""
+    unit = amplifier.bias_unit(length)
+    devices = [amplifier._mos("MPB", P, unit, amplifier.REFERENCE_UNITS, "pb", "pb", "VDD"),
+               amplifier._mos("MNB", N, unit, amplifier.REFERENCE_UNITS, "nb", "nb", "VSS")]
     flat = flatten({"devices": devices, "instances": [{"name": rr_opamp_model.BIAS, "cell": "beta_bias",
                                                        "nets": ["VDD", "VSS", "PD", "pb", "nb"]}]},
                    {"beta_bias": context["bias"]})
@@ -93,7 +94,7 @@ def first_cut(spec, context):
     cc_units = math.ceil(equations.min_compensation_capacitance(load) / MIM_UNIT_F - 1e-9)
 
     # tail from the least GBW aim, and from the limit: a lone pair's device carries one tail's units
-    unit = {corner: unit_current(context, corner, vdd) for corner in (slow, typical, fast)}
+    unit = {corner: unit_current(context, corner, vdd, LEAST_LENGTH) for corner in (slow, typical, fast)}
     cc_slow = cc_units * MIM_UNIT_F * MIM[context["corners"][slow][2]] / MIM["typical"]
     tables = {corner: amplifier.tables(context, corner) for corner in (slow, typical, fast)}
     gm_id_p = lookup.at_density(tables[slow][P], LEAST_LENGTH, 0.4, 0.4, density["pair_p"])["gm_id"]
@@ -175,11 +176,12 @@ def _cut(spec, context, tail, cc_units, unit, tables, density):
     drop = facts_p["vgs"] / 2
     resistance = drop / unit[typical]
     drop_l = round(xhigh_po_length(amplifier.DROP_WIDTH, resistance), 2)
-    reference_p = reference_fingers(tables[typical][P], amplifier.PMOS_UNIT, unit[typical], lone_p, drop,
-                                    tail * unit[typical])
-    reference_n = reference_fingers(tables[typical][N], {"w": FINGER, "l": amplifier.NMOS_UNIT["l"]},
-                                    unit[typical], lone_n, drop, tail * unit[typical])
-    design = {"tail_units": tail, "sink_units": sink, "class_ab_units": class_ab,
+    bias = amplifier.bias_unit(LEAST_LENGTH)
+    reference_p = reference_fingers(tables[typical][P], amplifier.REFERENCE_UNIT, unit[typical], lone_p, drop,
+                                    tail * unit[typical], bias)
+    reference_n = reference_fingers(tables[typical][N], amplifier.REFERENCE_UNIT, unit[typical], lone_n, drop,
+                                    tail * unit[typical], bias)
+    design = {"tail_units": tail, "sink_units": sink, "class_ab_units": class_ab, "bias_l": LEAST_LENGTH,
             "pair_p": {"l": LEAST_LENGTH, "fingers": pair_p}, "pair_n": {"l": LEAST_LENGTH, "fingers": pair_n},
             "source": {"l": length, "fingers": summing["source"]},
             "cascode_p": {"l": length, "fingers": summing["cascode_p"]}, "cascode_p_diode": diode_p,
@@ -192,6 +194,63 @@ def _cut(spec, context, tail, cc_units, unit, tables, density):
     # output pair: the fingers that the network finds best at the fast corners
     (design["output_p"]["fingers"], design["output_n"]["fingers"]), margin = output_pair(spec, context, design)
     return design, margin
+
+
+def hold(spec, context, searched, trail, progress=None):
+    """hold_low_supply() on the searched design, with its whole prediction and a row in trail."""
+    design = hold_low_supply(spec, context, searched)
+    held = evaluate(spec, context, [design], None)[0]
+    trail.append({"round": len(trail), "margin": round(held["score"], 4), "least": _where(held["least"]),
+                  "move": "held at the low supply: " + describe_move(searched, design)})
+    if progress:
+        progress(trail[-1])
+    return design, held["predicted"]
+
+
+def hold_low_supply(spec, context, design):
+    """The searched design held at the low supply: the bias mirrors at the specification's bias L, and the
+    control replicas at the density that gives the control's VGS where it has the least VDS.
+
+    A tail at the least L loses current as its VDS falls with the supply and at the top of the common-mode range,
+    and the control, with gp - gn across it, carries less than its replicas at one VGS, so the class-AB current
+    falls with the supply. Both corrections follow the search: it judges the open loop, whose phase margin reads
+    high, and with them in the first cut it spent the phase margin that they give on GBW.
+    """
+    held = copy.deepcopy(design)
+    held["bias_l"] = spec["bias_length_um"]
+    slow = "ss_cold"
+    if slow not in context["corners"]:
+        raise DesignError(f"the low-supply hold needs the corner {slow}, which the specification lacks")
+    current = held["class_ab_units"] * unit_current(context, slow, spec["vdd_v"], held["bias_l"])
+    output_l = {P: held["output_p"]["l"], N: held["output_n"]["l"]}
+    held["control_replica"] = replica_fingers(spec, amplifier.tables(context, slow), current, output_l,
+                                              design["control_replica"])
+    return held
+
+
+def replica_fingers(spec, table, current, output_l, replica):
+    """The control replicas' fingers, from the control's density at replica fingers.
+
+    The translinear loop holds the output density only where each control transistor has the VGS of its
+    replica. The replicas are diodes; the control transistors have gp - gn across them, least at the low supply
+    and the slow corner, and there carry less at one VGS than their replicas. The replicas therefore run at
+    the density at which a diode has the control's VGS there, and the side that loses more sets their count.
+    """
+    length = amplifier.CONTROL_LENGTH
+    vsg = lookup.at_density(table[P], output_l[P], 0.4, 0.0, current / amplifier.FINGER * output_l[P])["vgs"]
+    vgs = lookup.at_density(table[N], output_l[N], 0.4, 0.0,
+                            current / amplifier.OUTPUT_N_FINGER * output_l[N])["vgs"]
+    across = spec["low_supply_v"] - vsg - vgs
+    if across <= 0:
+        raise DesignError(f"the output pair's VGS leaves the class-AB control {across:.3g} V at "
+                          f"{spec['low_supply_v']:g} V")
+    control_density = current / (amplifier.FINGER * replica) * length
+    found = []
+    for kind in (P, N):
+        control_vgs = lookup.at_density(table[kind], length, across, 0.0, control_density)["vgs"]
+        diode = lookup.at_vgs(table[kind], length, control_vgs, 0.0, control_vgs)["density"]
+        found.append(current * length / (amplifier.FINGER * diode))
+    return max(1, round(min(found)))
 
 
 # the output NMOS fingers and the PMOS-to-NMOS finger ratios of the output pair's first cut
@@ -226,13 +285,13 @@ def output_pair(spec, context, design):
     return ranked[0][2], ranked[0][0]
 
 
-def reference_fingers(table, unit_geometry, unit, lone_density, drop, tail, largest=100):
+def reference_fingers(table, unit_geometry, unit, lone_density, drop, tail, tail_geometry, largest=100):
     """Fingers of a gm-control reference diode, which carries one unit: its VGS and the drop place the switch's
-    gate where the pair at its lone-pair density leaves the tail source its saturation voltage, as near as a
-    diode of up to largest fingers can."""
+    gate where the pair at its lone-pair density leaves the tail source, of tail_geometry, its saturation
+    voltage, as near as a diode of up to largest fingers can."""
     pair = lookup.at_density(table, LEAST_LENGTH, 0.4, 0.4, lone_density)
-    saturation = lookup.at_density(table, unit_geometry["l"], 0.4, 0.0, tail / (2 * unit_geometry["w"])
-                                   * unit_geometry["l"])["vdsat"]
+    saturation = lookup.at_density(table, tail_geometry["l"], 0.4, 0.0, tail / (2 * tail_geometry["w"])
+                                   * tail_geometry["l"])["vdsat"]
     wanted = pair["vgs"] + saturation - drop
 
     def error(fingers):

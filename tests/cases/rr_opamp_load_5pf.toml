@@ -21,3 +21,4 @@ output_density_ua = 0.3
 control_density_ua = 0.005
 summing_density_ua = 0.07
 summing_length_um = 2
+bias_length_um = 2

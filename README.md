@@ -89,11 +89,18 @@ From this first cut, the search (`gleansize/sizing/rr_opamp_design.py`) moves th
 - The 1.425 V crossings are predicted with every candidate but do not decide. Among the candidates within 0.1 of the best least margin, the one with the best least margin at the crossings is taken.
 - All candidates of a step are predicted in one call, each starting its DC points from those of the design they step from.
 
+The searched design is then held at the low supply (`rr_opamp_design.hold_low_supply`), and the whole prediction and the refusal judge the held design:
+
+- The bias mirrors, the tails among them, take the specification's bias L of 2 um, where the search has the least L of the gain path, so that a tail keeps its current as its VDS falls at the top of the common-mode range and at 1.425 V.
+- The class-AB control replicas take the density at which a diode has the VGS of the control transistor with gp - gn across it at 1.425 V and ss_cold, the least VDS that the control sees; the side that loses more at that VDS sets their count.
+
+Both follow the search because the search judges the open loop, whose phase margin reads high: with both in the first cut, the search spent the phase margin that they give on GBW, and the follower's phase margin on the schematic fell where it had held.
+
 The devices of `rr_opamp.ARRAYS` (both input pairs, the tail switch, the tail and gm-control mirrors, the summing sources and cascodes, each half of the class-AB control with its replica, the output PMOS and the reference diodes) are drawn as arrays of one-finger units, and the sizing predicts each of their fingers with the diffusion of such a unit, as the netlist gives it. The order of each array comes from `place.arrange`, with as many rows as keep a row within 90 um. Each side of Cc keeps a third of its units at least, because the network and the schematic parted where one side held a single unit, and no group exceeds 200 fingers. Every sizing starts from the first cut, so that a rebuild gives the design of a clean build, which the committed views hold.
 
-The output pair that this search finds has many more PMOS than NMOS fingers (36 and 6 in the committed design), so that the output PMOS runs at low density with 0.2 V across it at Vcm = 1.3 V. The two translinear loops then ask for different quiescent currents, and the NMOS half of the class-AB control carries almost nothing (MNCTL 42 nA of the right branch's 2.26 uA at ff_hot and Vcm = 0.2 V in the prediction, and 40 nA of 2.20 uA in an ngspice operating point of the schematic of the design sized before its arrays' diffusion). The PMOS loop alone sets Iq, and the NMOS output's least current is not held. With one alpha for both outputs, no output pair on the grid reaches the DC gain limit at ff_hot and Vcm = 1.3 V. The design review's findings of the sizing (S1) give the figures; `tests/test_rr_opamp_sizing.py` holds the case as a listed miss.
+The output pair that this search finds has many more PMOS than NMOS fingers (36 and 6 in the committed design), so that the output PMOS runs at low density with 0.2 V across it at Vcm = 1.3 V. The two translinear loops then ask for different quiescent currents, and the NMOS half of the class-AB control carries almost nothing (MNCTL 45 nA of the right branch's 2.45 uA at ff_hot and Vcm = 0.2 V in the prediction, and 40 nA of 2.20 uA in an ngspice operating point of the schematic of an earlier design with the same output pair). The PMOS loop alone sets Iq, and the NMOS output's least current is not held. With one alpha for both outputs, no output pair on the grid reaches the DC gain limit at ff_hot and Vcm = 1.3 V. The design review's findings of the sizing (S1) give the figures; `tests/test_rr_opamp_sizing.py` holds the case as a listed miss.
 
-`tests/test_rr_opamp_sizing.py` also sizes other specifications from `tests/cases/`: a load of 5 pF, which gives another design whose predictions hold every limit; a supply limit of 40 uA with a least GBW of 0.8 MHz, which the search leaves 1.2 uA over the supply limit, and a least GBW of 1.5 MHz within 60 uA, which it leaves 2.8 deg under the phase margin (both listed misses); and a least GBW of 10 MHz, which is refused with the supply current that it needs.
+`tests/test_rr_opamp_sizing.py` also sizes other specifications from `tests/cases/`: a load of 5 pF, which gives another design whose predictions hold every limit; a supply limit of 40 uA with a least GBW of 0.8 MHz, whose held design is refused 1.8 uA over the supply limit, and a least GBW of 1.5 MHz within 60 uA, whose held design is refused 0.2 MHz under it at ss_cold (both listed misses); and a least GBW of 10 MHz, which is refused with the supply current that it needs.
 
 ### Prediction
 
@@ -120,7 +127,7 @@ The netlist gives every finger the drain and source area and perimeter (ad, as, 
 
 With `--extracted build/signoff/opamp/spec/values.csv --extracted-source "..."` after `signoff run signoff/opamp.toml`, the report also compares the prediction with the extracted netlist's ac bench at the seven corners, once as the sizing made it and once with the wiring capacitance of every signal net of that extraction added to the network. `python -m gleansize wiring rr_opamp` writes these capacitances from sign-off's extracted netlist to `gleansize/floorplans/rr_opamp_wiring.csv`, pair by pair, with every net off the signal path standing for AC ground. The sizing itself predicts without them. `doc/reports/rr_opamp_extraction.md` gives the extracted figures against the schematic's and where the phase margin goes.
 
-`signoff/opamp.crossings.toml` adds the crossings that CI does not run as corners, for `signoff sim` only. The fault `halved_cc` of `signoff/opamp.toml` halves Cc in the circuit description after the sizing's checks, so the netlist and the layout both carry it, and must fail a phase-margin row. On the follower's loop both phase-margin rows miss after extraction without the fault, so a fault judged on them would be caught by nothing; until one of them passes, the fault is judged on the phase_margin row of the schematic at tt (`signoff sim signoff/opamp.toml ac --schematic --corner tt --samples 0`), which the design meets at 61.7 deg and the fault's netlist misses at 3.4 to 15.6 deg. The fault `open_gm_switch` leaves out the via1 cuts on the drain of the NMOS gm-control switch in the layout alone and must fail the gbw_ratio row; `signoff sim` of the ac bench on its extracted layout gave 1.68 to 1.84 at the seven corners.
+`signoff/opamp.toml` adds one row of the project's own to the locked ones, `gbw_low_supply`: GBW at ss_cold with VDD at 1.425 V on the extracted netlist, because the locked rows judge GBW at 1.5 V alone. `signoff/opamp.crossings.toml` adds the crossings that CI does not run as corners, for `signoff sim` only. The fault `halved_cc` of `signoff/opamp.toml` halves Cc in the circuit description after the sizing's checks, so the netlist and the layout both carry it, and must fail a phase-margin row. On the follower's loop both phase-margin rows miss after extraction without the fault, so a fault judged on them would be caught by nothing; until one of them passes, the fault is judged on the phase_margin row of the schematic at tt (`signoff sim signoff/opamp.toml ac --schematic --corner tt --samples 0`), which the design meets at 64.9 to 66.2 deg (`signoff sim` of 2026-12-27) and the fault's netlist misses at 8.2 to 19.5 deg (the faults check of `signoff run signoff/opamp.toml` of the same day). The fault `open_gm_switch` leaves out the via1 cuts on the drain of the NMOS gm-control switch in the layout alone and must fail the gbw_ratio row; in the same faults check it gave 1.84 to 1.91 at the seven corners.
 
 The ac bench measures the loop gain of the unity-gain follower as it is used, with CL on OUT and OUT wired to INN, so that OUT carries the gates of the inverting input's devices. The feedback wire holds a voltage source and, on its OUT side, a current source, and at each Vcm one AC run injects the voltage and a second the current (Tian's form of Middlebrook's double injection). With Tv = -v(OUT) / v(INN) from the first and Ti = i(OUT side) / i(INN side) from the second, the loop gain is (Tv Ti - 1) / (Tv + Ti + 2). The DC gain is the loop gain at 0.1 Hz, GBW its unity-gain frequency and the phase margin 180 deg plus its phase there. Until 71cc47d the bench broke the loop with a 1 GH inductor and grounded INN through 1 F, so that OUT carried CL alone and the phase margin read high: 62.2 to 63.9 deg at tt after extraction, where the follower's loop has 53.0 to 58.8 deg (design review, fourth round, F6).
 

@@ -21,33 +21,33 @@ Every group is one array of one-finger units in one guard ring, in the order tha
 |---|---|---|---|---|---|
 | pair_p | MPI1 165, MPI2 165 | 5 x 1 | 10 x 36 | 2 | 3 |
 | pair_n | MNI1 2, MNI2 2 | 5 x 1 | 1 x 6 | 0 | 0 |
-| tail_p | MPB 2, MPT 2 | 5 x 1 | 1 x 6 | 0 | 0 |
-| tail_n | MNB 2, MNT 2 | 5 x 1 | 1 x 6 | 0 | 0 |
-| mirror_p | MPM1 2, MPM2 2 | 5 x 1 | 1 x 6 | 0 | 0 |
-| mirror_n | MNM1 2, MNM2 2 | 5 x 1 | 1 x 6 | 0 | 0 |
+| tail_p | MPB 2, MPT 2 | 5 x 2 | 1 x 6 | 0 | 0 |
+| tail_n | MNB 2, MNT 2 | 5 x 2 | 1 x 6 | 0 | 0 |
+| mirror_p | MPM1 2, MPM2 2 | 5 x 2 | 1 x 6 | 0 | 0 |
+| mirror_n | MNM1 2, MNM2 2 | 5 x 2 | 1 x 6 | 0 | 0 |
 | sources_p | MPS1 19, MPS2 19 | 5 x 2 | 2 x 22 | 2 | 0 |
-| sources_n | MNS1 6, MNS2 6 | 5 x 1 | 1 x 14 | 0 | 0 |
+| sources_n | MNS1 6, MNS2 6 | 5 x 2 | 1 x 14 | 0 | 0 |
 | cascodes_p | MPC1 12, MPC2 12 | 5 x 1.5 | 1 x 26 | 0 | 0 |
 | cascodes_n | MNC1 12, MNC2 12 | 5 x 2 | 1 x 26 | 0 | 0 |
-| control_p | MPF 28, MPCTL 28, MPR2 11 | 5 x 0.5 | 3 x 25 | 0 | 0 |
-| control_n | MNF 28, MNCTL 28, MNR2 11 | 5 x 0.5 | 3 x 25 | 0 | 0 |
+| control_p | MPF 28, MPCTL 28, MPR2 7 | 5 x 0.5 | 3 x 23 | 0 | 0 |
+| control_n | MNF 28, MNCTL 28, MNR2 7 | 5 x 0.5 | 3 x 23 | 0 | 0 |
 
 Columns count the end dummies, and a row that the members do not fill ends in more dummies. The tail switch MPSW (165 units in 5 rows, one tap strip), the output PMOS MPO (36 in 2 rows) and the reference diodes MPRD (100 in 3 rows) and MNRD (41 in 2 rows) are arrays of one member each, drawn so because their diffusion is too wide for the side taps of a lone device. The layout check (`make`) tests the ring of every array and the centroids of every group.
 
 ## Output current
 
-The output's largest current is Imax = 4 Iq at the fast corner. The sizing predicts Iq = 33.8 uA at ff_hot and Vcm = 0.2 V, so Imax = 135 uA. The kit's technology LEF (sky130_fd_sc_hd, nominal) allows an average of 2.8 mA/um in met1 and met2 and 0.29 mA in one via1 at 90 C. One router track of 0.32 um carries 0.90 mA and one via1 0.29 mA, so the OUT, VDD and VSS wiring of the output stage carries Imax on single tracks and vias, with a margin of 2.1 at the via. The router keeps its one track width.
+The output's largest current is Imax = 4 Iq at the fast corner. The sizing predicts Iq = 35.3 uA at ff_hot and Vcm = 0.2 V, so Imax = 141 uA. The kit's technology LEF (sky130_fd_sc_hd, nominal) allows an average of 2.8 mA/um in met1 and met2 and 0.29 mA in one via1 at 90 C. One router track of 0.32 um carries 0.90 mA and one via1 0.29 mA, so the OUT, VDD and VSS wiring of the output stage carries Imax on single tracks and vias, with a margin of 2.1 at the via. The router keeps its one track width.
 
 ## Area
 
-Sign-off's LVS gives `rr_opamp.area_um2` as 86,233 um2 (409.2 by 210.7 um) for the layout of the commit that adds this note. The shares below are the bounding boxes of the items in that GDS, rings included.
+Sign-off's LVS gives `rr_opamp.area_um2` as 88,458 um2 (419.7 by 210.7 um) for the layout of the commit that holds these figures (`signoff run signoff/opamp.toml` of 2026-12-27). The shares below are the bounding boxes of the items in that GDS, rings included.
 
 | Part | Area (um2) | Share |
 |---|---|---|
-| Cc array, 11 MIM units | 1,788 | 2.1 % |
-| input pairs (`pair_p`, `pair_n`) | 8,478 | 9.8 % |
-| output stage (`output_p`, MNO) | 1,600 | 1.9 % |
-| beta_bias | 5,079 | 5.9 % |
-| every item | 30,317 | 35.2 % |
+| Cc array, 11 MIM units | 1,788 | 2.0 % |
+| input pairs (`pair_p`, `pair_n`) | 8,478 | 9.6 % |
+| output stage (`output_p`, MNO) | 1,600 | 1.8 % |
+| beta_bias | 5,079 | 5.7 % |
+| every item | 30,460 | 34.4 % |
 
-The other 65 % is routing channels and the room left where the rows differ in length and height. The rows are left-aligned, and the third row, with its sixteen PMOS items, sets the width.
+The other 66 % is routing channels and the room left where the rows differ in length and height. The rows are left-aligned, and the third row, with its sixteen PMOS items, sets the width.

@@ -2,67 +2,67 @@
 
 # rr_opamp prediction against the schematic
 
-The sized design's loop gain as the unity-gain follower has it, predicted with the gates of INN's devices on OUT and the loop broken at INN as the ac bench breaks it, is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff sim signoff/opamp.toml ac --schematic --samples 0` and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425,ss_cold_low_passives,ss_hot_low_passives,ff_cold_high_passives,ff_hot_high_passives --samples 0` of 2026-12-26 on the schematic of the commit that adds this report. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
+The sized design's loop gain as the unity-gain follower has it, predicted with the gates of INN's devices on OUT and the loop broken at INN as the ac bench breaks it, is compared with the ac bench on the schematic at the same corner and Vcm, from `signoff sim signoff/opamp.toml ac --schematic --samples 40` and `signoff sim signoff/opamp.crossings.toml ac --schematic --corner ss_cold_1v425,ff_hot_1v425,ss_cold_low_passives,ss_hot_low_passives,ff_cold_high_passives,ff_hot_high_passives --samples 0` of 2026-12-27 on the schematic of the commit that adds this report. The tolerances are 3 dB for the DC gain, 5 % for GBW and 5 deg for the phase margin, and a figure outside its tolerance is marked. The error is the prediction less the simulation, for GBW as a fraction of the simulation.
 
 | Case | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| tt | 0.2 | 97.6 against 97.5 (+0.1) | 1.853 against 1.742 (+6.4%) outside | 53.9 against 61.7 (-7.8) outside |
-| tt | 0.75 | 105.2 against 105.2 (+0.0) | 1.842 against 1.779 (+3.5%) | 57.6 against 62.8 (-5.2) outside |
-| tt | 1.3 | 94.8 against 94.8 (+0.0) | 1.785 against 1.826 (-2.2%) | 60.8 against 63.1 (-2.3) |
-| tt_cold | 0.2 | 100.2 against 100.2 (+0.0) | 1.646 against 1.565 (+5.2%) outside | 54.8 against 61.5 (-6.7) outside |
-| tt_cold | 0.75 | 103.6 against 103.5 (+0.0) | 1.671 against 1.629 (+2.5%) | 56.6 against 61.6 (-5.0) outside |
-| tt_cold | 1.3 | 97.0 against 97.0 (+0.0) | 1.621 against 1.654 (-2.0%) | 58.5 against 61.1 (-2.6) |
-| tt_hot | 0.2 | 89.6 against 89.5 (+0.2) | 1.899 against 1.764 (+7.7%) outside | 53.2 against 62.4 (-9.2) outside |
-| tt_hot | 0.75 | 104.8 against 104.8 (+0.0) | 1.929 against 1.845 (+4.5%) | 57.3 against 62.9 (-5.6) outside |
-| tt_hot | 1.3 | 89.7 against 89.7 (-0.0) | 1.858 against 1.881 (-1.2%) | 61.0 against 63.3 (-2.3) |
-| ss_cold | 0.2 | 100.3 against 100.3 (+0.0) | 1.212 against 1.130 (+7.3%) outside | 57.7 against 64.5 (-6.9) outside |
-| ss_cold | 0.75 | 102.3 against 102.2 (+0.0) | 1.201 against 1.135 (+5.8%) outside | 59.2 against 65.3 (-6.0) outside |
-| ss_cold | 1.3 | 96.6 against 96.5 (+0.0) | 1.164 against 1.142 (+2.0%) | 59.5 against 64.3 (-4.8) |
-| ss_hot | 0.2 | 94.1 against 94.0 (+0.1) | 1.478 against 1.364 (+8.4%) outside | 58.0 against 65.8 (-7.8) outside |
-| ss_hot | 0.75 | 105.0 against 105.0 (+0.0) | 1.444 against 1.362 (+6.0%) outside | 63.0 against 68.6 (-5.6) outside |
-| ss_hot | 1.3 | 92.9 against 92.9 (+0.0) | 1.421 against 1.412 (+0.6%) | 65.9 against 69.3 (-3.4) |
-| ff_cold | 0.2 | 99.3 against 99.2 (+0.1) | 2.222 against 2.147 (+3.5%) | 51.0 against 57.6 (-6.6) outside |
-| ff_cold | 0.75 | 104.4 against 104.4 (+0.0) | 2.326 against 2.326 (-0.0%) | 51.6 against 55.4 (-3.8) |
-| ff_cold | 1.3 | 96.4 against 96.4 (+0.0) | 2.240 against 2.359 (-5.0%) outside | 54.7 against 55.1 (-0.4) |
-| ff_hot | 0.2 | 81.8 against 81.3 (+0.5) | 2.353 against 2.234 (+5.3%) outside | 48.7 against 60.7 (-12.0) outside |
-| ff_hot | 0.75 | 103.9 against 103.9 (+0.1) | 2.589 against 2.488 (+4.1%) | 49.6 against 57.1 (-7.5) outside |
-| ff_hot | 1.3 | 84.4 against 84.6 (-0.2) | 2.445 against 2.484 (-1.6%) | 54.1 against 56.1 (-2.0) |
-| ss_cold_1v425 | 0.2 | 99.9 against 99.8 (+0.0) | 1.141 against 1.064 (+7.3%) outside | 56.5 against 62.9 (-6.4) outside |
-| ss_cold_1v425 | 0.75 | 101.0 against 101.0 (+0.1) | 1.082 against 1.023 (+5.7%) outside | 58.0 against 63.9 (-5.9) outside |
-| ss_cold_1v425 | 1.3 | 87.9 against 87.9 (+0.0) | 1.071 against 1.043 (+2.6%) | 56.7 against 61.3 (-4.7) |
-| ff_hot_1v425 | 0.2 | 82.8 against 82.3 (+0.5) | 2.308 against 2.184 (+5.7%) outside | 48.7 against 60.1 (-11.4) outside |
-| ff_hot_1v425 | 0.75 | 103.6 against 103.5 (+0.1) | 2.525 against 2.426 (+4.1%) | 49.7 against 56.6 (-6.9) outside |
-| ff_hot_1v425 | 1.3 | 72.7 against 73.0 (-0.3) | 2.134 against 2.109 (+1.2%) | 55.9 against 57.5 (-1.6) |
+| tt | 0.2 | 98.8 against 98.8 (+0.1) | 1.726 against 1.610 (+7.2%) outside | 58.2 against 65.3 (-7.1) outside |
+| tt | 0.75 | 108.0 against 107.9 (+0.0) | 1.835 against 1.764 (+4.0%) | 59.3 against 64.9 (-5.6) outside |
+| tt | 1.3 | 96.4 against 96.4 (+0.0) | 1.727 against 1.750 (-1.3%) | 63.4 against 66.2 (-2.8) |
+| tt_cold | 0.2 | 101.9 against 101.8 (+0.1) | 1.597 against 1.510 (+5.8%) outside | 59.1 against 65.4 (-6.3) outside |
+| tt_cold | 0.75 | 106.2 against 106.2 (+0.0) | 1.743 against 1.702 (+2.4%) | 58.8 against 64.2 (-5.4) outside |
+| tt_cold | 1.3 | 98.3 against 98.2 (+0.0) | 1.638 against 1.673 (-2.1%) | 62.3 against 65.2 (-2.9) |
+| tt_hot | 0.2 | 91.0 against 90.8 (+0.2) | 1.741 against 1.607 (+8.4%) outside | 57.7 against 65.5 (-7.8) outside |
+| tt_hot | 0.75 | 107.9 against 107.8 (+0.1) | 1.876 against 1.783 (+5.2%) outside | 59.4 against 65.3 (-6.0) outside |
+| tt_hot | 1.3 | 91.8 against 91.8 (+0.0) | 1.758 against 1.762 (-0.2%) | 63.4 against 66.4 (-3.0) |
+| ss_cold | 0.2 | 102.3 against 102.2 (+0.0) | 1.216 against 1.132 (+7.4%) outside | 61.5 against 68.1 (-6.6) outside |
+| ss_cold | 0.75 | 105.0 against 104.9 (+0.1) | 1.293 against 1.234 (+4.8%) | 62.0 against 68.3 (-6.3) outside |
+| ss_cold | 1.3 | 97.8 against 97.7 (+0.0) | 1.224 against 1.215 (+0.7%) | 64.5 against 68.7 (-4.2) |
+| ss_hot | 0.2 | 95.2 against 95.1 (+0.1) | 1.367 against 1.253 (+9.1%) outside | 61.9 against 68.9 (-7.0) outside |
+| ss_hot | 0.75 | 108.0 against 108.0 (+0.1) | 1.426 against 1.339 (+6.5%) outside | 64.7 against 70.6 (-5.9) outside |
+| ss_hot | 1.3 | 94.8 against 94.7 (+0.0) | 1.363 against 1.344 (+1.4%) | 68.2 against 71.9 (-3.8) |
+| ff_cold | 0.2 | 100.8 against 100.8 (+0.1) | 2.105 against 2.013 (+4.6%) | 55.8 against 61.9 (-6.2) outside |
+| ff_cold | 0.75 | 107.1 against 107.0 (+0.0) | 2.365 against 2.351 (+0.6%) | 53.7 against 58.2 (-4.5) |
+| ff_cold | 1.3 | 97.8 against 97.7 (+0.0) | 2.209 against 2.309 (-4.3%) | 57.9 against 59.2 (-1.3) |
+| ff_hot | 0.2 | 84.4 against 83.9 (+0.5) | 2.180 against 2.028 (+7.5%) outside | 52.9 against 63.1 (-10.1) outside |
+| ff_hot | 0.75 | 107.0 against 106.9 (+0.1) | 2.494 against 2.378 (+4.9%) | 52.3 against 59.8 (-7.5) outside |
+| ff_hot | 1.3 | 86.7 against 86.9 (-0.2) | 2.287 against 2.298 (-0.5%) | 56.8 against 59.8 (-3.0) |
+| ss_cold_1v425 | 0.2 | 101.9 against 101.8 (+0.1) | 1.164 against 1.086 (+7.2%) outside | 60.3 against 66.6 (-6.3) outside |
+| ss_cold_1v425 | 0.75 | 103.6 against 103.6 (+0.1) | 1.194 against 1.145 (+4.3%) | 61.2 against 67.2 (-6.1) outside |
+| ss_cold_1v425 | 1.3 | 88.3 against 88.2 (+0.0) | 1.148 against 1.133 (+1.3%) | 62.3 against 66.1 (-3.9) |
+| ff_hot_1v425 | 0.2 | 85.1 against 84.6 (+0.4) | 2.143 against 1.991 (+7.6%) outside | 52.9 against 62.6 (-9.7) outside |
+| ff_hot_1v425 | 0.75 | 106.5 against 106.4 (+0.1) | 2.439 against 2.328 (+4.8%) | 52.2 against 59.3 (-7.1) outside |
+| ff_hot_1v425 | 1.3 | 74.8 against 75.0 (-0.2) | 1.982 against 1.947 (+1.8%) | 58.8 against 60.9 (-2.2) |
 
-29 of 81 figures lie outside their tolerance.
+27 of 81 figures lie outside their tolerance.
 
 ## Against the extracted netlist
 
-The same figures against the ac bench on the extracted netlist, from `signoff run signoff/opamp.toml` of 2026-12-26 on the layout of the commit that adds this report, at the corners that sign-off runs, so that the prediction's error is known with the layout's parasitics as well as without them.
+The same figures against the ac bench on the extracted netlist, from `signoff run signoff/opamp.toml` of 2026-12-27 on the layout of the commit that adds this report, at the corners that sign-off runs, so that the prediction's error is known with the layout's parasitics as well as without them.
 
 | Case | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| tt | 0.2 | 97.6 against 97.5 (+0.1) | 1.853 against 1.626 (+13.9%) outside | 53.9 against 53.0 (+0.8) |
-| tt | 0.75 | 105.2 against 105.2 (+0.0) | 1.842 against 1.671 (+10.2%) outside | 57.6 against 55.9 (+1.6) |
-| tt | 1.3 | 94.8 against 94.8 (+0.0) | 1.785 against 1.709 (+4.5%) | 60.8 against 58.8 (+2.0) |
-| tt_cold | 0.2 | 100.2 against 100.2 (+0.0) | 1.646 against 1.455 (+13.1%) outside | 54.8 against 52.6 (+2.2) |
-| tt_cold | 0.75 | 103.6 against 103.5 (+0.0) | 1.671 against 1.519 (+10.0%) outside | 56.6 against 54.3 (+2.3) |
-| tt_cold | 1.3 | 97.0 against 97.0 (+0.0) | 1.621 against 1.530 (+5.9%) outside | 58.5 against 56.6 (+1.9) |
-| tt_hot | 0.2 | 89.6 against 89.5 (+0.2) | 1.899 against 1.653 (+14.9%) outside | 53.2 against 54.0 (-0.8) |
-| tt_hot | 0.75 | 104.8 against 104.8 (+0.0) | 1.929 against 1.739 (+10.9%) outside | 57.3 against 56.4 (+0.9) |
-| tt_hot | 1.3 | 89.7 against 89.7 (-0.0) | 1.858 against 1.764 (+5.3%) outside | 61.0 against 59.5 (+1.5) |
-| ss_cold | 0.2 | 100.3 against 100.3 (+0.0) | 1.212 against 1.066 (+13.7%) outside | 57.7 against 56.0 (+1.6) |
-| ss_cold | 0.75 | 102.3 against 102.2 (+0.0) | 1.201 against 1.069 (+12.3%) outside | 59.2 against 58.5 (+0.7) |
-| ss_cold | 1.3 | 96.6 against 96.5 (+0.0) | 1.164 against 1.059 (+9.9%) outside | 59.5 against 60.6 (-1.1) |
-| ss_hot | 0.2 | 94.1 against 94.0 (+0.1) | 1.478 against 1.292 (+14.4%) outside | 58.0 against 57.9 (+0.2) |
-| ss_hot | 0.75 | 105.0 against 105.0 (+0.0) | 1.444 against 1.299 (+11.1%) outside | 63.0 against 62.5 (+0.5) |
-| ss_hot | 1.3 | 92.9 against 92.9 (+0.0) | 1.421 against 1.337 (+6.2%) outside | 65.9 against 65.5 (+0.4) |
-| ff_cold | 0.2 | 99.3 against 99.2 (+0.1) | 2.222 against 1.969 (+12.9%) outside | 51.0 against 48.7 (+2.4) |
-| ff_cold | 0.75 | 104.4 against 104.4 (+0.0) | 2.326 against 2.136 (+8.9%) outside | 51.6 against 48.1 (+3.5) |
-| ff_cold | 1.3 | 96.4 against 96.4 (+0.0) | 2.240 against 2.170 (+3.2%) | 54.7 against 50.6 (+4.1) |
-| ff_hot | 0.2 | 81.8 against 81.3 (+0.5) | 2.353 against 2.067 (+13.9%) outside | 48.7 against 51.9 (-3.2) |
-| ff_hot | 0.75 | 103.9 against 103.9 (+0.1) | 2.589 against 2.318 (+11.7%) outside | 49.6 against 50.1 (-0.5) |
-| ff_hot | 1.3 | 84.4 against 84.6 (-0.2) | 2.445 against 2.305 (+6.1%) outside | 54.1 against 52.6 (+1.6) |
+| tt | 0.2 | 98.8 against 98.8 (+0.1) | 1.726 against 1.512 (+14.1%) outside | 58.2 against 57.3 (+0.9) |
+| tt | 0.75 | 108.0 against 107.9 (+0.0) | 1.835 against 1.661 (+10.5%) outside | 59.3 against 58.2 (+1.1) |
+| tt | 1.3 | 96.4 against 96.4 (+0.0) | 1.727 against 1.642 (+5.2%) outside | 63.4 against 62.0 (+1.4) |
+| tt_cold | 0.2 | 101.9 against 101.8 (+0.1) | 1.597 against 1.412 (+13.1%) outside | 59.1 against 57.1 (+1.9) |
+| tt_cold | 0.75 | 106.2 against 106.2 (+0.0) | 1.743 against 1.593 (+9.4%) outside | 58.8 against 56.9 (+1.9) |
+| tt_cold | 1.3 | 98.3 against 98.2 (+0.0) | 1.638 against 1.560 (+5.0%) | 62.3 against 60.5 (+1.8) |
+| tt_hot | 0.2 | 91.0 against 90.8 (+0.2) | 1.741 against 1.514 (+15.0%) outside | 57.7 against 57.8 (-0.1) |
+| tt_hot | 0.75 | 107.9 against 107.8 (+0.1) | 1.876 against 1.685 (+11.3%) outside | 59.4 against 59.0 (+0.4) |
+| tt_hot | 1.3 | 91.8 against 91.8 (+0.0) | 1.758 against 1.654 (+6.3%) outside | 63.4 against 62.7 (+0.7) |
+| ss_cold | 0.2 | 102.3 against 102.2 (+0.0) | 1.216 against 1.073 (+13.3%) outside | 61.5 against 60.1 (+1.4) |
+| ss_cold | 0.75 | 105.0 against 104.9 (+0.1) | 1.293 against 1.170 (+10.5%) outside | 62.0 against 61.2 (+0.8) |
+| ss_cold | 1.3 | 97.8 against 97.7 (+0.0) | 1.224 against 1.141 (+7.3%) outside | 64.5 against 64.1 (+0.5) |
+| ss_hot | 0.2 | 95.2 against 95.1 (+0.1) | 1.367 against 1.192 (+14.7%) outside | 61.9 against 61.7 (+0.3) |
+| ss_hot | 0.75 | 108.0 against 108.0 (+0.1) | 1.426 against 1.280 (+11.4%) outside | 64.7 against 64.6 (+0.1) |
+| ss_hot | 1.3 | 94.8 against 94.7 (+0.0) | 1.363 against 1.275 (+6.8%) outside | 68.2 against 68.2 (-0.0) |
+| ff_cold | 0.2 | 100.8 against 100.8 (+0.1) | 2.105 against 1.862 (+13.1%) outside | 55.8 against 53.6 (+2.2) |
+| ff_cold | 0.75 | 107.1 against 107.0 (+0.0) | 2.365 against 2.170 (+9.0%) outside | 53.7 against 50.9 (+2.8) |
+| ff_cold | 1.3 | 97.8 against 97.7 (+0.0) | 2.209 against 2.133 (+3.6%) | 57.9 against 54.7 (+3.2) |
+| ff_hot | 0.2 | 84.4 against 83.9 (+0.5) | 2.180 against 1.889 (+15.4%) outside | 52.9 against 54.9 (-2.0) |
+| ff_hot | 0.75 | 107.0 against 106.9 (+0.1) | 2.494 against 2.224 (+12.1%) outside | 52.3 against 52.9 (-0.7) |
+| ff_hot | 1.3 | 86.7 against 86.9 (-0.2) | 2.287 against 2.133 (+7.2%) outside | 56.8 against 56.2 (+0.6) |
 
 19 of 63 figures lie outside their tolerance.
 
@@ -72,26 +72,26 @@ The design predicted again with the wiring capacitance of every signal net from 
 
 | Case | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) |
 |---|---|---|---|---|
-| tt | 0.2 | 97.6 against 97.5 (+0.1) | 1.696 against 1.626 (+4.3%) | 46.9 against 53.0 (-6.2) outside |
-| tt | 0.75 | 105.2 against 105.2 (+0.0) | 1.705 against 1.671 (+2.0%) | 52.2 against 55.9 (-3.7) |
-| tt | 1.3 | 94.8 against 94.8 (+0.0) | 1.665 against 1.709 (-2.6%) | 58.0 against 58.8 (-0.8) |
-| tt_cold | 0.2 | 100.2 against 100.2 (+0.0) | 1.509 against 1.455 (+3.7%) | 47.4 against 52.6 (-5.2) outside |
-| tt_cold | 0.75 | 103.6 against 103.5 (+0.0) | 1.543 against 1.519 (+1.5%) | 50.7 against 54.3 (-3.6) |
-| tt_cold | 1.3 | 97.0 against 97.0 (+0.0) | 1.495 against 1.530 (-2.3%) | 55.2 against 56.6 (-1.4) |
-| tt_hot | 0.2 | 89.6 against 89.5 (+0.2) | 1.733 against 1.653 (+4.9%) | 46.8 against 54.0 (-7.2) outside |
-| tt_hot | 0.75 | 104.8 against 104.8 (+0.0) | 1.785 against 1.739 (+2.7%) | 52.4 against 56.4 (-4.1) |
-| tt_hot | 1.3 | 89.7 against 89.7 (-0.0) | 1.732 against 1.764 (-1.8%) | 58.7 against 59.5 (-0.8) |
-| ss_cold | 0.2 | 100.3 against 100.3 (+0.0) | 1.125 against 1.066 (+5.5%) outside | 50.4 against 56.0 (-5.6) outside |
-| ss_cold | 0.75 | 102.3 against 102.2 (+0.0) | 1.115 against 1.069 (+4.3%) | 53.5 against 58.5 (-5.0) outside |
-| ss_cold | 1.3 | 96.6 against 96.5 (+0.0) | 1.061 against 1.059 (+0.2%) | 56.6 against 60.6 (-4.0) |
-| ss_hot | 0.2 | 94.1 against 94.0 (+0.1) | 1.369 against 1.292 (+6.0%) outside | 51.5 against 57.9 (-6.3) outside |
-| ss_hot | 0.75 | 105.0 against 105.0 (+0.0) | 1.352 against 1.299 (+4.0%) | 58.3 against 62.5 (-4.3) |
-| ss_hot | 1.3 | 92.9 against 92.9 (+0.0) | 1.336 against 1.337 (-0.1%) | 63.5 against 65.5 (-2.0) |
-| ff_cold | 0.2 | 99.3 against 99.2 (+0.1) | 2.010 against 1.969 (+2.1%) | 43.7 against 48.7 (-4.9) |
-| ff_cold | 0.75 | 104.4 against 104.4 (+0.0) | 2.125 against 2.136 (-0.5%) | 45.8 against 48.1 (-2.3) |
-| ff_cold | 1.3 | 96.4 against 96.4 (+0.0) | 2.065 against 2.170 (-4.8%) | 51.6 against 50.6 (+0.9) |
-| ff_hot | 0.2 | 81.8 against 81.3 (+0.5) | 2.115 against 2.067 (+2.3%) | 43.0 against 51.9 (-8.9) outside |
-| ff_hot | 0.75 | 103.9 against 103.9 (+0.1) | 2.358 against 2.318 (+1.7%) | 44.9 against 50.1 (-5.3) outside |
-| ff_hot | 1.3 | 84.4 against 84.6 (-0.2) | 2.252 against 2.305 (-2.3%) | 52.1 against 52.6 (-0.4) |
+| tt | 0.2 | 98.8 against 98.8 (+0.1) | 1.589 against 1.512 (+5.1%) outside | 51.8 against 57.3 (-5.5) outside |
+| tt | 0.75 | 108.0 against 107.9 (+0.0) | 1.700 against 1.661 (+2.3%) | 54.3 against 58.2 (-3.8) |
+| tt | 1.3 | 96.4 against 96.4 (+0.0) | 1.612 against 1.642 (-1.8%) | 60.9 against 62.0 (-1.1) |
+| tt_cold | 0.2 | 101.9 against 101.8 (+0.1) | 1.472 against 1.412 (+4.3%) | 52.3 against 57.1 (-4.9) |
+| tt_cold | 0.75 | 106.2 against 106.2 (+0.0) | 1.614 against 1.593 (+1.3%) | 53.2 against 56.9 (-3.7) |
+| tt_cold | 1.3 | 98.3 against 98.2 (+0.0) | 1.524 against 1.560 (-2.3%) | 59.3 against 60.5 (-1.2) |
+| tt_hot | 0.2 | 91.0 against 90.8 (+0.2) | 1.601 against 1.514 (+5.8%) outside | 51.7 against 57.8 (-6.1) outside |
+| tt_hot | 0.75 | 107.9 against 107.8 (+0.1) | 1.737 against 1.685 (+3.1%) | 54.7 against 59.0 (-4.2) |
+| tt_hot | 1.3 | 91.8 against 91.8 (+0.0) | 1.639 against 1.654 (-0.9%) | 61.3 against 62.7 (-1.4) |
+| ss_cold | 0.2 | 102.3 against 102.2 (+0.0) | 1.133 against 1.073 (+5.6%) outside | 54.8 against 60.1 (-5.3) outside |
+| ss_cold | 0.75 | 105.0 against 104.9 (+0.1) | 1.208 against 1.170 (+3.3%) | 56.5 against 61.2 (-4.7) |
+| ss_cold | 1.3 | 97.8 against 97.7 (+0.0) | 1.141 against 1.141 (+0.0%) | 61.3 against 64.1 (-2.7) |
+| ss_hot | 0.2 | 95.2 against 95.1 (+0.1) | 1.273 against 1.192 (+6.8%) outside | 56.0 against 61.7 (-5.6) outside |
+| ss_hot | 0.75 | 108.0 against 108.0 (+0.1) | 1.336 against 1.280 (+4.3%) | 60.3 against 64.6 (-4.4) |
+| ss_hot | 1.3 | 94.8 against 94.7 (+0.0) | 1.282 against 1.275 (+0.5%) | 66.0 against 68.2 (-2.2) |
+| ff_cold | 0.2 | 100.8 against 100.8 (+0.1) | 1.918 against 1.862 (+3.0%) | 49.0 against 53.6 (-4.6) |
+| ff_cold | 0.75 | 107.1 against 107.0 (+0.0) | 2.163 against 2.170 (-0.3%) | 48.2 against 50.9 (-2.6) |
+| ff_cold | 1.3 | 97.8 against 97.7 (+0.0) | 2.043 against 2.133 (-4.2%) | 55.1 against 54.7 (+0.5) |
+| ff_hot | 0.2 | 84.4 against 83.9 (+0.5) | 1.975 against 1.889 (+4.6%) | 47.3 against 54.9 (-7.7) outside |
+| ff_hot | 0.75 | 107.0 against 106.9 (+0.1) | 2.273 against 2.224 (+2.2%) | 47.7 against 52.9 (-5.2) outside |
+| ff_hot | 1.3 | 86.7 against 86.9 (-0.2) | 2.106 against 2.133 (-1.3%) | 55.0 against 56.2 (-1.2) |
 
 10 of 63 figures lie outside their tolerance.

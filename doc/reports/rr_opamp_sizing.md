@@ -2,7 +2,7 @@
 
 # rr_opamp sizing
 
-The amplifier is sized from its specification and the device tables. A first cut follows the sizing procedure in order, and a search then moves, a step at a time, the variables on which the least margin depends, until no step raises it. A margin is the distance of a figure from its limit over the distance from the limit to its aim, so that the limit is 0 and the aim 1. The search judges the deciding cases, every Vcm at ss_cold, tt and ff_hot, within 200 candidate designs; the whole prediction then follows, and a case at the specification's supply that is found below the deciding cases' least margin joins them for a later round of 50 candidates, at most twice. Among candidates within 0.1 of the best least margin, the one with the best least margin at the low-supply crossings is taken.
+The amplifier is sized from its specification and the device tables. A first cut follows the sizing procedure in order, and a search then moves, a step at a time, the variables on which the least margin depends, until no step raises it. A margin is the distance of a figure from its limit over the distance from the limit to its aim, so that the limit is 0 and the aim 1. The search judges the deciding cases, every Vcm at ss_cold, tt and ff_hot, within 200 candidate designs; the whole prediction then follows, and a case at the specification's supply that is found below the deciding cases' least margin joins them for a later round of 50 candidates, at most twice. Among candidates within 0.1 of the best least margin, the one with the best least margin at the low-supply crossings is taken. The searched design is then held at the low supply: the bias mirrors, the tails among them, take the specification's bias L, and the class-AB control replicas the density at which a diode has the VGS of the control with the least gp - gn across it, at the low supply and ss_cold. The search sizes the bias mirrors at 1 um and the replicas at the control's density, because it judges the open loop, whose phase margin reads high, and spends on GBW the phase margin that a change gives.
 
 Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the ac bench. The DC point of the amplifier and its beta_bias is solved from the tables, so that every device is looked up at its own VDS and VSB, and the small-signal network of the signal path (the tails and gm-control mirrors, the folding nodes, the gate line of the upper sources, the floating source, the output gates and OUT) is solved over frequency with Cc, the load and each device's capacitances, its fingers' drawn diffusion included. The low-supply crossings are predicted and reported, never refused. The search, its refusal and the figures below judge the open loop, driven at INP with INN held at AC ground. It reads the phase margin higher than the follower's own loop, which the ac bench measures by double injection at INN and which the prediction report compares. The cascode-node pole is the least over the four folding nodes, each without Cc, and p2 is the first-cut formula gm_out Cc / (C1 CL + Cc (C1 + CL)).
 
@@ -13,6 +13,7 @@ Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the
 | Tail, each pair (units) | 2 |
 | Summing sinks (units) | 6 |
 | Class-AB reference (units) | 1 |
+| Bias mirrors, L (um) | 2 |
 | PMOS pair | l 1, fingers 165 |
 | NMOS pair | l 1, fingers 2 |
 | Upper summing sources | l 2, fingers 19 |
@@ -21,7 +22,7 @@ Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the
 | Lower cascodes | l 2, fingers 12 |
 | Lower cascode diode (fingers) | 4 |
 | Class-AB control | fingers 28 |
-| Control replicas (fingers) | 11 |
+| Control replicas (fingers) | 7 |
 | Output PMOS | l 3, fingers 36 |
 | Output NMOS | l 3, fingers 6 |
 | PMOS switch reference diode (fingers) | 100 |
@@ -40,52 +41,53 @@ Every figure is predicted at each corner and Vcm with OUT held at Vcm, as in the
 | 3 | 0.263 | GBW at ss_cold, Vcm 0.2 V | pair_p fingers 106 to 132 |
 | 4 | 0.301 | DC gain at ff_hot, Vcm 0.2 V | pair_p fingers 132 to 165 |
 | 5 | 0.329 | GBW at ss_cold, Vcm 0.2 V | cascode_n fingers 16 to 12 |
+| 6 | 0.355 | GBW at ss_cold, Vcm 0.2 V | held at the low supply: bias_l 1 to 2, control_replica 11 to 7 |
 
 ## Figures
 
 | Case | VDD (V) | Vcm (V) | DC gain (dB) | GBW (MHz) | Phase margin (deg) | Gain margin (dB) | Supply (uA) | Mirror pole (MHz) | Cascode-node pole (MHz) | p2, formula (MHz) | C1 (pF) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.5 | 0.2 | 97.6 | 1.636 | 62.6 | 12.4 | 31.0 | 4.18 | 8.2 | 3.35 | 2.30 |
-| tt | 1.5 | 0.75 | 105.2 | 1.671 | 65.8 | 11.7 | 28.5 | 6.14 | 10.7 | 3.08 | 2.21 |
-| tt | 1.5 | 1.3 | 94.8 | 1.785 | 63.2 | 10.4 | 28.4 | 8.05 | 13.0 | 2.75 | 2.17 |
-| tt_cold | 1.5 | 0.2 | 100.2 | 1.466 | 62.8 | 13.4 | 21.2 | 4.22 | 7.7 | 2.99 | 1.97 |
-| tt_cold | 1.5 | 0.75 | 103.6 | 1.533 | 64.6 | 12.4 | 19.5 | 6.39 | 9.9 | 2.64 | 1.90 |
-| tt_cold | 1.5 | 1.3 | 97.0 | 1.629 | 61.3 | 10.3 | 19.7 | 8.53 | 11.8 | 2.32 | 1.87 |
-| tt_hot | 1.5 | 0.2 | 89.6 | 1.688 | 61.9 | 12.5 | 40.3 | 4.11 | 8.5 | 3.51 | 2.54 |
-| tt_hot | 1.5 | 0.75 | 104.8 | 1.748 | 65.8 | 12.3 | 37.2 | 6.04 | 11.1 | 3.32 | 2.44 |
-| tt_hot | 1.5 | 1.3 | 89.7 | 1.854 | 63.4 | 10.6 | 36.6 | 7.88 | 13.6 | 2.95 | 2.40 |
-| ss_cold | 1.5 | 0.2 | 100.3 | 1.099 | 64.1 | 14.5 | 15.5 | 3.66 | 6.5 | 2.33 | 1.78 |
-| ss_cold | 1.5 | 0.75 | 102.3 | 1.124 | 66.1 | 12.5 | 14.4 | 5.60 | 8.2 | 2.01 | 1.73 |
-| ss_cold | 1.5 | 1.3 | 96.6 | 1.171 | 62.3 | 12.5 | 14.8 | 7.38 | 9.6 | 1.76 | 1.71 |
-| ss_hot | 1.5 | 0.2 | 94.1 | 1.329 | 64.9 | 12.7 | 31.3 | 3.75 | 7.2 | 3.19 | 2.33 |
-| ss_hot | 1.5 | 0.75 | 105.0 | 1.331 | 69.4 | 12.6 | 28.8 | 5.47 | 9.2 | 2.96 | 2.25 |
-| ss_hot | 1.5 | 1.3 | 92.9 | 1.418 | 67.9 | 10.7 | 28.7 | 7.14 | 11.2 | 2.63 | 2.21 |
-| ff_cold | 1.5 | 0.2 | 99.3 | 1.944 | 61.1 | 12.7 | 29.4 | 4.91 | 9.4 | 3.59 | 2.22 |
-| ff_cold | 1.5 | 0.75 | 104.4 | 2.094 | 61.7 | 11.8 | 26.8 | 7.36 | 12.2 | 3.24 | 2.13 |
-| ff_cold | 1.5 | 1.3 | 96.4 | 2.251 | 57.6 | 9.5 | 26.8 | 9.75 | 14.8 | 2.87 | 2.08 |
-| ff_hot | 1.5 | 0.2 | 81.8 | 2.097 | 58.6 | 12.5 | 53.2 | 4.22 | 10.3 | 3.75 | 2.78 |
-| ff_hot | 1.5 | 0.75 | 103.9 | 2.308 | 61.1 | 11.8 | 49.1 | 6.47 | 13.6 | 3.65 | 2.67 |
-| ff_hot | 1.5 | 1.3 | 84.4 | 2.444 | 57.4 | 9.8 | 47.9 | 8.58 | 16.9 | 3.22 | 2.64 |
-| ss_cold_1v425 | 1.425 | 0.2 | 99.9 | 1.037 | 63.1 | 15.5 | 14.1 | 3.59 | 6.3 | 2.04 | 1.74 |
-| ss_cold_1v425 | 1.425 | 0.75 | 101.0 | 1.062 | 65.2 | 12.4 | 13.3 | 5.76 | 8.3 | 1.72 | 1.69 |
-| ss_cold_1v425 | 1.425 | 1.3 | 87.9 | 1.080 | 59.6 | 12.7 | 13.6 | 7.14 | 9.3 | 1.49 | 1.68 |
-| ff_hot_1v425 | 1.425 | 0.2 | 82.9 | 2.053 | 58.7 | 13.0 | 50.7 | 4.24 | 10.2 | 3.65 | 2.74 |
-| ff_hot_1v425 | 1.425 | 0.75 | 103.6 | 2.248 | 61.1 | 11.5 | 46.9 | 6.46 | 13.4 | 3.53 | 2.64 |
-| ff_hot_1v425 | 1.425 | 1.3 | 72.7 | 2.131 | 58.5 | 11.0 | 43.0 | 8.49 | 16.5 | 2.68 | 2.63 |
+| tt | 1.5 | 0.2 | 98.8 | 1.538 | 65.3 | 13.0 | 33.1 | 4.45 | 8.8 | 3.58 | 2.36 |
+| tt | 1.5 | 0.75 | 108.0 | 1.663 | 67.1 | 11.9 | 30.7 | 6.25 | 10.9 | 3.36 | 2.28 |
+| tt | 1.5 | 1.3 | 96.4 | 1.725 | 65.4 | 11.1 | 30.4 | 8.05 | 13.1 | 3.01 | 2.24 |
+| tt_cold | 1.5 | 0.2 | 101.9 | 1.432 | 65.7 | 14.0 | 23.5 | 4.55 | 8.3 | 3.39 | 2.04 |
+| tt_cold | 1.5 | 0.75 | 106.2 | 1.592 | 66.3 | 11.8 | 21.7 | 6.58 | 10.2 | 3.07 | 1.98 |
+| tt_cold | 1.5 | 1.3 | 98.3 | 1.641 | 64.8 | 10.8 | 21.8 | 8.70 | 12.2 | 2.71 | 1.94 |
+| tt_hot | 1.5 | 0.2 | 91.0 | 1.560 | 64.8 | 13.6 | 42.1 | 4.36 | 9.1 | 3.65 | 2.58 |
+| tt_hot | 1.5 | 0.75 | 107.9 | 1.698 | 67.2 | 12.0 | 39.2 | 6.11 | 11.2 | 3.52 | 2.49 |
+| tt_hot | 1.5 | 1.3 | 91.8 | 1.754 | 65.6 | 10.9 | 38.3 | 7.79 | 13.6 | 3.14 | 2.46 |
+| ss_cold | 1.5 | 0.2 | 102.3 | 1.107 | 66.9 | 14.5 | 17.6 | 3.90 | 6.9 | 2.80 | 1.85 |
+| ss_cold | 1.5 | 0.75 | 105.0 | 1.204 | 68.3 | 13.0 | 16.3 | 5.75 | 8.4 | 2.49 | 1.80 |
+| ss_cold | 1.5 | 1.3 | 97.8 | 1.226 | 66.9 | 12.1 | 16.6 | 7.62 | 10.0 | 2.18 | 1.78 |
+| ss_hot | 1.5 | 0.2 | 95.2 | 1.240 | 67.5 | 13.4 | 33.3 | 3.94 | 7.6 | 3.40 | 2.39 |
+| ss_hot | 1.5 | 0.75 | 108.0 | 1.313 | 70.6 | 12.9 | 31.0 | 5.54 | 9.3 | 3.22 | 2.31 |
+| ss_hot | 1.5 | 1.3 | 94.8 | 1.359 | 69.9 | 11.5 | 30.5 | 7.11 | 11.3 | 2.88 | 2.27 |
+| ff_cold | 1.5 | 0.2 | 100.8 | 1.859 | 64.0 | 13.9 | 31.7 | 5.32 | 10.2 | 3.87 | 2.29 |
+| ff_cold | 1.5 | 0.75 | 107.1 | 2.123 | 63.3 | 11.7 | 29.3 | 7.56 | 12.6 | 3.58 | 2.21 |
+| ff_cold | 1.5 | 1.3 | 97.8 | 2.215 | 60.5 | 9.9 | 29.1 | 9.85 | 15.1 | 3.20 | 2.17 |
+| ff_hot | 1.5 | 0.2 | 84.4 | 1.943 | 61.4 | 13.8 | 54.2 | 4.62 | 11.1 | 3.82 | 2.80 |
+| ff_hot | 1.5 | 0.75 | 107.0 | 2.216 | 62.7 | 11.9 | 50.8 | 6.63 | 13.8 | 3.78 | 2.71 |
+| ff_hot | 1.5 | 1.3 | 86.7 | 2.290 | 60.0 | 11.0 | 49.2 | 8.45 | 16.7 | 3.34 | 2.68 |
+| ss_cold_1v425 | 1.425 | 0.2 | 101.9 | 1.061 | 65.9 | 15.2 | 16.0 | 3.81 | 6.7 | 2.50 | 1.81 |
+| ss_cold_1v425 | 1.425 | 0.75 | 103.6 | 1.158 | 67.6 | 12.6 | 15.0 | 5.88 | 8.4 | 2.18 | 1.76 |
+| ss_cold_1v425 | 1.425 | 1.3 | 88.3 | 1.153 | 64.9 | 12.2 | 15.2 | 7.39 | 9.6 | 1.88 | 1.75 |
+| ff_hot_1v425 | 1.425 | 0.2 | 85.1 | 1.908 | 61.4 | 13.2 | 52.0 | 4.62 | 10.9 | 3.73 | 2.77 |
+| ff_hot_1v425 | 1.425 | 0.75 | 106.5 | 2.170 | 62.7 | 12.3 | 48.7 | 6.58 | 13.6 | 3.67 | 2.68 |
+| ff_hot_1v425 | 1.425 | 1.3 | 74.8 | 1.979 | 61.1 | 11.6 | 44.0 | 8.39 | 16.4 | 2.77 | 2.68 |
 
 The GBW ratio is the largest over the least GBW of the three Vcm at one case.
 
 | Case | Iref (uA) | Least GBW (MHz) | GBW ratio |
 |---|---|---|---|
-| tt | 0.886 | 1.636 | 1.091 |
-| tt_cold | 0.739 | 1.466 | 1.111 |
-| tt_hot | 1.030 | 1.688 | 1.099 |
-| ss_cold | 0.625 | 1.099 | 1.066 |
-| ss_hot | 0.879 | 1.329 | 1.067 |
-| ff_cold | 0.894 | 1.944 | 1.158 |
-| ff_hot | 1.237 | 2.097 | 1.166 |
-| ss_cold_1v425 | 0.615 | 1.037 | 1.041 |
-| ff_hot_1v425 | 1.226 | 2.053 | 1.095 |
+| tt | 0.886 | 1.538 | 1.121 |
+| tt_cold | 0.739 | 1.432 | 1.146 |
+| tt_hot | 1.030 | 1.560 | 1.125 |
+| ss_cold | 0.625 | 1.107 | 1.108 |
+| ss_hot | 0.879 | 1.240 | 1.096 |
+| ff_cold | 0.894 | 1.859 | 1.192 |
+| ff_hot | 1.237 | 1.943 | 1.178 |
+| ss_cold_1v425 | 0.615 | 1.061 | 1.092 |
+| ff_hot_1v425 | 1.226 | 1.908 | 1.137 |
 
 ## Missed limits and aims
 
@@ -93,27 +95,19 @@ A limit missed at the specification's supply is refused, so every missed limit h
 
 | Check | Missed | Case | Vcm (V) | Figure | Limit | Aim | Shortfall | Unit |
 |---|---|---|---|---|---|---|---|---|
-| phase margin | aim | tt_cold | 1.3 | 61.33 | 55 | 62 | 0.667 | deg |
-| phase margin | aim | tt_hot | 0.2 | 61.89 | 55 | 62 | 0.112 | deg |
-| GBW | aim | ss_cold | 0.2 | 1.099 | 1 | 1.3 | 0.201 | MHz |
-| GBW | aim | ss_cold | 0.75 | 1.124 | 1 | 1.3 | 0.176 | MHz |
-| GBW | aim | ss_cold | 1.3 | 1.171 | 1 | 1.3 | 0.129 | MHz |
-| phase margin | aim | ff_cold | 0.2 | 61.05 | 55 | 62 | 0.948 | deg |
-| phase margin | aim | ff_cold | 0.75 | 61.73 | 55 | 62 | 0.267 | deg |
-| phase margin | aim | ff_cold | 1.3 | 57.61 | 55 | 62 | 4.39 | deg |
-| DC gain | aim | ff_hot | 0.2 | 81.81 | 80 | 83 | 1.19 | dB |
-| phase margin | aim | ff_hot | 0.2 | 58.59 | 55 | 62 | 3.41 | deg |
-| phase margin | aim | ff_hot | 0.75 | 61.1 | 55 | 62 | 0.901 | deg |
-| phase margin | aim | ff_hot | 1.3 | 57.36 | 55 | 62 | 4.64 | deg |
-| GBW | aim | ss_cold_1v425 | 0.2 | 1.037 | 1 | 1.3 | 0.263 | MHz |
-| GBW | aim | ss_cold_1v425 | 0.75 | 1.062 | 1 | 1.3 | 0.238 | MHz |
-| GBW | aim | ss_cold_1v425 | 1.3 | 1.08 | 1 | 1.3 | 0.22 | MHz |
-| phase margin | aim | ss_cold_1v425 | 1.3 | 59.63 | 55 | 62 | 2.37 | deg |
-| DC gain | aim | ff_hot_1v425 | 0.2 | 82.86 | 80 | 83 | 0.138 | dB |
-| phase margin | aim | ff_hot_1v425 | 0.2 | 58.71 | 55 | 62 | 3.29 | deg |
-| phase margin | aim | ff_hot_1v425 | 0.75 | 61.15 | 55 | 62 | 0.853 | deg |
-| DC gain | limit | ff_hot_1v425 | 1.3 | 72.75 | 80 | 83 | 7.25 | dB |
-| phase margin | aim | ff_hot_1v425 | 1.3 | 58.51 | 55 | 62 | 3.49 | deg |
+| GBW | aim | ss_cold | 0.2 | 1.107 | 1 | 1.3 | 0.193 | MHz |
+| GBW | aim | ss_cold | 0.75 | 1.204 | 1 | 1.3 | 0.0961 | MHz |
+| GBW | aim | ss_cold | 1.3 | 1.226 | 1 | 1.3 | 0.0735 | MHz |
+| GBW | aim | ss_hot | 0.2 | 1.24 | 1 | 1.3 | 0.0603 | MHz |
+| phase margin | aim | ff_cold | 1.3 | 60.49 | 55 | 62 | 1.51 | deg |
+| phase margin | aim | ff_hot | 0.2 | 61.36 | 55 | 62 | 0.637 | deg |
+| phase margin | aim | ff_hot | 1.3 | 60.03 | 55 | 62 | 1.97 | deg |
+| GBW | aim | ss_cold_1v425 | 0.2 | 1.061 | 1 | 1.3 | 0.239 | MHz |
+| GBW | aim | ss_cold_1v425 | 0.75 | 1.158 | 1 | 1.3 | 0.142 | MHz |
+| GBW | aim | ss_cold_1v425 | 1.3 | 1.153 | 1 | 1.3 | 0.147 | MHz |
+| phase margin | aim | ff_hot_1v425 | 0.2 | 61.44 | 55 | 62 | 0.561 | deg |
+| DC gain | limit | ff_hot_1v425 | 1.3 | 74.8 | 80 | 83 | 5.2 | dB |
+| phase margin | aim | ff_hot_1v425 | 1.3 | 61.11 | 55 | 62 | 0.886 | deg |
 
 ## Pole rules
 
@@ -121,60 +115,54 @@ Each pole against its rule times the largest GBW of its case; only misses are li
 
 | Rule | Case | Vcm (V) | Pole (MHz) | Rule (MHz) |
 |---|---|---|---|---|
-| cascode-node pole | tt | 0.2 | 8.24 | 8.93 |
-| mirror pole | tt | 0.2 | 4.18 | 8.93 |
-| p2 of the first-cut formula | tt | 0.2 | 3.35 | 3.93 |
-| mirror pole | tt | 0.75 | 6.14 | 8.93 |
-| p2 of the first-cut formula | tt | 0.75 | 3.08 | 3.93 |
-| mirror pole | tt | 1.3 | 8.05 | 8.93 |
-| p2 of the first-cut formula | tt | 1.3 | 2.75 | 3.93 |
-| cascode-node pole | tt_cold | 0.2 | 7.72 | 8.14 |
-| mirror pole | tt_cold | 0.2 | 4.22 | 8.14 |
-| p2 of the first-cut formula | tt_cold | 0.2 | 2.99 | 3.58 |
-| mirror pole | tt_cold | 0.75 | 6.39 | 8.14 |
-| p2 of the first-cut formula | tt_cold | 0.75 | 2.64 | 3.58 |
-| p2 of the first-cut formula | tt_cold | 1.3 | 2.32 | 3.58 |
-| cascode-node pole | tt_hot | 0.2 | 8.52 | 9.27 |
-| mirror pole | tt_hot | 0.2 | 4.11 | 9.27 |
-| p2 of the first-cut formula | tt_hot | 0.2 | 3.51 | 4.08 |
-| mirror pole | tt_hot | 0.75 | 6.04 | 9.27 |
-| p2 of the first-cut formula | tt_hot | 0.75 | 3.32 | 4.08 |
-| mirror pole | tt_hot | 1.3 | 7.88 | 9.27 |
-| p2 of the first-cut formula | tt_hot | 1.3 | 2.95 | 4.08 |
-| mirror pole | ss_cold | 0.2 | 3.66 | 5.85 |
-| p2 of the first-cut formula | ss_cold | 0.2 | 2.33 | 2.58 |
-| mirror pole | ss_cold | 0.75 | 5.6 | 5.85 |
-| p2 of the first-cut formula | ss_cold | 0.75 | 2.01 | 2.58 |
-| p2 of the first-cut formula | ss_cold | 1.3 | 1.76 | 2.58 |
-| mirror pole | ss_hot | 0.2 | 3.75 | 7.09 |
-| mirror pole | ss_hot | 0.75 | 5.47 | 7.09 |
-| p2 of the first-cut formula | ss_hot | 0.75 | 2.96 | 3.12 |
-| p2 of the first-cut formula | ss_hot | 1.3 | 2.63 | 3.12 |
-| cascode-node pole | ff_cold | 0.2 | 9.42 | 11.3 |
-| mirror pole | ff_cold | 0.2 | 4.91 | 11.3 |
-| p2 of the first-cut formula | ff_cold | 0.2 | 3.59 | 4.95 |
-| mirror pole | ff_cold | 0.75 | 7.36 | 11.3 |
-| p2 of the first-cut formula | ff_cold | 0.75 | 3.24 | 4.95 |
-| mirror pole | ff_cold | 1.3 | 9.75 | 11.3 |
-| p2 of the first-cut formula | ff_cold | 1.3 | 2.87 | 4.95 |
-| cascode-node pole | ff_hot | 0.2 | 10.3 | 12.2 |
-| mirror pole | ff_hot | 0.2 | 4.22 | 12.2 |
-| p2 of the first-cut formula | ff_hot | 0.2 | 3.75 | 5.38 |
-| mirror pole | ff_hot | 0.75 | 6.47 | 12.2 |
-| p2 of the first-cut formula | ff_hot | 0.75 | 3.65 | 5.38 |
-| mirror pole | ff_hot | 1.3 | 8.58 | 12.2 |
-| p2 of the first-cut formula | ff_hot | 1.3 | 3.22 | 5.38 |
-| mirror pole | ss_cold_1v425 | 0.2 | 3.59 | 5.4 |
-| p2 of the first-cut formula | ss_cold_1v425 | 0.2 | 2.04 | 2.38 |
-| p2 of the first-cut formula | ss_cold_1v425 | 0.75 | 1.72 | 2.38 |
-| p2 of the first-cut formula | ss_cold_1v425 | 1.3 | 1.49 | 2.38 |
-| cascode-node pole | ff_hot_1v425 | 0.2 | 10.2 | 11.2 |
-| mirror pole | ff_hot_1v425 | 0.2 | 4.25 | 11.2 |
-| p2 of the first-cut formula | ff_hot_1v425 | 0.2 | 3.65 | 4.95 |
-| mirror pole | ff_hot_1v425 | 0.75 | 6.46 | 11.2 |
-| p2 of the first-cut formula | ff_hot_1v425 | 0.75 | 3.53 | 4.95 |
-| mirror pole | ff_hot_1v425 | 1.3 | 8.49 | 11.2 |
-| p2 of the first-cut formula | ff_hot_1v425 | 1.3 | 2.68 | 4.95 |
+| mirror pole | tt | 0.2 | 4.45 | 8.63 |
+| p2 of the first-cut formula | tt | 0.2 | 3.58 | 3.8 |
+| mirror pole | tt | 0.75 | 6.25 | 8.63 |
+| p2 of the first-cut formula | tt | 0.75 | 3.36 | 3.8 |
+| mirror pole | tt | 1.3 | 8.05 | 8.63 |
+| p2 of the first-cut formula | tt | 1.3 | 3.01 | 3.8 |
+| mirror pole | tt_cold | 0.2 | 4.55 | 8.21 |
+| p2 of the first-cut formula | tt_cold | 0.2 | 3.39 | 3.61 |
+| mirror pole | tt_cold | 0.75 | 6.58 | 8.21 |
+| p2 of the first-cut formula | tt_cold | 0.75 | 3.07 | 3.61 |
+| p2 of the first-cut formula | tt_cold | 1.3 | 2.71 | 3.61 |
+| mirror pole | tt_hot | 0.2 | 4.36 | 8.77 |
+| p2 of the first-cut formula | tt_hot | 0.2 | 3.65 | 3.86 |
+| mirror pole | tt_hot | 0.75 | 6.11 | 8.77 |
+| p2 of the first-cut formula | tt_hot | 0.75 | 3.52 | 3.86 |
+| mirror pole | tt_hot | 1.3 | 7.79 | 8.77 |
+| p2 of the first-cut formula | tt_hot | 1.3 | 3.14 | 3.86 |
+| mirror pole | ss_cold | 0.2 | 3.9 | 6.13 |
+| mirror pole | ss_cold | 0.75 | 5.75 | 6.13 |
+| p2 of the first-cut formula | ss_cold | 0.75 | 2.49 | 2.7 |
+| p2 of the first-cut formula | ss_cold | 1.3 | 2.18 | 2.7 |
+| mirror pole | ss_hot | 0.2 | 3.94 | 6.8 |
+| mirror pole | ss_hot | 0.75 | 5.54 | 6.8 |
+| p2 of the first-cut formula | ss_hot | 1.3 | 2.88 | 2.99 |
+| cascode-node pole | ff_cold | 0.2 | 10.2 | 11.1 |
+| mirror pole | ff_cold | 0.2 | 5.32 | 11.1 |
+| p2 of the first-cut formula | ff_cold | 0.2 | 3.87 | 4.87 |
+| mirror pole | ff_cold | 0.75 | 7.57 | 11.1 |
+| p2 of the first-cut formula | ff_cold | 0.75 | 3.58 | 4.87 |
+| mirror pole | ff_cold | 1.3 | 9.85 | 11.1 |
+| p2 of the first-cut formula | ff_cold | 1.3 | 3.2 | 4.87 |
+| cascode-node pole | ff_hot | 0.2 | 11.1 | 11.5 |
+| mirror pole | ff_hot | 0.2 | 4.62 | 11.5 |
+| p2 of the first-cut formula | ff_hot | 0.2 | 3.82 | 5.04 |
+| mirror pole | ff_hot | 0.75 | 6.63 | 11.5 |
+| p2 of the first-cut formula | ff_hot | 0.75 | 3.78 | 5.04 |
+| mirror pole | ff_hot | 1.3 | 8.45 | 11.5 |
+| p2 of the first-cut formula | ff_hot | 1.3 | 3.34 | 5.04 |
+| mirror pole | ss_cold_1v425 | 0.2 | 3.81 | 5.79 |
+| p2 of the first-cut formula | ss_cold_1v425 | 0.2 | 2.5 | 2.55 |
+| p2 of the first-cut formula | ss_cold_1v425 | 0.75 | 2.18 | 2.55 |
+| p2 of the first-cut formula | ss_cold_1v425 | 1.3 | 1.88 | 2.55 |
+| mirror pole | ff_hot_1v425 | 0.2 | 4.62 | 10.9 |
+| p2 of the first-cut formula | ff_hot_1v425 | 0.2 | 3.73 | 4.77 |
+| mirror pole | ff_hot_1v425 | 0.75 | 6.58 | 10.9 |
+| p2 of the first-cut formula | ff_hot_1v425 | 0.75 | 3.67 | 4.77 |
+| mirror pole | ff_hot_1v425 | 1.3 | 8.39 | 10.9 |
+| p2 of the first-cut formula | ff_hot_1v425 | 1.3 | 2.77 | 4.77 |
 
 ## Devices of the signal path in triode
 
@@ -182,37 +170,38 @@ A device is in triode where its VDS is under the saturation voltage of its model
 
 | Case | Vcm (V) | Device | Current (uA) | VDS (V) | VDSsat (V) |
 |---|---|---|---|---|---|
-| tt | 0.2 | MPF | 1.557 | 0.004 | 0.076 |
-| tt | 0.75 | MPF | 2.095 | 0.011 | 0.065 |
-| tt | 1.3 | MPF | 2.620 | 0.022 | 0.058 |
-| tt_cold | 0.2 | MPF | 1.236 | 0.008 | 0.047 |
-| tt_cold | 0.75 | MPF | 1.654 | 0.020 | 0.042 |
-| tt_hot | 0.2 | MPC1 | 1.863 | 0.061 | 0.078 |
-| tt_hot | 0.2 | MPF | 1.863 | 0.004 | 0.106 |
-| tt_hot | 0.75 | MPF | 2.516 | 0.008 | 0.089 |
-| tt_hot | 1.3 | MPF | 3.173 | 0.017 | 0.077 |
-| ss_cold | 0.2 | MPF | 1.053 | 0.011 | 0.041 |
-| ss_cold | 0.75 | MPF | 1.395 | 0.032 | 0.038 |
-| ss_hot | 0.2 | MPF | 1.605 | 0.005 | 0.088 |
-| ss_hot | 0.75 | MPF | 2.140 | 0.011 | 0.076 |
-| ss_hot | 1.3 | MPF | 2.667 | 0.022 | 0.068 |
-| ff_cold | 0.2 | MPF | 1.483 | 0.005 | 0.058 |
-| ff_cold | 0.75 | MPF | 2.013 | 0.013 | 0.049 |
-| ff_cold | 1.3 | MPF | 2.523 | 0.031 | 0.044 |
-| ff_hot | 0.2 | MPC1 | 2.206 | 0.024 | 0.115 |
-| ff_hot | 0.2 | MPF | 2.207 | 0.003 | 0.133 |
-| ff_hot | 0.75 | MPC1 | 3.022 | 0.044 | 0.106 |
-| ff_hot | 0.75 | MPF | 3.022 | 0.006 | 0.110 |
-| ff_hot | 1.3 | MPC1 | 3.863 | 0.068 | 0.104 |
-| ff_hot | 1.3 | MPF | 3.863 | 0.013 | 0.093 |
-| ss_cold_1v425 | 0.2 | MPF | 1.038 | 0.013 | 0.041 |
-| ff_hot_1v425 | 0.2 | MPC1 | 2.192 | 0.026 | 0.111 |
-| ff_hot_1v425 | 0.2 | MPF | 2.193 | 0.003 | 0.130 |
-| ff_hot_1v425 | 0.75 | MPC1 | 2.991 | 0.048 | 0.103 |
-| ff_hot_1v425 | 0.75 | MPF | 2.991 | 0.007 | 0.107 |
-| ff_hot_1v425 | 1.3 | MPC1 | 3.803 | 0.073 | 0.102 |
-| ff_hot_1v425 | 1.3 | MPF | 3.804 | 0.013 | 0.091 |
-| ff_hot_1v425 | 1.3 | MPO | 20.762 | 0.125 | 0.159 |
+| tt | 0.2 | MPF | 1.686 | 0.004 | 0.080 |
+| tt | 0.75 | MPF | 2.151 | 0.009 | 0.069 |
+| tt | 1.3 | MPF | 2.668 | 0.017 | 0.061 |
+| tt_cold | 0.2 | MPF | 1.346 | 0.006 | 0.051 |
+| tt_cold | 0.75 | MPF | 1.717 | 0.014 | 0.045 |
+| tt_cold | 1.3 | MPF | 2.125 | 0.032 | 0.041 |
+| tt_hot | 0.2 | MPF | 2.009 | 0.004 | 0.110 |
+| tt_hot | 0.75 | MPF | 2.567 | 0.007 | 0.094 |
+| tt_hot | 1.3 | MPF | 3.182 | 0.014 | 0.082 |
+| ss_cold | 0.2 | MPF | 1.133 | 0.008 | 0.044 |
+| ss_cold | 0.75 | MPF | 1.445 | 0.020 | 0.040 |
+| ss_hot | 0.2 | MPF | 1.712 | 0.004 | 0.093 |
+| ss_hot | 0.75 | MPF | 2.179 | 0.009 | 0.081 |
+| ss_hot | 1.3 | MPF | 2.691 | 0.017 | 0.072 |
+| ff_cold | 0.2 | MPF | 1.635 | 0.005 | 0.062 |
+| ff_cold | 0.75 | MPF | 2.093 | 0.010 | 0.053 |
+| ff_cold | 1.3 | MPF | 2.610 | 0.022 | 0.047 |
+| ff_hot | 0.2 | MPC1 | 2.405 | 0.034 | 0.105 |
+| ff_hot | 0.2 | MPF | 2.405 | 0.003 | 0.135 |
+| ff_hot | 0.75 | MPC1 | 3.094 | 0.055 | 0.101 |
+| ff_hot | 0.75 | MPF | 3.094 | 0.006 | 0.114 |
+| ff_hot | 1.3 | MPC1 | 3.844 | 0.079 | 0.101 |
+| ff_hot | 1.3 | MPF | 3.844 | 0.011 | 0.099 |
+| ss_cold_1v425 | 0.2 | MPF | 1.111 | 0.009 | 0.043 |
+| ss_cold_1v425 | 0.75 | MPF | 1.464 | 0.025 | 0.039 |
+| ff_hot_1v425 | 0.2 | MPC1 | 2.380 | 0.036 | 0.103 |
+| ff_hot_1v425 | 0.2 | MPF | 2.381 | 0.003 | 0.133 |
+| ff_hot_1v425 | 0.75 | MPC1 | 3.056 | 0.058 | 0.099 |
+| ff_hot_1v425 | 0.75 | MPF | 3.057 | 0.006 | 0.112 |
+| ff_hot_1v425 | 1.3 | MPC1 | 3.803 | 0.084 | 0.099 |
+| ff_hot_1v425 | 1.3 | MPF | 3.803 | 0.011 | 0.097 |
+| ff_hot_1v425 | 1.3 | MPO | 22.413 | 0.125 | 0.165 |
 
 ## Headroom stacks
 
@@ -220,12 +209,12 @@ The worst case of each stack. A stack at the low supply that is only predicted i
 
 | Stack | Side | Bound | Worst case | VDD (V) | Stack (V) | Limit (V) | Margin (mV) |
 |---|---|---|---|---|---|---|---|
-| class-AB reference | PMOS side | upper | ss_cold | 1.425 | 1.303 | 1.425 | 122 |
+| class-AB reference | PMOS side | upper | ss_cold | 1.425 | 1.321 | 1.425 | 104 |
 | summing branch under the output gate | PMOS side | lower | ff_hot | 1.5 | 0.415 | 0.247 | 168 |
-| class-AB reference | NMOS side | upper | ss_cold | 1.425 | 1.040 | 1.425 | 385 |
+| class-AB reference | NMOS side | upper | ss_cold | 1.425 | 1.053 | 1.425 | 372 |
 | summing branch under the output gate | NMOS side | lower | ff_hot | 1.5 | 0.416 | 0.247 | 169 |
 | input common-mode overlap | both pairs | overlap | ss_cold | 1.425 | 0.579 | 0.877 | 298 |
-| output device at the edge of the range | PMOS side | lower | ff_hot | 1.5 | 0.200 | 0.162 | 38 |
-| output device at the edge of the range | NMOS side | lower | ff_hot | 1.5 | 0.200 | 0.178 | 22 |
-| output device at the edge of the range | PMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.125 | 0.159 | -34 |
-| output device at the edge of the range | NMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.200 | 0.173 | 27 |
+| output device at the edge of the range | PMOS side | lower | ff_hot | 1.5 | 0.200 | 0.168 | 32 |
+| output device at the edge of the range | NMOS side | lower | ff_hot | 1.5 | 0.200 | 0.182 | 18 |
+| output device at the edge of the range | PMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.125 | 0.165 | -40 |
+| output device at the edge of the range | NMOS side | lower, predicted | ff_hot_1v425 | 1.425 | 0.200 | 0.177 | 23 |
