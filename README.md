@@ -73,7 +73,7 @@ The sizing predicts ISNK and the current from VDD of the op bench (ISNK and ISRC
 
 ### Sizing
 
-`python -m gleansize size specs/rr_opamp.toml` sizes the amplifier from its specification and the device tables. Only the topology and the unit geometry of a finger (5 um wide, L of 0.5 um in the class-AB control, the bias units and the power-down switches) are constants of the code.
+`python -m gleansize size specs/rr_opamp.toml` sizes the amplifier from its specification and the device tables. Only the topology and the unit geometry of a finger (5 um wide, L of 0.5 um in the class-AB control, 1 um in the gm-control reference diodes, and the power-down switches' own) are constants of the code; the bias mirrors take the specification's L.
 
 1. Cc is the least whole number of MIM units that holds Cc >= 0.22 CL.
 2. The tail is the whole number of mirror units that gives the least GBW aim with the PMOS pair alone at ss_cold with the high capacitor corner, from the pair's gm/ID at its specified density and beta_bias's unit current there. Where the output pair of that tail misses a limit at the fast corners (step 5), the tail steps down, at most to the tail of the GBW limit. A specification whose GBW limit needs more supply current than its limit allows is refused here.

@@ -4,6 +4,7 @@
 
 | Commit | Content | Wall time on 2 cores | Largest steps |
 |---|---|---|---|
+| 65b9fbd | as 7a70456, with rr_opamp held at the low supply (bias mirrors at L = 2 um, 7 class-AB replicas) and the row gbw_low_supply, one more ac run at ss_cold with VDD at 1.425 V; green | 40 min 39 s, with the machine's other cores idle but for file deletions | opamp spec check 1558 s, make test 321 s, bias spec check 220 s, opamp faults 180 s, tables 117 s; ngspice summed: opamp wake 1913 s, ac 573 s, follower 406 s |
 | b9cdceb | as 3f3dfb3, with every inner net labelled in the layout's top cell, so that the `open_gm_switch` fault's extraction names what the nodeset sets; green | 47 min 37 s, with the machine's other cores idle; a slower hour than that of 3f3dfb3 (tables 171 s against 149 s, every bench's ngspice time 25 to 40 % longer) | opamp spec check 1704 s, make test 421 s, bias spec check 274 s, opamp faults 223 s, tables 171 s, bias faults 56 s; summed ngspice time of the opamp spec check: wake 2285 s, ac 497 s, follower 341 s, slew 108 s, rej 89 s, swing 58 s (3378 s in all); of the bias spec check: start 311 s, wake 133 s, op 89 s. Every figure of the opamp spec check lies within 0.005 dB, 0.03 % and 0.014 deg of the run of 6e1786c, but pd_current (0.11 % of 0.54 nA at ss_cold) and wake_settling_mc (0.16 % at sample 18, where the band is now centred on the DC point) |
 | 3f3dfb3 | as 6e1786c, with the amplifier's benches starting their DC points from the sizing's nodeset at the deck's temperature (reltol 1e-4 in ac, follower and rej) and the wake bench's final value from a DC point of the running follower with a 22 us span; red, because the `open_gm_switch` fault's extraction did not name the inner nets that the nodeset sets, which the next commit labels | 36 min 14 s, with the machine's other cores idle but for a few minutes of light work | opamp spec check 1327 s, make test 374 s, bias spec check 183 s, tables 149 s, opamp faults 91 s (the failing one cut short), bias faults 42 s; summed ngspice time of the opamp spec check: wake 1743 s, ac 412 s, follower 289 s, slew 75 s, rej 64 s, swing 43 s (2627 s against 3475 s at 6e1786c); of the bias spec check: start 199 s, wake 85 s, op 70 s |
 | 6e1786c | as 71cc47d, with the ac bench on the follower's loop by double injection (two AC runs at each Vcm) and halved_cc judged on the schematic's phase_margin row at tt | 44 min 36 s; from its 34th minute a second CI run used two other cores, and single-core bench trials ran on up to four more | opamp spec check 1754 s, make test 319 s, opamp faults 207 s, bias spec check 198 s, tables 154 s, bias faults 40 s; summed ngspice time of the opamp spec check: wake 1612 s, ac 1044 s, follower 568 s, rej 132 s, slew 70 s, swing 49 s; of the bias spec check: start 219 s, wake 92 s, op 74 s |

@@ -17,4 +17,4 @@ and the same three with `--schematic`. A crossing with low or high passives is r
 | ff, high passives | ff_cold_high_passives | 98.7 dB (98.7) | 1.127 MHz (1.190) | 1.163 (1.162) | 65.8 deg (72.9) | 24.4 uA (24.4) | 5.38 us (5.00) |
 | ff, high passives | ff_hot_high_passives | 85.9 dB (85.9) | 1.176 MHz (1.234) | 1.139 (1.143) | 66.5 deg (72.7) | 42.5 uA (42.5) | 4.02 us (3.67) |
 
-After extraction GBW holds at every crossing, 1.028 MHz at worst at ss, -40 C and 1.425 V (Vcm = 0.2 V). Two crossings miss. At ff, 85 C and 1.425 V the DC gain is 75.0 dB at Vcm = 1.3 V, where the output PMOS has 0.125 V across it; the design review of the architecture (second round, "Reach of the gain aim") ran about 270 variants of the schematic and found 73.3 dB as the best there while the other rows held. The phase margin there, 54.5, 52.5 and 58.2 deg at Vcm = 0.2, 0.75 and 1.3 V, misses as it does at ff_hot at 1.5 V, where the phase_margin row's entry in `signoff/pending` holds it. With low passives at ss the low Cc and the higher reference current raise GBW to 1.8 to 2.2 MHz against the non-dominant poles, and the phase margin after extraction is 43.2, 43.2 and 48.9 deg at -40 C and 46.8, 47.5 and 53.5 deg at 85 C. The sizing predicts the 1.425 V crossings but not the crossings of the passives, which it does not hold, so both missing crossings stay in `signoff/pending` with their figures. The stretch row pd_current misses at ff, 85 C as it does at ff_hot (1041 and 1099 nA against 100 nA). Mismatch samples were not run at the crossings.
+After extraction GBW holds at every crossing, 1.028 MHz at worst at ss, -40 C and 1.425 V (Vcm = 0.2 V). Two crossings miss. At ff, 85 C and 1.425 V the DC gain is 75.0 dB at Vcm = 1.3 V, where the output PMOS has 0.125 V across it; the design review of the architecture (second round, "Reach of the gain aim") ran about 270 variants of an earlier schematic and found 73.3 dB as the best there while the other rows held. The phase margin there, 54.5, 52.5 and 58.2 deg at Vcm = 0.2, 0.75 and 1.3 V, misses as it does at ff_hot at 1.5 V, where the phase_margin row's entry in `signoff/pending` holds it. With low passives at ss the low Cc and the higher reference current raise GBW to 1.8 to 2.2 MHz against the non-dominant poles, and the phase margin after extraction is 43.2, 43.2 and 48.9 deg at -40 C and 46.8, 47.5 and 53.5 deg at 85 C. The sizing predicts the 1.425 V crossings but not the crossings of the passives, which it does not hold, so both missing crossings stay in `signoff/pending` with their figures. The stretch row pd_current misses at ff, 85 C as it does at ff_hot (1041 and 1099 nA against 100 nA). Mismatch samples were not run at the crossings.
