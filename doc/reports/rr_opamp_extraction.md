@@ -18,7 +18,7 @@ The figures below are of the design and layout of the commit that holds them. `s
 | supply_current_mc | <= 60 uA | 36.93 uA | 37.04 uA |
 | wake_settling_mc | <= 20 us | 4.41 us | 4.86 us |
 
-Each row gives its worst figure over the three Vcm (0.2, 0.75 and 1.3 V); a mismatch row gives the worst of its 40 samples at tt. The schematic and the extracted netlist draw their samples apart, so a mismatch row's two figures come from different samples.
+Each row gives its worst figure over the three Vcm (0.2, 0.75 and 1.3 V); a mismatch row gives the worst of its 40 samples at tt, on each netlist apart, and the worst sample of the one need not be that of the other.
 
 ## On the follower's loop
 
