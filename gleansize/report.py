@@ -100,7 +100,8 @@ def _table(header, rows):
 
 
 DESIGN = [("tail_units", "Tail, each pair (units)"), ("sink_units", "Summing sinks (units)"),
-          ("class_ab_units", "Class-AB reference (units)"), ("bias_l", "Bias mirrors, L (um)"), ("pair_p", "PMOS pair"), ("pair_n", "NMOS pair"),
+          ("class_ab_units", "Class-AB reference (units)"), ("bias_l", "Bias mirrors, L (um)"),
+          ("pair_p", "PMOS pair"), ("pair_n", "NMOS pair"),
           ("source", "Upper summing sources"), ("cascode_p", "Upper cascodes"),
           ("cascode_p_diode", "Upper cascode diode (fingers)"), ("cascode_n", "Lower cascodes"),
           ("cascode_n_diode", "Lower cascode diode (fingers)"), ("control", "Class-AB control"),

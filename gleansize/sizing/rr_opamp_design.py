@@ -176,11 +176,11 @@ def _cut(spec, context, tail, cc_units, unit, tables, density):
     drop = facts_p["vgs"] / 2
     resistance = drop / unit[typical]
     drop_l = round(xhigh_po_length(amplifier.DROP_WIDTH, resistance), 2)
-    bias = amplifier.bias_unit(LEAST_LENGTH)
+    # the reference diodes have the searched tail's geometry
     reference_p = reference_fingers(tables[typical][P], amplifier.REFERENCE_UNIT, unit[typical], lone_p, drop,
-                                    tail * unit[typical], bias)
+                                    tail * unit[typical])
     reference_n = reference_fingers(tables[typical][N], amplifier.REFERENCE_UNIT, unit[typical], lone_n, drop,
-                                    tail * unit[typical], bias)
+                                    tail * unit[typical])
     design = {"tail_units": tail, "sink_units": sink, "class_ab_units": class_ab, "bias_l": LEAST_LENGTH,
             "pair_p": {"l": LEAST_LENGTH, "fingers": pair_p}, "pair_n": {"l": LEAST_LENGTH, "fingers": pair_n},
             "source": {"l": length, "fingers": summing["source"]},
@@ -285,13 +285,13 @@ def output_pair(spec, context, design):
     return ranked[0][2], ranked[0][0]
 
 
-def reference_fingers(table, unit_geometry, unit, lone_density, drop, tail, tail_geometry, largest=100):
+def reference_fingers(table, unit_geometry, unit, lone_density, drop, tail, largest=100):
     """Fingers of a gm-control reference diode, which carries one unit: its VGS and the drop place the switch's
-    gate where the pair at its lone-pair density leaves the tail source, of tail_geometry, its saturation
-    voltage, as near as a diode of up to largest fingers can."""
+    gate where the pair at its lone-pair density leaves the tail source its saturation voltage, as near as a
+    diode of up to largest fingers can."""
     pair = lookup.at_density(table, LEAST_LENGTH, 0.4, 0.4, lone_density)
-    saturation = lookup.at_density(table, tail_geometry["l"], 0.4, 0.0, tail / (2 * tail_geometry["w"])
-                                   * tail_geometry["l"])["vdsat"]
+    saturation = lookup.at_density(table, unit_geometry["l"], 0.4, 0.0, tail / (2 * unit_geometry["w"])
+                                   * unit_geometry["l"])["vdsat"]
     wanted = pair["vgs"] + saturation - drop
 
     def error(fingers):
